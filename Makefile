@@ -1,0 +1,47 @@
+CELLS := bias vtoi mirror_p mirror_n rgc hbridge
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SEQUENCERS := build/seq_pulse.vvp
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+
+.PHONY: all build netlist rtl pulse test pytest signoff clean
+
+all: pulse
+
+build: netlist rtl
+
+netlist: $(NETLISTS)
+
+rtl: $(SEQUENCERS)
+
+# xschem needs its user folder, which an empty HOME lacks
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+build/seq_pulse.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s seq_bench -o $@ $^
+
+pulse: build
+	signoff sim -j $(JOBS) --samples 0 --out build/pulse_tt signoff/prastim.toml pulse --corner tt
+	$(PYTHON) scripts/plot_pulse.py build/pulse_tt/spec/pulse/tt/pulse.dat doc/img/pulse_tt.png
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue;; esac; \
+	    echo "signoff run $$config"; \
+	    signoff run -j $(JOBS) $$config || exit 1; \
+	done
+
+test: build pytest signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,11 @@
+* bench reference and vin through its 10 kOhm source
+iref vdd iref 1u
+rinput vin_src vin 10k
+
+* phase controls through 1 kOhm and kit buffers on VDD
+rphc phc_src phc_in 1k
+rpha pha_src pha_in 1k
+xbphc phc_in 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
+xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
+
+xchannel vdd 0 vin iref phc pha ela elb channel

@@ -1,0 +1,29 @@
+`timescale 1ns / 1ps
+
+// sequencer with its timing pins tied, for co-simulation in the transistor benches
+module seq_bench #(
+    parameter int CATHODIC = 200,
+    parameter int ANODIC   = 200,
+    parameter int GAP      = 30,
+    parameter int PERIOD   = 2000
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic enable,
+    output logic phase_c,
+    output logic phase_a
+);
+
+    prastim_sequencer sequencer (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .enable         (enable),
+        .cathodic_width (10'(CATHODIC)),
+        .anodic_width   (10'(ANODIC)),
+        .gap            (8'(GAP)),
+        .period         (16'(PERIOD)),
+        .phase_c        (phase_c),
+        .phase_a        (phase_a)
+    );
+
+endmodule

@@ -1,0 +1,5 @@
+"""Waveform measurements of the channel benches."""
+
+
+class MeasurementError(Exception):
+    """A record that cannot give the figure asked of it."""

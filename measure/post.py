@@ -1,0 +1,100 @@
+"""Post-processing of the bench records: python3 -m measure.post BENCH [options], run in the bench's run folder."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasurementError
+from .linearity import inl_pct
+from .loop import phase_margin, read_points, worst
+from .pulse import biphasic, function_error_pct, net_charge_pct
+from .settling import edge_time, time_to_level
+from .waveform import read_wrdata
+
+R1_NOMINAL = 25e3
+MIRROR_GAIN = 5
+
+
+def record(folder, name, columns):
+    return read_wrdata(Path(folder) / name, columns)
+
+
+def pulse(arguments):
+    time, wave = record(arguments.folder, "pulse.dat", ["current", "ela", "elb", "phc", "pha", "vin"])
+    current = wave["current"]
+    nominal = MIRROR_GAIN * float(np.median(wave["vin"])) / R1_NOMINAL
+    expected = arguments.expected or nominal
+    cathodic, anodic = biphasic(time, current, expected)
+    figures = {"net_charge_pct": net_charge_pct(time, current, cathodic, start=arguments.settled)}
+    if not arguments.expected:
+        figures["function_error_pct"] = function_error_pct(cathodic, anodic, nominal, arguments.widths)
+        figures["gain_error_pct"] = 100 * (-cathodic.amplitude / nominal - 1)
+    figures["peak_node_v"] = float(max(wave["ela"].max(), wave["elb"].max()))
+    figures["cathodic_ua"] = -cathodic.amplitude * 1e6
+    figures["anodic_ua"] = anodic.amplitude * 1e6
+    return figures
+
+
+def linearity(arguments):
+    _, wave = record(arguments.folder, "linearity.dat", ["vin", "current"])
+    current = np.abs(wave["current"])
+    return {"inl_pct": inl_pct(wave["vin"], current, arguments.full_scale),
+            "span_low_ua": current.min() * 1e6, "span_high_ua": current.max() * 1e6}
+
+
+def rise(arguments):
+    time, wave = record(arguments.folder, "rise.dat", ["current", "phc"])
+    edge = edge_time(time, wave["phc"], wave["phc"].max() / 2)
+    return {"t90_us": time_to_level(time, wave["current"], edge, arguments.level) * 1e6}
+
+
+def loop_count(log):
+    """The number of loop points that the deck says it wrote."""
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such file; the deck's log is needed for its loop count")
+    counts = re.findall(r"(?m)^loop_points = (\d+)\s*$", log.read_text(errors="replace"))
+    if len(counts) != 1:
+        raise MeasurementError(f"{log}: {len(counts)} lines 'loop_points = N' where one is needed")
+    return int(counts[0])
+
+
+def loop(arguments):
+    points = read_points(arguments.folder)
+    expected = loop_count(Path(arguments.folder) / "run.log")
+    if len(points) != expected:
+        raise MeasurementError(f"{len(points)} loop records where the deck reports {expected}")
+    margins = {name: phase_margin(*record) for name, record in points.items()}
+    figures = {f"{name}_pm_deg": margin for name, (margin, _) in margins.items()}
+    figures |= {f"{name}_crossover_mhz": crossover / 1e6 for name, (_, crossover) in margins.items()}
+    figures["pm_deg"] = worst(margins)[0]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.post")
+    parser.add_argument("bench", choices=["pulse", "linearity", "rise", "loop"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--widths", type=float, nargs=3, default=[200e-6, 30e-6, 200e-6],
+                        help="cathodic width, gap and anodic width in seconds")
+    parser.add_argument("--expected", type=float, default=0.0,
+                        help="amplitude set by the bench in amperes; only net charge is then reported")
+    parser.add_argument("--settled", type=float, default=15e-6, help="start of the charge integral in seconds")
+    parser.add_argument("--full-scale", type=float, default=100e-6)
+    parser.add_argument("--level", type=float, default=90e-6, help="current that ends the rise, in amperes")
+    arguments = parser.parse_args(argv)
+    try:
+        figures = {"pulse": pulse, "linearity": linearity, "rise": rise, "loop": loop}[arguments.bench](arguments)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

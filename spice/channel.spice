@@ -1,0 +1,17 @@
+* stimulator channel
+.include core.spice
+
+.subckt channel VDD VSS VIN IREF PHC PHA ELA ELB
+xbias VDD VSS IREF VBP VCP VCN bias
+xvtoi VDD VSS VIN VBP I1 vtoi
+xfold VDD I1 VCP IFOLD mirror_p
+xcore VDD VSS IFOLD VCN VBP PHC PHA ELA ELB core
+
+* estimated wire loads, before layout
+cwire_vin VIN VSS 20f
+cwire_i1 I1 VSS 30f
+cwire_ifold IFOLD VSS 60f
+cwire_vbp VBP VSS 40f
+cwire_vcp VCP VSS 20f
+cwire_vcn VCN VSS 30f
+.ends

@@ -27,7 +27,7 @@ build/seq_pulse.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
 
 pulse: build
 	signoff sim -j $(JOBS) --samples 0 --out build/pulse_tt signoff/prastim.toml pulse --corner tt
-	$(PYTHON) scripts/plot_pulse.py build/pulse_tt/spec/pulse/tt/pulse.dat doc/img/pulse_tt.png
+	PYTHONPATH=. $(PYTHON) scripts/plot_pulse.py build/pulse_tt/spec/pulse/tt/pulse.dat doc/img/pulse_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

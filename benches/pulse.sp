@@ -1,6 +1,7 @@
 pulse: one biphasic pulse of the whole channel, sequencer co-simulated
 .include ../spice/channel.spice
 .param vin_set=0.25
+.option klu
 
 * supply ramps from zero, so power-up is part of every run
 vsupply vdd 0 pwl(0 0 10u {vdd})
@@ -41,7 +42,7 @@ cdl edl elb 100n
 
 .control
 save i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src)
-tran 20n 600u 0 200n
+tran 20n 500u 0 200n
 wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src)
 .endc
 .end

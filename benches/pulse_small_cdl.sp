@@ -2,6 +2,7 @@ pulse_small_cdl: one pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, sequencer co-s
 .include ../spice/channel.spice
 .include replica.spice
 .param named=40e-6
+.option klu
 
 * vin that makes five times I1 the named current at this corner
 bvinput vin_src 0 v = {named} / 5 * 0.5 / abs(i(vreplica))
@@ -43,7 +44,7 @@ cdl edl elb 10n
 
 .control
 save i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src)
-tran 20n 600u 0 200n
+tran 20n 500u 0 200n
 wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src)
 .endc
 .end

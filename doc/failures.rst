@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was brought up, with its cause and the fix that is now in the design or the bench.
+Each entry is a failure met while the first cut was brought up, with its cause and the fix that is now in the design or the bench. The figures of a failure come from the block-level development decks that showed it, which are not kept in the repository. Figures given for a fix are from the run of ``.ci/run`` on commit 03284f8 unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -12,7 +12,7 @@ Each entry is a failure met while the first cut was brought up, with its cause a
      - Fix
    * - mirror_p copied 2 uA with a 7 % error at tt and ff_hot.
      - The VCP diode (lvt, W 0.5 L 8) put VCP so low that the input cascode MP3 sat in triode with 4 to 9 mV across it at low current.
-     - VCP diode widened to W 1 L 4, MP1 and MP2 lengthened to L 2 and the cascodes to L 1. The worst copy error is now 2 % at ff_hot, 24 uA, and it is a near-linear gain error.
+     - VCP diode widened to W 1 L 4, MP1 and MP2 lengthened to L 2 and the cascodes to L 1. The worst copy error in the block-level deck is now 2 % at ff_hot, 24 uA, and it is a near-linear gain error.
    * - mirror_p cannot keep both MP1 and MP3 saturated over 2 to 24 uA at ff_hot.
      - A fixed VCP must serve a 12 to 1 current range while the lvt input device has only 0.34 V of Vsg at 2 uA.
      - Accepted for the first cut, because both sides of the mirror see the same cascode bias and the error is mostly gain. The linearity bench shows 0.31 % of full scale at ff_hot.

@@ -16,7 +16,7 @@ The plot is the pulse bench at tt on the schematics, made by `make` (its record 
 
 ## Results
 
-Every figure below is from the schematics (first-cut transistors with estimated wire loads), simulated by `signoff sim signoff/prastim.toml BENCH --corner CORNER --samples 0`, one bench at one corner, on the circuits of commit cb9712b. The mismatch figure is from `signoff sim signoff/prastim.toml pulse --corner tt` with its 20 fixed-seed samples. No figure is from a model or an extracted layout yet.
+Every figure below is from the schematics (first-cut transistors with estimated wire loads), as `signoff run signoff/prastim.toml` measured them in the run of `.ci/run` on a fresh clone of commit 03284f8, which ended SIGNOFF OPEN. The mismatch figure is the worst of its 20 fixed-seed samples at tt. No figure is from a model or an extracted layout yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below is from the schematics (first-cut transistors with estimated 
 | Regulated cascode phase margin | 55 deg | 77.3 deg | 78.1 deg | 76.8 deg | schematic |
 | Supply power less the delivered current, 50 uA phase | 120 uW | 50.1 uW | | | schematic |
 | Net charge, Rs 1k, Cdl 10 nF, Rdl 10 MOhm, 40 uA (own row) | 1 % | 0.25 % | 0.11 % | 0.62 % | schematic |
-| Highest electrode node voltage, same load (own row) | 1.98 V | 2.56 V, unmet | | | schematic |
+| Highest electrode node voltage, same load (own row) | 1.98 V | 2.56 V, unmet | 2.39 V, unmet | 2.73 V, unmet | schematic |
 | Verilog-A model against transistors | 2 % | not built | | | |
 | Sequencer testbench, reset test and flow | 0 failures, 0 unknowns, no violation, slack 0 ns | not built | | | |
 

@@ -16,8 +16,8 @@ cdl edl elb {cdl_value}
 lchoke edl held 1e9
 vheld held elb {held}
 
-* current injection beside the loop probe inside the cascode
-iinject 0 xchannel.xcore.xcascode.sense dc 0 ac 0
+* current injection beside the loop probe of the cascode
+iinject 0 xchannel.sense dc 0 ac 0
 
 .control
 * kept in the const plot, which outlives the analyses
@@ -47,20 +47,20 @@ foreach output 10e-6 50e-6 100e-6
           set name = "$&const.point"
           echo "loop_{$name}: output $output A, Rs $rs_value, Cdl $cdl_point, Rdl $rdl_point, sink about $&sink_volts V"
 
-          alter v.xchannel.xcore.xcascode.vloop acmag = 1
+          alter v.xchannel.vloop acmag = 1
           alter iinject acmag = 0
           ac dec 20 10 10g
           set voltage_plot = $curplot
-          alter v.xchannel.xcore.xcascode.vloop acmag = 0
+          alter v.xchannel.vloop acmag = 0
           alter iinject acmag = 1
           ac dec 20 10 10g
           set current_plot = $curplot
 
           * Tian: T = (2(AD - BC) - A + D) / (2(BC - AD) + A - D + 1)
-          let a = {$voltage_plot}.v(xchannel.xcore.xcascode.sense)
-          let b = {$voltage_plot}.i(v.xchannel.xcore.xcascode.vloop)
-          let c = -{$current_plot}.v(xchannel.xcore.xcascode.sense)
-          let d = -{$current_plot}.i(v.xchannel.xcore.xcascode.vloop)
+          let a = {$voltage_plot}.v(xchannel.sense)
+          let b = {$voltage_plot}.i(v.xchannel.vloop)
+          let c = -{$current_plot}.v(xchannel.sense)
+          let d = -{$current_plot}.i(v.xchannel.vloop)
           let loop_gain = (2 * (a * d - b * c) - a + d) / (2 * (b * c - a * d) + a - d + 1)
           let gain_db = db(loop_gain)
           let phase_deg = 180 / pi * cph(loop_gain)

@@ -5,7 +5,10 @@
 xbias VDD VSS IREF VBP VCP VCN bias
 xvtoi VDD VSS VIN VBP I1 vtoi
 xfold VDD I1 VCP IFOLD mirror_p
-xcore VDD VSS IFOLD VCN VBP PHC PHA ELA ELB core
+xcore VDD VSS IFOLD VCN VBP PHC PHA ELA ELB X SENSE VWELL core
+
+* loop probe of the regulated cascode, outside the drawn core
+vloop X SENSE 0
 
 * estimated wire loads, before layout
 cwire_vin VIN VSS 20f

@@ -30,13 +30,12 @@ N 480 350 480 380 {lab=X}
 N 480 320 520 320 {lab=VSS}
 N 820 290 820 260 {lab=GATE}
 N 820 350 820 380 {lab=VSS}
-N 1180 290 1180 260 {lab=X}
-N 1180 350 1180 380 {lab=SENSE}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VBP}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=X}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=Y}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=SENSE}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=SINK}
 C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MT L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -89,9 +88,6 @@ C {lab_pin.sym} 520 320 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 320 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 260 0 1 {name=l25 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 820 380 0 1 {name=l26 sig_type=std_logic lab=VSS}
-C {vsource.sym} 1180 320 0 0 {name=Vloop value=0 savecurrent=false}
-C {lab_pin.sym} 1180 260 0 1 {name=l27 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1180 380 0 1 {name=l28 sig_type=std_logic lab=SENSE}
 T {one VBP unit, 1 uA tail} 170 60 0 0 0.2 0.2 {}
 T {standard vth lifts the output ceiling to 1.25 V or more, L=2 for gain at 0.5 uA} 530 60 0 0 0.2 0.2 {}
 T {matched to XMP1} 890 60 0 0 0.2 0.2 {}
@@ -99,4 +95,3 @@ T {L=8 for gain, A2 about 48 dB, mirror pole near 8 MHz} 1250 60 0 0 0.2 0.2 {}
 T {matched to XMN1} 170 280 0 0 0.2 0.2 {}
 T {lvt, Vdsat 0.12 to 0.15 V at 100 uA so SINK can fall to 0.5 V, L=1 for gm ro near 80} 530 280 0 0 0.2 0.2 {}
 T {about 0.2 pF, crossover near 3.5 MHz with 75 degrees of margin} 850 280 0 0 0.2 0.2 {}
-T {0 V probe for the loop-gain bench, minus side on the A2 gate} 1210 280 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-opamp_loop: loop gain of the V-to-I converter by Tian's method, at 10, 50 and 100 uA and at both ends of vin
+opamp_loop: loop gain of the V-to-I converter by Tian's method, at 10, 50 and 100 uA and at both ends of the vin range
 .include ../spice/channel.spice
 .include replica.spice
 .include drive.spice
@@ -27,10 +27,10 @@ let const.resistance = 0.5 / (-i(vreplica))
 echo "r1_ohm = $&const.resistance"
 foreach output 10e-6 50e-6 100e-6 0 1
   if $output = 0
-    let vin_point = 0.04
+    let vin_point = 0.05
   else
     if $output = 1
-      let vin_point = 0.6
+      let vin_point = 0.5
     else
       let vin_point = $output / 5 * const.resistance
     end

@@ -11,8 +11,13 @@ module seq_bench #(
     input  logic rst_n,
     input  logic enable,
     output logic phase_c,
-    output logic phase_a
+    output logic phase_a,
+    output logic clock_seen
 );
+
+    // toggles on every rising edge the co-simulation delivers, so the bench can count them
+    initial clock_seen = 1'b0;
+    always_ff @(posedge clk) clock_seen <= ~clock_seen;
 
     prastim_sequencer sequencer (
         .clk            (clk),

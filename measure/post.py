@@ -12,8 +12,11 @@ from . import MeasurementError
 from .linearity import inl_pct
 from .loop import phase_margin, read_points, worst
 from .pulse import biphasic, function_error_pct, net_charge_pct
-from .settling import edge_time, time_to_level
-from .waveform import read_wrdata
+from .netlist import read_deck, transistors
+from .pulse import crossings
+from .settling import edge_time, rise_figures
+from .stress import SUBSTRATE_PNP_GAIN, junction_charge, node_voltages, peak_stress
+from .waveform import read_raw, read_wrdata
 
 R1_NOMINAL = 25e3
 MIRROR_GAIN = 5
@@ -23,8 +26,24 @@ def record(folder, name, columns):
     return read_wrdata(Path(folder) / name, columns)
 
 
+PULSE_COLUMNS = ["current", "ela", "elb", "phc", "pha", "vin", "clock", "seen"]
+
+
+def clock_edges_missed(time, clock, seen, start):
+    """Rising clock edges of the analog record after start, less the edges that the co-simulated logic counted.
+
+    The logic toggles seen on every rising edge it takes, so each toggle is one edge, and an unknown that the
+    bridge passes on shows up as an extra edge. Counting starts once the rail is up.
+    """
+    analog = crossings(time, clock, clock.max() / 2, 1)
+    logic = crossings(time, seen, seen.max() / 2, 0)
+    if not np.any(analog > start):
+        raise MeasurementError(f"the clock record has no rising edge after {start * 1e6:.1f} us")
+    return int(np.sum(analog > start) - np.sum(logic > start))
+
+
 def pulse(arguments):
-    time, wave = record(arguments.folder, "pulse.dat", ["current", "ela", "elb", "phc", "pha", "vin"])
+    time, wave = record(arguments.folder, "pulse.dat", PULSE_COLUMNS)
     current = wave["current"]
     nominal = MIRROR_GAIN * float(np.median(wave["vin"])) / R1_NOMINAL
     expected = arguments.expected or nominal
@@ -36,6 +55,31 @@ def pulse(arguments):
     figures["peak_node_v"] = float(max(wave["ela"].max(), wave["elb"].max()))
     figures["cathodic_ua"] = -cathodic.amplitude * 1e6
     figures["anodic_ua"] = anodic.amplitude * 1e6
+    figures["clock_edges_missed"] = clock_edges_missed(time, wave["clock"], wave["seen"], arguments.settled)
+    if arguments.stress:
+        extra = stress(arguments, cathodic.charge)
+        figures["net_charge_sim_pct"] = figures["net_charge_pct"]
+        figures["net_charge_pct"] += extra["substrate_pct"]
+        figures |= extra
+    return figures
+
+
+def stress(arguments, phase_charge):
+    """Terminal voltages of the core's devices, and the substrate charge estimate added to the net charge."""
+    folder = Path(arguments.folder)
+    devices = transistors(read_deck(folder / "run.sp"), arguments.stress)
+    time, waves = read_raw(folder / "stress.raw")
+    nets = node_voltages(waves)
+    worst = peak_stress(devices, nets)
+    figures = {}
+    for rating in ("1v8", "5v"):
+        if rating in worst:
+            figures[f"stress_{rating}_v"] = worst[rating][0]
+            print(f"stress_{rating}: {worst[rating][1]} {worst[rating][2]}", file=sys.stderr)
+    junction = junction_charge(devices, time, nets, arguments.well, arguments.temperature)
+    substrate_pct = 100 * SUBSTRATE_PNP_GAIN * junction / abs(phase_charge)
+    figures["junction_pc"] = junction * 1e12
+    figures["substrate_pct"] = substrate_pct
     return figures
 
 
@@ -49,7 +93,8 @@ def linearity(arguments):
 def rise(arguments):
     time, wave = record(arguments.folder, "rise.dat", ["current", "phc"])
     edge = edge_time(time, wave["phc"], wave["phc"].max() / 2)
-    return {"t90_us": time_to_level(time, wave["current"], edge, arguments.level) * 1e6}
+    settled, peak, final = rise_figures(time, wave["current"], edge, arguments.level)
+    return {"t90_us": settled * 1e6, "peak_ua": peak * 1e6, "final_ua": final * 1e6}
 
 
 def loop_count(log):
@@ -85,6 +130,9 @@ def main(argv=None):
     parser.add_argument("--settled", type=float, default=15e-6, help="start of the charge integral in seconds")
     parser.add_argument("--full-scale", type=float, default=100e-6)
     parser.add_argument("--level", type=float, default=90e-6, help="current that ends the rise, in amperes")
+    parser.add_argument("--stress", default="", help="instance whose transistors get stress figures, from stress.raw")
+    parser.add_argument("--well", default="xchannel.vwell", help="net of the bridge's n-well")
+    parser.add_argument("--temperature", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
     arguments = parser.parse_args(argv)
     try:
         figures = {"pulse": pulse, "linearity": linearity, "rise": rise, "loop": loop}[arguments.bench](arguments)

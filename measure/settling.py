@@ -21,3 +21,20 @@ def time_to_level(time, current, start, level):
     if not reached:
         raise MeasurementError(f"the current never reaches {level * 1e6:.1f} uA after {start * 1e6:.2f} us")
     return reached[0] - start
+
+
+def rise_figures(time, current, start, level):
+    """Time from start after which the current magnitude stays at or above level to the end of the record,
+    the peak magnitude after start, and the magnitude at the end.
+
+    A spike that crosses the level and falls back does not end the rise.
+    """
+    after = time >= start
+    magnitude = np.abs(current)
+    if not np.any(magnitude[after] >= level):
+        raise MeasurementError(f"the current never reaches {level * 1e6:.1f} uA after {start * 1e6:.2f} us")
+    if magnitude[-1] < level:
+        raise MeasurementError(f"the current is below {level * 1e6:.1f} uA at the end of the record")
+    upward = [edge for edge in crossings(time, magnitude, level, 1) if edge >= start]
+    settled = upward[-1] if upward else start
+    return settled - start, float(magnitude[after].max()), float(magnitude[-1])

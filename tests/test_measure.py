@@ -8,8 +8,11 @@ from measure.linearity import inl_pct
 from measure.loop import phase_margin, worst
 from measure.post import main
 from measure.pulse import biphasic, function_error_pct, net_charge_pct
-from measure.settling import edge_time, time_to_level
-from measure.waveform import read_wrdata
+from measure.netlist import evaluate, read_deck, transistors
+from measure.post import clock_edges_missed
+from measure.settling import edge_time, rise_figures
+from measure.stress import SUBSTRATE_PNP_GAIN, junction_charge, node_voltages, peak_stress, saturation_current
+from measure.waveform import read_raw, read_wrdata
 
 CASES = Path(__file__).parent / "cases"
 
@@ -26,9 +29,12 @@ def as_wrdata(table, path):
 
 
 def pulse_folder(name, tmp_path):
+    """A pulse record from a case, with the electrode nodes at 0 V and a clock whose every edge was seen."""
     table = load(name)
     ela_elb = np.zeros((len(table), 2))
-    as_wrdata(np.column_stack([table[:, :2], ela_elb, table[:, 2:]]), tmp_path / "pulse.dat")
+    clock = 1.8 * (np.arange(len(table)) % 2)
+    seen = 1.8 * ((np.arange(len(table)) // 2) % 2)
+    as_wrdata(np.column_stack([table[:, :2], ela_elb, table[:, 2:], clock, seen]), tmp_path / "pulse.dat")
     return tmp_path
 
 
@@ -135,19 +141,40 @@ def test_rise_time_of_a_ramp():
     table = load("rise_ramp.csv")
     edge = edge_time(table[:, 0], table[:, 2], 0.9)
     assert edge == pytest.approx(10.0005e-6, rel=1e-9)
-    assert time_to_level(table[:, 0], table[:, 1], edge, 90e-6) == pytest.approx(1.7996e-6, rel=1e-6)
+    settled, peak, final = rise_figures(table[:, 0], table[:, 1], edge, 90e-6)
+    assert settled == pytest.approx(1.7996e-6, rel=1e-6)
+    assert peak == pytest.approx(100e-6) and final == pytest.approx(100e-6)
+
+
+def test_spike_before_a_slow_ramp_does_not_end_the_rise():
+    # a 112 uA spike crosses 90 uA 0.08 us after the edge, then the current falls to 40 uA and ramps to 100 uA,
+    # passing 90 uA for good at 10.301 + 3.7 * 50 / 60 us
+    table = load("rise_spike_ramp.csv")
+    edge = edge_time(table[:, 0], table[:, 2], 0.9)
+    settled, peak, final = rise_figures(table[:, 0], table[:, 1], edge, 90e-6)
+    assert settled == pytest.approx(10.301e-6 + 3.7e-6 * 50 / 60 - 10.0005e-6, rel=1e-6)
+    assert peak == pytest.approx(112e-6)
+    assert final == pytest.approx(100e-6)
 
 
 def test_rise_post(tmp_path, capsys):
-    as_wrdata(load("rise_ramp.csv"), tmp_path / "rise.dat")
+    as_wrdata(load("rise_spike_ramp.csv"), tmp_path / "rise.dat")
     assert main(["rise", "--folder", str(tmp_path)]) == 0
-    assert capsys.readouterr().out.strip() == "t90_us = 1.7996"
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["t90_us"]) == pytest.approx(3.38383, rel=1e-5)
+    assert float(printed["peak_ua"]) == pytest.approx(112.0)
 
 
 def test_current_that_never_arrives_fails():
     table = load("rise_ramp.csv")
     with pytest.raises(MeasurementError, match="never reaches"):
-        time_to_level(table[:, 0], table[:, 1] / 2, 10e-6, 90e-6)
+        rise_figures(table[:, 0], table[:, 1] / 2, 10e-6, 90e-6)
+
+
+def test_current_that_falls_back_fails():
+    table = load("rise_spike_ramp.csv")
+    with pytest.raises(MeasurementError, match="below 105.0 uA at the end"):
+        rise_figures(table[:, 0], table[:, 1], 10e-6, 105e-6)
 
 
 def test_control_without_edge_fails():
@@ -238,3 +265,122 @@ def test_loop_post_needs_every_record(tmp_path, capsys):
     (tmp_path / "run.log").write_text("loop_points = 2\n")
     assert main(["loop", "--folder", str(tmp_path)]) == 2
     assert "1 loop records where the deck reports 2" in capsys.readouterr().err
+
+
+# clock edges seen by the co-simulation
+
+def clock_record(extra_toggles=0):
+    time = np.arange(0, 40e-6, 0.25e-6)
+    clock = np.where((time % 1e-6) >= 0.5e-6, 1.8, 0.0)
+    edges = np.floor((time - 0.5e-6) / 1e-6) + 1
+    seen = 1.8 * ((np.clip(edges, 0, None) + extra_toggles * (time > 30e-6)) % 2)
+    return time, clock, seen
+
+
+def test_every_clock_edge_seen():
+    assert clock_edges_missed(*clock_record(), 15e-6) == 0
+
+
+def test_an_unknown_counted_as_an_edge_shows():
+    assert clock_edges_missed(*clock_record(extra_toggles=1), 15e-6) == -1
+
+
+def test_clock_record_without_edges_fails():
+    time = np.linspace(0, 40e-6, 50)
+    with pytest.raises(MeasurementError, match="no rising edge"):
+        clock_edges_missed(time, np.zeros_like(time), np.zeros_like(time), 15e-6)
+
+
+# device stress and substrate charge
+
+def stress_devices():
+    return transistors(read_deck(CASES / "stress_deck.sp"), "xchannel.xcore")
+
+
+def test_devices_of_a_nested_netlist():
+    devices = {device.name: device for device in stress_devices()}
+    assert sorted(devices) == ["xchannel.xcore.xfirst.xmn", "xchannel.xcore.xfirst.xmp",
+                               "xchannel.xcore.xsecond.xmn", "xchannel.xcore.xsecond.xmp"]
+    second = devices["xchannel.xcore.xsecond.xmp"]
+    assert (second.drain, second.gate, second.source, second.bulk) == (
+        "b", "xchannel.xcore.mid", "xchannel.xcore.xsecond.high", "xchannel.vwell")
+    assert second.rating == "5v" and devices["xchannel.xcore.xfirst.xmn"].rating == "1v8"
+
+
+def test_unknown_scope_fails():
+    with pytest.raises(MeasurementError, match="no instance xchannel.xother"):
+        transistors(read_deck(CASES / "stress_deck.sp"), "xchannel.xother")
+
+
+def stress_waves(mid_peak, high_peak, a_peak=1.8, b_peak=0.3):
+    time = np.linspace(0, 1e-6, 11)
+    ramp = np.linspace(0, 1, 11)
+    return time, {"v(vdd)": 1.8 + 0 * ramp, "v(a)": a_peak * ramp, "v(b)": b_peak * ramp,
+                  "v(xchannel.xcore.mid)": mid_peak * ramp, "v(xchannel.vwell)": 1.8 + 0 * ramp,
+                  "v(xchannel.xcore.xfirst.high)": high_peak * ramp, "v(xchannel.xcore.xsecond.high)": 1.8 + 0 * ramp}
+
+
+@pytest.mark.parametrize("a_peak, b_peak, expected, device, pair", [
+    (2.5, 0.3, 2.5, "xchannel.xcore.xfirst.xmn", "gs"),
+    (1.8, -1.2, 2.2, "xchannel.xcore.xsecond.xmn", "dg"),
+])
+def test_worst_thin_device_in_either_order(a_peak, b_peak, expected, device, pair):
+    # xfirst.xmn has a on its gate and mid on its drain, xsecond.xmn has mid on its gate and b on its drain
+    _, waves = stress_waves(1.0, 1.8, a_peak, b_peak)
+    worst = peak_stress(stress_devices(), node_voltages(waves))
+    assert worst["1v8"] == (pytest.approx(expected), device, pair)
+
+
+def test_thick_device_stress():
+    # xfirst.xmp: drain mid rising to 1 V, source rising to 4 V
+    _, waves = stress_waves(1.0, 4.0)
+    worst = peak_stress(stress_devices(), node_voltages(waves))
+    assert worst["5v"] == (pytest.approx(3.0), "xchannel.xcore.xfirst.xmp", "ds")
+
+
+def test_missing_node_fails():
+    _, waves = stress_waves(1.0, 1.8)
+    del waves["v(xchannel.xcore.mid)"]
+    with pytest.raises(MeasurementError, match="node xchannel.xcore.mid of xchannel.xcore.xfirst.xmn"):
+        peak_stress(stress_devices(), node_voltages(waves))
+
+
+def test_symbol_area_expression():
+    assert evaluate("'int((nf+1)/2) * W/nf * 0.29'", {"W": 10, "nf": 2}) == pytest.approx(1.45)
+    assert evaluate("2.9e+12p", {}) == pytest.approx(2.9)
+
+
+def test_junction_charge_of_a_known_forward_bias():
+    # xfirst.xmp: source 'high' held 0.3 V above the well for 1 us, drain (mid) below it. At 30 C the kit's
+    # jss 2.1483e-5 A/m2 and jsws 4.02e-12 A/m give, for as = 2 * 5 * 0.29 um2 and ps = 2 * 2 * 5.29 um,
+    # Is = 6.23e-17 + 8.506e-17 A, and exp(0.3 / (1.3632 * 0.026123)) - 1 = 4571
+    time = np.linspace(0, 1e-6, 101)
+    devices = [device for device in stress_devices() if device.name == "xchannel.xcore.xfirst.xmp"]
+    nets = {"xchannel.vwell": np.full_like(time, 1.8), "xchannel.xcore.xfirst.high": np.full_like(time, 2.1),
+            "xchannel.xcore.mid": np.zeros_like(time), "a": np.zeros_like(time), "0": np.zeros_like(time)}
+    expected = (2.1483e-5 * 2.9e-12 + 4.02e-12 * 21.16e-6) * np.expm1(0.3 / (1.3632 * 8.617333e-5 * 303.15)) * 1e-6
+    assert saturation_current(devices[0], "s", 303.15) == pytest.approx(2.1483e-5 * 2.9e-12 + 4.02e-12 * 21.16e-6)
+    assert junction_charge(devices, time, nets, "xchannel.vwell", 30.0) == pytest.approx(expected, rel=1e-6)
+    assert SUBSTRATE_PNP_GAIN == 16.6
+
+
+def test_junction_charge_without_a_well_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasurementError, match="no PMOS device has its bulk on xchannel.other"):
+        junction_charge(stress_devices(), time, {}, "xchannel.other", 27.0)
+
+
+def test_raw_record_that_is_not_binary_fails(tmp_path):
+    (tmp_path / "stress.raw").write_text("Title: x\nNo. Variables: 2\nNo. Points: 3\nValues:\n")
+    with pytest.raises(MeasurementError, match="not a binary raw file"):
+        read_raw(tmp_path / "stress.raw")
+
+
+def test_raw_record_cut_short_fails(tmp_path):
+    header = "Title: x\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n"
+    (tmp_path / "stress.raw").write_bytes(header.encode() + np.arange(4, dtype="<f8").tobytes())
+    with pytest.raises(MeasurementError, match="4 values where 2 variables of 3 points"):
+        read_raw(tmp_path / "stress.raw")
+    (tmp_path / "stress.raw").write_bytes(header.encode() + np.arange(6, dtype="<f8").tobytes())
+    time, waves = read_raw(tmp_path / "stress.raw")
+    assert list(waves["v(a)"]) == [1.0, 3.0, 5.0]

@@ -4,8 +4,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCERS := build/seq_pulse.vvp
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
+CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES := opamp_loop rgc_loop linearity droop supply rise compliance overdrive pulse_small_cdl
 
-.PHONY: all build netlist rtl pulse test pytest signoff clean
+.PHONY: all build netlist rtl pulse test pytest signoff crossings clean
 
 all: pulse
 
@@ -42,6 +44,14 @@ signoff: build
 test: build pytest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# each block's short benches once at the crossings of the specification's ranges, outside CI
+crossings: build
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
+	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim -j 1 --out build/crossings/$$0/$$1 benches/crossings.toml $$0 \
+	        --corner $$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
+	@grep -h '^row ' build/crossings/*.log | sort
 
 clean:
 	rm -rf build

@@ -1,0 +1,358 @@
+# device sizes, w is per finger
+set mirror_w 5
+set mirror_l 1
+set mirror_nf 1
+set mirror_pattern {D O O O A O O O O A O O O D}
+set cascode_w 5
+set cascode_l 1
+set cascode_nf 1
+
+set tail_w 2
+set tail_l 1
+set tail_units 2
+set pair_w 2
+set pair_l 2
+set pair_pattern {A B B A}
+set load_w 1
+set load_l 8
+set mc_w 5
+set mc_l 1
+set mc_nf 8
+set mk_w 5
+set mk_l 0.5
+set mk_nf 6
+set cc_w 10
+set cc_l 10
+
+set row_gap 0.6
+set hv_gap 2.0
+
+# geometry helpers, all in um
+snap internal
+
+proc um {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc via1 {x y} {
+    pad metal1 $x $y 0.32
+    pad metal2 $x $y 0.32
+    pad via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    pad metal2 $x $y 0.37
+    pad metal3 $x $y 0.37
+    pad via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    pad metal3 $x $y 0.4
+    pad metal4 $x $y 0.4
+    pad via3 $x $y 0.32
+}
+
+proc pin {name layer x y} {
+    global port_index
+    incr port_index
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port $name make $port_index
+}
+
+# kit devices, recorded by instance name
+proc device {type name x y args} {
+    global dev
+    box values 0 0 0 0
+    select clear
+    eval [list magic::gencell sky130::$type $name] $args
+    set def [instance list celldef $name]
+    lassign [cellname property $def FIXED_BBOX] fx1 fy1 fx2 fy2
+    set params [dict create w 1 l 1 nf 1]
+    foreach {key value} $args {
+        dict set params $key $value
+    }
+    set dev($name,type) $type
+    set dev($name,w) [dict get $params w]
+    set dev($name,l) [dict get $params l]
+    set dev($name,nf) [dict get $params nf]
+    set dev($name,fx) [expr {($fx2 - $fx1) / 400.0}]
+    set dev($name,fy) [expr {($fy2 - $fy1) / 400.0}]
+    set dev($name,x) [expr {-$fx1 / 200.0}]
+    set dev($name,y) [expr {-$fy1 / 200.0}]
+    shift_device $name [expr {$x - $dev($name,x)}] [expr {$y - $dev($name,y)}]
+    return $name
+}
+
+# move a placed device by dx, dy
+proc shift_device {name dx dy} {
+    global dev
+    select clear
+    select cell $name
+    set ix [um $dx]
+    set iy [um $dy]
+    if {$ix > 0} {move e $ix} elseif {$ix < 0} {move w [expr {-$ix}]}
+    if {$iy > 0} {move n $iy} elseif {$iy < 0} {move s [expr {-$iy}]}
+    select clear
+    set dev($name,x) [expr {$dev($name,x) + $ix / 200.0}]
+    set dev($name,y) [expr {$dev($name,y) + $iy / 200.0}]
+}
+
+proc pitch {name} {
+    global dev
+    return [expr {$dev($name,l) + 0.29}]
+}
+
+proc stripe_x {name k} {
+    global dev
+    return [expr {$dev($name,x) + ($k - $dev($name,nf) / 2.0) * [pitch $name]}]
+}
+
+proc finger_x {name k} {
+    global dev
+    return [expr {$dev($name,x) + ($k + 0.5 - $dev($name,nf) / 2.0) * [pitch $name]}]
+}
+
+# gate contact centre above (side 1) or below (side -1) the channel
+proc gate_y {name side} {
+    global dev
+    set offset 0.275
+    if {[string match *pfet* $dev($name,type)]} {set offset 0.32}
+    return [expr {$dev($name,y) + $side * ($dev($name,w) / 2.0 + $offset)}]
+}
+
+proc left {name} {
+    global dev
+    return [expr {$dev($name,x) - $dev($name,fx)}]
+}
+
+proc right {name} {
+    global dev
+    return [expr {$dev($name,x) + $dev($name,fx)}]
+}
+
+proc top {name} {
+    global dev
+    return [expr {$dev($name,y) + $dev($name,fy)}]
+}
+
+proc bottom {name} {
+    global dev
+    return [expr {$dev($name,y) - $dev($name,fy)}]
+}
+
+# place devices left to right with their guard rings shared, starting at x
+proc abut_row {x y specs} {
+    set names {}
+    foreach spec $specs {
+        set name [lindex $spec 1]
+        eval device [lrange $spec 0 1] 0 $y [lrange $spec 2 end]
+        shift_device $name [expr {$x - [left $name]}] 0
+        set x [right $name]
+        lappend names $name
+    }
+    return $names
+}
+
+# move a list of devices together
+proc shift_all {names dx dy} {
+    foreach name $names {
+        shift_device $name $dx $dy
+    }
+}
+
+# via from stripe k of a device to an m2 track at height y
+proc stripe_via {name k y} {
+    via1 [stripe_x $name $k] $y
+}
+
+# join the gate contacts of fingers on one side with metal1
+proc gate_strip {names side} {
+    global dev
+    set x1 1e9
+    set x2 -1e9
+    foreach name $names {
+        set half [expr {$dev($name,l) / 2.0 - 0.02}]
+        set x1 [expr {min($x1, [finger_x $name 0] - $half)}]
+        set x2 [expr {max($x2, [finger_x $name [expr {$dev($name,nf) - 1}]] + $half)}]
+    }
+    set y [gate_y [lindex $names 0] $side]
+    hwire metal1 $y $x1 $x2 0.23
+    return [list $x1 $x2]
+}
+
+# via on a gate contact, nudged off the channel to clear the stripe ends
+proc gate_via {name k side} {
+    set y [expr {[gate_y $name $side] + $side * 0.05}]
+    via1 [finger_x $name $k] $y
+    return $y
+}
+
+# tie the leftmost stripe to the device's own guard ring in local interconnect
+proc ring_tie {name {k 0} {side -1}} {
+    global dev
+    set x [stripe_x $name $k]
+    set ring [expr {$side < 0 ? [left $name] : [right $name]}]
+    hwire locali $dev($name,y) $ring $x 0.17
+}
+
+# gate of a dummy onto its own stripe k
+proc dummy_gate {name k side} {
+    global dev
+    set sx [stripe_x $name $k]
+    set gx [finger_x $name 0]
+    set inner [expr {$gx + ($sx < $gx ? -1 : 1) * ($dev($name,l) / 2.0 - 0.2)}]
+    set y0 [expr {$dev($name,y) + $side * ($dev($name,w) / 2.0 - 0.3)}]
+    set y1 [expr {[gate_y $name $side] + $side * 0.115}]
+    set outer [expr {$sx + ($sx < $gx ? -1 : 1) * 0.115}]
+    rect metal1 $outer $y0 $inner $y1
+}
+
+proc draw_mirror_n {} {
+    global port_index
+    set port_index 0
+    global mirror_w mirror_l mirror_nf mirror_pattern
+    global cascode_w cascode_l cascode_nf row_gap dev
+    load mirror_n -silent
+    set nfet sky130_fd_pr__nfet_01v8
+
+    # main row, MN1 and MO units between dummies
+    set specs {}
+    set count(A) 0
+    set count(O) 0
+    set count(D) 0
+    set prefix(A) MN1_
+    set prefix(O) MO_
+    set prefix(D) DUM_
+    set units {}
+    foreach kind $mirror_pattern {
+        incr count($kind)
+        set name $prefix($kind)$count($kind)
+        lappend specs [list $nfet $name w $mirror_w l $mirror_l nf $mirror_nf guard 1]
+        lappend units [list $name $kind]
+    }
+    set names [abut_row 0 0 $specs]
+    set width [expr {[right [lindex $names end]] - [left [lindex $names 0]]}]
+    shift_all $names [expr {-$width / 2.0}] 0
+    set x1 [left [lindex $names 0]]
+    set x2 [right [lindex $names end]]
+
+    # tracks over the main row
+    set y_vss -0.7
+    set y_x 0.0
+    set y_y 0.7
+    hwire metal2 $y_vss $x1 $x2
+    hwire metal2 $y_x $x1 $x2
+    hwire metal2 $y_y $x1 $x2
+
+    set active {}
+    foreach unit $units {
+        lassign $unit name kind
+        for {set k 0} {$k <= $mirror_nf} {incr k} {
+            if {$k % 2 == 0 || $kind eq "D"} {
+                stripe_via $name $k $y_vss
+            } elseif {$kind eq "A"} {
+                stripe_via $name $k $y_y
+            } else {
+                stripe_via $name $k $y_x
+            }
+        }
+        ring_tie $name
+        if {$kind eq "D"} {
+            dummy_gate $name 0 1
+        } else {
+            lappend active $name
+        }
+    }
+
+    # IIN on the gate strip of the active units
+    set first [lindex $active 0]
+    set last [lindex $active end]
+    gate_strip [list $first $last] 1
+    set x_mid [expr {($x1 + $x2) / 2.0}]
+
+    # cascode row below, MN3 units centred on the array
+    set y_casc [expr {-$dev($first,fy) - $row_gap - $cascode_w / 2.0 - 0.785}]
+    set cascodes [abut_row 0 $y_casc [list \
+        [list $nfet MN3_1 w $cascode_w l $cascode_l nf $cascode_nf guard 1] \
+        [list $nfet MN3_2 w $cascode_w l $cascode_l nf $cascode_nf guard 1]]]
+    set y_casc_fix [expr {-$dev($first,fy) - $row_gap - $dev(MN3_1,fy)}]
+    set cwidth [expr {[right MN3_2] - [left MN3_1]}]
+    shift_all $cascodes [expr {$x_mid - $cwidth / 2.0 - [left MN3_1]}] [expr {$y_casc_fix - $dev(MN3_1,y)}]
+    set c1 [left MN3_1]
+    set c2 [right MN3_2]
+    set y_cy [expr {$dev(MN3_1,y) - 0.35}]
+    set y_ciin [expr {$dev(MN3_1,y) + 0.35}]
+    hwire metal2 $y_cy $c1 $c2
+    hwire metal2 $y_ciin $c1 $c2
+    foreach name $cascodes {
+        for {set k 0} {$k <= $cascode_nf} {incr k} {
+            if {$k % 2 == 0} {
+                stripe_via $name $k $y_cy
+            } else {
+                stripe_via $name $k $y_ciin
+            }
+        }
+    }
+
+    # VCN on the lower gate strip of the cascodes
+    gate_strip $cascodes -1
+    set x_vcn [finger_x MN3_1 [expr {$cascode_nf - 1}]]
+    set x_vcn [expr {($x_vcn + [finger_x MN3_2 0]) / 2.0}]
+    set y_vcn [gate_via MN3_1 0 -1]
+    set x_vcn [finger_x MN3_1 0]
+    set y_vcn_pin [expr {[bottom MN3_1] - 0.6}]
+    vwire metal2 $x_vcn $y_vcn $y_vcn_pin
+    pad metal2 $x_vcn $y_vcn_pin 0.32
+
+    # IIN and Y down to the cascodes in metal3
+    set x_iin [finger_x MN3_2 0]
+    set y_gate [expr {[gate_y $first 1] + 0.05}]
+    via1 $x_iin $y_gate
+    via2 $x_iin $y_gate
+    set x_y [finger_x MN3_1 0]
+    set x_iin2 $x_iin
+    via2 $x_y $y_y
+    via2 $x_y $y_cy
+    vwire metal3 $x_y $y_cy $y_y 0.4
+    via2 $x_iin2 $y_ciin
+    vwire metal3 $x_iin $y_ciin $y_gate 0.4
+    if {$x_iin != $x_iin2} {
+        hwire metal3 $y_ciin $x_iin $x_iin2 0.4
+    }
+
+    # ports
+    pin VSS metal2 [expr {$x1 + 0.3}] $y_vss
+    pin X metal2 [expr {$x2 - 0.3}] $y_x
+    pin Y metal2 [expr {$x2 - 0.3}] $y_y
+    pin IIN metal3 $x_iin [expr {($y_gate + $y_ciin) / 2.0}]
+    pin VCN metal2 $x_vcn $y_vcn_pin
+}
+
+draw_mirror_n
+select top cell
+puts "mirror_n box [box values]"
+file mkdir build/layout
+gds write build/layout/mirror_n.gds
+quit -noprompt

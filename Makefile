@@ -45,3 +45,26 @@ test: build pytest signoff
 
 clean:
 	rm -rf build
+
+# layout of the output core, drawn by one Magic script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/core.gds build/layout/mirror_n.gds build/layout/rgc.gds
+
+.PHONY: layout lvs-netlist
+
+layout: $(LAYOUTS)
+
+# magic exits cleanly after a script error, so the output is checked instead
+$(LAYOUTS) &: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "$$gds not written, see build/layout/magic.log"; exit 1; }; done
+
+lvs-netlist: build/lvs/core.spice
+
+# leaf netlists joined as in spice/core.spice, without the estimated wire loads
+build/lvs/core.spice: spice/core.spice build/xschem/mirror_n.spice build/xschem/rgc.spice build/xschem/hbridge.spice
+	@mkdir -p $(@D)
+	cat build/xschem/mirror_n.spice build/xschem/rgc.spice build/xschem/hbridge.spice >$@
+	sed -n '/^\.subckt core /,/^\.ends/p' spice/core.spice | grep -v -i -e '^cwire_' -e '^\* estimated' -e '^$$' >>$@

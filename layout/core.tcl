@@ -26,6 +26,7 @@ set cc_l 10
 
 set row_gap 0.6
 set hv_gap 2.0
+set channel 5.0
 
 # geometry helpers, all in um
 snap internal
@@ -74,8 +75,9 @@ proc via3 {x y} {
 }
 
 proc pin {name layer x y} {
-    global port_index
+    global port_index pins current
     incr port_index
+    set pins($current,$name) [list $layer $x $y]
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
     port $name make $port_index
@@ -230,8 +232,9 @@ proc dummy_gate {name k side} {
 }
 
 proc draw_mirror_n {} {
-    global port_index
+    global port_index current
     set port_index 0
+    set current mirror_n
     global mirror_w mirror_l mirror_nf mirror_pattern
     global cascode_w cascode_l cascode_nf row_gap dev
     load mirror_n -silent
@@ -318,8 +321,6 @@ proc draw_mirror_n {} {
 
     # VCN on the lower gate strip of the cascodes
     gate_strip $cascodes -1
-    set x_vcn [finger_x MN3_1 [expr {$cascode_nf - 1}]]
-    set x_vcn [expr {($x_vcn + [finger_x MN3_2 0]) / 2.0}]
     set y_vcn [gate_via MN3_1 0 -1]
     set x_vcn [finger_x MN3_1 0]
     set y_vcn_pin [expr {[bottom MN3_1] - 0.6}]
@@ -332,15 +333,11 @@ proc draw_mirror_n {} {
     via1 $x_iin $y_gate
     via2 $x_iin $y_gate
     set x_y [finger_x MN3_1 0]
-    set x_iin2 $x_iin
     via2 $x_y $y_y
     via2 $x_y $y_cy
     vwire metal3 $x_y $y_cy $y_y 0.4
-    via2 $x_iin2 $y_ciin
+    via2 $x_iin $y_ciin
     vwire metal3 $x_iin $y_ciin $y_gate 0.4
-    if {$x_iin != $x_iin2} {
-        hwire metal3 $y_ciin $x_iin $x_iin2 0.4
-    }
 
     # ports
     pin VSS metal2 [expr {$x1 + 0.3}] $y_vss
@@ -362,7 +359,9 @@ proc ring_metal {names side} {
 proc draw_rgc {} {
     global tail_w tail_l tail_units pair_w pair_l pair_pattern load_w load_l
     global mc_w mc_l mc_nf mk_w mk_l mk_nf cc_w cc_l row_gap hv_gap dev port_index
+    global current mark
     set port_index 0
+    set current rgc
     load rgc -silent
     set pfet sky130_fd_pr__pfet_01v8
     set nfet sky130_fd_pr__nfet_01v8
@@ -526,6 +525,8 @@ proc draw_rgc {} {
     via2 $x_vss $y_vss
     vwire metal3 $x_vss [expr {$cc_top - 0.5}] $y_vss 0.4
 
+    set mark(rgc,vss_join) [list $x_vss [expr {$dev(MC,y) + 2.0}]]
+
     # ports
     pin VDD metal1 [expr {$x1 + 0.5}] $y_vdd
     pin VSS metal3 $x_vss [expr {$y_vss - 1.0}]
@@ -536,11 +537,107 @@ proc draw_rgc {} {
     pin SINK metal2 [expr {$x4 + 0.7}] $y_x
 }
 
+# a leaf placed with its own origin at x, y
+proc place {cell x y} {
+    global bbox offset
+    lassign $bbox($cell) x1 y1
+    box values [expr {$x1 + [um $x]}] [expr {$y1 + [um $y]}] [expr {$x1 + [um $x]}] [expr {$y1 + [um $y]}]
+    getcell $cell
+    set offset($cell) [list $x $y]
+}
+
+# a leaf's port position in the top cell
+proc at {cell name} {
+    global pins offset
+    lassign $pins($cell,$name) layer x y
+    lassign $offset($cell) dx dy
+    return [list $layer [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+# the leaf's port brought up as a port of the top cell, on the same metal
+proc top_pin {cell name} {
+    lassign [at $cell $name] layer x y
+    pad $layer $x $y [expr {$layer eq "metal1" ? 0.23 : 0.4}]
+    pin $name $layer $x $y
+}
+
+proc draw_core {} {
+    global bbox pins mark port_index current channel offset
+    set port_index 0
+    set current core
+    load core -silent
+
+    # mirror_n on the left, rgc to its right with X on one straight track
+    place mirror_n 0 0
+    set mirror_right [expr {[lindex $bbox(mirror_n) 2] / 200.0}]
+    set rgc_left [expr {[lindex $bbox(rgc) 0] / 200.0}]
+    set dx [expr {$mirror_right + $channel - $rgc_left}]
+    set dy [expr {[lindex $pins(mirror_n,X) 2] - [lindex $pins(rgc,X) 2]}]
+    place rgc $dx $dy
+
+    # channel between the leaves, from the mirror outwards: VSS, X and SENSE, Y
+    set x_vss [expr {$mirror_right + 1.0}]
+    set x_probe [expr {$mirror_right + 2.2}]
+    set x_y [expr {$mirror_right + 3.4}]
+
+    lassign [at mirror_n X] - x_mirror y_x
+    lassign [at rgc X] - x_rgc
+    hwire metal2 $y_x [expr {$x_mirror - 0.2}] [expr {$x_rgc + 0.2}]
+
+    lassign [at mirror_n Y] - x_mirror y_y
+    lassign [at rgc Y] - x_rgc y_bus
+    hwire metal2 $y_y [expr {$x_mirror - 0.2}] $x_y
+    via2 $x_y $y_y
+    vwire metal3 $x_y $y_y [expr {$y_bus + 0.2}] 0.4
+    hwire metal3 $y_bus [expr {$x_y - 0.2}] [expr {$x_rgc + 0.2}] 0.4
+
+    lassign [at mirror_n VSS] - x_left y_vss
+    lassign $mark(rgc,vss_join) x_join y_join
+    lassign $offset(rgc) ox oy
+    set x_join [expr {$x_join + $ox}]
+    set y_join [expr {$y_join + $oy}]
+    hwire metal2 $y_vss [expr {$mirror_right - 0.5}] $x_vss
+    via2 $x_vss $y_vss
+    vwire metal3 $x_vss $y_vss $y_join 0.4
+    via2 $x_vss $y_join
+    hwire metal2 $y_join $x_vss $x_join
+    via2 $x_join $y_join
+
+    # SENSE on metal4 beside X, where the loop probe joins them one level up
+    lassign [at rgc SENSE] - x_sense y_sense
+    set y_probe [expr {$y_x + 1.6}]
+    via3 $x_sense $y_sense
+    hwire metal4 $y_sense [expr {$x_probe - 0.2}] $x_sense 0.4
+    vwire metal4 $x_probe $y_probe [expr {$y_sense + 0.2}] 0.4
+    pad metal4 $x_probe $y_probe 0.4
+
+    # hbridge goes right of rgc, on the SINK track
+    lassign [at rgc SINK] - x_sink y_sink
+    set mark(core,hbridge) [list [expr {$x_sink + 2.0}] $y_sink]
+    draw_hbridge_site
+
+    # ports
+    pin X metal2 $x_probe $y_x
+    pin SENSE metal4 $x_probe $y_probe
+    pin VSS metal2 [expr {$x_vss - 0.5}] $y_vss
+    foreach name {VDD VBP} {
+        top_pin rgc $name
+    }
+    foreach name {IIN VCN} {
+        top_pin mirror_n $name
+    }
+}
+
+# hbridge is drawn next: a leaf placed at mark(core,hbridge) with SINK on its left
+proc draw_hbridge_site {} {
+}
+
 file mkdir build/layout
-foreach cell {mirror_n rgc} {
+foreach cell {mirror_n rgc core} {
     array unset dev
     draw_$cell
     select top cell
+    set bbox($cell) [box values]
     puts "$cell box [box values]"
     drc check
     drc catchup
@@ -549,6 +646,5 @@ foreach cell {mirror_n rgc} {
         puts "  $why: [llength $boxes] [lrange $boxes 0 1]"
     }
     gds write build/layout/$cell.gds
-    if {[info exists env(LAYOUT_DEBUG)]} {save $env(LAYOUT_DEBUG)/$cell}
 }
 quit -noprompt

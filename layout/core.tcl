@@ -1,0 +1,650 @@
+# device sizes, w is per finger
+set mirror_w 5
+set mirror_l 1
+set mirror_nf 1
+set mirror_pattern {D O O O A O O O O A O O O D}
+set cascode_w 5
+set cascode_l 1
+set cascode_nf 1
+
+set tail_w 4
+set tail_l 1
+set tail_units 2
+set pair_w 4
+set pair_l 2
+set pair_pattern {A B B A}
+set load_w 1
+set load_l 8
+set mc_w 5
+set mc_l 1
+set mc_nf 8
+set mk_w 5
+set mk_l 0.5
+set mk_nf 6
+set cc_w 10
+set cc_l 10
+
+set row_gap 0.6
+set hv_gap 2.0
+set channel 5.0
+
+# geometry helpers, all in um
+snap internal
+
+proc um {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc pad {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc via1 {x y} {
+    pad metal1 $x $y 0.32
+    pad metal2 $x $y 0.32
+    pad via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    pad metal2 $x $y 0.37
+    pad metal3 $x $y 0.37
+    pad via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    pad metal3 $x $y 0.4
+    pad metal4 $x $y 0.4
+    pad via3 $x $y 0.32
+}
+
+proc pin {name layer x y} {
+    global port_index pins current
+    incr port_index
+    set pins($current,$name) [list $layer $x $y]
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    port $name make $port_index
+}
+
+# kit devices, recorded by instance name
+proc device {type name x y args} {
+    global dev
+    box values 0 0 0 0
+    select clear
+    eval [list magic::gencell sky130::$type $name] $args
+    set def [instance list celldef $name]
+    lassign [cellname property $def FIXED_BBOX] fx1 fy1 fx2 fy2
+    set params [dict create w 1 l 1 nf 1]
+    foreach {key value} $args {
+        dict set params $key $value
+    }
+    set dev($name,type) $type
+    set dev($name,w) [dict get $params w]
+    set dev($name,l) [dict get $params l]
+    set dev($name,nf) [dict get $params nf]
+    set dev($name,fx) [expr {($fx2 - $fx1) / 400.0}]
+    set dev($name,fy) [expr {($fy2 - $fy1) / 400.0}]
+    set dev($name,x) [expr {-$fx1 / 200.0}]
+    set dev($name,y) [expr {-$fy1 / 200.0}]
+    shift_device $name [expr {$x - $dev($name,x)}] [expr {$y - $dev($name,y)}]
+    return $name
+}
+
+# move a placed device by dx, dy
+proc shift_device {name dx dy} {
+    global dev
+    select clear
+    select cell $name
+    set ix [um $dx]
+    set iy [um $dy]
+    if {$ix > 0} {move e $ix} elseif {$ix < 0} {move w [expr {-$ix}]}
+    if {$iy > 0} {move n $iy} elseif {$iy < 0} {move s [expr {-$iy}]}
+    select clear
+    set dev($name,x) [expr {$dev($name,x) + $ix / 200.0}]
+    set dev($name,y) [expr {$dev($name,y) + $iy / 200.0}]
+}
+
+proc pitch {name} {
+    global dev
+    return [expr {$dev($name,l) + 0.29}]
+}
+
+proc stripe_x {name k} {
+    global dev
+    return [expr {$dev($name,x) + ($k - $dev($name,nf) / 2.0) * [pitch $name]}]
+}
+
+proc finger_x {name k} {
+    global dev
+    return [expr {$dev($name,x) + ($k + 0.5 - $dev($name,nf) / 2.0) * [pitch $name]}]
+}
+
+# gate contact centre above (side 1) or below (side -1) the channel
+proc gate_y {name side} {
+    global dev
+    set offset 0.275
+    if {[string match *pfet* $dev($name,type)]} {set offset 0.32}
+    return [expr {$dev($name,y) + $side * ($dev($name,w) / 2.0 + $offset)}]
+}
+
+proc left {name} {
+    global dev
+    return [expr {$dev($name,x) - $dev($name,fx)}]
+}
+
+proc right {name} {
+    global dev
+    return [expr {$dev($name,x) + $dev($name,fx)}]
+}
+
+proc top {name} {
+    global dev
+    return [expr {$dev($name,y) + $dev($name,fy)}]
+}
+
+proc bottom {name} {
+    global dev
+    return [expr {$dev($name,y) - $dev($name,fy)}]
+}
+
+# place devices left to right with their guard rings shared, starting at x
+proc abut_row {x y specs} {
+    set names {}
+    foreach spec $specs {
+        set name [lindex $spec 1]
+        eval device [lrange $spec 0 1] 0 $y [lrange $spec 2 end]
+        shift_device $name [expr {$x - [left $name]}] 0
+        set x [right $name]
+        lappend names $name
+    }
+    return $names
+}
+
+# move a list of devices together
+proc shift_all {names dx dy} {
+    foreach name $names {
+        shift_device $name $dx $dy
+    }
+}
+
+# via from stripe k of a device to an m2 track at height y
+proc stripe_via {name k y} {
+    via1 [stripe_x $name $k] $y
+}
+
+# join the gate contacts of fingers on one side with metal1
+proc gate_strip {names side} {
+    global dev
+    set x1 1e9
+    set x2 -1e9
+    foreach name $names {
+        set half [expr {$dev($name,l) / 2.0 - 0.02}]
+        set x1 [expr {min($x1, [finger_x $name 0] - $half)}]
+        set x2 [expr {max($x2, [finger_x $name [expr {$dev($name,nf) - 1}]] + $half)}]
+    }
+    set y [gate_y [lindex $names 0] $side]
+    hwire metal1 $y $x1 $x2 0.23
+    return [list $x1 $x2]
+}
+
+# via on a gate contact, nudged off the channel to clear the stripe ends
+proc gate_via {name k side} {
+    set y [expr {[gate_y $name $side] + $side * 0.05}]
+    via1 [finger_x $name $k] $y
+    return $y
+}
+
+# tie the leftmost stripe to the device's own guard ring in local interconnect
+proc ring_tie {name {k 0} {side -1}} {
+    global dev
+    set x [stripe_x $name $k]
+    set ring [expr {$side < 0 ? [left $name] : [right $name]}]
+    hwire locali $dev($name,y) $ring $x 0.17
+}
+
+# gate of a dummy onto its own stripe k
+proc dummy_gate {name k side} {
+    global dev
+    set sx [stripe_x $name $k]
+    set gx [finger_x $name 0]
+    set inner [expr {$gx + ($sx < $gx ? -1 : 1) * ($dev($name,l) / 2.0 - 0.2)}]
+    set y0 [expr {$dev($name,y) + $side * ($dev($name,w) / 2.0 - 0.3)}]
+    set y1 [expr {[gate_y $name $side] + $side * 0.115}]
+    set outer [expr {$sx + ($sx < $gx ? -1 : 1) * 0.115}]
+    rect metal1 $outer $y0 $inner $y1
+}
+
+proc draw_mirror_n {} {
+    global port_index current
+    set port_index 0
+    set current mirror_n
+    global mirror_w mirror_l mirror_nf mirror_pattern
+    global cascode_w cascode_l cascode_nf row_gap dev
+    load mirror_n -silent
+    set nfet sky130_fd_pr__nfet_01v8
+
+    # main row, MN1 and MO units between dummies
+    set specs {}
+    set count(A) 0
+    set count(O) 0
+    set count(D) 0
+    set prefix(A) MN1_
+    set prefix(O) MO_
+    set prefix(D) DUM_
+    set units {}
+    foreach kind $mirror_pattern {
+        incr count($kind)
+        set name $prefix($kind)$count($kind)
+        lappend specs [list $nfet $name w $mirror_w l $mirror_l nf $mirror_nf guard 1]
+        lappend units [list $name $kind]
+    }
+    set names [abut_row 0 0 $specs]
+    set width [expr {[right [lindex $names end]] - [left [lindex $names 0]]}]
+    shift_all $names [expr {-$width / 2.0}] 0
+    set x1 [left [lindex $names 0]]
+    set x2 [right [lindex $names end]]
+
+    # tracks over the main row
+    set y_vss -0.7
+    set y_x 0.0
+    set y_y 0.7
+    hwire metal2 $y_vss $x1 $x2
+    hwire metal2 $y_x $x1 $x2
+    hwire metal2 $y_y $x1 $x2
+
+    set active {}
+    foreach unit $units {
+        lassign $unit name kind
+        for {set k 0} {$k <= $mirror_nf} {incr k} {
+            if {$k % 2 == 0 || $kind eq "D"} {
+                stripe_via $name $k $y_vss
+            } elseif {$kind eq "A"} {
+                stripe_via $name $k $y_y
+            } else {
+                stripe_via $name $k $y_x
+            }
+        }
+        ring_tie $name
+        if {$kind eq "D"} {
+            dummy_gate $name 0 1
+        } else {
+            lappend active $name
+        }
+    }
+
+    # IIN on the gate strip of the active units
+    set first [lindex $active 0]
+    set last [lindex $active end]
+    gate_strip [list $first $last] 1
+    set x_mid [expr {($x1 + $x2) / 2.0}]
+
+    # cascode row below, MN3 units centred on the array
+    set y_casc [expr {-$dev($first,fy) - $row_gap - $cascode_w / 2.0 - 0.785}]
+    set cascodes [abut_row 0 $y_casc [list \
+        [list $nfet MN3_1 w $cascode_w l $cascode_l nf $cascode_nf guard 1] \
+        [list $nfet MN3_2 w $cascode_w l $cascode_l nf $cascode_nf guard 1]]]
+    set y_casc_fix [expr {-$dev($first,fy) - $row_gap - $dev(MN3_1,fy)}]
+    set cwidth [expr {[right MN3_2] - [left MN3_1]}]
+    shift_all $cascodes [expr {$x_mid - $cwidth / 2.0 - [left MN3_1]}] [expr {$y_casc_fix - $dev(MN3_1,y)}]
+    set c1 [left MN3_1]
+    set c2 [right MN3_2]
+    set y_cy [expr {$dev(MN3_1,y) - 0.35}]
+    set y_ciin [expr {$dev(MN3_1,y) + 0.35}]
+    hwire metal2 $y_cy $c1 $c2
+    hwire metal2 $y_ciin $c1 $c2
+    foreach name $cascodes {
+        for {set k 0} {$k <= $cascode_nf} {incr k} {
+            if {$k % 2 == 0} {
+                stripe_via $name $k $y_cy
+            } else {
+                stripe_via $name $k $y_ciin
+            }
+        }
+    }
+
+    # VCN on the lower gate strip of the cascodes
+    gate_strip $cascodes -1
+    set y_vcn [gate_via MN3_1 0 -1]
+    set x_vcn [finger_x MN3_1 0]
+    set y_vcn_pin [expr {[bottom MN3_1] - 0.6}]
+    vwire metal2 $x_vcn $y_vcn $y_vcn_pin
+    pad metal2 $x_vcn $y_vcn_pin 0.32
+
+    # IIN and Y down to the cascodes in metal3
+    set x_iin [finger_x MN3_2 0]
+    set y_gate [expr {[gate_y $first 1] + 0.05}]
+    via1 $x_iin $y_gate
+    via2 $x_iin $y_gate
+    set x_y [finger_x MN3_1 0]
+    via2 $x_y $y_y
+    via2 $x_y $y_cy
+    vwire metal3 $x_y $y_cy $y_y 0.4
+    via2 $x_iin $y_ciin
+    vwire metal3 $x_iin $y_ciin $y_gate 0.4
+
+    # ports
+    pin VSS metal2 [expr {$x1 + 0.3}] $y_vss
+    pin X metal2 [expr {$x2 - 0.3}] $y_x
+    pin Y metal2 [expr {$x2 - 0.3}] $y_y
+    pin IIN metal3 $x_iin [expr {($y_gate + $y_ciin) / 2.0}]
+    pin VCN metal2 $x_vcn $y_vcn_pin
+}
+
+# metal1 over an abutted row's guard ring, which the generator leaves open at every seam
+proc ring_metal {names side} {
+    global dev
+    set first [lindex $names 0]
+    set y [expr {$dev($first,y) + $side * $dev($first,fy)}]
+    hwire metal1 $y [expr {[left $first] + 0.1}] [expr {[right [lindex $names end]] - 0.1}] 0.23
+    return $y
+}
+
+proc draw_rgc {} {
+    global tail_w tail_l tail_units pair_w pair_l pair_pattern load_w load_l
+    global mc_w mc_l mc_nf mk_w mk_l mk_nf cc_w cc_l row_gap hv_gap dev port_index
+    global current mark
+    set port_index 0
+    set current rgc
+    load rgc -silent
+    set pfet sky130_fd_pr__pfet_01v8
+    set nfet sky130_fd_pr__nfet_01v8
+
+    # A2 input pair between the tail halves, one ring
+    set unit_w [expr {double($pair_w) / [llength $pair_pattern] * 2}]
+    set tail_unit_w [expr {double($tail_w) / $tail_units}]
+    if {$tail_unit_w != $unit_w} {
+        error "tail and pair units share one ring, so their widths must match"
+    }
+    set specs {}
+    set tails {}
+    for {set i 1} {$i <= $tail_units / 2} {incr i} {
+        lappend specs [list $pfet MT_$i w $tail_unit_w l $tail_l nf 1 guard 1 viagt 60]
+        lappend tails MT_$i
+    }
+    set count(A) 0
+    set count(B) 0
+    set pairs {}
+    foreach kind $pair_pattern {
+        incr count($kind)
+        set name [expr {$kind eq "A" ? "MP1" : "MP2"}]_$count($kind)
+        lappend specs [list $pfet $name w $unit_w l $pair_l nf 1 guard 1 viagt 60]
+        lappend pairs [list $name $kind]
+    }
+    for {set i [expr {$tail_units / 2 + 1}]} {$i <= $tail_units} {incr i} {
+        lappend specs [list $pfet MT_$i w $tail_unit_w l $tail_l nf 1 guard 1 viagt 60]
+        lappend tails MT_$i
+    }
+    set prow [abut_row 0 0 $specs]
+    set x1 [left [lindex $prow 0]]
+    set x2 [right [lindex $prow end]]
+    set y_vdd [ring_metal $prow 1]
+
+    set y_tail -0.55
+    set y_gate 0.0
+    set y_diode 0.55
+    foreach y [list $y_tail $y_gate $y_diode] {
+        hwire metal2 $y $x1 $x2
+    }
+    foreach name $tails {
+        ring_tie $name
+        stripe_via $name 1 $y_tail
+    }
+    foreach pair $pairs {
+        lassign $pair name kind
+        stripe_via $name 0 $y_tail
+        stripe_via $name 1 [expr {$kind eq "A" ? $y_gate : $y_diode}]
+    }
+
+    # gate buses above the ring: VBP, SENSE, Y
+    set y_vbp [expr {$y_vdd + 0.9}]
+    set y_sense [expr {$y_vdd + 1.7}]
+    set y_y [expr {$y_vdd + 2.5}]
+    set x_pin [expr {$x1 - 1.0}]
+    set stubs {}
+    foreach name $tails {
+        lappend stubs [list $name $y_vbp]
+    }
+    set ynames {}
+    foreach pair $pairs {
+        lassign $pair name kind
+        if {$kind eq "A"} {
+            lappend stubs [list $name $y_sense]
+        } else {
+            lappend ynames $name
+        }
+    }
+    gate_strip $ynames 1
+    lappend stubs [list [lindex $ynames 0] $y_y]
+    foreach stub $stubs {
+        lassign $stub name y_bus
+        set x [finger_x $name 0]
+        set y0 [gate_via $name 0 1]
+        vwire metal2 $x $y0 $y_bus
+        via2 $x $y_bus
+    }
+    set x_bus_end [expr {max([finger_x [lindex $tails end] 0], [finger_x [lindex $pairs end 0] 0])}]
+    foreach y [list $y_vbp $y_sense $y_y] {
+        hwire metal3 $y $x_pin $x_bus_end 0.4
+    }
+
+    # A2 mirror load below the pair
+    set y_load [expr {[bottom [lindex $prow 0]] - $row_gap - $load_w / 2.0 - 0.785}]
+    set nrow [abut_row $x1 $y_load [list \
+        [list $nfet MN1 w $load_w l $load_l nf 1 guard 1 viagb 60] \
+        [list $nfet MN2 w $load_w l $load_l nf 1 guard 1 viagb 60]]]
+    set y_shift [expr {[bottom [lindex $prow 0]] - $row_gap - [top MN1]}]
+    shift_all $nrow 0 $y_shift
+    set y_load $dev(MN1,y)
+    set y_vss [ring_metal $nrow -1]
+    ring_tie MN1
+    ring_tie MN2
+    dummy_gate MN1 1 1
+    gate_strip $nrow 1
+    hwire metal2 $y_load [finger_x [lindex $pairs 0 0] 0] [stripe_x MN2 1]
+    stripe_via MN2 1 $y_load
+
+    # MC and MK, the 5 V device in its own ring past the thick-oxide spacing
+    set x_vdd [left [lindex $prow end]]
+    set y_row [expr {[bottom MN1] - $row_gap}]
+    device sky130_fd_pr__nfet_g5v0d10v5 MK $x_vdd 0 w $mk_w l $mk_l nf $mk_nf guard 1
+    shift_device MK 0 [expr {$y_row - [top MK]}]
+    device sky130_fd_pr__nfet_01v8_lvt MC 0 0 w $mc_w l $mc_l nf $mc_nf guard 1
+    shift_device MC [expr {[left MK] - $hv_gap - [right MC]}] [expr {$dev(MK,y) - $dev(MC,y)}]
+    set y_x [expr {$dev(MC,y) - 1.0}]
+    set y_kd [expr {$dev(MC,y) + 1.0}]
+    set x3 [expr {min([left MC], $x1)}]
+    set x4 [expr {max([right MK], $x2)}]
+    hwire metal2 $y_x [expr {$x3 - 1.0}] [stripe_x MC $mc_nf]
+    hwire metal2 $y_kd [stripe_x MC 1] [stripe_x MK [expr {$mk_nf - 1}]]
+    hwire metal2 $y_x [stripe_x MK 0] [expr {$x4 + 1.0}]
+    for {set k 0} {$k <= $mc_nf} {incr k} {
+        stripe_via MC $k [expr {$k % 2 ? $y_kd : $y_x}]
+    }
+    for {set k 0} {$k <= $mk_nf} {incr k} {
+        stripe_via MK $k [expr {$k % 2 ? $y_kd : $y_x}]
+    }
+    gate_strip MC 1
+    gate_strip MK 1
+
+    # compensation capacitor under MC
+    device sky130_fd_pr__cap_mim_m3_1 CC 0 0 w $cc_w l $cc_l
+    lassign [cellname property [instance list celldef CC] FIXED_BBOX] fx1 fy1 fx2 fy2
+    set cc_left [expr {$dev(CC,x) + $fx1 / 200.0}]
+    set cc_top [expr {$dev(CC,y) + $fy2 / 200.0}]
+    shift_device CC [expr {$x3 - $cc_left}] [expr {[bottom MC] - 2.5 - $cc_top}]
+    set cc_top [expr {$dev(CC,y) + $fy2 / 200.0}]
+
+    # GATE from the pair down to MN2, MC and the capacitor top plate
+    set x_gate [finger_x [lindex $pairs 0 0] 0]
+    set y_mc_gate [expr {[gate_y MC 1] + 0.05}]
+    set y_via3 [expr {$cc_top + 1.6}]
+    via2 $x_gate $y_gate
+    via2 $x_gate $y_load
+    via1 $x_gate $y_mc_gate
+    via2 $x_gate $y_mc_gate
+    vwire metal3 $x_gate $y_via3 $y_gate 0.4
+    via3 $x_gate $y_via3
+    vwire metal4 $x_gate [expr {$dev(CC,y)}] $y_via3 0.4
+
+    # DIODE from MP2 down to the load gates
+    set x_diode [finger_x [lindex $ynames 0] 0]
+    set y_load_gate [expr {[gate_y MN1 1] + 0.05}]
+    via1 $x_diode $y_load_gate
+    via2 $x_diode $y_load_gate
+    via2 $x_diode $y_diode
+    vwire metal3 $x_diode $y_load_gate $y_diode 0.4
+
+    # VDD from the pair's ring to the MK gates
+    set y_mk_gate [expr {[gate_y MK 1] + 0.05}]
+    via1 $x_vdd $y_vdd
+    via2 $x_vdd $y_vdd
+    via1 $x_vdd $y_mk_gate
+    via2 $x_vdd $y_mk_gate
+    vwire metal3 $x_vdd $y_mk_gate $y_vdd 0.4
+
+    # VSS from the load's ring to the capacitor bottom plate
+    set x_vss [expr {$x3 + 1.0}]
+    via1 $x_vss $y_vss
+    via2 $x_vss $y_vss
+    vwire metal3 $x_vss [expr {$cc_top - 0.5}] $y_vss 0.4
+
+    set mark(rgc,vss_join) [list $x_vss [expr {$dev(MC,y) + 2.0}]]
+
+    # ports
+    pin VDD metal1 [expr {$x1 + 0.5}] $y_vdd
+    pin VSS metal3 $x_vss [expr {$y_vss - 1.0}]
+    pin VBP metal3 [expr {$x_pin + 0.3}] $y_vbp
+    pin SENSE metal3 [expr {$x_pin + 0.3}] $y_sense
+    pin Y metal3 [expr {$x_pin + 0.3}] $y_y
+    pin X metal2 [expr {$x3 - 0.7}] $y_x
+    pin SINK metal2 [expr {$x4 + 0.7}] $y_x
+}
+
+# a leaf placed with its own origin at x, y
+proc place {cell x y} {
+    global bbox offset
+    lassign $bbox($cell) x1 y1
+    box values [expr {$x1 + [um $x]}] [expr {$y1 + [um $y]}] [expr {$x1 + [um $x]}] [expr {$y1 + [um $y]}]
+    getcell $cell
+    set offset($cell) [list $x $y]
+}
+
+# a leaf's port position in the top cell
+proc at {cell name} {
+    global pins offset
+    lassign $pins($cell,$name) layer x y
+    lassign $offset($cell) dx dy
+    return [list $layer [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+# the leaf's port brought up as a port of the top cell, on the same metal
+proc top_pin {cell name} {
+    lassign [at $cell $name] layer x y
+    pad $layer $x $y [expr {$layer eq "metal1" ? 0.23 : 0.4}]
+    pin $name $layer $x $y
+}
+
+proc draw_core {} {
+    global bbox pins mark port_index current channel offset
+    set port_index 0
+    set current core
+    load core -silent
+
+    # mirror_n on the left, rgc to its right with X on one straight track
+    place mirror_n 0 0
+    set mirror_right [expr {[lindex $bbox(mirror_n) 2] / 200.0}]
+    set rgc_left [expr {[lindex $bbox(rgc) 0] / 200.0}]
+    set dx [expr {$mirror_right + $channel - $rgc_left}]
+    set dy [expr {[lindex $pins(mirror_n,X) 2] - [lindex $pins(rgc,X) 2]}]
+    place rgc $dx $dy
+
+    # channel between the leaves, from the mirror outwards: VSS, X and SENSE, Y
+    set x_vss [expr {$mirror_right + 1.0}]
+    set x_probe [expr {$mirror_right + 2.2}]
+    set x_y [expr {$mirror_right + 3.4}]
+
+    lassign [at mirror_n X] - x_mirror y_x
+    lassign [at rgc X] - x_rgc
+    hwire metal2 $y_x [expr {$x_mirror - 0.2}] [expr {$x_rgc + 0.2}]
+
+    lassign [at mirror_n Y] - x_mirror y_y
+    lassign [at rgc Y] - x_rgc y_bus
+    hwire metal2 $y_y [expr {$x_mirror - 0.2}] $x_y
+    via2 $x_y $y_y
+    vwire metal3 $x_y $y_y [expr {$y_bus + 0.2}] 0.4
+    hwire metal3 $y_bus [expr {$x_y - 0.2}] [expr {$x_rgc + 0.2}] 0.4
+
+    lassign [at mirror_n VSS] - x_left y_vss
+    lassign $mark(rgc,vss_join) x_join y_join
+    lassign $offset(rgc) ox oy
+    set x_join [expr {$x_join + $ox}]
+    set y_join [expr {$y_join + $oy}]
+    hwire metal2 $y_vss [expr {$mirror_right - 0.5}] $x_vss
+    via2 $x_vss $y_vss
+    vwire metal3 $x_vss $y_vss $y_join 0.4
+    via2 $x_vss $y_join
+    hwire metal2 $y_join $x_vss $x_join
+    via2 $x_join $y_join
+
+    # SENSE on metal4 beside X, where the loop probe joins them one level up
+    lassign [at rgc SENSE] - x_sense y_sense
+    set y_probe [expr {$y_x + 1.6}]
+    via3 $x_sense $y_sense
+    hwire metal4 $y_sense [expr {$x_probe - 0.2}] $x_sense 0.4
+    vwire metal4 $x_probe $y_probe [expr {$y_sense + 0.2}] 0.4
+    pad metal4 $x_probe $y_probe 0.4
+
+    # hbridge goes right of rgc, on the SINK track
+    lassign [at rgc SINK] - x_sink y_sink
+    set mark(core,hbridge) [list [expr {$x_sink + 2.0}] $y_sink]
+    draw_hbridge_site
+
+    # ports
+    pin X metal2 $x_probe $y_x
+    pin SENSE metal4 $x_probe $y_probe
+    pin VSS metal2 [expr {$x_vss - 0.5}] $y_vss
+    foreach name {VDD VBP} {
+        top_pin rgc $name
+    }
+    foreach name {IIN VCN} {
+        top_pin mirror_n $name
+    }
+}
+
+# hbridge is drawn next: a leaf placed at mark(core,hbridge) with SINK on its left
+proc draw_hbridge_site {} {
+}
+
+file mkdir build/layout
+foreach cell {mirror_n rgc core} {
+    array unset dev
+    draw_$cell
+    select top cell
+    set bbox($cell) [box values]
+    puts "$cell box [box values]"
+    drc check
+    drc catchup
+    puts "$cell drc [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "  $why: [llength $boxes] [lrange $boxes 0 1]"
+    }
+    gds write build/layout/$cell.gds
+}
+quit -noprompt

@@ -24,7 +24,7 @@ N 120 290 120 260 {lab=GATE}
 N 80 320 40 320 {lab=DIODE}
 N 120 350 120 380 {lab=VSS}
 N 120 320 160 320 {lab=VSS}
-N 480 290 480 260 {lab=SINK}
+N 480 290 480 260 {lab=KD}
 N 440 320 400 320 {lab=GATE}
 N 480 350 480 380 {lab=X}
 N 480 320 520 320 {lab=VSS}
@@ -81,7 +81,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 320 0 0 {name=MC L=1 W=40 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 480 260 0 1 {name=l21 sig_type=std_logic lab=SINK}
+C {lab_pin.sym} 480 260 0 1 {name=l21 sig_type=std_logic lab=KD}
 C {lab_pin.sym} 400 320 0 0 {name=l22 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 480 380 0 1 {name=l23 sig_type=std_logic lab=X}
 C {lab_pin.sym} 520 320 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -95,3 +95,15 @@ T {L=8 for gain, A2 about 48 dB, mirror pole near 8 MHz} 1250 60 0 0 0.2 0.2 {}
 T {matched to XMN1} 170 280 0 0 0.2 0.2 {}
 T {lvt, Vdsat 0.12 to 0.15 V at 100 uA so SINK can fall to 0.5 V, L=1 for gm ro near 80} 530 280 0 0 0.2 0.2 {}
 T {about 0.2 pF, crossover near 3.5 MHz with 75 degrees of margin} 850 280 0 0 0.2 0.2 {}
+N 1200 290 1200 260 {lab=SINK}
+N 1160 320 1120 320 {lab=VDD}
+N 1200 350 1200 380 {lab=KD}
+N 1200 320 1240 320 {lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1180 320 0 0 {name=MK L=0.5 W=30 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1200 260 0 1 {name=l27 sig_type=std_logic lab=SINK}
+C {lab_pin.sym} 1120 320 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1200 380 0 1 {name=l29 sig_type=std_logic lab=KD}
+C {lab_pin.sym} 1240 320 0 1 {name=l30 sig_type=std_logic lab=VSS}

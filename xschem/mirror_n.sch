@@ -65,7 +65,7 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=IIN}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VCN}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=X}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=Y}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MN1_1 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MN1_1 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 120 40 0 1 {name=l1 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 40 100 0 0 {name=l2 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 120 160 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 100 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MN1_2 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 460 100 0 0 {name=MN1_2 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1200 40 0 1 {name=l13 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 1120 100 0 0 {name=l14 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1200 160 0 1 {name=l15 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 1240 100 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 320 0 0 {name=MO_1 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 320 0 0 {name=MO_1 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 120 260 0 1 {name=l17 sig_type=std_logic lab=X}
 C {lab_pin.sym} 40 320 0 0 {name=l18 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 120 380 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 320 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 320 0 0 {name=MO_2 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 460 320 0 0 {name=MO_2 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -113,7 +113,7 @@ C {lab_pin.sym} 480 260 0 1 {name=l21 sig_type=std_logic lab=X}
 C {lab_pin.sym} 400 320 0 0 {name=l22 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 480 380 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 320 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 820 320 0 0 {name=MO_3 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 820 320 0 0 {name=MO_3 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 840 260 0 1 {name=l25 sig_type=std_logic lab=X}
 C {lab_pin.sym} 760 320 0 0 {name=l26 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 840 380 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 320 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 320 0 0 {name=MO_4 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1180 320 0 0 {name=MO_4 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1200 260 0 1 {name=l29 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1120 320 0 0 {name=l30 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 1200 380 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 320 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 540 0 0 {name=MO_5 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 540 0 0 {name=MO_5 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -137,7 +137,7 @@ C {lab_pin.sym} 120 480 0 1 {name=l33 sig_type=std_logic lab=X}
 C {lab_pin.sym} 40 540 0 0 {name=l34 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 120 600 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 540 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 540 0 0 {name=MO_6 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 460 540 0 0 {name=MO_6 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 480 480 0 1 {name=l37 sig_type=std_logic lab=X}
 C {lab_pin.sym} 400 540 0 0 {name=l38 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 480 600 0 1 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 540 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 820 540 0 0 {name=MO_7 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 820 540 0 0 {name=MO_7 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 840 480 0 1 {name=l41 sig_type=std_logic lab=X}
 C {lab_pin.sym} 760 540 0 0 {name=l42 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 840 600 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 540 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1180 540 0 0 {name=MO_8 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1180 540 0 0 {name=MO_8 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -161,7 +161,7 @@ C {lab_pin.sym} 1200 480 0 1 {name=l45 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1120 540 0 0 {name=l46 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 1200 600 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 540 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MO_9 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 760 0 0 {name=MO_9 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 120 700 0 1 {name=l49 sig_type=std_logic lab=X}
 C {lab_pin.sym} 40 760 0 0 {name=l50 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 120 820 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 760 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 760 0 0 {name=MO_10 L=1 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 460 760 0 0 {name=MO_10 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -24,7 +24,7 @@ C {iopin.sym} -200 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=IIN}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=VCP}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=IOUT}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MP1 L=2 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 100 0 0 {name=MP1 L=8 W=80 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 480 160 0 1 {name=l5 sig_type=std_logic lab=IIN}
 C {lab_pin.sym} 400 100 0 0 {name=l6 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 480 40 0 1 {name=l7 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 520 100 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 100 0 0 {name=MP2 L=2 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 100 0 0 {name=MP2 L=8 W=80 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -95,7 +95,7 @@ C {lab_pin.sym} 480 160 0 1 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 400 100 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 480 40 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 100 0 1 {name=l8 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 100 0 0 {name=M1 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 820 100 0 0 {name=M1 L=8 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 840 160 0 1 {name=l9 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 760 100 0 0 {name=l10 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 840 40 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 880 100 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 100 0 0 {name=M2 L=2 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 100 0 0 {name=M2 L=8 W=32 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1200 160 0 1 {name=l13 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1120 100 0 0 {name=l14 sig_type=std_logic lab=VIN}
 C {lab_pin.sym} 1200 40 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1240 100 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 320 0 0 {name=M3 L=4 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 320 0 0 {name=M3 L=8 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 120 260 0 1 {name=l17 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 40 320 0 0 {name=l18 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 120 380 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 320 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 320 0 0 {name=M4 L=4 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 320 0 0 {name=M4 L=8 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 480 260 0 1 {name=l21 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 400 320 0 0 {name=l22 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 480 380 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 320 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 320 0 0 {name=M6a L=4 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 320 0 0 {name=M6a L=8 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 840 260 0 1 {name=l25 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 760 320 0 0 {name=l26 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 840 380 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 320 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 320 0 0 {name=M6b L=4 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 320 0 0 {name=M6b L=8 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1200 260 0 1 {name=l29 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1120 320 0 0 {name=l30 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1200 380 0 1 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 320 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 540 0 0 {name=M6c L=4 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 540 0 0 {name=M6c L=8 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 120 480 0 1 {name=l33 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 40 540 0 0 {name=l34 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 120 600 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 160 540 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 540 0 0 {name=M6d L=4 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 540 0 0 {name=M6d L=8 W=24 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 520 760 0 1 {name=l56 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 760 0 0 {name=Cc model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 700 0 1 {name=l57 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 820 820 0 1 {name=l58 sig_type=std_logic lab=mid}
-C {sky130_fd_pr/res_high_po.sym} 1180 760 0 0 {name=Rz W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1180 760 0 0 {name=Rz W=0.69 L=110 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1180 700 0 1 {name=l59 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 1180 820 0 1 {name=l60 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1120 760 0 0 {name=l61 sig_type=std_logic lab=VSS}

@@ -18,7 +18,8 @@ netlist: $(NETLISTS)
 rtl: $(SEQUENCERS)
 
 # xschem needs its user folder, which an empty HOME lacks
-build/xschem/%.spice: xschem/%.sch
+# a leaf's netlist also holds the subcells that its symbols name
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }

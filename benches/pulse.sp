@@ -22,8 +22,8 @@ rdl edl elb 1meg
 cdl edl elb 100n
 
 .control
-save i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf) v(clock_seen)
+save i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf)
 tran 20n 500u 0 200n
-wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf) v(clock_seen)
+wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf)
 .endc
 .end

@@ -27,7 +27,7 @@ cdl edl elb 10n
 * every node, for the terminal voltages of the core's devices
 save all
 tran 20n 500u 0 200n
-wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf) v(clock_seen)
+wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf)
 write stress.raw
 .endc
 .end

@@ -11,13 +11,12 @@ module seq_bench #(
     input  logic rst_n,
     input  logic enable,
     output logic phase_c,
-    output logic phase_a,
-    output logic clock_seen
+    output logic phase_a
 );
 
-    // toggles on every rising edge the co-simulation delivers, so the bench can count them
-    initial clock_seen = 1'b0;
-    always_ff @(posedge clk) clock_seen <= ~clock_seen;
+    // one line for every rising edge that the co-simulation delivers, so the bench can count them; an
+    // output that toggled on every edge made ngspice back up past the co-simulation's time at ff_hot
+    always @(posedge clk) $display("sequencer_clock_edge %0.3f", $realtime);
 
     prastim_sequencer sequencer (
         .clk            (clk),

@@ -13,9 +13,9 @@ xbenable enable_in 0 0 vdd vdd enable_buf sky130_fd_sc_hd__buf_1
 * one threshold, so that a time point on an edge never reads as unknown: Icarus takes 0-x-1 as two rising edges
 aread [clock_buf reset_buf enable_buf] [clock_d reset_d enable_d] to_logic
 .model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1n fall_delay=1n)
-asequencer [clock_d reset_d enable_d] [phc_d pha_d seen_d] sequencer
+asequencer [clock_d reset_d enable_d] [phc_d pha_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq_pulse.vvp"] delay=1n
-adrive [phc_d pha_d seen_d] [phc_raw pha_raw clock_seen] to_analog
+adrive [phc_d pha_d] [phc_raw pha_raw] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 xbphc phc_raw 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
 xbpha pha_raw 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2

@@ -26,17 +26,24 @@ def record(folder, name, columns):
     return read_wrdata(Path(folder) / name, columns)
 
 
-PULSE_COLUMNS = ["current", "ela", "elb", "phc", "pha", "vin", "clock", "seen"]
+PULSE_COLUMNS = ["current", "ela", "elb", "phc", "pha", "vin", "clock"]
 
 
-def clock_edges_missed(time, clock, seen, start):
-    """Rising clock edges of the analog record after start, less the edges that the co-simulated logic counted.
+def logic_clock_edges(log):
+    """Times in seconds of the rising clock edges that the co-simulated sequencer printed into the deck's log."""
+    if not log.is_file():
+        raise MeasurementError(f"{log}: no such file; the deck's log is needed for the sequencer's clock edges")
+    return np.array([float(time) * 1e-9 for time in
+                     re.findall(r"(?m)^sequencer_clock_edge (\S+)\s*$", log.read_text(errors="replace"))])
 
-    The logic toggles seen on every rising edge it takes, so each toggle is one edge, and an unknown that the
-    bridge passes on shows up as an extra edge. Counting starts once the rail is up.
+
+def clock_edges_missed(time, clock, logic, start):
+    """Rising edges of the analog clock after start, less the rising edges that the logic took after start.
+
+    An unknown that the bridge passes on shows up as an extra edge of the logic, a lost edge as a missing one.
+    Counting starts once the rail is up.
     """
     analog = crossings(time, clock, clock.max() / 2, 1)
-    logic = crossings(time, seen, seen.max() / 2, 0)
     if not np.any(analog > start):
         raise MeasurementError(f"the clock record has no rising edge after {start * 1e6:.1f} us")
     return int(np.sum(analog > start) - np.sum(logic > start))
@@ -55,7 +62,8 @@ def pulse(arguments):
     figures["peak_node_v"] = float(max(wave["ela"].max(), wave["elb"].max()))
     figures["cathodic_ua"] = -cathodic.amplitude * 1e6
     figures["anodic_ua"] = anodic.amplitude * 1e6
-    figures["clock_edges_missed"] = clock_edges_missed(time, wave["clock"], wave["seen"], arguments.settled)
+    logic = logic_clock_edges(Path(arguments.folder) / "run.log")
+    figures["clock_edges_missed"] = clock_edges_missed(time, wave["clock"], logic, arguments.settled)
     if arguments.stress:
         extra = stress(arguments, cathodic.charge)
         figures["net_charge_sim_pct"] = figures["net_charge_pct"]

@@ -9,7 +9,8 @@ from measure.loop import phase_margin, worst
 from measure.post import main
 from measure.pulse import biphasic, function_error_pct, net_charge_pct
 from measure.netlist import evaluate, read_deck, transistors
-from measure.post import clock_edges_missed
+from measure.post import clock_edges_missed, logic_clock_edges
+from measure.pulse import crossings
 from measure.settling import edge_time, rise_figures
 from measure.stress import SUBSTRATE_PNP_GAIN, junction_charge, node_voltages, peak_stress, saturation_current
 from measure.waveform import read_raw, read_wrdata
@@ -33,8 +34,9 @@ def pulse_folder(name, tmp_path):
     table = load(name)
     ela_elb = np.zeros((len(table), 2))
     clock = 1.8 * (np.arange(len(table)) % 2)
-    seen = 1.8 * ((np.arange(len(table)) // 2) % 2)
-    as_wrdata(np.column_stack([table[:, :2], ela_elb, table[:, 2:], clock, seen]), tmp_path / "pulse.dat")
+    as_wrdata(np.column_stack([table[:, :2], ela_elb, table[:, 2:], clock]), tmp_path / "pulse.dat")
+    edges = crossings(table[:, 0], clock, 0.9, 1)
+    (tmp_path / "run.log").write_text("".join(f"sequencer_clock_edge {edge * 1e9:.3f}\n" for edge in edges))
     return tmp_path
 
 
@@ -269,12 +271,10 @@ def test_loop_post_needs_every_record(tmp_path, capsys):
 
 # clock edges seen by the co-simulation
 
-def clock_record(extra_toggles=0):
+def clock_record():
     time = np.arange(0, 40e-6, 0.25e-6)
     clock = np.where((time % 1e-6) >= 0.5e-6, 1.8, 0.0)
-    edges = np.floor((time - 0.5e-6) / 1e-6) + 1
-    seen = 1.8 * ((np.clip(edges, 0, None) + extra_toggles * (time > 30e-6)) % 2)
-    return time, clock, seen
+    return time, clock, np.arange(0.5e-6, 40e-6, 1e-6) + 1e-9
 
 
 def test_every_clock_edge_seen():
@@ -282,13 +282,29 @@ def test_every_clock_edge_seen():
 
 
 def test_an_unknown_counted_as_an_edge_shows():
-    assert clock_edges_missed(*clock_record(extra_toggles=1), 15e-6) == -1
+    time, clock, logic = clock_record()
+    assert clock_edges_missed(time, clock, np.sort(np.append(logic, 30.2e-6)), 15e-6) == -1
+
+
+def test_a_lost_edge_shows():
+    time, clock, logic = clock_record()
+    assert clock_edges_missed(time, clock, logic[logic != logic[25]], 15e-6) == 1
 
 
 def test_clock_record_without_edges_fails():
     time = np.linspace(0, 40e-6, 50)
     with pytest.raises(MeasurementError, match="no rising edge"):
-        clock_edges_missed(time, np.zeros_like(time), np.zeros_like(time), 15e-6)
+        clock_edges_missed(time, np.zeros_like(time), np.array([]), 15e-6)
+
+
+def test_edges_of_the_log(tmp_path):
+    (tmp_path / "run.log").write_text("Circuit: pulse\nsequencer_clock_edge 20500.002\nother\nsequencer_clock_edge 21500.002\n")
+    assert list(logic_clock_edges(tmp_path / "run.log")) == pytest.approx([20.500002e-6, 21.500002e-6])
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="sequencer's clock edges"):
+        logic_clock_edges(tmp_path / "run.log")
 
 
 # device stress and substrate charge

@@ -6,21 +6,21 @@ S {}
 E {}
 N -40 -60 60 -60 {lab=PH}
 N 60 -60 390 -60 {lab=PH}
-N 390 -60 390 -20 {lab=PH}
-N 390 -20 420 -20 {lab=PH}
+N 390 -60 390 20 {lab=PH}
+N 390 20 420 20 {lab=PH}
 N 60 -60 60 10 {lab=PH}
-N 390 -20 390 220 {lab=PH}
-N 390 220 420 220 {lab=PH}
+N 390 20 390 180 {lab=PH}
+N 390 180 420 180 {lab=PH}
 N 40 40 20 40 {lab=VSS}
 N 60 70 60 120 {lab=slow}
 N 60 120 140 120 {lab=slow}
 N 140 120 200 120 {lab=slow}
 N 140 180 140 200 {lab=VSS}
 N 280 120 360 120 {lab=late}
-N 360 120 360 20 {lab=late}
-N 360 20 420 20 {lab=late}
-N 360 120 360 180 {lab=late}
-N 360 180 420 180 {lab=late}
+N 360 120 360 -20 {lab=late}
+N 360 -20 420 -20 {lab=late}
+N 360 120 360 220 {lab=late}
+N 360 220 420 220 {lab=late}
 N 540 0 580 0 {lab=SINK_OFF}
 N 580 0 620 0 {lab=SINK_OFF}
 N 580 0 580 60 {lab=SINK_OFF}
@@ -43,8 +43,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 140 150 0 0 {name=C model=cap_mim_m3_1 W=10 L=
 C {sky130_stdcells/buf_1.sym} 240 120 0 0 {name=xlate VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/nand2_1.sym} 480 0 0 0 {name=xsink VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/nor2_1.sym} 480 200 0 0 {name=xvdd VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/inv_1.sym} 660 0 0 0 {name=xsink_on VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {sky130_stdcells/inv_1.sym} 660 200 0 0 {name=xvdd_on VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 660 0 0 0 {name=xsink_on VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/inv_4.sym} 660 200 0 0 {name=xvdd_on VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 20 40 0 0 {name=l_8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 200 0 0 {name=l_9 sig_type=std_logic lab=VSS}
 T {100 kOhm and 0.2 pF: about 15 ns from

@@ -32,6 +32,8 @@ C {iopin.sym} -200 0 0 1 {name=p_on lab=ON}
 C {iopin.sym} -200 240 0 1 {name=p_off lab=OFF}
 C {iopin.sym} -200 340 0 1 {name=p_vwell lab=VWELL}
 C {iopin.sym} -200 380 0 1 {name=p_vss lab=VSS}
+C {iopin.sym} -200 420 0 1 {name=p_vdd lab=VDD}
+C {lab_pin.sym} -40 160 0 0 {name=l_vdd sig_type=std_logic lab=VDD}
 C {iopin.sym} 300 -120 0 0 {name=p_a lab=A}
 C {iopin.sym} 300 120 0 0 {name=p_b lab=B}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 0 0 0 {name=MN L=0.5 W=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X

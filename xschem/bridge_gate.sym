@@ -26,5 +26,8 @@ T {A} 3 -47 0 0 0.2 0.2 {}
 L 7 0 70 0 50 {}
 B 5 -2.5 67.5 2.5 72.5 {name=B dir=inout}
 T {B} 3 33 0 0 0.2 0.2 {}
+L 7 -40 -70 -40 -50 {}
+B 5 -42.5 -72.5 -37.5 -67.5 {name=VDD dir=inout}
+T {VDD} -37 -47 0 0 0.2 0.2 {}
 T {@symname} -65 -90 0 0 0.3 0.3 {}
 T {@name} 65 75 0 1 0.25 0.25 {}

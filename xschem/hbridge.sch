@@ -82,6 +82,10 @@ C {iopin.sym} 1220 0 0 0 {name=p_elb lab=ELB}
 C {iopin.sym} 1680 0 0 0 {name=p_vwell lab=VWELL}
 C {xschem/bridge_driver.sym} 0 -200 0 0 {name=xcathodic}
 C {xschem/bridge_driver.sym} 0 300 0 0 {name=xanodic}
+C {lab_pin.sym} 560 -330 0 0 {name=l_vdd_1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 560 190 0 0 {name=l_vdd_2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 960 -330 0 0 {name=l_vdd_3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 960 190 0 0 {name=l_vdd_4 sig_type=std_logic lab=VDD}
 C {xschem/bridge_gate.sym} 600 -260 0 0 {name=xela_vdd}
 C {xschem/bridge_gate.sym} 600 260 0 0 {name=xela_sink}
 C {xschem/bridge_gate.sym} 1000 -260 0 0 {name=xelb_vdd}

@@ -23,5 +23,8 @@ T {VWELL} 3 -37 0 0 0.2 0.2 {}
 L 7 0 60 0 40 {}
 B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
 T {VSS} 3 23 0 0 0.2 0.2 {}
+L 7 -40 -60 -40 -40 {}
+B 5 -42.5 -62.5 -37.5 -57.5 {name=VDD dir=inout}
+T {VDD} -37 -37 0 0 0.2 0.2 {}
 T {@symname} -55 -80 0 0 0.3 0.3 {}
 T {@name} 55 65 0 1 0.25 0.25 {}

@@ -233,6 +233,9 @@ C {sky130_stdcells/inv_1.sym} 1060 120 0 0 {name=xoff_b VGND=VSS VNB=VSS VPB=VDD
 C {sky130_stdcells/inv_1.sym} 1200 120 0 0 {name=xon_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/nor2_1.sym} 1220 300 0 0 {name=xon_v VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {sky130_stdcells/inv_1.sym} 1380 380 0 0 {name=xoff_v VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1520 -120 0 0 {name=l_vdd_a sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 80 0 0 {name=l_vdd_b sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 280 0 0 {name=l_vdd_v sig_type=std_logic lab=VDD}
 C {xschem/level_shifter.sym} 1560 -60 0 0 {name=xshift_a}
 C {xschem/level_shifter.sym} 1560 140 0 0 {name=xshift_b}
 C {xschem/level_shifter.sym} 1560 340 0 0 {name=xshift_v}

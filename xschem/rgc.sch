@@ -84,6 +84,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 750 300 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 720 360 0 0 {name=l8 sig_type=std_logic lab=KD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 470 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {one VBP unit, 1 uA tail} 350 60 0 0 0.2 0.2 {}
 T {matched to MP1} 90 290 0 0 0.2 0.2 {}

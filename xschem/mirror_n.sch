@@ -162,5 +162,5 @@ T {8 of 10} 1600 470 0 0 0.2 0.2 {}
 T {9 of 10} 1750 470 0 0 0.2 0.2 {}
 T {10 of 10} 1900 470 0 0 0.2 0.2 {}
 T {output, ten units equal to MN1 for a 1:5 ratio in a common-centroid array} 560 200 0 0 0.2 0.2 {}
-T {W 20 L 4: sixteen times the area of W 5 L 1 at the same W/L, so Vdsat stays} 560 216 0 0 0.2 0.2 {}
-T {near 0.15 V for the cascode and the ratio error falls to about 0.5 % one sigma} 560 232 0 0 0.2 0.2 {}
+T {W 30 L 6: 36 times the area of W 5 L 1 at the same W/L, so Vdsat stays} 560 216 0 0 0.2 0.2 {}
+T {near 0.15 V for the cascode and the ratio error falls to about 0.3 % one sigma} 560 232 0 0 0.2 0.2 {}

@@ -49,7 +49,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 350 240 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {lvt for headroom, W 80 L 8 (sixteen times the} 420 50 0 0 0.2 0.2 {}
-T {first cut's area) holds the 1:1 copy to 0.5 % one sigma} 420 66 0 0 0.2 0.2 {}
+T {lvt for headroom, W 120 L 12 (36 times the} 420 50 0 0 0.2 0.2 {}
+T {first cut's area) holds the 1:1 copy to 0.3 % one sigma} 420 66 0 0 0.2 0.2 {}
 T {equal to MP1} 420 110 0 0 0.2 0.2 {}
 T {cascodes, W 20 L 1, shared well on VDD} 420 230 0 0 0.2 0.2 {}

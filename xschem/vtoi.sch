@@ -193,7 +193,7 @@ C {vsource.sym} 1740 530 0 0 {name=Vloop value=0 savecurrent=false}
 C {lab_wire.sym} 1120 200 0 0 {name=l23 sig_type=std_logic lab=fb}
 T {two VBP units, tail 2 uA} 430 60 0 0 0.2 0.2 {}
 T {lvt pair, n-well on VDD,} 30 290 0 0 0.2 0.2 {}
-T {W 32 L 8 for the offset} 30 306 0 0 0.2 0.2 {}
+T {W 48 L 12 for the offset} 30 306 0 0 0.2 0.2 {}
 T {lvt load, W/L 3 keeps d1} 30 480 0 0 0.2 0.2 {}
 T {near 0.46 V at ff_hot,} 30 496 0 0 0.2 0.2 {}
 T {L 8 for the offset} 30 512 0 0 0.2 0.2 {}

@@ -167,6 +167,20 @@ N 1560 280 1560 270 {lab=VWELL}
 N 1560 400 1560 410 {lab=VSS}
 N -100 400 -40 400 {lab=ELA}
 N -100 440 -40 440 {lab=ELB}
+N 1020 170 1020 150 {lab=above_a}
+N 980 200 960 200 {lab=nbias}
+N 1020 200 1040 200 {lab=VSS}
+N 1020 230 1020 250 {lab=hysteresis_a}
+N 980 280 960 280 {lab=off_a}
+N 1020 280 1040 280 {lab=VSS}
+N 1020 310 1020 330 {lab=VSS}
+N 1020 390 1020 370 {lab=above_b}
+N 980 420 960 420 {lab=nbias}
+N 1020 420 1040 420 {lab=VSS}
+N 1020 450 1020 470 {lab=hysteresis_b}
+N 980 500 960 500 {lab=off_b}
+N 1020 500 1040 500 {lab=VSS}
+N 1020 530 1020 550 {lab=VSS}
 C {iopin.sym} -100 -160 0 1 {name=p_vdd lab=VDD}
 C {iopin.sym} -100 280 0 1 {name=p_vss lab=VSS}
 C {iopin.sym} 1860 420 0 0 {name=p_vwell lab=VWELL}
@@ -281,3 +295,40 @@ ELA or ELB wins} 1160 420 0 0 0.22 0.22 {}
 T {W 10: VWELL follows a
 10 ns step with 10 mV
 of lag once selected} 1880 -180 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 200 0 0 {name=MHA L=2 W=1.6 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 280 0 0 {name=MEA L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 150 0 1 {name=l_h1 sig_type=std_logic lab=above_a}
+C {lab_pin.sym} 960 200 0 0 {name=l_h2 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1040 200 0 1 {name=l_h3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 280 0 0 {name=l_h4 sig_type=std_logic lab=off_a}
+C {lab_pin.sym} 1040 280 0 1 {name=l_h5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 330 0 1 {name=l_h6 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 420 0 0 {name=MHB L=2 W=1.6 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 500 0 0 {name=MEB L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 370 0 1 {name=l_h7 sig_type=std_logic lab=above_b}
+C {lab_pin.sym} 960 420 0 0 {name=l_h8 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 1040 420 0 1 {name=l_h9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 500 0 0 {name=l_h10 sig_type=std_logic lab=off_b}
+C {lab_pin.sym} 1040 500 0 1 {name=l_h11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 550 0 1 {name=l_h12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 -40 0 0 {name=l_h13 sig_type=std_logic lab=above_a}
+C {lab_pin.sym} 1130 20 0 0 {name=l_h14 sig_type=std_logic lab=off_a}
+C {lab_pin.sym} 980 120 0 0 {name=l_h15 sig_type=std_logic lab=above_b}
+C {lab_pin.sym} 1130 180 0 0 {name=l_h16 sig_type=std_logic lab=off_b}
+C {lab_pin.sym} 760 240 0 0 {name=l_h17 sig_type=std_logic lab=nbias}
+T {hysteresis: the side that is not selected
+sinks a third more, so a node must lead
+further to win than to keep winning, and
+the selector cannot ring at the threshold} 1060 480 0 0 0.22 0.22 {}

@@ -1,6 +1,6 @@
 # device sizes, w is per finger
-set mirror_w 10
-set mirror_l 4
+set mirror_w 15
+set mirror_l 6
 set mirror_nf 2
 set mirror_dummy_nf 1
 # mirror rows, top first: A for MN1, O for MO, D for a dummy

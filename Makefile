@@ -59,7 +59,8 @@ clean:
 
 # layout of the output core, drawn by one Magic script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/core.gds build/layout/mirror_n.gds build/layout/rgc.gds
+LAYOUT_CELLS := core mirror_n rgc hbridge level_shifter bridge_gate bridge_driver well_select
+LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .PHONY: layout lvs-netlist
 

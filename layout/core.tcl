@@ -1,6 +1,6 @@
 # device sizes, w is per finger
-set mirror_w 10
-set mirror_l 4
+set mirror_w 15
+set mirror_l 6
 set mirror_nf 2
 set mirror_dummy_nf 1
 # mirror rows, top first: A for MN1, O for MO, D for a dummy
@@ -28,6 +28,7 @@ set cc_l 10
 
 set row_gap 0.6
 set hv_gap 2.0
+set hv_ntap_gap 0.7
 set channel 5.0
 
 # geometry helpers, all in um
@@ -167,13 +168,14 @@ proc bottom {name} {
 }
 
 # place devices left to right with their guard rings shared, starting at x
-proc abut_row {x y specs} {
+# 5 V nfets need a gap instead, because the tip implant stops short of every p-tap
+proc abut_row {x y specs {gap 0}} {
     set names {}
     foreach spec $specs {
         set name [lindex $spec 1]
         eval device [lrange $spec 0 1] 0 $y [lrange $spec 2 end]
         shift_device $name [expr {$x - [left $name]}] 0
-        set x [right $name]
+        set x [expr {[right $name] + $gap}]
         lappend names $name
     }
     return $names
@@ -657,8 +659,575 @@ proc draw_core {} {
 proc draw_hbridge_site {} {
 }
 
+# an instance of a drawn leaf with its own origin at x, y, mirrored about a vertical axis if flip
+proc put {cell inst x y {flip 0}} {
+    global bbox offset
+    lassign $bbox($cell) x1 y1
+    box values [expr {$x1 + [um $x]}] [expr {$y1 + [um $y]}] [expr {$x1 + [um $x]}] [expr {$y1 + [um $y]}]
+    select clear
+    if {$flip} {
+        getcell $cell h
+    } else {
+        getcell $cell
+    }
+    identify $inst
+    select clear
+    set offset($inst) [list $cell $x $y $flip]
+}
+
+# a port of an instance in the parent's coordinates
+proc port_at {inst name} {
+    global pins offset bbox
+    lassign $offset($inst) cell dx dy flip
+    lassign $pins($cell,$name) layer x y
+    if {$flip} {
+        lassign $bbox($cell) x1 - x2
+        set x [expr {($x1 + $x2) / 200.0 - $x}]
+    }
+    return [list $layer [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+proc inst_x {inst name} {
+    return [lindex [port_at $inst $name] 1]
+}
+
+proc inst_y {inst name} {
+    return [lindex [port_at $inst $name] 2]
+}
+
+# outline of an instance in um
+proc inst_box {inst} {
+    global offset bbox
+    lassign $offset($inst) cell dx dy
+    lassign $bbox($cell) x1 y1 x2 y2
+    return [list [expr {$x1 / 200.0 + $dx}] [expr {$y1 / 200.0 + $dy}] [expr {$x2 / 200.0 + $dx}] [expr {$y2 / 200.0 + $dy}]]
+}
+
+proc draw_bridge_gate {} {
+    global dev port_index current hv_gap bbox
+    set port_index 0
+    set current bridge_gate
+    load bridge_gate -silent
+
+    # level shifter on the left, switch pair to its right
+    put level_shifter shift 0 0
+    lassign [inst_box shift] - ls_bottom ls_right ls_top
+    set y_vss [inst_y shift VSS]
+    device sky130_fd_pr__nfet_g5v0d10v5 MN 0 0 w 10 l 0.5 nf 2 guard 1 viagb 60
+    shift_device MN [expr {$ls_right + $hv_gap - [left MN]}] [expr {$y_vss - [bottom MN]}]
+    set y_dev $dev(MN,y)
+    device sky130_fd_pr__pfet_g5v0d10v5 MP 0 0 w 10 l 0.5 nf 4 guard 1 viagt 60
+    shift_device MP [expr {[right MN] + $hv_gap - [left MP]}] [expr {$y_dev - $dev(MP,y)}]
+    ring_metal MN -1
+    hwire metal1 $y_vss [inst_x shift VSS] [expr {[left MN] + 0.2}] 0.23
+    set y_ring [ring_metal MP 1]
+
+    # A and B across both devices
+    set y_a [expr {$y_dev + 2.5}]
+    set y_b [expr {$y_dev - 2.5}]
+    set x1 [stripe_x MN 0]
+    set x2 [expr {[right MP] + 0.8}]
+    hwire metal2 $y_a $x1 $x2 0.5
+    hwire metal2 $y_b $x1 $x2 0.5
+    foreach name {MN MP} {
+        for {set k 0} {$k <= $dev($name,nf)} {incr k} {
+            stripe_via $name $k [expr {$k % 2 ? $y_b : $y_a}]
+        }
+    }
+
+    # ON to both the shifter and the switch gate, OFF to the shifter
+    gate_strip MN -1
+    gate_strip MP -1
+    set y_on [expr {$ls_bottom - 1.0}]
+    set y_off [expr {$ls_bottom - 2.0}]
+    lassign [port_at shift IN] - x_in y_in
+    lassign [port_at shift INB] - x_inb
+    set x_mn [finger_x MN 0]
+    set y_mn_gate [gate_via MN 0 -1]
+    vwire metal2 $x_in $y_on $y_in
+    vwire metal2 $x_mn $y_on $y_mn_gate
+    via2 $x_in $y_on
+    via2 $x_mn $y_on
+    hwire metal3 $y_on [expr {$x_in - 0.2}] [expr {$x_mn + 0.2}] 0.4
+    vwire metal2 $x_inb $y_off $y_in
+    pad metal2 $x_inb $y_off 0.32
+
+    # shifter output over the switch on metal4, down to the p-gate
+    lassign [port_at shift OUT] - x_out y_out
+    set x_mp [finger_x MP 1]
+    set y_mp_gate [gate_via MP 1 -1]
+    via2 $x_mp $y_mp_gate
+    via3 $x_out $y_out
+    via3 $x_mp $y_out
+    hwire metal4 $y_out [expr {$x_out - 0.2}] [expr {$x_mp + 0.2}] 0.4
+    vwire metal3 $x_mp $y_mp_gate $y_out 0.4
+
+    # VDD up between the shifter's outputs, VWELL over to the p ring
+    lassign [port_at shift VDD] - x_vdd y_vdd
+    set y_vdd_pin [expr {$ls_top + 1.0}]
+    via2 $x_vdd $y_vdd
+    vwire metal3 $x_vdd $y_vdd $y_vdd_pin 0.4
+    lassign [port_at shift VWELL] - - y_well
+    set x_well [expr {$x_vdd + 2.0}]
+    set x_ring [expr {[right MP] - 0.5}]
+    via1 $x_well $y_well
+    via1 $x_ring $y_ring
+    hwire metal2 $y_well $x_well [expr {$x_ring + 0.15}]
+    vwire metal2 $x_ring $y_well $y_ring
+
+    pin VSS metal1 [expr {[left MN] + 1.0}] $y_vss
+    pin VWELL metal1 $x_ring $y_ring
+    pin VDD metal3 $x_vdd $y_vdd_pin
+    pin ON metal3 [expr {($x_in + $x_mn) / 2.0}] $y_on
+    pin OFF metal2 $x_inb $y_off
+    pin A metal2 $x2 $y_a
+    pin B metal2 $x2 $y_b
+}
+
+# kit standard cells: width and the pin points used, in um from the cell origin
+array set kit_cell {
+    tapvpwrvgnd_1 {0.46}
+    buf_1 {1.38 A {0.23 1.19} X {1.14 1.87}}
+    nand2_1 {1.38 B {0.225 1.19} Y {0.685 1.19} A {1.145 1.19}}
+    nor2_1 {1.38 B {0.23 1.19} Y {0.235 2.21} A {1.15 1.19}}
+    inv_1 {1.38 A {0.445 1.19} Y {0.905 1.19}}
+    inv_4 {2.3 A {0.69 1.19} Y {2.07 1.19}}
+}
+
+# a row of kit cells from x, y, abutted; returns the instance names
+proc cell_row {x y cells} {
+    global kit_cell stdpin
+    set names {}
+    foreach spec $cells {
+        lassign $spec type inst
+        set width [lindex $kit_cell($type) 0]
+        box values [um $x] [um $y] [um $x] [um $y]
+        select clear
+        getcell sky130_fd_sc_hd__$type
+        identify $inst
+        select clear
+        foreach {name point} [lrange $kit_cell($type) 1 end] {
+            lassign $point px py
+            set stdpin($inst,$name) [list [expr {$x + $px}] [expr {$y + $py}] $y]
+        }
+        set x [expr {$x + $width}]
+        lappend names $inst
+    }
+    return $x
+}
+
+# a kit cell's pin taken up to metal2; the via keeps clear of the rails
+proc cell_via {inst name} {
+    global stdpin
+    lassign $stdpin($inst,$name) x y row_y
+    set vy [expr {min(max($y, $row_y + 0.6), $row_y + 2.12)}]
+    pad mcon $x $y 0.17
+    rect metal1 [expr {$x - 0.145}] [expr {min($y, $vy) - 0.115}] [expr {$x + 0.145}] [expr {max($y, $vy) + 0.115}]
+    via1 $x $vy
+    return [list $x $vy]
+}
+
+# metal2 drop from a kit cell pin to a metal3 track at y
+proc cell_drop {inst name y} {
+    lassign [cell_via $inst $name] x vy
+    vwire metal2 $x $vy $y
+    via2 $x $y
+    return $x
+}
+
+proc draw_bridge_driver {} {
+    global dev port_index current stdpin
+    set port_index 0
+    set current bridge_driver
+    load bridge_driver -silent
+
+    # logic row with taps, one between buf_1 and nand2_1 to part their pin drops
+    set x_end [cell_row 0 0 {
+        {tapvpwrvgnd_1 tap_left} {buf_1 xlate} {tapvpwrvgnd_1 tap_mid} {nand2_1 xsink} {nor2_1 xvdd}
+        {inv_4 xsink_on} {inv_4 xvdd_on} {tapvpwrvgnd_1 tap_right}
+    }]
+
+    # tracks above and below the row
+    set y_sink_off 3.6
+    set y_vdd_off 4.3
+    set y_out 5.0
+    set y_late -0.9
+    set y_ph -1.6
+    set y_rc -2.3
+
+    set x1 [cell_drop xsink Y $y_sink_off]
+    set x2 [cell_drop xsink_on A $y_sink_off]
+    hwire metal3 $y_sink_off [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.4
+    set x_sink_off $x1
+    set x1 [cell_drop xvdd Y $y_vdd_off]
+    set x2 [cell_drop xvdd_on A $y_vdd_off]
+    hwire metal3 $y_vdd_off [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.4
+    set x_vdd_off $x1
+    foreach inst {xsink_on xvdd_on} {
+        lassign [cell_via $inst Y] x vy
+        vwire metal2 $x $vy $y_out
+        set x_on($inst) $x
+    }
+
+    set x1 [cell_drop xlate X $y_late]
+    set x3 [cell_drop xsink A $y_late]
+    set x2 [cell_drop xvdd B $y_late]
+    hwire metal2 $y_late $x3 $x2 0.37
+    hwire metal3 $y_late [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.4
+    set x_ph [cell_drop xsink B $y_ph]
+    set x2 [cell_drop xvdd A $y_ph]
+    set x_rc [cell_drop xlate A $y_rc]
+
+    # filter resistor folded to the left of the row, both ends at its foot
+    set res_nx 8
+    # the extractor counts each bend about one width short, so the fingers are lengthened to keep L 107
+    set res_l [expr {round((107.0 + ($res_nx - 1) * 0.364) / $res_nx * 100) / 100.0}]
+    device sky130_fd_pr__res_high_po_0p35 XR 0 0 w 0.35 l $res_l nx $res_nx snake 1 guard 1
+    shift_device XR [expr {-1.0 - [right XR]}] [expr {$y_rc - 1.0 - [top XR]}]
+    set y_term [expr {[bottom XR] + 1.645}]
+    set x_term_rc [expr {[left XR] + 0.74}]
+    set x_term_ph [expr {[right XR] - 0.74}]
+    foreach spec [list [list $x_term_rc $y_rc] [list $x_term_ph $y_ph]] {
+        lassign $spec x y
+        pad mcon $x $y_term 0.17
+        via1 $x $y_term
+        vwire metal2 $x $y_term $y
+        via2 $x $y
+    }
+    hwire metal3 $y_ph [expr {$x_term_ph - 0.2}] [expr {$x2 + 0.2}] 0.4
+
+    # filter capacitor under the row, top plate up on metal4
+    device sky130_fd_pr__cap_mim_m3_1 XC 0 0 w 10 l 10
+    lassign [cellname property [instance list celldef XC] FIXED_BBOX] fx1 fy1 fx2 fy2
+    shift_device XC [expr {0.5 - $dev(XC,x) - $fx1 / 200.0}] [expr {$y_rc - 2.5 - $dev(XC,y) - $fy2 / 200.0}]
+    set x_cap $dev(XC,x)
+    set cap_right [expr {$dev(XC,x) + $fx2 / 200.0}]
+    hwire metal3 $y_rc [expr {$x_term_rc - 0.2}] [expr {$x_cap + 0.2}] 0.4
+    via3 $x_cap $y_rc
+    vwire metal4 $x_cap $dev(XC,y) $y_rc 0.4
+
+    # bottom plate over to the ground rail
+    set x_vss [expr {max($cap_right, $x_end) + 1.0}]
+    hwire metal3 $dev(XC,y) [expr {$cap_right - 0.5}] [expr {$x_vss + 0.2}] 0.4
+    via2 $x_vss $dev(XC,y)
+    vwire metal2 $x_vss $dev(XC,y) 0
+    via1 $x_vss 0
+    hwire metal1 0 [expr {$x_end - 0.2}] [expr {$x_vss + 0.16}] 0.48
+
+    hwire metal1 2.72 [expr {$x_end - 0.2}] [expr {$x_end + 0.6}] 0.48
+    pin VSS metal1 [expr {$x_end + 0.3}] 0
+    pin VDD metal1 [expr {$x_end + 0.3}] 2.72
+    pin PH metal3 [expr {$x_term_ph - 0.1}] $y_ph
+    pin SINK_OFF metal3 $x_sink_off $y_sink_off
+    pin VDD_OFF metal3 $x_vdd_off $y_vdd_off
+    pin SINK_ON metal2 $x_on(xsink_on) $y_out
+    pin VDD_ON metal2 $x_on(xvdd_on) $y_out
+}
+
+# via2 narrowed across a drop, so drops can sit at the kit cells' pin pitch
+proc drop_via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    pad metal3 $x $y 0.37
+    pad via2 $x $y 0.28
+}
+
+# channel tracks on metal3, one a net; drops on metal2 join them at via2
+proc track_drop {net x y} {
+    global track span
+    via1 $x $y
+    vwire metal2 $x $y $track($net)
+    drop_via2 $x $track($net)
+    lassign $span($net) x1 x2
+    set span($net) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+}
+
+proc draw_tracks {} {
+    global track span
+    foreach net [array names span] {
+        lassign $span($net) x1 x2
+        if {$x1 < $x2} {
+            hwire metal3 $track($net) [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.4
+        }
+    }
+}
+
+# stripe or gate drop of a device to its track
+proc stripe_drop {name k net} {
+    global dev
+    track_drop $net [stripe_x $name $k] $dev($name,y)
+}
+
+proc gate_drop {name net {dx 0}} {
+    global dev
+    set y [expr {[gate_y $name 1] + 0.05}]
+    set x [expr {[finger_x $name 0] + $dx}]
+    track_drop $net $x $y
+}
+
+proc draw_well_select {} {
+    global dev port_index current hv_gap hv_ntap_gap track span stdpin bbox
+    set port_index 0
+    set current well_select
+    load well_select -silent
+    array unset track
+    array unset span
+    set nfet sky130_fd_pr__nfet_g5v0d10v5
+    set pfet sky130_fd_pr__pfet_g5v0d10v5
+
+    # bias and comparator devices on the lower line, rings at y 0
+    set specs [list \
+        [list $nfet MBN w 1 l 2 nf 1 guard 1 viagb 60] \
+        [list $nfet MT w 8 l 2 nf 1 guard 1 viagb 60] \
+        [list $nfet MNA w 4.8 l 2 nf 1 guard 1 viagb 60] \
+        [list $nfet MNB w 4.8 l 2 nf 1 guard 1 viagb 60] \
+        [list $nfet MCV w 1 l 1 nf 1 guard 1 viagb 60] \
+        [list $nfet MCA w 1 l 1 nf 1 guard 1 viagb 60] \
+        [list $nfet MCB w 1 l 1 nf 1 guard 1 viagb 60]]
+    set nrow [abut_row 0 0 $specs $hv_ntap_gap]
+    foreach name $nrow {
+        shift_device $name 0 [expr {-[bottom $name]}]
+    }
+    set y_top 0
+    foreach name $nrow {
+        set y_top [expr {max($y_top, [top $name])}]
+    }
+    hwire metal1 [bottom MBN] [expr {[left MBN] + 0.1}] [expr {[right MCB] - 0.1}] 0.23
+
+    set x [expr {[right MCB] + 3.0}]
+    device sky130_fd_pr__pfet_01v8 MBP 0 0 w 0.42 l 10 nf 1 guard 1
+    shift_device MBP [expr {$x - [left MBP]}] [expr {-[bottom MBP]}]
+    set lvt sky130_fd_pr__pfet_01v8_lvt
+    set prow [abut_row [expr {[right MBP] + $hv_gap}] 0 [list \
+        [list $lvt MPA w 2 l 0.5 nf 1 guard 1] \
+        [list $lvt MQA w 2 l 0.5 nf 1 guard 1] \
+        [list $lvt MPB w 2 l 0.5 nf 1 guard 1] \
+        [list $lvt MQB w 2 l 0.5 nf 1 guard 1]]]
+    foreach name $prow {
+        shift_device $name 0 [expr {-[bottom $name]}]
+    }
+    foreach name [concat $nrow MBP $prow] {
+        set y_top [expr {max($y_top, [top $name])}]
+    }
+    set lower_right [right MQB]
+
+    # channel tracks above the lower line
+    set nets {VSS net1 net2 net3 net4 net5 net6 net7 net8 net9 net10 net11 net12 VDD ELA ELB VWELL}
+    set y [expr {$y_top + 1.0}]
+    foreach net $nets {
+        set track($net) $y
+        set span($net) {1e9 -1e9}
+        set y [expr {$y + 0.8}]
+    }
+    set y_upper [expr {$y + 1.0}]
+
+    # sources on the rings, the rest up to the channel
+    foreach name {MBN MT MNA MNB} {
+        ring_tie $name 0 -1
+    }
+    foreach spec {
+        {MBN net1 net1} {MT net2 net1} {MNA net5 net1} {MNB net6 net1}
+    } {
+        lassign $spec name drain gate
+        stripe_drop $name 1 $drain
+        gate_drop $name $gate
+    }
+    foreach spec {{MCV VDD VDD} {MCA net3 ELA} {MCB net4 ELB}} {
+        lassign $spec name drain gate
+        stripe_drop $name 0 net2
+        stripe_drop $name 1 $drain
+        gate_drop $name $gate
+    }
+    ring_tie MBP 0 -1
+    stripe_drop MBP 1 net1
+    gate_drop MBP VSS
+    foreach spec {{MPA net3 net3} {MQA net5 net3} {MPB net4 net4} {MQB net6 net4}} {
+        lassign $spec name drain gate
+        ring_tie $name 0 -1
+        stripe_drop $name 1 $drain
+        gate_drop $name $gate -0.2
+    }
+    # the p rings join VDD through their own n-well, and MBN's ring carries VSS
+    set x_ring_vdd [expr {[left MBP] + 0.6}]
+    pad mcon $x_ring_vdd [bottom MBP] 0.17
+    track_drop VDD $x_ring_vdd [bottom MBP]
+    track_drop VSS [expr {[left MBN] + 0.6}] [bottom MBN]
+    hwire locali [bottom MPA] [expr {[right MBP] - 0.1}] [expr {[left MPA] + 0.1}] 0.17
+
+    # logic row on the upper line, past the lower line
+    set x0 [expr {$lower_right + 3.0}]
+    set x_end [cell_row $x0 $y_upper {
+        {tapvpwrvgnd_1 tap1} {inv_1 xoff_a} {inv_1 xon_a} {tapvpwrvgnd_1 tap2}
+        {inv_1 xoff_b} {inv_1 xon_b} {tapvpwrvgnd_1 tap3} {inv_1 xoff_v}
+        {nor2_1 xon_v} {tapvpwrvgnd_1 tap4}
+    }]
+    foreach spec {
+        {xoff_a A net5} {xoff_a Y net7} {xon_a A net7} {xon_a Y net8}
+        {xoff_b A net6} {xoff_b Y net9} {xon_b A net9} {xon_b Y net10}
+        {xon_v A net8} {xon_v B net10} {xoff_v A net11} {xoff_v Y net12}
+    } {
+        lassign $spec inst name net
+        lassign [cell_via $inst $name] x vy
+        vwire metal2 $x $vy $track($net)
+        drop_via2 $x $track($net)
+        lassign $span($net) x1 x2
+        set span($net) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    }
+
+    # the nor output shares its column with B, so it leaves over the row's end
+    lassign [cell_via xon_v Y] x vy
+    set y_jog [expr {$y_upper + 3.4}]
+    set x_jog [expr {$x_end + 0.8}]
+    vwire metal2 $x $vy $y_jog
+    via2 $x $y_jog
+    hwire metal3 $y_jog [expr {$x - 0.2}] [expr {$x_jog + 0.2}] 0.4
+    via2 $x_jog $y_jog
+    vwire metal2 $x_jog $track(net11) $y_jog
+    via2 $x_jog $track(net11)
+    lassign $span(net11) x1 x2
+    set span(net11) [list [expr {min($x1, $x_jog)}] [expr {max($x2, $x_jog)}]]
+
+    # rails down to the channel from two taps
+    set x [expr {[lindex $stdpin(xoff_a,A) 0] - 0.445 - 0.23}]
+    track_drop VSS $x $y_upper
+    set x [expr {[lindex $stdpin(xoff_b,A) 0] - 0.445 - 0.23}]
+    track_drop VDD $x [expr {$y_upper + 2.72}]
+
+    # three shifters, each with its well switch to the right
+    set x [expr {$x_jog + 2.0}]
+    lassign $bbox(level_shifter) lx1 ly1 lx2 ly2
+    set ls_width [expr {($lx2 - $lx1) / 200.0}]
+    set i 0
+    foreach spec {{a net8 net7 ELA} {b net10 net9 ELB} {v net11 net12 VDD}} {
+        lassign $spec tag in inb out
+        incr i
+        set inst shift_$tag
+        put level_shifter $inst [expr {$x - $lx1 / 200.0}] [expr {$y_upper - $ly1 / 200.0}]
+        foreach {name net} [list IN $in INB $inb] {
+            lassign [port_at $inst $name] - px py
+            vwire metal2 $px $py $track($net)
+            via2 $px $track($net)
+            lassign $span($net) x1 x2
+            set span($net) [list [expr {min($x1, $px)}] [expr {max($x2, $px)}]]
+        }
+        lassign [port_at $inst VDD] - px py
+        track_drop VDD $px $py
+        lassign [port_at $inst VSS] - px py
+        track_drop VSS [expr {$px - 2.8}] $py
+        lassign [port_at $inst VWELL] - x_well y_well
+        set x_well [expr {$x_well + 2.0}]
+
+        set name MS[string toupper $tag]
+        lassign [inst_box $inst] - - ls_right
+        device $pfet $name 0 0 w 10 l 0.5 nf 1 guard 1 viagb 60
+        shift_device $name [expr {$ls_right + $hv_gap - [left $name]}] [expr {$y_upper - [bottom $name]}]
+        ring_tie $name 0 -1
+        stripe_drop $name 1 $out
+        set y_ring [ring_metal $name -1]
+        set x_ring [expr {[left $name] + 0.4}]
+        track_drop VWELL $x_ring $y_ring
+        via1 $x_well $y_well
+        hwire metal2 $y_well $x_well [expr {$x_ring + 0.15}]
+        vwire metal2 $x_ring $y_ring $y_well
+
+        # shifter output over on metal4 to the switch gate
+        lassign [port_at $inst OUT] - x_out y_out
+        set x_gate [finger_x $name 0]
+        set y_gate [expr {[gate_y $name 1] + 0.05}]
+        via1 $x_gate $y_gate
+        via2 $x_gate $y_gate
+        via3 $x_gate $y_out
+        via3 $x_out $y_out
+        vwire metal3 $x_gate $y_out $y_gate 0.4
+        hwire metal4 $y_out [expr {$x_out - 0.2}] [expr {$x_gate + 0.2}] 0.4
+        set x [expr {[right $name] + $hv_gap}]
+    }
+
+    draw_tracks
+    foreach net {VDD VSS ELA ELB VWELL} {
+        lassign $span($net) x1
+        pin $net metal3 $x1 $track($net)
+    }
+}
+
+proc draw_level_shifter {} {
+    global dev port_index current hv_gap hv_ntap_gap
+    set port_index 0
+    set current level_shifter
+    load level_shifter -silent
+    set nfet sky130_fd_pr__nfet_g5v0d10v5
+    set pfet sky130_fd_pr__pfet_g5v0d10v5
+
+    # pull-downs outside, cascodes inside, rings on VSS
+    set specs {}
+    foreach name {MN1 MC1 MC2 MN2} {
+        lappend specs [list $nfet $name w 4 l 0.5 nf 1 guard 1 viagb 60]
+    }
+    set nrow [abut_row 0 0 $specs $hv_ntap_gap]
+    shift_all $nrow [expr {-([left MN1] + [right MN2]) / 2.0}] 0
+    set y_vss [ring_metal $nrow -1]
+
+    # cross-coupled loads above, spaced as the row below so the drains line up
+    set y_p [expr {[top MN1] + $hv_gap + 1.51}]
+    set prow [abut_row 0 $y_p [list \
+        [list $pfet MP1 w 1 l 2 nf 1 guard 1 viagt 60] \
+        [list $pfet MP2 w 1 l 2 nf 1 guard 1 viagt 60]] $hv_ntap_gap]
+    shift_all $prow [expr {-([left MP1] + [right MP2]) / 2.0}] [expr {$y_p - $dev(MP1,y)}]
+    set y_p $dev(MP1,y)
+    set y_vwell [ring_metal $prow 1]
+
+    # sources on the rings
+    ring_tie MN1 0 -1
+    ring_tie MN2 1 1
+    ring_tie MP1 0 -1
+    ring_tie MP2 1 1
+
+    # internal nodes between pull-down and cascode
+    set y_mid 0.4
+    foreach pair {{MN1 1 MC1 0} {MC2 1 MN2 0}} {
+        lassign $pair a ka b kb
+        stripe_via $a $ka $y_mid
+        stripe_via $b $kb $y_mid
+        hwire metal2 $y_mid [stripe_x $a $ka] [stripe_x $b $kb]
+    }
+
+    # cascode gates on VDD
+    gate_strip {MC1 MC2} 1
+    set y_vdd [expr {[gate_y MC1 1] + 0.05}]
+    via1 0 $y_vdd
+
+    # OUT and its complement up to the loads, crossing to the opposite gates
+    set y_low 1.2
+    set y_gate_low [gate_via MP2 0 -1]
+    set y_gate_high [gate_via MP1 0 1]
+    set x_out [stripe_x MC1 1]
+    set x_outb [stripe_x MC2 0]
+    foreach spec [list [list MC1 1 MP1 1 $y_gate_low MP2] [list MC2 0 MP2 0 $y_gate_high MP1]] {
+        lassign $spec low kl high kh y_cross gate
+        set x [stripe_x $low $kl]
+        stripe_via $low $kl $y_low
+        via2 $x $y_low
+        stripe_via $high $kh $y_p
+        via2 $x $y_p
+        via2 $x $y_cross
+        vwire metal3 $x $y_low [expr {max($y_p, $y_cross)}] 0.4
+        hwire metal2 $y_cross $x [finger_x $gate 0]
+    }
+
+    # inputs below the pull-downs
+    set y_in [gate_via MN1 0 -1]
+    gate_via MN2 0 -1
+
+    pin VSS metal1 0 $y_vss
+    pin VWELL metal1 0 $y_vwell
+    pin VDD metal2 0 $y_vdd
+    pin IN metal2 [finger_x MN1 0] $y_in
+    pin INB metal2 [finger_x MN2 0] $y_in
+    pin OUT metal3 $x_out [expr {($y_low + $y_p) / 2.0}]
+}
+
 file mkdir build/layout
-foreach cell {mirror_n rgc core} {
+addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+foreach cell {mirror_n rgc level_shifter bridge_gate bridge_driver well_select core} {
     array unset dev
     draw_$cell
     select top cell

@@ -1,5 +1,7 @@
 core_droop: the core alone, an 80 uA phase at 1.62 V, current at its end against 20 us in
 .param named=80e-6
+* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option method=gear
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 

@@ -3,6 +3,8 @@ droop: 80 uA phase, current at its end against 20 us in
 .include replica.spice
 .include drive.spice
 .param named=80e-6
+* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option method=gear
 
 * vin that makes five times I1 the named current at this corner
 bvinput vin_src 0 v = {named} / 5 * 0.5 / abs(i(vreplica))

@@ -3,6 +3,8 @@ overdrive: vin taken to the rail in mid-phase and back, the current during and a
 .include replica.spice
 .include drive.spice
 .param named=50e-6
+* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option method=gear
 
 * vin for the named current, then the full rail from 60 to 100 us
 vset vin_set 0 pwl(0 0 60u 0 60.1u {vdd} 100u {vdd} 100.1u 0)

@@ -2,6 +2,8 @@ power: supply power less the delivered current during a 50 uA phase
 .include ../spice/channel.spice
 .include replica.spice
 .param named=50e-6
+* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option method=gear
 
 * vin that makes five times I1 the named current at this corner
 bvinput vin_src 0 v = {named} / 5 * 0.5 / abs(i(vreplica))

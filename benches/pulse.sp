@@ -1,7 +1,8 @@
 pulse: one biphasic pulse of the whole channel, sequencer co-simulated
 .include ../spice/channel.spice
 .param vin_set=0.25
-.option klu
+* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option klu method=gear
 
 * supply ramps from zero, so power-up is part of every run
 vsupply vdd 0 pwl(0 0 10u {vdd})

@@ -2,7 +2,8 @@ pulse_small_cdl: one pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, sequencer co-s
 .include ../spice/channel.spice
 .include replica.spice
 .param named=40e-6
-.option klu
+* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option klu method=gear
 
 * vin that makes five times I1 the named current at this corner
 bvinput vin_src 0 v = {named} / 5 * 0.5 / abs(i(vreplica))

@@ -3,6 +3,8 @@ rise: 100 uA phase from a collapsed sink
 .include replica.spice
 .include drive.spice
 .param named=100e-6
+* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option method=gear
 
 * vin that makes five times I1 the named current at this corner
 bvinput vin_src 0 v = {named} / 5 * 0.5 / abs(i(vreplica))

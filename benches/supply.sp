@@ -3,6 +3,8 @@ supply: 50 uA phase at 1.62 V and again at 1.98 V with the same vin
 .include replica.spice
 .include drive.spice
 .param named=50e-6 rail=1.62
+* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option method=gear
 
 * vin that makes five times I1 the named current at this corner
 bvinput vin_src 0 v = {named} / 5 * 0.5 / abs(i(vreplica))

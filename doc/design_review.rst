@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification, and a second reading added three cases. The table keeps every case that held, with the fix and the bench or run of this repository that covers it. Items marked "not yet built" are listed in ``signoff/pending``.
+The plan was reviewed before design work against the specification, and a second reading added three cases. The first cut was then reviewed as netlists, decks and CI records, and the change to a 5 V output stage was reviewed again (cases 12 to 20). Each table keeps every case that held, with the fix and the bench or run of this repository that covers it. Items marked "not yet built" are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ The plan was reviewed before design work against the specification, and a second
    * - 9
      - At VDD 1.98 V, 40 uA into Rs 1k and Cdl 10 nF, the sink-side electrode node reaches about 2.5 to 2.7 V. The conducting sink-side PMOS then has 0 V on its gate and the full node voltage across its oxide, and MC sees about 2.5 V from drain to source. The ngspice models have no oxide breakdown, so only a voltage row shows it.
      - high
-     - Open. The suggested fix, 5 V devices for the bridge and a 5 V cascode between SINK and MC, changes the architecture and is not built.
-     - Row bridge_node_peak (at most 1.98 V) on pulse_small_cdl, unmet and pending.
+     - See case 12.
+     - See case 12.
    * - 10
      - Timing pins changed during a pulse could give a 200 us cathodic and a 100 us anodic phase, or run a phase on to the counter's wrap.
      - high
@@ -67,3 +67,71 @@ The plan was reviewed before design work against the specification, and a second
      - high
      - The supply bench takes VIN from the replica of R1 alone, so the same VIN serves both supplies at each process and temperature.
      - supply at every corner.
+
+Review of the first cut and of the 5 V output stage
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 12
+     - Rs 1k, Cdl 10 nF, 40 uA: the electrode node reached 2.39 to 2.73 V in the first cut, across the oxides of the 1.8 V bridge devices and from drain to source of MC.
+     - high
+     - Every device with a terminal on ELA, ELB, SINK, VWELL or a level-shifted gate is a g5v0d10v5 device, and MK (nfet_g5v0d10v5, W 30, L 0.5, gate on VDD) stands between SINK and MC's drain KD. The row on the node voltage, which the load sets, gave way to two rows on the voltage across any two terminals of the core's 1.8 V and 5 V devices, read from the simulated netlist so that a device added later is covered.
+     - Rows stress_1v8 (at most 1.98 V) and stress_5v (at most 5.5 V) on pulse_small_cdl at every corner. stress_5v is met. stress_1v8 is met at tt and ss_cold and missed at ff_hot by tens of millivolts of switching overshoot in the 1.8 V drive logic, after three attempts recorded in the failure log, and stays pending.
+   * - 13
+     - The rise figure was the first time the current reached 90 uA, so a spike that crosses 90 uA followed by a slow ramp would pass.
+     - medium
+     - t90_us is the time from the phase edge after which the current stays at or above 90 uA, and the bench prints the peak and the final current.
+     - Test case ``rise_spike_ramp.csv`` with a known answer; rise at every corner.
+   * - 14
+     - ss, 0 C with low resistors: R1 is 20.9 kOhm and the loop bench's Vin of 0.6 V asked for 144 uA, so A1 saturated and the bench stopped.
+     - medium
+     - opamp_loop runs 10, 50 and 100 uA and the ends of the specified Vin range, 0.05 and 0.5 V. An overdrive bench takes Vin to the rail for 40 us in mid-phase and reports the current during it and the error after it.
+     - opamp_loop and overdrive (row overdrive_recovery, at most 1 %) at every corner and at the crossings.
+   * - 15
+     - The gain error over 20 mismatch samples at tt spanned -8.0 to +5.7 %, one sigma 3.9 %.
+     - medium
+     - Mismatch given to one block at a time put 2.0 % on mirror_n, 2.0 % on mirror_p and 1.4 % on vtoi (mostly its input pair). The mirror units went to W 30 L 6 (mirror_n) and W 120 L 12 (mirror_p), A1's pair to W 48 L 12 and its load to W 24 L 8, with the same overdrives.
+     - Stretch row gain_spread_stretch (one sigma at most 1 %) over the 20 fixed-seed samples of pulse at tt.
+   * - 16
+     - The rgc leaf held its 0 V loop probe between X and SENSE. LVS refuses the ideal element and extraction merges the two nets.
+     - high
+     - SENSE is a port of rgc and of core, and the probe sits in ``channel.spice`` between X and SENSE.
+     - rgc_loop at every corner.
+   * - 17
+     - With only the three leaves listed, the wires and seams between them were never checked or extracted.
+     - high
+     - The core is drawn as one cell with its leaves as subcells, and its LVS schematic is the leaf netlists joined as in ``core.spice`` without the estimated loads.
+     - signoff/core.toml (DRC, LVS, core_droop). See the README for what of the drawing is complete.
+   * - 18
+     - ss, 0 C, small Cdl: a 5 V selector PMOS with its gate on VDD does not follow a step of 0.76 V above VDD, and the bridge junctions that forward-bias meanwhile are emitters of substrate PNPs that ngspice does not model.
+     - medium
+     - The well selector compares ELA, ELB and VDD in a current-steering comparator with hysteresis and drives three 5 V PMOS switches onto VWELL through level shifters, so each switch has full gate drive. The 5 pF capacitor on VWELL is gone. The small-Cdl net charge adds the junction charge of every PMOS with its bulk on VWELL, from the kit's jss, jsws and njs, times a PNP gain of 16.6.
+     - pulse_small_cdl prints net_charge_sim_pct, junction_pc and substrate_pct, and its net_charge_pct includes the estimate. Rows net_charge_small_cdl (1 %) and net_charge_small_cdl_stretch (0.2 %) at every corner.
+   * - 19
+     - The headroom table gave 25 mV for each 5 V switch, but the sink-side NMOS is a follower and drops 126 to 163 mV.
+     - low
+     - The table holds the operating point. MK at W 30 sits in triode or at the edge of saturation at 100 uA, and a wider MK moved the 1 % compliance edge by about 10 mV only.
+     - compliance bench (row compliance, current at 1.0 V within 1 % of 0.2 V, 100 uA, 1.62 V) at every corner, with the current at 1.2 and 1.4 V printed.
+   * - 20
+     - The adc_bridge before the co-simulation emitted an unknown when a time point fell between its two thresholds, and Icarus counted 0 to x and x to 1 as two rising edges, so a gap came out 27 to 28 us long.
+     - high
+     - Every bridge into the co-simulation has one threshold (in_low equal to in_high at VDD/2). The sequencer's testbench wrapper prints a line at each rising edge it takes.
+     - Row clock_edges on pulse at every corner: the analog clock's rising edges after power-up less the edges the sequencer took, exactly 0.
+   * - 21
+     - The six leaves were grids of devices joined only by net labels.
+     - low
+     - Each leaf is drawn as a circuit with rails at top and bottom, signal from left to right and wires inside the block. The bridge's repeated groups are symbols of their own (bridge_gate, level_shifter, bridge_driver, well_select).
+     - ``make netlist``; the device lists and connections were compared with the netlists before the redraw.
+   * - 22
+     - The corners did not cross the specification's ranges (slow at 85 C, fast at 1.62 V, passives against transistors).
+     - medium
+     - ``make crossings`` runs each block's short benches once at five crossings outside CI.
+     - ``doc/crossings.rst``.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was brought up, with its cause and the fix that is now in the design or the bench. The figures of a failure come from the block-level development decks that showed it, which are not kept in the repository. Figures given for a fix are from the run of ``.ci/run`` on commit 03284f8 unless the entry says otherwise.
+Each entry is a failure met while the design was brought up, with its cause and the fix that is now in the design or the bench. The figures of a failure come from the block-level development decks that showed it, which are not kept in the repository. Figures given for a fix are from the run of ``.ci/run`` on commit 03284f8 unless the entry says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -58,3 +58,42 @@ Each entry is a failure met while the first cut was brought up, with its cause a
    * - The pulse measurement reported a 51 uA cathodic phase at 40 uA.
      - Edge spikes of up to 0.96 mA and a few nanoseconds cross the half-amplitude level and were taken as the phase.
      - A phase is the longest interval beyond the level. A test case with spikes was added.
+   * - 1.8 V driver devices of the 5 V bridge saw up to 2.46 V.
+     - Long-L delay inverters driven by fast edges kicked their outputs 0.66 V past the rails through their own gate-drain capacitance.
+     - The break-before-make delay is an RC (res_high_po and MIM) into a buf_1.
+   * - The first well comparator stuck at mid levels and VWELL fell to 1.3 V.
+     - The winning input's drain could not fall below the tail, and current sinks with their gates on VDD sat in triode.
+     - lvt 1:1 mirrors, sinks mirrored from a bias diode, and VDD selected by NOR logic unless ELA or ELB wins.
+   * - VWELL was dragged below VDD when ELA, ELB and VDD were equal.
+     - A level shifter fed a mid-level input drew crowbar current from VWELL.
+     - Level shifters take logic levels only, and VDD is selected unless ELA or ELB wins.
+   * - The pulse runs at tt and ff_hot took over 6 minutes with W 4 comparator inputs.
+     - The comparison without hysteresis oscillated near its threshold.
+     - Inputs back to W 1. The oscillation itself was removed later by hysteresis (below).
+   * - stress_1v8, first attempt: 2.28 V at ff_hot, 2.16 V at tt (limit 1.98 V).
+     - Internal nodes of the nand2 and nor2 gates that order the bridge gates were bootstrapped past the rails by the fast phase input (2.25 V on the nor2's PMOS stack at tt), and level-shifter pull-downs coupled VWELL steps into the 1.8 V drivers.
+     - Second attempt: the fast phase input moved to the gate input next to the output, the switch gates driven by inv_4, and a 5 V cascode with its gate on VDD above each level-shifter pull-down. stress_1v8 went to 1.85 V at tt and 2.10 V at ff_hot.
+   * - stress_1v8, second attempt: 2.10 V at ff_hot.
+     - The well comparator rang at about 70 MHz while ELB sat about 0.1 V above VDD in the anodic phase. Each switch of VWELL between ELB and VDD kicked ELB through the switches and the comparator flipped back.
+     - Third attempt: hysteresis in the comparator (the side not selected sinks a third more of the tail). stress_1v8 is 1.85 V at tt, 1.67 V at ss_cold and 2.04 V at ff_hot, where the rest is tens of millivolts of switching overshoot at the comparator's mirror node and the gate logic on a 1.98 V rail. The row stays pending.
+   * - pulse at ff_hot stopped with 128 "time reversal in Icarus Shim VPI" errors.
+     - The sequencer's testbench wrapper had an output that toggled at every clock edge, so the co-simulation scheduled an output event each clock and ngspice backed up past it after a rejected time step.
+     - The wrapper prints one line per clock edge instead, and the pulse post counts those lines against the analog clock.
+   * - The op-amp phase margin fell to 54.9 degrees at ff_hot when A1's load grew to W 24 L 8 for matching.
+     - Four times the gate area moved the load mirror's pole towards the 0.6 MHz crossover.
+     - The nulling resistor Rz went from L 40 to L 110. A W 48 L 8 load still missed (45.3 degrees) and was not kept.
+   * - The first matching sizes gave a gain-error sigma of 1.14 % over 20 samples at tt.
+     - The block-by-block estimate (0.84 %) was optimistic against the sign-off draws.
+     - Larger units: mirror_n W 30 L 6, mirror_p W 120 L 12, A1's pair W 48 L 12. Sigma 0.70 %.
+   * - A wider MK (W 60) moved the 1 % compliance edge by only about 10 mV.
+     - The edge is set by A2's output ceiling and the MC stack, not by MK.
+     - MK stays at W 30 to keep SINK's capacitance small.
+   * - Magic's batch run hung with no output.
+     - ``port NAME make`` without an index waits for console input.
+     - Every port has an index, and Magic runs with its input from /dev/null.
+   * - Abutted device rows failed mcon.2 at every seam.
+     - The generator's guard-ring contacts run to the cell edge at full coverage.
+     - Rings at 60 % contact coverage, joined by metal1 of their own.
+   * - The droop bench read 2.36 % at the crossing ff, 85 C, 1.62 V, against 0.24 % at ff_hot.
+     - Trapezoidal integration rang from one 200 ns step to the next by up to 2 % of the current, and the bench samples the current at two instants. The mean current was flat to 0.01 %, and a run with 20 ns steps showed no ringing.
+     - Every transient bench with long steps integrates with gear. The same crossing then reads 0.0003 %.

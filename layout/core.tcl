@@ -982,7 +982,11 @@ proc draw_well_select {} {
         [list $nfet MNB w 4.8 l 2 nf 1 guard 1 viagb 60] \
         [list $nfet MCV w 1 l 1 nf 1 guard 1 viagb 60] \
         [list $nfet MCA w 1 l 1 nf 1 guard 1 viagb 60] \
-        [list $nfet MCB w 1 l 1 nf 1 guard 1 viagb 60]]
+        [list $nfet MCB w 1 l 1 nf 1 guard 1 viagb 60] \
+        [list $nfet MHA w 1.6 l 2 nf 1 guard 1 viagb 60] \
+        [list $nfet MEA w 1 l 0.5 nf 1 guard 1 viagb 60] \
+        [list $nfet MHB w 1.6 l 2 nf 1 guard 1 viagb 60] \
+        [list $nfet MEB w 1 l 0.5 nf 1 guard 1 viagb 60]]
     set nrow [abut_row 0 0 $specs $hv_ntap_gap]
     foreach name $nrow {
         shift_device $name 0 [expr {-[bottom $name]}]
@@ -991,9 +995,9 @@ proc draw_well_select {} {
     foreach name $nrow {
         set y_top [expr {max($y_top, [top $name])}]
     }
-    hwire metal1 [bottom MBN] [expr {[left MBN] + 0.1}] [expr {[right MCB] - 0.1}] 0.23
+    hwire metal1 [bottom MBN] [expr {[left MBN] + 0.1}] [expr {[right MEB] - 0.1}] 0.23
 
-    set x [expr {[right MCB] + 3.0}]
+    set x [expr {[right MEB] + 3.0}]
     device sky130_fd_pr__pfet_01v8 MBP 0 0 w 0.42 l 10 nf 1 guard 1
     shift_device MBP [expr {$x - [left MBP]}] [expr {-[bottom MBP]}]
     set lvt sky130_fd_pr__pfet_01v8_lvt
@@ -1011,7 +1015,7 @@ proc draw_well_select {} {
     set lower_right [right MQB]
 
     # channel tracks above the lower line
-    set nets {VSS net1 net2 net3 net4 net5 net6 net7 net8 net9 net10 net11 net12 VDD ELA ELB VWELL}
+    set nets {VSS net1 net2 net3 net4 net5 net6 net7 net8 net9 net10 net11 net12 hya hyb VDD ELA ELB VWELL}
     set y [expr {$y_top + 1.0}]
     foreach net $nets {
         set track($net) $y
@@ -1037,6 +1041,18 @@ proc draw_well_select {} {
         stripe_drop $name 1 $drain
         gate_drop $name $gate
     }
+
+    # hysteresis legs: each mirror output pulled further down while its own inverter says off
+    foreach spec {{MHA MEA hya net5 net7} {MHB MEB hyb net6 net9}} {
+        lassign $spec leg switch mid above off
+        stripe_drop $leg 0 $mid
+        stripe_drop $leg 1 $above
+        gate_drop $leg net1
+        ring_tie $switch 0 -1
+        stripe_drop $switch 1 $mid
+        gate_drop $switch $off -0.2
+    }
+
     ring_tie MBP 0 -1
     stripe_drop MBP 1 net1
     gate_drop MBP VSS

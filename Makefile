@@ -59,7 +59,7 @@ clean:
 
 # layout of the output core, drawn by one Magic script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := core mirror_n rgc level_shifter bridge_gate bridge_driver well_select
+LAYOUT_CELLS := core mirror_n rgc level_shifter bridge_gate bridge_driver well_select hbridge
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .PHONY: layout lvs-netlist

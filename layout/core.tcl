@@ -638,10 +638,32 @@ proc draw_core {} {
     vwire metal4 $x_probe $y_probe [expr {$y_sense + 0.2}] 0.4
     pad metal4 $x_probe $y_probe 0.4
 
-    # hbridge goes right of rgc, on the SINK track
+    # hbridge right of rgc, its SINK on rgc's SINK track
     lassign [at rgc SINK] - x_sink y_sink
     set mark(core,hbridge) [list [expr {$x_sink + 2.0}] $y_sink]
-    draw_hbridge_site
+    lassign $mark(core,hbridge) x_mark y_mark
+    lassign $pins(hbridge,SINK) - px py
+    place hbridge [expr {$x_mark - $px}] [expr {$y_mark - $py}]
+    hwire metal2 $y_sink [expr {$x_sink - 0.2}] [expr {$x_mark + 0.2}]
+
+    # VDD from rgc's ring along its own metal1, down between the leaves
+    lassign [at rgc VDD] - x_ring y_ring
+    lassign [at hbridge VDD] - x_hb_vdd y_hb_vdd
+    set rgc_right [expr {[lindex $bbox(rgc) 2] / 200.0 + [lindex $offset(rgc) 0]}]
+    set x_drop [expr {($rgc_right + $x_mark) / 2.0}]
+    hwire metal1 $y_ring $x_ring [expr {$x_drop + 0.16}] 0.23
+    via1 $x_drop $y_ring
+    via2 $x_drop $y_ring
+    vwire metal3 $x_drop $y_hb_vdd $y_ring 0.4
+    via2 $x_drop $y_hb_vdd
+    hwire metal2 $y_hb_vdd $x_drop $x_hb_vdd
+
+    # VSS down the channel and under rgc to the bridge's rail
+    lassign [at hbridge VSS] - x_hb_vss y_hb_vss
+    vwire metal3 $x_vss $y_hb_vss $y_vss 0.4
+    via2 $x_vss $y_hb_vss
+    hwire metal2 $y_hb_vss $x_vss [expr {$x_hb_vss + 0.16}]
+    via1 $x_hb_vss $y_hb_vss
 
     # ports
     pin X metal2 $x_probe $y_x
@@ -653,10 +675,9 @@ proc draw_core {} {
     foreach name {IIN VCN} {
         top_pin mirror_n $name
     }
-}
-
-# hbridge is drawn next: a leaf placed at mark(core,hbridge) with SINK on its left
-proc draw_hbridge_site {} {
+    foreach name {PHC PHA ELA ELB VWELL} {
+        top_pin hbridge $name
+    }
 }
 
 # an instance of a drawn leaf with its own origin at x, y, mirrored about a vertical axis if flip
@@ -1433,9 +1454,9 @@ proc draw_hbridge {} {
     pin SINK metal2 [expr {$x_left + 0.2}] $y_sink
     pin VDD metal2 [expr {$x_left + 0.2}] $y_vdd
     pin VSS metal1 [expr {$x_left + 0.2}] $y_vss_rail
-    pin VWELL metal2 [expr {$x_down(VWELL) - 0.5}] $y_well
-    pin ELA metal2 [expr {$x_down(ELA) - 0.5}] $y_ela
-    pin ELB metal2 [expr {$x_down(ELB) - 0.5}] $y_elb
+    pin VWELL metal2 [expr {$x_down(VWELL) - 1.0}] $y_well
+    pin ELA metal2 [expr {$x_down(ELA) - 1.0}] $y_ela
+    pin ELB metal2 [expr {$x_down(ELB) - 1.0}] $y_elb
     foreach spec {{xcathodic PHC} {xanodic PHA}} {
         lassign $spec driver name
         lassign [port_at $driver PH] - x y

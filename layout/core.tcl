@@ -1076,7 +1076,7 @@ proc draw_well_select {} {
         gate_drop $name $gate
     }
 
-    # hysteresis legs: each mirror output pulled further down while its own inverter says off
+    # hysteresis legs, which add pull-down on a mirror output once it has fallen
     foreach spec {{MHA MEA hya net5 net7} {MHB MEB hyb net6 net9}} {
         lassign $spec leg switch mid above off
         stripe_drop $leg 0 $mid
@@ -1375,7 +1375,7 @@ proc draw_hbridge {} {
     }
     hwire metal1 $y_vss_rail $x_left [expr {$x_down(VSS) + 0.15}] 0.48
 
-    # drivers below a channel of ON and OFF tracks; the cathodic phase drives ela_sink and elb_vdd
+    # drivers below a channel of ON and OFF tracks, cathodic for ela_sink and elb_vdd
     lassign $bbox(bridge_driver) - - - dy2
     set y_track0 -6.8
     set pitch 0.8

@@ -11,7 +11,7 @@ CROSSING_BENCHES := opamp_loop rgc_loop linearity droop supply rise compliance o
 
 all: pulse
 
-build: netlist rtl
+build: netlist rtl layout lvs-netlist
 
 netlist: $(NETLISTS)
 

@@ -62,7 +62,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := core mirror_n rgc level_shifter bridge_gate bridge_driver well_select hbridge
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
-.PHONY: layout lvs-netlist
+.PHONY: layout lvs-netlist layout-png
 
 layout: $(LAYOUTS)
 
@@ -80,3 +80,7 @@ build/lvs/core.spice: spice/core.spice build/xschem/mirror_n.spice build/xschem/
 	@mkdir -p $(@D)
 	cat build/xschem/mirror_n.spice build/xschem/rgc.spice build/xschem/hbridge.spice >$@
 	sed -n '/^\.subckt core /,/^\.ends/p' spice/core.spice | grep -v -i -e '^cwire_' -e '^\* estimated' -e '^$$' >>$@
+
+# picture of the drawn core for the README
+layout-png: build/layout/core.gds
+	GDS=build/layout/core.gds PNG=doc/img/core_layout.png klayout -zz -r scripts/plot_layout.py

@@ -28,8 +28,9 @@ meas tran during avg i(vsense) from=80u to=99u
 meas tran after avg i(vsense) from=140u to=158u
 let overdrive_ua = -1e6 * during
 let before_ua = -1e6 * before
+let after_ua = -1e6 * after
 let recovery_error_pct = 100 * abs(after / before - 1)
-print before_ua overdrive_ua recovery_error_pct
+print before_ua overdrive_ua after_ua recovery_error_pct
 wrdata overdrive.dat i(vsense)
 .endc
 .end

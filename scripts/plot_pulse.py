@@ -7,11 +7,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from measure.post import PULSE_COLUMNS
 from measure.waveform import read_wrdata
 
 
 def main(record, picture):
-    time, wave = read_wrdata(record, ["current", "ela", "elb", "phc", "pha", "vin"])
+    time, wave = read_wrdata(record, PULSE_COLUMNS)
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     top.plot(time * 1e6, wave["current"] * 1e6, color="tab:blue")
     top.set_ylabel("current ELA to ELB (uA)")
@@ -20,7 +21,7 @@ def main(record, picture):
     bottom.set_ylabel("V(ELA) - V(ELB) (V)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title("pulse bench, tt, schematic")
+    top.set_title("pulse bench, tt, extracted core")
     figure.tight_layout()
     figure.savefig(picture)
 

@@ -1,6 +1,6 @@
 # Prastim
 
-Prastim is one biphasic constant-current stimulator channel for a wirelessly powered intracortical implant, on SKY130 (sky130A, 1.8 V devices). It delivers 10 to 100 uA from a 1.62 to 1.98 V rectified rail. A supply-independent V-to-I converter sets I1 = Vin/R1, two low-voltage cascode mirrors fold it and multiply it by five, and a regulated cascode makes the one current sink stiff. An H-bridge of four transmission gates steers that sink through the electrode in both phases, so the cathodic and anodic charges match by construction. A SystemVerilog sequencer on a 1 MHz clock times the pulses.
+Prastim is one biphasic constant-current stimulator channel for a wirelessly powered intracortical implant, on SKY130 (sky130A), with 1.8 V devices and 5 V devices where a node can rise above VDD. It delivers 10 to 100 uA from a 1.62 to 1.98 V rectified rail. A supply-independent V-to-I converter sets I1 = Vin/R1, two low-voltage cascode mirrors fold it and multiply it by five, and a regulated cascode makes the one current sink stiff. An H-bridge of four transmission gates steers that sink through the electrode in both phases, so the cathodic and anodic charges match by construction. A SystemVerilog sequencer on a 1 MHz clock times the pulses.
 
 ```
  VIN --10k--> vtoi --I1 = Vin/R1--> mirror_p (1:1) --I1--> mirror_n (1:5) --X--> rgc --SINK--> hbridge --> ELA/ELB
@@ -12,30 +12,42 @@ The design follows the current driver of "Ultra-Miniaturised CMOS Current Driver
 
 ![pulse at tt](doc/img/pulse_tt.png)
 
-The plot is the pulse bench at tt on the schematics, made by `make` (its record is `build/pulse_tt/spec/pulse/tt/pulse.dat`).
+The plot is the pulse bench at tt with the extracted core, made by `make` (its record is `build/pulse_tt/spec/pulse/tt/pulse.dat`).
 
 ## Results
 
-Every figure below is from the schematics (first-cut transistors with estimated wire loads), as `signoff run signoff/prastim.toml` measured them in the run of `.ci/run` on a fresh clone of commit 03284f8, which ended SIGNOFF OPEN. The mismatch figure is the worst of its 20 fixed-seed samples at tt. No figure is from a model or an extracted layout yet.
+Every figure below is from `signoff run` on the configurations in `signoff/`, in the run of `.ci/run` on a fresh clone of commit COMMIT, which ended SIGNOFF OPEN for `prastim` and SIGNOFF PASS for `core`. The output core (mirror_n, rgc and hbridge) is simulated from its Magic extraction with wiring capacitance ("extracted"), and bias, vtoi and mirror_p from their schematics with the estimated wire loads of `channel.spice`. The mismatch figures are over 20 fixed-seed samples at tt. No figure is from a model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Net charge per pulse | 1 % (stretch 0.2 %) | 0.0015 % | 0.0028 % | 0.0072 % | schematic |
-| Net charge, 20 mismatch samples at tt | 1 % | worst 0.0017 % | | | schematic |
-| Function error, amplitude, widths and gap | 5 % at tt, 25 % at every corner | 0.50 % | 10.2 % | 14.0 % | schematic |
-| Amplitude change, 1.62 to 1.98 V at 50 uA | 1 % | 0.33 % | 0.37 % | 0.28 % | schematic |
-| Droop at 80 uA, 1.62 V | 3 % | 0.37 % | 0.48 % | 0.38 % | schematic |
-| Deviation from best-fit line, 10 to 100 uA | 1 % FS | 0.13 % | 0.12 % | 0.31 % | schematic |
-| Rise to 90 uA of a 100 uA phase | 5 us | 0.028 us | 0.040 us | 0.023 us | schematic |
-| Op-amp loop phase margin | 55 deg | 82.2 deg | 84.2 deg | 79.7 deg | schematic |
-| Regulated cascode phase margin | 55 deg | 77.3 deg | 78.1 deg | 76.8 deg | schematic |
-| Supply power less the delivered current, 50 uA phase | 120 uW | 50.1 uW | | | schematic |
-| Net charge, Rs 1k, Cdl 10 nF, Rdl 10 MOhm, 40 uA (own row) | 1 % | 0.25 % | 0.11 % | 0.62 % | schematic |
-| Highest electrode node voltage, same load (own row) | 1.98 V | 2.56 V, unmet | 2.39 V, unmet | 2.73 V, unmet | schematic |
+| Net charge per pulse | 1 % (stretch 0.2 %) | 0.0020 % | 0.0011 % | 0.0012 % | extracted core |
+| Net charge, 20 mismatch samples at tt | 1 % | worst 0.0033 % | | | extracted core |
+| Function error, amplitude, widths and gap | 5 % at tt, 25 % at every corner | 0.31 % | 10.2 % | 13.6 % | extracted core |
+| Amplitude change, 1.62 to 1.98 V at 50 uA | 1 % | 0.18 % | 0.19 % | 0.17 % | extracted core |
+| Droop at 80 uA, 1.62 V | 3 % | 0.0001 % | 0.00005 % | 0.0002 % | extracted core |
+| Droop of the core alone at 80 uA, 1.62 V (`signoff/core.toml`) | 3 % | 0.0001 % | 0.00009 % | 0.0002 % | extracted core |
+| Deviation from best-fit line, 10 to 100 uA | 1 % FS | 0.18 % | 0.06 % | 0.36 % | extracted core |
+| Rise to 90 uA of a 100 uA phase | 5 us | 0.016 us | 0.022 us | 0.012 us | extracted core |
+| Op-amp loop phase margin | 55 deg | 67.4 deg | 73.5 deg | 59.8 deg | schematic vtoi, extracted core |
+| Regulated cascode phase margin | 55 deg | 75.4 deg | 76.3 deg | 75.1 deg | extracted core |
+| Supply power less the delivered current, 50 uA phase | 120 uW | 80.2 uW | | | extracted core |
+| Net charge, Rs 1k, Cdl 10 nF, Rdl 10 MOhm, 40 uA, with the substrate estimate (own row) | 1 % (stretch 0.2 %) | 0.025 % | 0.029 % | 0.042 % | extracted core |
+| Highest voltage across a 1.8 V device of the core, same load (own row) | 1.98 V | 1.90 V | 1.80 V | 2.04 V, unmet | extracted core |
+| Highest voltage across a 5 V device of the core, same load (own row) | 5.5 V | 2.71 V | 2.53 V | 2.83 V | extracted core |
+| Current at 1.0 V across the electrode against 0.2 V, 100 uA, 1.62 V (own row) | 1 % | 0.0004 % | 0.0002 % | 0.0008 % | extracted core |
+| Current after Vin was held at the rail for 40 us (own row) | 1 % | 0 % | 0 % | 0 % | extracted core |
+| Analog clock edges less the edges the sequencer took (own row) | 0 | 0 | 0 | 0 | extracted core |
+| One sigma of the gain error, 20 mismatch samples at tt (own stretch row) | 1 % | 0.76 % | | | extracted core |
 | Verilog-A model against transistors | 2 % | not built | | | |
 | Sequencer testbench, reset test and flow | 0 failures, 0 unknowns, no violation, slack 0 ns | not built | | | |
 
-Gain error against 5 Vin/25k is reported and not bound. It is +0.50 % at tt, -10.2 % at ss_cold and +14.0 % at ff_hot, which is the spread of R1 (27.9 and 22.2 kOhm at those corners). Over the 20 mismatch samples at tt it spans -8.0 to +5.7 %, one sigma 3.9 %. Every unmet row and every part not built yet is listed in `signoff/pending`, which `make test` prints.
+The core's layout has zero DRC errors in the kit's KLayout deck and Magic's full rules, and its LVS matches (142 devices). Its area is 27,985 um2.
+
+Gain error against 5 Vin/25k is reported and not bound. It is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over the 20 mismatch samples at tt it spans -0.95 to +1.84 %. The small-Cdl net charge adds an estimate of the charge that substrate PNPs would carry, the charge through forward-biased bridge junctions times a current gain of 16.6, which ngspice does not model. It is at most 0.016 % of the phase. The electrode node itself reaches 2.78 V at ff_hot with that load. The rise bench's current peaks at 143 to 177 uA for a few nanoseconds at the phase edge, and beyond the compliance row the current at 1.4 V across the electrode is 5.9 to 10.0 % below its value at 0.2 V (within 0.005 % at 1.2 V). Every unmet row and every part not built yet is listed in `signoff/pending`, which `make test` prints. The short benches were also run once at five crossings of the specification's ranges, outside CI (`doc/crossings.rst`).
+
+![core layout](doc/img/core_layout.png)
+
+The picture is the drawn core, mirror_n at the left, rgc in the middle and hbridge at the right, made by `make layout-png` from `build/layout/core.gds`.
 
 ## Set-up and use
 
@@ -48,24 +60,29 @@ make test
 
 `.ci/run` installs what they use (Debian packages, and numpy, scipy, matplotlib and pytest from PyPI) and then runs `make test`.
 
-The project needs `signoff`, the sign-off command that is installed on the machine, besides xschem, ngspice with its Icarus bridge, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command that is installed on the machine, besides xschem, ngspice with its Icarus bridge, Icarus Verilog, Magic, KLayout (for the layout picture only) and the sky130A PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Blocks
 
 | Cell | Ports | Contents |
 |---|---|---|
 | bias | VDD VSS IREF VBP VCP VCN | NMOS diode on IREF, cascoded 1 uA VBP diode, weak lvt diode for VCP, weak NMOS diode for VCN |
-| vtoi | VDD VSS VIN VBP IOUT | two-stage Miller op-amp A1 (lvt PMOS pair with its n-well on VDD), lvt NMOS follower MF, R1 of 25 kOhm res_high_po, 1.8 pF MIM with a 19 kOhm nulling resistor |
-| mirror_p | VDD IIN VCP IOUT | lvt PMOS low-voltage cascode mirror, 1:1 |
-| mirror_n | VSS IIN VCN X Y | NMOS low-voltage cascode mirror, two input and ten output units |
-| rgc | VDD VSS VBP X Y SINK | auxiliary amplifier A2 (standard PMOS pair) driving the lvt cascode MC, 0.2 pF MIM on the MC gate |
-| hbridge | VDD VSS PHC PHA SINK ELA ELB | four transmission gates, break-before-make drivers, level shifters and the well selector VWELL = max(VDD, ELA, ELB) |
+| vtoi | VDD VSS VIN VBP IOUT | two-stage Miller op-amp A1 (lvt PMOS pair W 48 L 12 with its n-well on VDD), lvt NMOS follower MF, R1 of 25 kOhm res_high_po, 1.8 pF MIM with a 51 kOhm nulling resistor |
+| mirror_p | VDD IIN VCP IOUT | lvt PMOS low-voltage cascode mirror, 1:1, W 120 L 12 |
+| mirror_n | VSS IIN VCN X Y | NMOS low-voltage cascode mirror, two input and ten output units of W 30 L 6 |
+| rgc | VDD VSS VBP X Y SENSE SINK | auxiliary amplifier A2 (standard PMOS pair) sensing SENSE against Y and driving the lvt cascode MC, 0.2 pF MIM on the MC gate, and the 5 V cascode MK (gate on VDD) from MC's drain KD to SINK |
+| hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic) and well_select (comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB) |
+| core | VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL | mirror_n, rgc and hbridge, drawn as one cell |
 
-The leaves are xschem schematics in `xschem/`, netlisted by the Makefile into `build/xschem/`. `spice/core.spice` (mirror_n, rgc, hbridge) and `spice/channel.spice` (bias, vtoi, mirror_p, core) are written by hand and carry the estimated wire loads. vtoi and rgc each hold a 0 V source in their feedback wire (`Vloop`), which the loop benches use for Tian's method.
+The leaves are xschem schematics in `xschem/`, netlisted by the Makefile into `build/xschem/`. The bridge's repeated groups (bridge_gate, level_shifter, bridge_driver, well_select) are schematics with symbols of their own, netlisted into hbridge's netlist. `spice/core.spice` joins mirror_n, rgc and hbridge, and `spice/channel.spice` joins bias, vtoi, mirror_p and core with the estimated wire loads of the blocks that are not drawn. The loop probe of the regulated cascode (`vloop`, between X and SENSE) sits in `channel.spice`, outside the drawn core, and vtoi holds its own probe in its feedback wire. Both serve Tian's method in the loop benches.
 
 The sequencer (`rtl/prastim_sequencer.sv`) has the ports clk, rst_n, enable, cathodic_width[9:0], anodic_width[9:0], gap[7:0], period[15:0], phase_c and phase_a, with widths in clock periods. It latches the widths, gap and period when a pulse starts. The gap is at least one clock, at least one clock follows the anodic phase, and a period not longer than the pulse is stretched to the pulse plus one clock. Dropping enable finishes the running pulse, and rst_n clears both outputs at once. A zero width gives no pulse.
 
-The electrode node on the sink side can rise above VDD at the start of the second phase with a small Cdl (2.56 V at tt with Rs 1k, Cdl 10 nF and 40 uA). The bridge PMOS devices then see that voltage across their gate oxides and MC sees it from drain to source. This exceeds the rating of the 1.8 V devices and is a limit of the safe operating area until the bridge moves to 5 V devices.
+The electrode node on the sink side rises above VDD at the start of the second phase with a small Cdl (2.78 V at ff_hot with Rs 1k, Cdl 10 nF and 40 uA). Every device with a terminal on ELA, ELB, SINK, VWELL or a level-shifted gate is therefore a g5v0d10v5 device, and MK holds MC's drain below VDD. The stress rows check the voltage across every pair of terminals of every transistor of the core over that pulse, from the simulated netlist, against 1.98 V for the 1.8 V devices and 5.5 V for the 5 V devices.
+
+## Layout
+
+`layout/core.tcl` draws the core in Magic with the kit's device generators and the kit's standard cells, and `make layout` writes `build/layout/core.gds` with its subcells. MO and MN1 are twelve units in two rows of a common-centroid array with dummies at both ends, A2's pair is interdigitated ABBA, and the four transmission gates sit in one row mirrored about the SINK track. Every n-well on VWELL is at least 2 um from the n-wells on VDD. `make lvs-netlist` joins the three leaf netlists as in `core.spice` into the LVS schematic `build/lvs/core.spice`. `signoff/core.toml` runs DRC, LVS and extraction on the core and the core_droop row on it alone, and `signoff/prastim.toml` simulates every row with the core's extraction. The planted fault `tests/faults/mirror_unit_on_input.patch` draws one output unit of the mirror array as an input unit, and LVS must fail.
 
 ## Benches
 
@@ -73,19 +90,23 @@ Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are
 
 | Bench | Stimulus | Figures | Run time at tt |
 |---|---|---|---|
-| pulse | channel and co-simulated sequencer, 200/30/200 us at 500 Hz, VIN 0.25 V, Rs 10k, Rdl 1M, Cdl 100n, rail ramped from 0 V, reset held 20 us | net_charge_pct, function_error_pct | 63 s |
-| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M | net_charge_pct, peak_node_v | 63 s |
-| supply | 50 uA phase at 1.62 V and at 1.98 V with the same VIN | amplitude_change_pct | 5 s |
-| droop | 80 uA phase at 1.62 V | droop_pct (200 us against 20 us) | 4 s |
+| pulse | channel and co-simulated sequencer, 200/30/200 us at 500 Hz, VIN 0.25 V, Rs 10k, Rdl 1M, Cdl 100n, rail ramped from 0 V, reset held 20 us | net_charge_pct, function_error_pct, gain_error_pct, clock_edges_missed | 69 s |
+| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v | 80 s |
+| supply | 50 uA phase at 1.62 V and at 1.98 V with the same VIN | amplitude_change_pct | 6 s |
+| droop | 80 uA phase at 1.62 V | droop_pct (200 us against 20 us) | 5 s |
+| core_droop | the core alone, 80 uA phase at 1.62 V, input from a 20 MOhm source, bench bias diodes | droop_pct | 4 s |
 | linearity | dc sweep, 10 to 100 uA in 5 uA steps, into Rs 1k and 0.4 V | inl_pct | 9 s |
-| rise | 100 uA phase from a collapsed sink | t90_us | 6 s |
-| opamp_loop | Tian's method at 10, 50 and 100 uA and at VIN 0.04 and 0.6 V | pm_deg | 6 s |
+| rise | 100 uA phase from a collapsed sink | t90_us (after which the current stays at or above 90 uA), peak_ua | 6 s |
+| compliance | dc sweep of the electrode voltage, 100 uA at 1.62 V | compliance_error_pct (1.0 V against 0.2 V), the current at 1.2 and 1.4 V | 4 s |
+| overdrive | 50 uA phase, VIN taken to the rail for 40 us | overdrive_ua, recovery_error_pct | 5 s |
+| opamp_loop | Tian's method at 10, 50 and 100 uA and at VIN 0.05 and 0.5 V | pm_deg | 6 s |
 | rgc_loop | Tian's method at 10, 50 and 100 uA over Rs 1k and 20k, Cdl 10n and 1u, Rdl 0.1M and 10M, within compliance | pm_deg | 21 s |
-| power | 50 uA phase, phase buffers on a rail of their own | overhead_uw | 3 s |
+| power | 50 uA phase, phase buffers on a rail of their own | overhead_uw | 4 s |
 
-The run times are single runs of `signoff sim -j 1` on this machine. The pulse benches are over the 1 minute budgeted for them, and the pulse deck runs with KLU and stops at 500 us to stay near it. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner.
+The run times are approximate single runs of `signoff sim -j 1` on this machine, the pulse benches with the extracted core. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
 
 ## Documents
 
 - `doc/design_review.rst`: the review cases of the plan, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
+- `doc/crossings.rst`: the short benches at the crossings of the specification's ranges.

@@ -98,7 +98,7 @@ Review of the first cut and of the 5 V output stage
    * - 15
      - The gain error over 20 mismatch samples at tt spanned -8.0 to +5.7 %, one sigma 3.9 %.
      - medium
-     - Mismatch given to one block at a time put 2.0 % on mirror_n, 2.0 % on mirror_p and 1.4 % on vtoi (mostly its input pair). The mirror units went to W 30 L 6 (mirror_n) and W 120 L 12 (mirror_p), A1's pair to W 48 L 12 and its load to W 24 L 8, with the same overdrives.
+     - Mismatch given to one block at a time, in development decks that are not kept, put 2.0 % on mirror_n, 2.0 % on mirror_p and 1.4 % on vtoi (mostly its input pair). The mirror units went to W 30 L 6 (mirror_n) and W 120 L 12 (mirror_p), A1's pair to W 48 L 12 and its load to W 24 L 8, with the same overdrives.
      - Stretch row gain_spread_stretch (one sigma at most 1 %) over the 20 fixed-seed samples of pulse at tt.
    * - 16
      - The rgc leaf held its 0 V loop probe between X and SENSE. LVS refuses the ideal element and extraction merges the two nets.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the design was brought up, with its cause and the fix that is now in the design or the bench. The figures of a failure come from the block-level development decks that showed it, which are not kept in the repository. Figures given for a fix are from the run of ``.ci/run`` on commit 03284f8 unless the entry says otherwise.
+Each entry is a failure met while the design was brought up, with its cause and the fix that is now in the design or the bench. The figures of a failure come from the block-level development decks that showed it, which are not kept in the repository. Figures given for a fix of the first cut are from the run of ``.ci/run`` on commit 03284f8. Later fixes give figures from single ``signoff sim`` runs of one bench at one corner during development, unless the entry names a CI run.
 
 .. list-table::
    :header-rows: 1
@@ -61,6 +61,9 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - 1.8 V driver devices of the 5 V bridge saw up to 2.46 V.
      - Long-L delay inverters driven by fast edges kicked their outputs 0.66 V past the rails through their own gate-drain capacitance.
      - The break-before-make delay is an RC (res_high_po and MIM) into a buf_1.
+   * - Small-Cdl net charge of 0.25 % at tt and 0.62 % at ff_hot in the first cut, with about 10 pC in a 1 mA spike at the anodic start.
+     - The electrode charged VWELL's 5 pF capacitor at the anodic start, and the sink's amplitude differed between the phases because rgc's output conductance saw SINK near 0.5 V in one phase and near 2.4 V in the other.
+     - The VWELL capacitor is gone and MK takes the SINK swing off MC. The same row reads 0.025 to 0.042 % with the substrate estimate in the CI run named in the README.
    * - The first well comparator stuck at mid levels and VWELL fell to 1.3 V.
      - The winning input's drain could not fall below the tail, and current sinks with their gates on VDD sat in triode.
      - lvt 1:1 mirrors, sinks mirrored from a bias diode, and VDD selected by NOR logic unless ELA or ELB wins.

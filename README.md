@@ -16,7 +16,7 @@ The plot is the pulse bench at tt with the extracted core, made by `make` (its r
 
 ## Results
 
-Every figure below is from `signoff run` on the configurations in `signoff/`, in the run of `.ci/run` on a fresh clone of commit COMMIT, which ended SIGNOFF OPEN for `prastim` and SIGNOFF PASS for `core`. The output core (mirror_n, rgc and hbridge) is simulated from its Magic extraction with wiring capacitance ("extracted"), and bias, vtoi and mirror_p from their schematics with the estimated wire loads of `channel.spice`. The mismatch figures are over 20 fixed-seed samples at tt. No figure is from a model yet.
+Every figure below is from `signoff run` on the configurations in `signoff/`, in the run of `.ci/run` on a fresh clone of commit 3e8104a (6 minutes on 8 cores), which ended SIGNOFF OPEN for `prastim` and SIGNOFF PASS for `core`. The output core (mirror_n, rgc and hbridge) is simulated from its Magic extraction with wiring capacitance ("extracted"), and bias, vtoi and mirror_p from their schematics with the estimated wire loads of `channel.spice`. The mismatch figures are over 20 fixed-seed samples at tt. No figure is from a model yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -82,7 +82,7 @@ The electrode node on the sink side rises above VDD at the start of the second p
 
 ## Layout
 
-`layout/core.tcl` draws the core in Magic with the kit's device generators and the kit's standard cells, and `make layout` writes `build/layout/core.gds` with its subcells. MO and MN1 are twelve units in two rows of a common-centroid array with dummies at both ends, A2's pair is interdigitated ABBA, and the four transmission gates sit in one row mirrored about the SINK track. Every n-well on VWELL is at least 2 um from the n-wells on VDD. `make lvs-netlist` joins the three leaf netlists as in `core.spice` into the LVS schematic `build/lvs/core.spice`. `signoff/core.toml` runs DRC, LVS and extraction on the core and the core_droop row on it alone, and `signoff/prastim.toml` simulates every row with the core's extraction. The planted fault `tests/faults/mirror_unit_on_input.patch` draws one output unit of the mirror array as an input unit, and LVS must fail.
+`layout/core.tcl` draws the core in Magic with the kit's device generators and the kit's standard cells, and `make layout` writes `build/layout/core.gds` with its subcells. MO and MN1 are twelve units in two rows of a common-centroid array with dummies at both ends, A2's pair is interdigitated ABBA, and the four transmission gates sit in one row mirrored about the SINK track. A KLayout measurement made while drawing, not kept in the repository, found every n-well on VWELL at least 2 um from the n-wells on VDD. `make lvs-netlist` joins the three leaf netlists as in `core.spice` into the LVS schematic `build/lvs/core.spice`. `signoff/core.toml` runs DRC, LVS and extraction on the core and the core_droop row on it alone, and `signoff/prastim.toml` simulates every row with the core's extraction. The planted fault `tests/faults/mirror_unit_on_input.patch` draws one output unit of the mirror array as an input unit, and LVS must fail.
 
 ## Benches
 
@@ -91,19 +91,19 @@ Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are
 | Bench | Stimulus | Figures | Run time at tt |
 |---|---|---|---|
 | pulse | channel and co-simulated sequencer, 200/30/200 us at 500 Hz, VIN 0.25 V, Rs 10k, Rdl 1M, Cdl 100n, rail ramped from 0 V, reset held 20 us | net_charge_pct, function_error_pct, gain_error_pct, clock_edges_missed | 69 s |
-| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v | 80 s |
+| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v | 77 s |
 | supply | 50 uA phase at 1.62 V and at 1.98 V with the same VIN | amplitude_change_pct | 6 s |
 | droop | 80 uA phase at 1.62 V | droop_pct (200 us against 20 us) | 5 s |
-| core_droop | the core alone, 80 uA phase at 1.62 V, input from a 20 MOhm source, bench bias diodes | droop_pct | 4 s |
-| linearity | dc sweep, 10 to 100 uA in 5 uA steps, into Rs 1k and 0.4 V | inl_pct | 9 s |
-| rise | 100 uA phase from a collapsed sink | t90_us (after which the current stays at or above 90 uA), peak_ua | 6 s |
-| compliance | dc sweep of the electrode voltage, 100 uA at 1.62 V | compliance_error_pct (1.0 V against 0.2 V), the current at 1.2 and 1.4 V | 4 s |
-| overdrive | 50 uA phase, VIN taken to the rail for 40 us | overdrive_ua, recovery_error_pct | 5 s |
-| opamp_loop | Tian's method at 10, 50 and 100 uA and at VIN 0.05 and 0.5 V | pm_deg | 6 s |
-| rgc_loop | Tian's method at 10, 50 and 100 uA over Rs 1k and 20k, Cdl 10n and 1u, Rdl 0.1M and 10M, within compliance | pm_deg | 21 s |
+| core_droop | the core alone, 80 uA phase at 1.62 V, input from a 20 MOhm source, bench bias diodes | droop_pct | 5 s |
+| linearity | dc sweep, 10 to 100 uA in 5 uA steps, into Rs 1k and 0.4 V | inl_pct | 10 s |
+| rise | 100 uA phase from a collapsed sink | t90_us (after which the current stays at or above 90 uA), peak_ua | 7 s |
+| compliance | dc sweep of the electrode voltage, 100 uA at 1.62 V | compliance_error_pct (1.0 V against 0.2 V), the current at 1.2 and 1.4 V | 29 s |
+| overdrive | 50 uA phase, VIN taken to the rail for 40 us | overdrive_ua, recovery_error_pct | 4 s |
+| opamp_loop | Tian's method at 10, 50 and 100 uA and at VIN 0.05 and 0.5 V | pm_deg | 7 s |
+| rgc_loop | Tian's method at 10, 50 and 100 uA over Rs 1k and 20k, Cdl 10n and 1u, Rdl 0.1M and 10M, within compliance | pm_deg | 20 s |
 | power | 50 uA phase, phase buffers on a rail of their own | overhead_uw | 4 s |
 
-The run times are approximate single runs of `signoff sim -j 1` on this machine, the pulse benches with the extracted core. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
+The run times are single runs of `signoff sim -j 1` at tt on this machine with the extracted core, on commit 3e8104a. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
 
 ## Documents
 

@@ -118,7 +118,7 @@ Review of the first cut and of the 5 V output stage
    * - 19
      - The headroom table gave 25 mV for each 5 V switch, but the sink-side NMOS is a follower and drops 126 to 163 mV.
      - low
-     - The table holds the operating point. MK at W 30 sits in triode or at the edge of saturation at 100 uA, and a wider MK moved the 1 % compliance edge by about 10 mV only.
+     - The table holds the operating point. In development sweeps MK at W 30 sat in triode or at the edge of saturation at 100 uA, and a wider MK moved the 1 % compliance edge by about 10 mV only.
      - compliance bench (row compliance, current at 1.0 V within 1 % of 0.2 V, 100 uA, 1.62 V) at every corner, with the current at 1.2 and 1.4 V printed.
    * - 20
      - The adc_bridge before the co-simulation emitted an unknown when a time point fell between its two thresholds, and Icarus counted 0 to x and x to 1 as two rising edges, so a gap came out 27 to 28 us long.

@@ -14,15 +14,6 @@ def edge_time(time, control, threshold, after=0.0):
     return rising[0]
 
 
-def time_to_level(time, current, start, level):
-    """Time from start until the magnitude of the current first reaches level."""
-    magnitude = np.abs(current)
-    reached = [edge for edge in crossings(time, magnitude, level, 1) if edge >= start]
-    if not reached:
-        raise MeasurementError(f"the current never reaches {level * 1e6:.1f} uA after {start * 1e6:.2f} us")
-    return reached[0] - start
-
-
 def rise_figures(time, current, start, level):
     """Time from start after which the current magnitude stays at or above level to the end of the record,
     the peak magnitude after start, and the magnitude at the end.

@@ -11,9 +11,8 @@ import numpy as np
 from . import MeasurementError
 from .linearity import inl_pct
 from .loop import phase_margin, read_points, worst
-from .pulse import biphasic, function_error_pct, net_charge_pct
 from .netlist import read_deck, transistors
-from .pulse import crossings
+from .pulse import biphasic, crossings, function_error_pct, net_charge_pct
 from .settling import edge_time, rise_figures
 from .stress import SUBSTRATE_PNP_GAIN, junction_charge, node_voltages, peak_stress
 from .waveform import read_raw, read_wrdata
@@ -74,6 +73,8 @@ def pulse(arguments):
 
 def stress(arguments, phase_charge):
     """Terminal voltages of the core's devices, and the substrate charge estimate added to the net charge."""
+    if arguments.temperature is None:
+        raise MeasurementError("no temperature for the substrate estimate: SIGNOFF_TEMP is unset and --temperature not given")
     folder = Path(arguments.folder)
     devices = transistors(read_deck(folder / "run.sp"), arguments.stress)
     time, waves = read_raw(folder / "stress.raw")
@@ -84,7 +85,7 @@ def stress(arguments, phase_charge):
         if rating in worst:
             figures[f"stress_{rating}_v"] = worst[rating][0]
             print(f"stress_{rating}: {worst[rating][1]} {worst[rating][2]}", file=sys.stderr)
-    junction = junction_charge(devices, time, nets, arguments.well, arguments.temperature)
+    junction = junction_charge(devices, time, nets, arguments.well, float(arguments.temperature))
     substrate_pct = 100 * SUBSTRATE_PNP_GAIN * junction / abs(phase_charge)
     figures["junction_pc"] = junction * 1e12
     figures["substrate_pct"] = substrate_pct
@@ -140,7 +141,8 @@ def main(argv=None):
     parser.add_argument("--level", type=float, default=90e-6, help="current that ends the rise, in amperes")
     parser.add_argument("--stress", default="", help="instance whose transistors get stress figures, from stress.raw")
     parser.add_argument("--well", default="xchannel.vwell", help="net of the bridge's n-well")
-    parser.add_argument("--temperature", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
+    parser.add_argument("--temperature", type=float, default=os.environ.get("SIGNOFF_TEMP"),
+                        help="junction temperature in C for the substrate estimate; the run's own by default")
     arguments = parser.parse_args(argv)
     try:
         figures = {"pulse": pulse, "linearity": linearity, "rise": rise, "loop": loop}[arguments.bench](arguments)

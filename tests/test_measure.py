@@ -400,3 +400,10 @@ def test_raw_record_cut_short_fails(tmp_path):
     (tmp_path / "stress.raw").write_bytes(header.encode() + np.arange(6, dtype="<f8").tobytes())
     time, waves = read_raw(tmp_path / "stress.raw")
     assert list(waves["v(a)"]) == [1.0, 3.0, 5.0]
+
+
+def test_substrate_estimate_needs_a_temperature(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    folder = pulse_folder("pulse_balanced.csv", tmp_path)
+    assert main(["pulse", "--folder", str(folder), "--expected", "50e-6", "--stress", "xchannel.xcore"]) == 2
+    assert "no temperature" in capsys.readouterr().err

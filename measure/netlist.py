@@ -161,3 +161,5 @@ def walk(body, nets, prefix, cells, found):
         elif cell in cells:
             ports, inner = cells[cell]
             walk(inner, dict(zip(ports, absolute)), prefix + name + ".", cells, found)
+        elif not cell.startswith(KIT_PREFIX):
+            raise MeasurementError(f"instance {prefix + name} names the unknown subcircuit {cell}")

@@ -407,3 +407,8 @@ def test_substrate_estimate_needs_a_temperature(tmp_path, capsys, monkeypatch):
     folder = pulse_folder("pulse_balanced.csv", tmp_path)
     assert main(["pulse", "--folder", str(folder), "--expected", "50e-6", "--stress", "xchannel.xcore"]) == 2
     assert "no temperature" in capsys.readouterr().err
+
+
+def test_unknown_subcircuit_below_the_scope_fails():
+    with pytest.raises(MeasurementError, match="instance xcore.xlost names the unknown subcircuit lost_cell"):
+        transistors(read_deck(CASES / "stress_deck_unknown.sp"), "xcore")

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
-from measure.linearity import inl_pct
+from measure.linearity import inl_pct, line_deviation_pct
 from measure.loop import phase_margin, worst
 from measure.post import main
 from measure.pulse import biphasic, function_error_pct, net_charge_pct
@@ -191,6 +191,13 @@ def test_control_without_edge_fails():
 def test_inl_of_a_bow(name):
     table = load(name)
     assert inl_pct(table[:, 0], table[:, 1], 100e-6) == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, sign", [("linearity_bow_up.csv", 1), ("linearity_bow_down.csv", -1)])
+def test_line_deviation_of_a_bow(name, sign):
+    table = load(name)
+    deviation = line_deviation_pct(table[:, 0], table[:, 1], 100e-6)
+    assert deviation == pytest.approx(sign * np.array([-0.5, 1.0, -0.5]), rel=1e-6)
 
 
 def test_inl_of_a_line_is_zero():

@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := opamp_loop rgc_loop linearity droop supply rise compliance overdrive pulse_small_cdl
 
-.PHONY: all build netlist rtl pulse test pytest signoff crossings clean
+.PHONY: all build netlist rtl pulse plots test pytest signoff crossings clean
 
 all: pulse
 
@@ -31,6 +31,16 @@ build/seq_pulse.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
 pulse: build
 	signoff sim -j $(JOBS) --samples 0 --out build/pulse_tt signoff/prastim.toml pulse --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/plot_pulse.py build/pulse_tt/spec/pulse/tt/pulse.dat doc/img/pulse_tt.png
+
+# datasheet plots of the compliance, linearity and supply step benches at the three corners
+PLOTS := compliance linearity supply_step
+
+plots: build
+	signoff sim -j $(JOBS) --out build/plots signoff/prastim.toml $(PLOTS) --corner tt,ss_cold,ff_hot
+	@for plot in $(PLOTS); do \
+	    echo "plot $$plot"; \
+	    PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $$plot build/plots/spec doc/img/$$plot.png || exit 1; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,105 @@
+"""Datasheet plots of the compliance, linearity and supply step benches at the three corners."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from measure import MeasurementError
+from measure.linearity import line_deviation_pct
+from measure.waveform import read_wrdata
+
+CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+FULL_SCALE = 100e-6
+COMPLIANCE_LIMIT = 1.0
+
+
+def records(runs, bench, columns, suffix=""):
+    """The record of each corner from the run folder that signoff sim leaves, in the order of CORNERS."""
+    found = {}
+    for corner in CORNERS:
+        path = Path(runs) / bench / f"{corner}{suffix}" / f"{bench}.dat"
+        found[corner] = read_wrdata(path, columns)
+    return found
+
+
+def new_figure(rows=1):
+    figure, axes = plt.subplots(rows, 1, sharex=True, figsize=(6.4, 4.0), dpi=100, squeeze=False)
+    for axis in axes[:, 0]:
+        axis.grid(alpha=0.3)
+    return figure, axes[:, 0]
+
+
+def save(figure, picture):
+    figure.tight_layout()
+    figure.savefig(picture)
+    plt.close(figure)
+
+
+def compliance(runs, picture):
+    figure, (axis,) = new_figure()
+    for corner, (electrode, wave) in records(runs, "compliance", ["current"], "_vdd_1.62").items():
+        axis.plot(electrode, -wave["current"] * 1e6, color=CORNERS[corner], linestyle=STYLES[corner], linewidth=2,
+                  label=corner)
+    axis.axvline(COMPLIANCE_LIMIT, color="black", linestyle="-.", linewidth=1, label="compliance limit")
+    axis.set_xlabel("voltage across the electrode (V)")
+    axis.set_ylabel("current (uA)")
+    axis.set_title("compliance, 100 uA, VDD 1.62 V, extracted core")
+    axis.legend(loc="lower left")
+    save(figure, picture)
+
+
+def linearity(runs, picture):
+    figure, (top, bottom) = new_figure(2)
+    for corner, (_, wave) in records(runs, "linearity", ["vin", "current"]).items():
+        current = np.abs(wave["current"])
+        top.plot(wave["vin"], current * 1e6, color=CORNERS[corner], marker=".", label=corner)
+        deviation = line_deviation_pct(wave["vin"], current, FULL_SCALE)
+        bottom.plot(wave["vin"], deviation, color=CORNERS[corner], marker=".")
+    top.set_ylabel("current (uA)")
+    top.set_title("linearity, 10 to 100 uA, extracted core")
+    top.legend(loc="upper left")
+    bottom.set_ylabel("from best fit (% FS)")
+    bottom.set_xlabel("Vin (V)")
+    save(figure, picture)
+
+
+def supply_step(runs, picture):
+    figure, (top, bottom) = new_figure(2)
+    for corner, (time, wave) in records(runs, "supply_step", ["current", "vdd"]).items():
+        shown = (time >= 40e-6) & (time <= 279.5e-6)
+        if not np.any(shown):
+            raise MeasurementError(f"supply_step at {corner}: the record does not reach the phase")
+        top.plot(time[shown] * 1e6, -wave["current"][shown] * 1e6, color=CORNERS[corner], label=corner)
+        bottom.plot(time[shown] * 1e6, wave["vdd"][shown], color=CORNERS[corner])
+    top.set_ylabel("current (uA)")
+    top.set_title("supply step, 50 uA phase, extracted core")
+    top.legend(loc="lower right", ncol=3)
+    bottom.set_ylabel("VDD (V)")
+    bottom.set_xlabel("time (us)")
+    save(figure, picture)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("plot", choices=["compliance", "linearity", "supply_step"])
+    parser.add_argument("runs", help="spec folder of a signoff sim run of the bench at the three corners")
+    parser.add_argument("picture", help="PNG to write")
+    arguments = parser.parse_args(argv)
+    try:
+        {"compliance": compliance, "linearity": linearity, "supply_step": supply_step}[arguments.plot](
+            arguments.runs, arguments.picture)
+    except MeasurementError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -100,3 +100,9 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - The droop bench read 2.36 % at the crossing ff, 85 C, 1.62 V, against 0.24 % at ff_hot.
      - Trapezoidal integration rang from one 200 ns step to the next by up to 2 % of the current, and the bench samples the current at two instants. The mean current was flat to 0.01 %, and a run with 20 ns steps showed no ringing.
      - Every transient bench with long steps integrates with gear. The same crossing then reads 0.0003 %.
+   * - stress_1v8 after the third attempt: 2.04 V at ff_hot. The highest node is the well comparator's mirror node at 2.05 V, and logic nodes of the bridge drivers reach 2.00 to 2.03 V at the phase edges.
+     - The mirror node floats at VDD while its side of the comparator is off, and the electrode's step at the second phase couples it above the rail. The logic nodes overshoot the rail through the gate-drain capacitance of the kit's cells. A single run of the kit's inv_1 driving inv_4 with a 1 ns edge at ff, 85 C and 1.98 V, outside CI and not kept, showed 21 mV of overshoot on the inv_4 output, so no node driven by the kit's standard cells stays within 1.98 V at that rail.
+     - None. Three attempts are recorded above, and the overshoot of the kit's own cells bounds the row at the ff_hot rail. The row stays open with its best figure, 2.04 V.
+   * - The first multi-corner run of the supply_step bench stopped with an error that the deck never uses the corner's vdd.
+     - The bench drives its own rail between 1.62 and 1.98 V, which single-corner runs did not flag.
+     - The row gives the reason, as the supply_change row does.

@@ -1,0 +1,152 @@
+`timescale 1ns / 1ps
+
+module sequencer_reset;
+
+    localparam realtime Period = 1000.0;
+    localparam int CyclesAfter = 400;
+    localparam int Seed = 7;
+
+    logic        clk = 1'bx;
+    logic        rst_n = 1'bx;
+    logic        enable = 1'bx;
+    logic [9:0]  cathodic_width = 'x;
+    logic [9:0]  anodic_width = 'x;
+    logic [7:0]  gap = 'x;
+    logic [15:0] period = 'x;
+    wire         phase_c;
+    wire         phase_a;
+
+    int unknown_outputs = 0;
+    int samples = 0;
+    bit counting = 0;
+    bit clock_running = 0;
+    int random_state = Seed;
+
+    prastim_sequencer sequencer (.*);
+
+    always begin
+        #(Period / 2);
+        if (clock_running)
+            clk = (clk === 1'b1) ? 1'b0 : 1'b1;
+    end
+
+    // four samples a cycle, from 1 ns after reset is asserted
+    always begin
+        #(Period / 4);
+        if (counting) begin
+            samples++;
+            unknown_outputs += $isunknown(phase_c) + $isunknown(phase_a);
+        end
+    end
+
+    task automatic drive_unknown();
+        enable = 'x;
+        cathodic_width = 'x;
+        anodic_width = 'x;
+        gap = 'x;
+        period = 'x;
+    endtask
+
+    task automatic drive_floating();
+        enable = 'z;
+        cathodic_width = 'z;
+        anodic_width = 'z;
+        gap = 'z;
+        period = 'z;
+    endtask
+
+    task automatic drive_random();
+        enable = $urandom(random_state) % 4 != 0;
+        cathodic_width = 10'($urandom(random_state) % 12);
+        anodic_width = 10'($urandom(random_state) % 12);
+        gap = 8'($urandom(random_state) % 4);
+        period = 16'($urandom(random_state) % 40);
+    endtask
+
+    task automatic drive_pulses();
+        enable = 1'b1;
+        cathodic_width = 10'd5;
+        anodic_width = 10'd4;
+        gap = 8'd0;
+        period = 16'd20;
+    endtask
+
+    task automatic assert_reset();
+        rst_n = 1'b0;
+        #1 counting = 1;
+    endtask
+
+    // released in the low half of the clock
+    task automatic release_reset();
+        clock_running = 1;
+        @(negedge clk);
+        #(Period / 4) rst_n = 1'b1;
+    endtask
+
+    task automatic run_random(int cycles);
+        repeat (cycles) begin
+            @(negedge clk);
+            if ($urandom(random_state) % 8 == 0)
+                drive_random();
+        end
+    endtask
+
+    initial begin
+        // power-on with every input unknown, the clock and reset included
+        #(Period / 4);
+        assert_reset();
+        #(3 * Period);
+        drive_pulses();
+        release_reset();
+        run_random(CyclesAfter);
+
+        // inputs go unknown while reset is held, and are driven again at release
+        @(negedge clk);
+        assert_reset();
+        drive_unknown();
+        repeat (3) @(negedge clk);
+        drive_random();
+        release_reset();
+        run_random(CyclesAfter);
+
+        // inputs left floating during reset
+        @(posedge clk);
+        #(Period / 8);
+        assert_reset();
+        drive_floating();
+        repeat (2) @(negedge clk);
+        drive_pulses();
+        release_reset();
+        run_random(CyclesAfter);
+
+        // clock stopped high, inputs unknown
+        @(posedge clk);
+        clock_running = 0;
+        #(Period / 4);
+        assert_reset();
+        drive_unknown();
+        #(4 * Period);
+        drive_pulses();
+        release_reset();
+        run_random(CyclesAfter);
+
+        // disabled after reset, timing pins still unknown until programmed
+        @(negedge clk);
+        assert_reset();
+        drive_unknown();
+        enable = 1'b0;
+        repeat (2) @(negedge clk);
+        release_reset();
+        repeat (50) @(negedge clk);
+        drive_pulses();
+        run_random(CyclesAfter);
+
+        counting = 0;
+        if (samples == 0)
+            $fatal(1, "no output was sampled");
+        $display("samples %0d", samples);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

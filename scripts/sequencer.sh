@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${SIGNOFF_DIR:-$root/build/sequencer}
+mkdir -p "$work"
+
+fail() {
+    echo "sequencer: $1" >&2
+    exit 1
+}
+
+# verilator's own make flags carry no -march, and the optimisation is pinned here too
+verilator --cc --exe --build -j 1 -Wall --top-module prastim_sequencer \
+    -Mdir "$work/verilator" -o sequencer_bench \
+    -CFLAGS "-O1 -I$root/verification" -MAKEFLAGS "OPT_FAST=-O1 OPT_SLOW=-O1 OPT_GLOBAL=-O1" \
+    "$root/rtl/prastim_sequencer.sv" "$root/verification/sequencer_bench.cpp" \
+    >"$work/verilator.log" 2>&1 || { tail -20 "$work/verilator.log"; fail "verilator build failed"; }
+"$work/verilator/sequencer_bench" | tee "$work/bench.log" || fail "testbench run failed"
+
+iverilog -g2012 -Wall -s sequencer_reset -o "$work/sequencer_reset.vvp" \
+    "$root/rtl/prastim_sequencer.sv" "$root/verification/sequencer_reset.sv" || fail "icarus build failed"
+vvp -n "$work/sequencer_reset.vvp" | tee "$work/reset.log" || fail "reset test run failed"
+
+grep -q '^failures = [0-9][0-9]*$' "$work/bench.log" || fail "no failures figure"
+grep -q '^unknown_outputs = [0-9][0-9]*$' "$work/reset.log" || fail "no unknown_outputs figure"

@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := opamp_loop rgc_loop linearity droop supply rise compliance overdrive pulse_small_cdl
 
-.PHONY: all build netlist rtl pulse test pytest signoff crossings clean sequencer
+.PHONY: all build netlist rtl pulse test pytest signoff crossings clean sequencer flow
 
 all: pulse
 
@@ -35,9 +35,12 @@ pulse: build
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# sequencer testbench and reset test
+# sequencer testbench and reset test, then the stock flow on the sequencer
 sequencer:
 	scripts/sequencer.sh
+
+flow:
+	flow/run.sh
 
 signoff: build
 	@for config in signoff/*.toml; do \

@@ -2,9 +2,9 @@
 
 module sequencer_reset;
 
-    localparam realtime Period = 1000.0;
-    localparam int CyclesAfter = 400;
-    localparam int Seed = 7;
+    localparam realtime CLOCK_PERIOD = 1000.0;
+    localparam int CYCLES_AFTER = 400;
+    localparam int SEED = 7;
 
     logic        clk = 1'bx;
     logic        rst_n = 1'bx;
@@ -20,19 +20,19 @@ module sequencer_reset;
     int samples = 0;
     bit counting = 0;
     bit clock_running = 0;
-    int random_state = Seed;
+    int random_state = SEED;
 
     prastim_sequencer sequencer (.*);
 
     always begin
-        #(Period / 2);
+        #(CLOCK_PERIOD / 2);
         if (clock_running)
             clk = (clk === 1'b1) ? 1'b0 : 1'b1;
     end
 
     // four samples a cycle, from 1 ns after reset is asserted
     always begin
-        #(Period / 4);
+        #(CLOCK_PERIOD / 4);
         if (counting) begin
             samples++;
             unknown_outputs += $isunknown(phase_c) + $isunknown(phase_a);
@@ -80,7 +80,7 @@ module sequencer_reset;
     task automatic release_reset();
         clock_running = 1;
         @(negedge clk);
-        #(Period / 4) rst_n = 1'b1;
+        #(CLOCK_PERIOD / 4) rst_n = 1'b1;
     endtask
 
     task automatic run_random(int cycles);
@@ -93,12 +93,12 @@ module sequencer_reset;
 
     initial begin
         // power-on with every input unknown, the clock and reset included
-        #(Period / 4);
+        #(CLOCK_PERIOD / 4);
         assert_reset();
-        #(3 * Period);
+        #(3 * CLOCK_PERIOD);
         drive_pulses();
         release_reset();
-        run_random(CyclesAfter);
+        run_random(CYCLES_AFTER);
 
         // inputs go unknown while reset is held, and are driven again at release
         @(negedge clk);
@@ -107,28 +107,28 @@ module sequencer_reset;
         repeat (3) @(negedge clk);
         drive_random();
         release_reset();
-        run_random(CyclesAfter);
+        run_random(CYCLES_AFTER);
 
         // inputs left floating during reset
         @(posedge clk);
-        #(Period / 8);
+        #(CLOCK_PERIOD / 8);
         assert_reset();
         drive_floating();
         repeat (2) @(negedge clk);
         drive_pulses();
         release_reset();
-        run_random(CyclesAfter);
+        run_random(CYCLES_AFTER);
 
         // clock stopped high, inputs unknown
         @(posedge clk);
         clock_running = 0;
-        #(Period / 4);
+        #(CLOCK_PERIOD / 4);
         assert_reset();
         drive_unknown();
-        #(4 * Period);
+        #(4 * CLOCK_PERIOD);
         drive_pulses();
         release_reset();
-        run_random(CyclesAfter);
+        run_random(CYCLES_AFTER);
 
         // disabled after reset, timing pins still unknown until programmed
         @(negedge clk);
@@ -139,7 +139,7 @@ module sequencer_reset;
         release_reset();
         repeat (50) @(negedge clk);
         drive_pulses();
-        run_random(CyclesAfter);
+        run_random(CYCLES_AFTER);
 
         counting = 0;
         if (samples == 0)

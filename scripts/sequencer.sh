@@ -10,7 +10,8 @@ fail() {
     exit 1
 }
 
-# verilator's own make flags carry no -march, and the optimisation is pinned here too
+# the C++ flags are pinned so that no -march option reaches gcc, which miscompiles under
+# -march=native on some hosts
 verilator --cc --exe --build -j 1 -Wall --top-module prastim_sequencer \
     -Mdir "$work/verilator" -o sequencer_bench \
     -CFLAGS "-O1 -I$root/verification" -MAKEFLAGS "OPT_FAST=-O1 OPT_SLOW=-O1 OPT_GLOBAL=-O1" \

@@ -106,3 +106,9 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - The first multi-corner run of the supply_step bench stopped with an error that the deck never uses the corner's vdd.
      - The bench drives its own rail between 1.62 and 1.98 V, which single-corner runs did not flag.
      - The row gives the reason, as the supply_change row does.
+   * - The sequencer's first flow run ended detailed routing with two met3 spacing violations.
+     - Sized by utilisation alone, the core had a margin of about 1 um, and two edge pins (cathodic_width[0] and phase_a) landed beside the VDD grid's met3 vias.
+     - A 120 x 120 um die with a 10 um margin round the core. The flow then routes with no violation.
+   * - The sequencer testbench's random period could wrap below zero and hand the reference model a period that the 16-bit port cannot hold.
+     - The generator subtracted from the pulse length without a floor.
+     - The generator is clamped, and every pin is cut to its port width before the RTL and the model see it.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification, and a second reading added three cases. The first cut was then reviewed as netlists, decks and CI records, and the change to a 5 V output stage was reviewed again (cases 12 to 20). Each table keeps every case that held, with the fix and the bench or run of this repository that covers it. Items marked "not yet built" are listed in ``signoff/pending``.
+The plan was reviewed before design work against the specification, and a second reading added three cases. The first cut was then reviewed as netlists, decks and CI records, and the change to a 5 V output stage was reviewed again (cases 12 to 20). Each table keeps every case that held, with the fix and the bench or run of this repository that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work against the specification, and a second
      - A standard PMOS input pair in A1 has no tail headroom at ss_cold, VIN 0.5 V. An lvt pair with its well on its source fails at ff_hot, VIN 0.05 V.
      - high
      - A1's pair is pfet_01v8_lvt with its n-well on VDD.
-     - opamp_loop runs VIN 0.04 V and 0.6 V at every corner. The crossing runs are not yet built.
+     - opamp_loop runs VIN 0.05 V and 0.5 V at every corner and at the five crossings of the crossings record.
    * - 3
      - R1 is about 28 kOhm at ss_cold, so a fixed VIN of 0.5 V gives only 89 uA and benches that name a current miss it.
      - high
@@ -36,22 +36,22 @@ The plan was reviewed before design work against the specification, and a second
      - A period equal to the pulse length put phase_a and phase_c in adjacent clocks.
      - medium
      - The sequencer stretches any period not longer than cathodic + max(gap, 1) + anodic to that sum plus one clock.
-     - Sequencer testbench, not yet built.
+     - The sequencer testbench's period_stretch and no_overlap checks at period = pulse - 1, pulse and pulse + 1 with gap 0 and 1 (row sequencer_bench). The planted fault that stretches one clock too late is caught there.
    * - 6
      - A reset in mid-phase leaves up to one phase of charge on Cdl.
      - medium
      - Dropping enable finishes the running pulse. rst_n is a power-on reset and its residue is stated.
-     - Sequencer testbench, not yet built.
+     - The sequencer testbench's enable_stop and reset checks, with enable dropped and rst_n asserted in every state (row sequencer_bench), and the Icarus reset test (row sequencer_reset).
    * - 7
      - Rows that name extracted transistors sit in a configuration of kind models, which extracts nothing.
      - none
      - The drawn core will add its layout key to the models configuration and a locked analog configuration of its own.
-     - Core layout, not yet built.
+     - ``signoff/core.toml`` runs DRC, LVS and extraction on the drawn core, and every row of ``signoff/prastim.toml`` simulates its extraction.
    * - 8
      - The run time of an extracted pulse at every corner and mismatch sample would exceed the CI budget.
      - medium
      - One pulse per run, the time step set by the edges, and faults aimed at short benches.
-     - Run times at tt are kept in the README. The extracted run is not yet built.
+     - Run times at tt are kept in the README. The extracted pulse takes 69 s at tt.
    * - 9
      - At VDD 1.98 V, 40 uA into Rs 1k and Cdl 10 nF, the sink-side electrode node reaches about 2.5 to 2.7 V. The conducting sink-side PMOS then has 0 V on its gate and the full node voltage across its oxide, and MC sees about 2.5 V from drain to source. The ngspice models have no oxide breakdown, so only a voltage row shows it.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before design work against the specification, and a second
      - Timing pins changed during a pulse could give a 200 us cathodic and a 100 us anodic phase, or run a phase on to the counter's wrap.
      - high
      - The sequencer latches both widths, the gap and the period when a pulse starts, and counts each state down from its latched length.
-     - Sequencer testbench, not yet built. Its description requires every pin to change in every state.
+     - The sequencer testbench's pin_latching check, with every timing pin changed in every state (row sequencer_bench).
    * - 11
      - A supply bench that sets VIN again at each supply calibrates the V-to-I converter out of the supply row.
      - high

@@ -7,11 +7,11 @@ JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := opamp_loop rgc_loop linearity droop supply rise compliance overdrive pulse_small_cdl
 
-.PHONY: all build netlist rtl pulse test pytest signoff crossings clean
+.PHONY: all build netlist rtl osdi pulse test pytest signoff crossings clean
 
 all: pulse
 
-build: netlist rtl layout lvs-netlist
+build: netlist rtl osdi layout lvs-netlist
 
 netlist: $(NETLISTS)
 
@@ -23,6 +23,12 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+osdi: build/prastim.osdi
+
+build/prastim.osdi: model/prastim.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 build/seq_pulse.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
 	@mkdir -p $(@D)

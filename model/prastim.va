@@ -1,0 +1,63 @@
+`include "constants.vams"
+`include "disciplines.vams"
+
+module prastim(ela, elb, vin, vdd, vss, phc, pha);
+    inout ela, elb;
+    input vin, vdd, vss, phc, pha;
+    electrical ela, elb, vin, vdd, vss, phc, pha;
+
+    // lagged phase states, 1 V while a phase is on
+    electrical cathodic, anodic;
+
+    parameter real g = 2e-4 from (0:inf);
+    parameter real vos = 0.0;
+    parameter real a = 0.0;
+    parameter real vknee = 0.15 from (0:inf);
+    parameter real vsoft = 0.04 from (0:inf);
+    parameter real tau = 20e-9 from (0:inf);
+    parameter real vlogic = 0.02 from (0:inf);
+    parameter real ron = 1e3 from (0:inf);
+    parameter real roff = 1e9 from (0:inf);
+
+    real supply, amplitude, headroom_c, headroom_a, knee_c, knee_a;
+
+    analog function real logistic;
+        input x;
+        real x;
+        begin
+            logistic = 0.5 * (1.0 + tanh(0.5 * x));
+        end
+    endfunction
+
+    analog function real softplus;
+        input x;
+        real x;
+        begin
+            softplus = max(x, 0.0) + ln(1.0 + exp(-abs(x)));
+        end
+    endfunction
+
+    analog begin
+        supply = V(vdd, vss);
+        amplitude = g * (V(vin, vss) - vos) * (1.0 + a * (supply - 1.8));
+
+        // phase switches with a first-order edge
+        I(cathodic) <+ V(cathodic) - logistic((V(phc, vss) - 0.5 * supply) / vlogic);
+        I(cathodic) <+ ddt(tau * V(cathodic));
+        I(anodic) <+ V(anodic) - logistic((V(pha, vss) - 0.5 * supply) / vlogic);
+        I(anodic) <+ ddt(tau * V(anodic));
+
+        // compliance: min(headroom / vknee, 1) with the corner rounded over vsoft
+        headroom_c = supply - V(elb, ela);
+        headroom_a = supply - V(ela, elb);
+        knee_c = (headroom_c - vsoft * softplus((headroom_c - vknee) / vsoft)) / vknee;
+        knee_a = (headroom_a - vsoft * softplus((headroom_a - vknee) / vsoft)) / vknee;
+
+        // cathodic: from ELB through the electrode into ELA
+        I(ela, elb) <+ amplitude * (V(cathodic) * knee_c - V(anodic) * knee_a);
+
+        // the VDD-side switch of each phase holds the electrode's common mode
+        I(elb, vdd) <+ V(elb, vdd) * (V(cathodic) / ron + 1.0 / roff);
+        I(ela, vdd) <+ V(ela, vdd) * (V(anodic) / ron + 1.0 / roff);
+    end
+endmodule

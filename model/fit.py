@@ -1,0 +1,192 @@
+"""Fit of the Verilog-A model's parameters to block runs of the channel: python3 -m model.fit FOLDER."""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import trapezoid
+from scipy.optimize import least_squares
+
+from measure import MeasurementError
+from measure.pulse import crossings
+from measure.waveform import read_wrdata
+
+NOMINAL_SUPPLY = 1.8
+LEAST_POINTS = 8
+GAIN_TOLERANCE = 0.01
+COMPLIANCE_TOLERANCE = 0.05
+EDGE_LEVEL = 1 - np.exp(-1)
+
+GAIN_COLUMNS = ["vin", "current", "vdd"]
+COMPLIANCE_COLUMNS = ["current", "vdd"]
+PHASE_COLUMNS = ["current", "phc", "vdd", "vin"]
+
+
+class FitError(Exception):
+    """Block data that cannot give the model's parameters."""
+
+
+def softplus(x):
+    return np.maximum(x, 0) + np.log1p(np.exp(-np.abs(x)))
+
+
+def knee(headroom, vknee, vsoft):
+    """min(headroom / vknee, 1) with its corner rounded over about vsoft."""
+    return (headroom - vsoft * softplus((headroom - vknee) / vsoft)) / vknee
+
+
+def amplitude(vin, supply, g, vos, a):
+    return g * (vin - vos) * (1 + a * (supply - NOMINAL_SUPPLY))
+
+
+def read_table(path, names):
+    try:
+        scale, columns = read_wrdata(path, names)
+    except MeasurementError as error:
+        raise FitError(str(error)) from None
+    if len(scale) < LEAST_POINTS:
+        raise FitError(f"{path}: {len(scale)} points, the fit needs at least {LEAST_POINTS}")
+    return scale, columns
+
+
+def single_supply(path, supply):
+    """The one supply of a record; a sweep whose rail moved is refused."""
+    if np.ptp(supply) > 1e-6:
+        raise FitError(f"{path}: the supply moves by {np.ptp(supply):.3g} V within one sweep")
+    return float(np.median(supply))
+
+
+def solved(result, what):
+    if not result.success or result.status <= 0 or not np.all(np.isfinite(result.x)):
+        raise FitError(f"the {what} fit did not converge: {result.message}")
+    return result.x
+
+
+def fit_compliance(electrode, current, supply):
+    """Plateau, vknee and vsoft of current = plateau x knee(supply - electrode) from a sweep of the electrode voltage."""
+    electrode, current = np.asarray(electrode, float), np.abs(np.asarray(current, float))
+    if electrode.size < LEAST_POINTS or electrode.shape != current.shape:
+        raise FitError(f"the compliance sweep needs at least {LEAST_POINTS} matching points")
+    headroom = supply - electrode
+    plateau = float(np.median(current[headroom >= np.percentile(headroom, 75)]))
+    if plateau <= 0:
+        raise FitError("the compliance sweep carries no current")
+    low = headroom[current < plateau / 2]
+    if low.size == 0:
+        raise FitError("the compliance sweep never leaves compliance, so its knee cannot be fitted")
+    start = [1.0, 2 * float(low.max()), 0.02]
+
+    def residual(parameters):
+        scale, vknee, vsoft = parameters
+        return scale * knee(headroom, vknee, vsoft) - current / plateau
+
+    result = least_squares(residual, start, bounds=([0.5, 0.0, 1e-4], [2.0, supply, 1.0]), x_scale=[1.0, 0.1, 0.01])
+    scale, vknee, vsoft = solved(result, "compliance")
+    error = np.max(np.abs(result.fun))
+    if error > COMPLIANCE_TOLERANCE:
+        raise FitError(f"the compliance fit misses the sweep by {100 * error:.1f} % of the plateau")
+    return {"plateau": scale * plateau, "vknee": vknee, "vsoft": vsoft}
+
+
+def fit_gain(sweeps, vknee, vsoft):
+    """g, vos and a from sweeps of vin at a held electrode voltage, one per supply: (supply, held, vin, current)."""
+    supplies = sorted({round(supply, 4) for supply, *_ in sweeps})
+    if len(supplies) < 2:
+        raise FitError(f"a needs sweeps at two supplies or more, got {supplies}")
+    supply = np.concatenate([np.full(len(vin), s) for s, _, vin, _ in sweeps])
+    held = np.concatenate([np.full(len(vin), h) for _, h, vin, _ in sweeps])
+    vin = np.concatenate([np.asarray(v, float) for *_, v, _ in sweeps])
+    current = np.concatenate([np.abs(np.asarray(c, float)) for *_, c in sweeps])
+    full_scale = current.max()
+    if full_scale <= 0:
+        raise FitError("the vin sweeps carry no current")
+    compliance = knee(supply - held, vknee, vsoft)
+
+    slope, intercept = np.polyfit(vin, current / compliance, 1)
+    if slope <= 0:
+        raise FitError("the current falls as vin rises")
+    start = [slope, -intercept / slope, 0.0]
+
+    def residual(parameters):
+        return (amplitude(vin, supply, *parameters) * compliance - current) / full_scale
+
+    result = least_squares(residual, start, x_scale=[abs(slope), 0.01, 0.01])
+    g, vos, a = solved(result, "gain")
+    error = np.max(np.abs(result.fun))
+    if error > GAIN_TOLERANCE:
+        raise FitError(f"the gain fit misses the sweeps by {100 * error:.2f} % of full scale")
+    return {"g": g, "vos": vos, "a": a}
+
+
+def edge_lag(time, current, control, supply, settled):
+    """Time from the phase control's rise through half the supply until the current stays at 1 - 1/e of its settled
+    value, which is the lag of a first-order edge."""
+    rising = crossings(time, control, supply / 2, 1)
+    if rising.size == 0:
+        raise FitError("the phase control never rises through half the supply")
+    edge = rising[0]
+    later = time > edge
+    if settled <= 0 or not np.any(np.abs(current[later]) >= EDGE_LEVEL * settled):
+        raise FitError("the current never reaches its settled value after the phase edge")
+    upward = crossings(time, np.abs(current), EDGE_LEVEL * settled, 1)
+    upward = upward[upward >= edge]
+    lag = upward[-1] - edge if upward.size else 0.0
+    if lag <= 0:
+        raise FitError("the current leads the phase control, so no edge lag can be taken")
+    return lag
+
+
+def window_mean(time, signal, start, end):
+    inside = (time >= start) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise FitError(f"fewer than two points between {start * 1e6:g} and {end * 1e6:g} us")
+    return float(trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def fit_folder(folder, held, window):
+    """Every model parameter from the block runs in a folder: gain_*.dat, compliance.dat and phase.dat."""
+    folder = Path(folder)
+    paths = sorted(folder.glob("gain_*.dat"))
+    if not paths:
+        raise FitError(f"{folder}: no vin sweep (gain_*.dat)")
+
+    electrode, columns = read_table(folder / "compliance.dat", COMPLIANCE_COLUMNS)
+    supply = single_supply(folder / "compliance.dat", columns["vdd"])
+    parameters = fit_compliance(electrode, columns["current"], supply)
+
+    sweeps = []
+    for path in paths:
+        _, columns = read_table(path, GAIN_COLUMNS)
+        sweeps.append((single_supply(path, columns["vdd"]), held, columns["vin"], columns["current"]))
+    parameters |= fit_gain(sweeps, parameters["vknee"], parameters["vsoft"])
+
+    time, columns = read_table(folder / "phase.dat", PHASE_COLUMNS)
+    supply = float(np.max(columns["vdd"]))
+    settled = abs(window_mean(time, columns["current"], *window))
+    parameters["tau"] = edge_lag(time, columns["current"], columns["phc"], supply, settled)
+    return parameters
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="run folder of the model bench")
+    parser.add_argument("--held", type=float, default=0.55, help="electrode voltage of the vin sweeps")
+    parser.add_argument("--window", type=float, nargs=2, default=(40e-6, 210e-6), help="averaging window of the phase")
+    parser.add_argument("--json", help="write the parameters here too")
+    arguments = parser.parse_args(argv)
+    try:
+        parameters = fit_folder(arguments.folder, arguments.held, arguments.window)
+    except FitError as error:
+        print(f"model fit: {error}", file=sys.stderr)
+        return 1
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    if arguments.json:
+        Path(arguments.json).write_text(json.dumps(parameters, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,172 @@
+import numpy as np
+import pytest
+
+from model import fit
+
+KNOWN = {"g": 2.1e-4, "vos": 3e-3, "a": 0.02, "vknee": 0.16, "vsoft": 0.03, "tau": 40e-9}
+HELD = 0.55
+WINDOW = (40e-6, 210e-6)
+EDGE = 20e-6
+
+
+def write_wrdata(path, scale, *columns):
+    with open(path, "w") as out:
+        for row in zip(scale, *columns):
+            out.write(" ".join(f"{row[0]:.12e} {value:.12e}" for value in row[1:]) + "\n")
+
+
+def amplitude(vin, supply, p):
+    return p["g"] * (vin - p["vos"]) * (1 + p["a"] * (supply - 1.8))
+
+
+def knee(headroom, p):
+    return (headroom - p["vsoft"] * np.logaddexp(0, (headroom - p["vknee"]) / p["vsoft"])) / p["vknee"]
+
+
+def block_runs(folder, parameters, supplies=(1.62, 1.8, 1.98), corner_supply=1.8, spike=0.0):
+    """Block records of a channel that follows the model exactly, as the model bench writes them."""
+    p = parameters
+    for number, supply in enumerate(supplies, 1):
+        vin = np.linspace(0.05, 0.5, 19)
+        current = -amplitude(vin, supply, p) * knee(supply - HELD, p)
+        write_wrdata(folder / f"gain_{number}.dat", vin, vin, current, np.full(vin.size, supply))
+
+    electrode = np.arange(0, corner_supply + 1e-9, 0.02)
+    current = -100e-6 * knee(corner_supply - electrode, p)
+    write_wrdata(folder / "compliance.dat", electrode, current, np.full(electrode.size, corner_supply))
+
+    time = np.unique(np.concatenate([np.linspace(0, 225e-6, 2000), EDGE + np.linspace(0, 2e-6, 400)]))
+    control = np.interp(time, [0, EDGE - 1e-9, EDGE + 1e-9, 1], [0, 0, corner_supply, corner_supply])
+    settled = 50e-6
+    after = np.clip(time - EDGE, 0, None)
+    current = -settled * (1 - np.exp(-after / p["tau"])) * (time > EDGE)
+    current -= spike * np.exp(-after / 2e-9) * (time > EDGE)
+    vin = np.full(time.size, 0.25)
+    write_wrdata(folder / "phase.dat", time, current, control, np.full(time.size, corner_supply), vin)
+    return folder
+
+
+def check_known(found, known):
+    assert found["g"] == pytest.approx(known["g"], rel=1e-3)
+    assert found["vos"] == pytest.approx(known["vos"], abs=1e-4)
+    assert found["a"] == pytest.approx(known["a"], abs=1e-3)
+    assert found["vknee"] == pytest.approx(known["vknee"], rel=0.02)
+    assert found["vsoft"] == pytest.approx(known["vsoft"], rel=0.05)
+    assert found["tau"] == pytest.approx(known["tau"], rel=0.02)
+
+
+# known parameters
+
+def test_known_parameters_are_found(tmp_path):
+    check_known(fit.fit_folder(block_runs(tmp_path, KNOWN), HELD, WINDOW), KNOWN)
+
+
+def test_falling_supply_term_keeps_its_sign(tmp_path):
+    known = KNOWN | {"a": -0.02, "vos": -2e-3}
+    check_known(fit.fit_folder(block_runs(tmp_path, known), HELD, WINDOW), known)
+
+
+def test_double_gain_is_found(tmp_path):
+    known = KNOWN | {"g": 4.2e-4}
+    found = fit.fit_folder(block_runs(tmp_path, known), HELD, WINDOW)
+    assert found["g"] == pytest.approx(4.2e-4, rel=1e-3)
+
+
+def test_low_corner_supply(tmp_path):
+    found = fit.fit_folder(block_runs(tmp_path, KNOWN, corner_supply=1.62), HELD, WINDOW)
+    check_known(found, KNOWN)
+
+
+def test_edge_spike_does_not_shorten_the_lag(tmp_path):
+    found = fit.fit_folder(block_runs(tmp_path, KNOWN, spike=150e-6), HELD, WINDOW)
+    assert found["tau"] == pytest.approx(KNOWN["tau"], rel=0.02)
+
+
+def test_knee_is_a_rounded_clamp():
+    headroom = np.array([0.0, 0.08, 0.16, 0.5, 1.5])
+    values = fit.knee(headroom, 0.16, 0.001)
+    assert values == pytest.approx([0.0, 0.5, 1.0, 1.0, 1.0], abs=0.01)
+
+
+def test_command_prints_the_parameters(tmp_path, capsys):
+    assert fit.main([str(block_runs(tmp_path, KNOWN))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["g"]) == pytest.approx(KNOWN["g"], rel=1e-3)
+
+
+# input that must fail
+
+def test_missing_record_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    (tmp_path / "compliance.dat").unlink()
+    with pytest.raises(fit.FitError, match="no such file"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_no_sweeps_fail(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    for path in tmp_path.glob("gain_*.dat"):
+        path.unlink()
+    with pytest.raises(fit.FitError, match="no vin sweep"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_empty_record_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    (tmp_path / "phase.dat").write_text("")
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_short_record_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    lines = (tmp_path / "gain_2.dat").read_text().splitlines()
+    (tmp_path / "gain_2.dat").write_text("\n".join(lines[:4]) + "\n")
+    with pytest.raises(fit.FitError, match="at least"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_garbled_record_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    lines = (tmp_path / "compliance.dat").read_text().splitlines()
+    lines[5] = "1.0e-01 -1.0e-04 no convergence"
+    (tmp_path / "compliance.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(fit.FitError):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_one_supply_cannot_give_a(tmp_path):
+    with pytest.raises(fit.FitError, match="two supplies"):
+        fit.fit_folder(block_runs(tmp_path, KNOWN, supplies=(1.8,)), HELD, WINDOW)
+
+
+def test_moving_supply_is_refused(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    scale, columns = fit.read_table(tmp_path / "gain_1.dat", fit.GAIN_COLUMNS)
+    write_wrdata(tmp_path / "gain_1.dat", scale, columns["vin"], columns["current"], np.linspace(1.6, 1.7, scale.size))
+    with pytest.raises(fit.FitError, match="supply moves"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_curved_gain_does_not_fit():
+    vin = np.linspace(0.05, 0.5, 19)
+    sweeps = [(supply, HELD, vin, -2e-4 * vin ** 2 / 0.25) for supply in (1.62, 1.98)]
+    with pytest.raises(fit.FitError, match="misses the sweeps"):
+        fit.fit_gain(sweeps, 0.16, 0.03)
+
+
+def test_sweep_without_a_knee_fails():
+    electrode = np.linspace(0, 1.0, 20)
+    with pytest.raises(fit.FitError, match="never leaves compliance"):
+        fit.fit_compliance(electrode, np.full(20, -100e-6), 1.8)
+
+
+def test_current_without_an_edge_fails():
+    time = np.linspace(0, 225e-6, 500)
+    with pytest.raises(fit.FitError, match="never rises"):
+        fit.edge_lag(time, np.full(500, -50e-6), np.zeros(500), 1.8, 50e-6)
+
+
+def test_command_fails_on_a_missing_folder(tmp_path, capsys):
+    assert fit.main([str(tmp_path / "nothing")]) == 1
+    assert "no vin sweep" in capsys.readouterr().err

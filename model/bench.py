@@ -1,0 +1,228 @@
+"""Model bench: block runs of the channel, the fit, and the model against the transistors' 50 uA phase.
+
+Run by signoff as a command bench at each corner, in the project's root.
+"""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import fit
+
+ROOT = Path(__file__).resolve().parents[1]
+OSDI = ROOT / "build" / "prastim.osdi"
+R1_NOMINAL = 25e3
+MIRROR_GAIN = 5
+NAMED = 50e-6
+HELD = 0.55
+SUPPLIES = (1.62, 1.8, 1.98)
+WINDOW = (40e-6, 210e-6)
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+"""
+
+
+class SimulationError(Exception):
+    """A block or model run that did not finish or left no record."""
+
+
+def environment():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
+    return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def channel(netlist):
+    """The channel subcircuit without its include of the core, which the netlist holds as signoff simulates it."""
+    if ".subckt core " not in netlist.read_text(errors="replace").lower():
+        raise SimulationError(f"{netlist} holds no core")
+    lines = (ROOT / "spice" / "channel.spice").read_text().splitlines()
+    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+
+
+def phase_stimulus(vdd):
+    return f"""vsupply vdd 0 pwl(0 0 10u {vdd})
+vphc phc_src 0 pwl(0 0 20u 0 20.002u {vdd} 220u {vdd} 220.002u 0)
+vpha pha_src 0 0
+
+* electrode
+vsense ela ela_s 0
+rseries ela_s edl 10k
+rdl edl elb 1meg
+cdl edl elb 100n
+"""
+
+
+def transistor_deck(title, header, netlist, body, control):
+    return f"""{title}
+.include {header}
+.include {netlist}
+{channel(netlist)}
+.include {ROOT}/benches/replica.spice
+.include {ROOT}/benches/drive.spice
+
+{body}
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def gain_deck(header, netlist):
+    control = []
+    for number, supply in enumerate(SUPPLIES, 1):
+        control += [f"alter vsupply dc = {supply}", "dc vnamed 10e-6 100.1e-6 5e-6",
+                    f"wrdata gain_{number}.dat v(vin_src) i(vsense) v(vdd)"]
+    body = f"""* named output current, swept, with vin following it through the replica
+vnamed named_current 0 0
+bvlinear vin_src 0 v = v(named_current) / {MIRROR_GAIN} * 0.5 / abs(i(vreplica))
+
+vsupply vdd 0 {SUPPLIES[0]}
+bphc phc_src 0 v = v(vdd)
+vpha pha_src 0 0
+
+* electrode held at a mid-phase voltage
+vsense ela ela_s 0
+velectrode elb ela_s {HELD}
+"""
+    return transistor_deck("gain: dc sweeps of vin at a held electrode voltage and three supplies", header, netlist,
+                           body, "save i(vsense) v(vin_src) v(vdd)\n" + "\n".join(control))
+
+
+def compliance_deck(header, netlist, vdd):
+    body = f"""bvinput vin_src 0 v = 100e-6 / {MIRROR_GAIN} * 0.5 / abs(i(vreplica))
+
+vsupply vdd 0 {vdd}
+vphc phc_src 0 {vdd}
+vpha pha_src 0 0
+
+* electrode as a swept voltage from ELB down to ELA, cathodic phase
+vsense ela ela_s 0
+velectrode elb ela_s 0
+"""
+    control = f"""save i(vsense) v(vdd)
+dc velectrode 0 {vdd} 0.02
+wrdata compliance.dat i(vsense) v(vdd)"""
+    return transistor_deck("compliance: dc sweep of the electrode voltage at 100 uA", header, netlist, body, control)
+
+
+def phase_deck(header, netlist, vdd):
+    body = f"""* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option method=gear
+bvinput vin_src 0 v = {NAMED} / {MIRROR_GAIN} * 0.5 / abs(i(vreplica))
+
+{phase_stimulus(vdd)}"""
+    control = """save i(vsense) v(phc) v(vdd) v(vin_src)
+tran 50n 225u 0 500n
+wrdata phase.dat i(vsense) v(phc) v(vdd) v(vin_src)"""
+    return transistor_deck(f"phase: the transistors' {NAMED * 1e6:g} uA phase", header, netlist, body, control)
+
+
+def model_card(parameters):
+    values = " ".join(f"{name}={parameters[name]:.8g}" for name in ("g", "vos", "a", "vknee", "vsoft", "tau"))
+    return f".model stimulator prastim {values}"
+
+
+def model_deck(parameters, vdd, temp, vin):
+    return f"""model: the fitted model in the same phase
+.temp {temp}
+{model_card(parameters)}
+.option method=gear
+
+vinput vin_src 0 {vin:.9g}
+rinput vin_src vin 10k
+{phase_stimulus(vdd)}
+nstimulator ela elb vin vdd 0 phc_src pha_src stimulator
+
+.control
+set num_threads=1
+pre_osdi {OSDI}
+save i(vsense) v(phc_src) v(vdd) v(vin_src)
+tran 50n 225u 0 500n
+wrdata model.dat i(vsense) v(phc_src) v(vdd) v(vin_src)
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text, outputs):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    problems = [line for line in log.read_text(errors="replace").splitlines()
+                if line.lower().startswith("error") or "aborted" in line.lower() or "too small" in line.lower()]
+    if result.returncode != 0 or problems:
+        raise SimulationError(f"{name} failed (exit {result.returncode}): {(problems or ['see ' + str(log)])[0]}")
+    for output in outputs:
+        if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
+            raise SimulationError(f"{name} wrote no {output}, see {log}")
+
+
+def run():
+    folder, header, netlist, vdd, temp = environment()
+    if not OSDI.is_file():
+        raise SimulationError(f"{OSDI} is missing: make build compiles the model")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # block runs
+    gain_outputs = [f"gain_{number}.dat" for number in range(1, len(SUPPLIES) + 1)]
+    simulate(folder, "gain", gain_deck(header, netlist), gain_outputs)
+    simulate(folder, "compliance", compliance_deck(header, netlist, vdd), ["compliance.dat"])
+    simulate(folder, "phase", phase_deck(header, netlist, vdd), ["phase.dat"])
+
+    # fit
+    parameters = fit.fit_folder(folder, HELD, WINDOW)
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    (folder / "prastim.model").write_text(model_card(parameters) + "\n")
+
+    # model against transistors
+    time, columns = fit.read_table(folder / "phase.dat", fit.PHASE_COLUMNS)
+    transistor = fit.window_mean(time, columns["current"], *WINDOW)
+    vin = float(np.median(columns["vin"]))
+    simulate(folder, "model", model_deck(parameters, vdd, temp, vin), ["model.dat"])
+    time, columns = fit.read_table(folder / "model.dat", fit.PHASE_COLUMNS)
+    model = fit.window_mean(time, columns["current"], *WINDOW)
+
+    return {
+        "agreement_pct": 100 * abs(model / transistor - 1),
+        "transistor_ua": -1e6 * transistor,
+        "model_ua": -1e6 * model,
+        "vin_v": vin,
+        "g_us": 1e6 * parameters["g"],
+        "gain_deviation_pct": 100 * abs(parameters["g"] * R1_NOMINAL / MIRROR_GAIN - 1),
+        "vos_mv": 1e3 * parameters["vos"],
+        "a_pct_per_v": 100 * parameters["a"],
+        "vknee_v": parameters["vknee"],
+        "vsoft_mv": 1e3 * parameters["vsoft"],
+        "tau_ns": 1e9 * parameters["tau"],
+    }
+
+
+def main():
+    try:
+        figures = run()
+    except (SimulationError, fit.FitError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := opamp_loop rgc_loop linearity droop supply rise compliance overdrive pulse_small_cdl
 
-.PHONY: all build netlist rtl osdi pulse test pytest signoff crossings clean
+.PHONY: all build netlist rtl osdi pulse residual test pytest signoff crossings clean
 
 all: pulse
 
@@ -37,6 +37,11 @@ build/seq_pulse.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
 pulse: build
 	signoff sim -j $(JOBS) --samples 0 --out build/pulse_tt signoff/prastim.toml pulse --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/plot_pulse.py build/pulse_tt/spec/pulse/tt/pulse.dat doc/img/pulse_tt.png
+
+# a thousand pulses of the model fitted at tt, plotted into doc/img/residual.png
+residual: build
+	signoff sim -j 1 --samples 0 --out build/model_tt signoff/prastim.toml model --corner tt
+	PYTHONPATH=. $(PYTHON) -m model.residual build/model_tt/spec/model/tt doc/img/residual.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -18,9 +18,7 @@ OSDI = ROOT / "build" / "prastim.osdi"
 R1_NOMINAL = 25e3
 MIRROR_GAIN = 5
 NAMED = 50e-6
-HELD = 0.55
 SUPPLIES = (1.62, 1.8, 1.98)
-WINDOW = (40e-6, 210e-6)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -94,7 +92,7 @@ vpha pha_src 0 0
 
 * electrode held at a mid-phase voltage
 vsense ela ela_s 0
-velectrode elb ela_s {HELD}
+velectrode elb ela_s {fit.HELD}
 """
     return transistor_deck("gain: dc sweeps of vin at a held electrode voltage and three supplies", header, netlist,
                            body, "save i(vsense) v(vin_src) v(vdd)\n" + "\n".join(control))
@@ -186,17 +184,17 @@ def run():
     simulate(folder, "phase", phase_deck(header, netlist, vdd), ["phase.dat"])
 
     # fit
-    parameters = fit.fit_folder(folder, HELD, WINDOW)
+    parameters = fit.fit_folder(folder, fit.HELD, fit.WINDOW)
     (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     (folder / "prastim.model").write_text(model_card(parameters) + "\n")
 
     # model against transistors
     time, columns = fit.read_table(folder / "phase.dat", fit.PHASE_COLUMNS)
-    transistor = fit.window_mean(time, columns["current"], *WINDOW)
+    transistor = fit.window_mean(time, columns["current"], *fit.WINDOW)
     vin = float(np.median(columns["vin"]))
     simulate(folder, "model", model_deck(parameters, vdd, temp, vin), ["model.dat"])
     time, columns = fit.read_table(folder / "model.dat", fit.PHASE_COLUMNS)
-    model = fit.window_mean(time, columns["current"], *WINDOW)
+    model = fit.window_mean(time, columns["current"], *fit.WINDOW)
 
     return {
         "agreement_pct": 100 * abs(model / transistor - 1),

@@ -14,6 +14,8 @@ from measure.pulse import crossings
 from measure.waveform import read_wrdata
 
 NOMINAL_SUPPLY = 1.8
+HELD = 0.55
+WINDOW = (40e-6, 210e-6)
 LEAST_POINTS = 8
 GAIN_TOLERANCE = 0.01
 COMPLIANCE_TOLERANCE = 0.05
@@ -172,8 +174,8 @@ def fit_folder(folder, held, window):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="run folder of the model bench")
-    parser.add_argument("--held", type=float, default=0.55, help="electrode voltage of the vin sweeps")
-    parser.add_argument("--window", type=float, nargs=2, default=(40e-6, 210e-6), help="averaging window of the phase")
+    parser.add_argument("--held", type=float, default=HELD, help="electrode voltage of the vin sweeps")
+    parser.add_argument("--window", type=float, nargs=2, default=WINDOW, help="averaging window of the phase")
     parser.add_argument("--json", help="write the parameters here too")
     arguments = parser.parse_args(argv)
     try:

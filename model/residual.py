@@ -108,7 +108,7 @@ def main(argv=None):
     work = Path(arguments.work)
     work.mkdir(parents=True, exist_ok=True)
     try:
-        parameters = fit.fit_folder(arguments.folder, bench.HELD, bench.WINDOW)
+        parameters = fit.fit_folder(arguments.folder, fit.HELD, fit.WINDOW)
         _, phase = fit.read_table(Path(arguments.folder) / "phase.dat", fit.PHASE_COLUMNS)
         vdd, vin = float(np.max(phase["vdd"])), float(np.median(phase["vin"]))
         text = deck(parameters, vdd, corner_temperature(arguments.folder), vin, bench.OSDI)

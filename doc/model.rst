@@ -1,0 +1,140 @@
+Behavioural model
+=================
+
+``model/prastim.va`` describes the channel as one current source between ELA and ELB for OpenVAF. Its amplitude is
+
+   I = g (Vin - vos) (1 + a (VDD - 1.8 V)) k(h)
+
+where h is the sink-side headroom, VDD less the electrode voltage in the direction of the running phase, and k(h) is min(h / vknee, 1) with its corner rounded by a softplus of width vsoft. PHC and PHA steer the current through logistic functions about VDD/2. In the cathodic phase it flows from ELB through the electrode into ELA, and in the anodic phase the other way. Each phase state passes a first-order lag of time constant tau on an internal node, which gives the edge. The VDD-side switch of the running phase ties its electrode node to VDD through ron, which sets the common mode. The model is continuous-time and uses no event or delay function, because OpenVAF compiles those without complaint and simulates them wrongly. ``make build`` compiles it into ``build/prastim.osdi``, and a deck loads it with ``pre_osdi`` in its control block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Use
+   * - ELA, ELB
+     - electrode terminals
+   * - VIN
+     - input voltage, drawing no current
+   * - VDD, VSS
+     - supply
+   * - PHC, PHA
+     - cathodic and anodic phase controls, high at VDD
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - Default
+   * - g
+     - gain at 1.8 V
+     - 200 uS
+   * - vos
+     - input offset
+     - 0 V
+   * - a
+     - relative gain change per volt of supply
+     - 0 /V
+   * - vknee
+     - headroom below which the current falls linearly towards zero
+     - 0.15 V
+   * - vsoft
+     - rounding of the compliance corner
+     - 40 mV
+   * - tau
+     - edge lag
+     - 20 ns
+   * - vlogic
+     - width of the logistic phase inputs
+     - 20 mV
+   * - ron, roff
+     - VDD-side switch on and off
+     - 1 kOhm, 1 GOhm
+
+Fit
+---
+
+``model/fit.py`` takes every parameter but vlogic, ron and roff from block runs of the whole channel at the corner being judged. The model bench (``python3 -m model.bench``, bench ``model`` of ``signoff/prastim.toml``) writes and runs these decks on the netlists that signoff passes, with the core from its extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - Parameters
+   * - DC sweep of Vin for 10 to 100 uA at 1.62, 1.8 and 1.98 V, electrode held at 0.55 V
+     - g, vos and a, in one least-squares fit over the three sweeps
+   * - DC sweep of the electrode voltage from 0 V to the corner's VDD at 100 uA
+     - vknee and vsoft
+   * - 50 uA phase into Rs 10k and Cdl 100n at the corner's VDD, Vin from the R1 replica
+     - tau, from the PHC edge at VDD/2 to the time after which the current stays above 1 - 1/e of its settled value
+
+The fit fails, and so does the bench, when a record is missing, short or unreadable, when the supply moves within a sweep, when the compliance sweep never leaves compliance, or when a fit does not converge or misses its data by more than 1 % of full scale (gain) or 5 % of the plateau (compliance). ``python3 -m model.fit FOLDER`` refits the records of a bench run folder.
+
+Agreement
+---------
+
+The bench then runs the fitted model in the same 50 uA phase with the same Vin and compares the current averaged over 40 to 210 us. The figures below are from ``signoff sim -j 1 signoff/prastim.toml model --corner CORNER`` at commit 9c371cc, one corner at a time. The rows model_agreement (2 %, every corner) and model_gain_tt (fitted g against 5/25k, 5 % at tt) judge them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Transistors, 50 uA phase (uA)
+     - 50.153
+     - 50.054
+     - 50.308
+   * - Model, same phase (uA)
+     - 50.272
+     - 50.023
+     - 50.593
+   * - agreement_pct
+     - 0.24
+     - 0.06
+     - 0.57
+   * - g (uS)
+     - 202.22
+     - 180.59
+     - 229.24
+   * - gain_deviation_pct
+     - 1.11
+     - 9.70
+     - 14.62
+   * - vos (mV)
+     - 1.39
+     - 0.95
+     - 1.85
+   * - a (%/V)
+     - 1.64
+     - 1.68
+     - 1.58
+   * - vknee (V)
+     - 0.153
+     - 0.163
+     - 0.166
+   * - vsoft (mV)
+     - 39.7
+     - 42.9
+     - 41.4
+   * - tau (ns)
+     - 15.1
+     - 21.0
+     - 11.7
+   * - Run time (s)
+     - 84
+     - 68
+     - 62
+
+Most of the remaining difference is the transistors' bow about the fitted line, which is largest at ff_hot. The fitted a is larger than the supply bench suggests, because the offset grows with the supply too (0.68 to 2.08 mV at tt between 1.62 and 1.98 V) and one vos cannot follow it. At 50 uA the model therefore moves by about 0.6 % from 1.62 to 1.98 V where the transistors move by 0.18 %. The agreement is taken at the corner's own supply, where both sweeps were fitted. The model has no edge spike, break-before-make separation or well selector, and no temperature term, since it is fitted at each corner.
+
+Residual electrode voltage
+--------------------------
+
+``make residual`` runs the model bench at tt, refits its records with ``model/residual.py``, and drives the model through 1000 pulses at 500 Hz (200 us cathodic, 30 us gap, 200 us anodic, 50 uA, 10 ns edges) into Rs 10k in series with Rdl 1 MOhm parallel to Cdl 100 nF. It plots the Cdl voltage 5 us after each anodic phase into ``doc/img/residual.png``.
+
+.. image:: img/residual.png
+
+In the run of ``make residual`` at commit d305bb4 the record took 2.1 s of ngspice and the whole target 64 s. The residual is 0.231 mV after the first pulse and settles at 11.66 mV. Both phases of the model carry the same charge, so the residual is the charge that Rdl takes from Cdl during the pulse. It decays through Rdl Cdl (0.1 s) between pulses and settles where that decay over 2 ms equals the step of one pulse, 0.231 mV x 0.1 s / 2 ms, about 11.5 mV.

@@ -7,11 +7,11 @@ JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := opamp_loop rgc_loop linearity droop supply rise compliance overdrive pulse_small_cdl
 
-.PHONY: all build netlist rtl pulse plots test pytest signoff crossings clean sequencer flow
+.PHONY: all build netlist rtl osdi pulse plots residual test pytest signoff crossings clean sequencer flow
 
 all: pulse
 
-build: netlist rtl layout lvs-netlist
+build: netlist rtl osdi layout lvs-netlist
 
 netlist: $(NETLISTS)
 
@@ -23,6 +23,12 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+osdi: build/prastim.osdi
+
+build/prastim.osdi: model/prastim.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 build/seq_pulse.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
 	@mkdir -p $(@D)
@@ -41,6 +47,11 @@ plots: build
 	    echo "plot $$plot"; \
 	    PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $$plot build/plots/spec doc/img/$$plot.png || exit 1; \
 	done
+
+# a thousand pulses of the model fitted at tt, plotted into doc/img/residual.png
+residual: build
+	signoff sim -j 1 --samples 0 --out build/model_tt signoff/prastim.toml model --corner tt
+	PYTHONPATH=. $(PYTHON) -m model.residual build/model_tt/spec/model/tt doc/img/residual.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -20,6 +20,7 @@ LEAST_POINTS = 8
 GAIN_TOLERANCE = 0.01
 COMPLIANCE_TOLERANCE = 0.05
 EDGE_LEVEL = 1 - np.exp(-1)
+NAMED_CURRENT = 50e-6
 
 GAIN_COLUMNS = ["vin", "current", "vdd"]
 COMPLIANCE_COLUMNS = ["current", "vdd"]
@@ -92,33 +93,48 @@ def fit_compliance(electrode, current, supply):
     return {"plateau": scale * plateau, "vknee": vknee, "vsoft": vsoft}
 
 
-def fit_gain(sweeps, vknee, vsoft):
-    """g, vos and a from sweeps of vin at a held electrode voltage, one per supply: (supply, held, vin, current)."""
+def fit_gain(sweeps, vknee, vsoft, corner_supply, named=NAMED_CURRENT):
+    """g, vos and a from sweeps of vin at a held electrode voltage, one per supply: (supply, held, vin, current).
+
+    g and vos come from the sweep at the corner's own supply. a comes from the current at one vin, the one that
+    gives the named current there, across the supplies, because the offset moves with the supply as well and a
+    fit over every current would put that into a.
+    """
     supplies = sorted({round(supply, 4) for supply, *_ in sweeps})
     if len(supplies) < 2:
         raise FitError(f"a needs sweeps at two supplies or more, got {supplies}")
-    supply = np.concatenate([np.full(len(vin), s) for s, _, vin, _ in sweeps])
-    held = np.concatenate([np.full(len(vin), h) for _, h, vin, _ in sweeps])
-    vin = np.concatenate([np.asarray(v, float) for *_, v, _ in sweeps])
-    current = np.concatenate([np.abs(np.asarray(c, float)) for *_, c in sweeps])
+    own = [sweep for sweep in sweeps if abs(sweep[0] - corner_supply) < 1e-3]
+    if len(own) != 1:
+        raise FitError(f"no single vin sweep at the corner's supply of {corner_supply:g} V")
+
+    # line at the corner's supply
+    supply, held, vin, current = own[0]
+    vin, current = np.asarray(vin, float), np.abs(np.asarray(current, float))
     full_scale = current.max()
     if full_scale <= 0:
         raise FitError("the vin sweeps carry no current")
     compliance = knee(supply - held, vknee, vsoft)
-
     slope, intercept = np.polyfit(vin, current / compliance, 1)
     if slope <= 0:
         raise FitError("the current falls as vin rises")
-    start = [slope, -intercept / slope, 0.0]
-
-    def residual(parameters):
-        return (amplitude(vin, supply, *parameters) * compliance - current) / full_scale
-
-    result = least_squares(residual, start, x_scale=[abs(slope), 0.01, 0.01])
-    g, vos, a = solved(result, "gain")
-    error = np.max(np.abs(result.fun))
+    vos = -intercept / slope
+    error = np.max(np.abs((slope * (vin - vos) * compliance - current) / full_scale))
     if error > GAIN_TOLERANCE:
         raise FitError(f"the gain fit misses the sweeps by {100 * error:.2f} % of full scale")
+
+    # supply term at the named current
+    point = vos + named / (slope * compliance)
+    amplitudes = []
+    for supply, held, vin, current in sweeps:
+        vin, current = np.asarray(vin, float), np.abs(np.asarray(current, float))
+        if not vin.min() <= point <= vin.max():
+            raise FitError(f"the sweep at {supply:g} V does not reach vin {point:.4g} V")
+        order = np.argsort(vin)
+        amplitudes.append((supply, np.interp(point, vin[order], current[order]) / knee(supply - held, vknee, vsoft)))
+    rails, values = np.array(amplitudes).T
+    change, base = np.polyfit(rails - NOMINAL_SUPPLY, values, 1)
+    a = change / base
+    g = slope / (1 + a * (corner_supply - NOMINAL_SUPPLY))
     return {"g": g, "vos": vos, "a": a}
 
 
@@ -155,14 +171,14 @@ def fit_folder(folder, held, window):
         raise FitError(f"{folder}: no vin sweep (gain_*.dat)")
 
     electrode, columns = read_table(folder / "compliance.dat", COMPLIANCE_COLUMNS)
-    supply = single_supply(folder / "compliance.dat", columns["vdd"])
-    parameters = fit_compliance(electrode, columns["current"], supply)
+    corner_supply = single_supply(folder / "compliance.dat", columns["vdd"])
+    parameters = fit_compliance(electrode, columns["current"], corner_supply)
 
     sweeps = []
     for path in paths:
         _, columns = read_table(path, GAIN_COLUMNS)
         sweeps.append((single_supply(path, columns["vdd"]), held, columns["vin"], columns["current"]))
-    parameters |= fit_gain(sweeps, parameters["vknee"], parameters["vsoft"])
+    parameters |= fit_gain(sweeps, parameters["vknee"], parameters["vsoft"], corner_supply)
 
     time, columns = read_table(folder / "phase.dat", PHASE_COLUMNS)
     supply = float(np.max(columns["vdd"]))

@@ -77,6 +77,23 @@ def test_low_corner_supply(tmp_path):
     check_known(found, KNOWN)
 
 
+def test_supply_term_holds_at_the_named_current():
+    # offset that rises 4 mV/V with the supply, while the gain rises 2 %/V
+    vin = np.linspace(0.05, 0.5, 19)
+
+    def current(supply, vin):
+        return 2.1e-4 * (vin - 1.4e-3 - 4e-3 * (supply - 1.8)) * (1 + 0.02 * (supply - 1.8))
+
+    sweeps = [(supply, 1.0, vin, -current(supply, vin)) for supply in (1.62, 1.8, 1.98)]
+    found = fit.fit_gain(sweeps, 0.16, 0.001, 1.62)
+    point = found["vos"] + 50e-6 / (found["g"] * (1 + found["a"] * (1.62 - 1.8)))
+    modelled = fit.amplitude(point, 1.98, found["g"], found["vos"], found["a"]) / fit.amplitude(
+        point, 1.62, found["g"], found["vos"], found["a"])
+    assert modelled == pytest.approx(current(1.98, point) / current(1.62, point), abs=1e-5)
+    assert fit.amplitude(vin, 1.62, found["g"], found["vos"], found["a"]) == pytest.approx(
+        current(1.62, vin), rel=1e-6)
+
+
 def test_edge_spike_does_not_shorten_the_lag(tmp_path):
     found = fit.fit_folder(block_runs(tmp_path, KNOWN, spike=150e-6), HELD, WINDOW)
     assert found["tau"] == pytest.approx(KNOWN["tau"], rel=0.02)
@@ -140,6 +157,13 @@ def test_one_supply_cannot_give_a(tmp_path):
         fit.fit_folder(block_runs(tmp_path, KNOWN, supplies=(1.8,)), HELD, WINDOW)
 
 
+def test_no_sweep_at_the_corner_supply_fails():
+    vin = np.linspace(0.05, 0.5, 19)
+    sweeps = [(supply, HELD, vin, -2e-4 * vin) for supply in (1.62, 1.98)]
+    with pytest.raises(fit.FitError, match="corner's supply"):
+        fit.fit_gain(sweeps, 0.16, 0.03, 1.8)
+
+
 def test_moving_supply_is_refused(tmp_path):
     block_runs(tmp_path, KNOWN)
     scale, columns = fit.read_table(tmp_path / "gain_1.dat", fit.GAIN_COLUMNS)
@@ -152,7 +176,7 @@ def test_curved_gain_does_not_fit():
     vin = np.linspace(0.05, 0.5, 19)
     sweeps = [(supply, HELD, vin, -2e-4 * vin ** 2 / 0.25) for supply in (1.62, 1.98)]
     with pytest.raises(fit.FitError, match="misses the sweeps"):
-        fit.fit_gain(sweeps, 0.16, 0.03)
+        fit.fit_gain(sweeps, 0.16, 0.03, 1.62)
 
 
 def test_sweep_without_a_knee_fails():

@@ -4,7 +4,6 @@ python3 -m model.residual RUN_FOLDER PNG, where RUN_FOLDER is the model bench's 
 
 import argparse
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path

@@ -112,3 +112,12 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - The sequencer testbench's random period could wrap below zero and hand the reference model a period that the 16-bit port cannot hold.
      - The generator subtracted from the pulse length without a floor.
      - The generator is clamped, and every pin is cut to its port width before the RTL and the model see it.
+   * - The first compliance fit of the model, a logistic knee, missed the electrode sweep at tt by 10.4 % of the plateau.
+     - The sink current falls nearly linearly over the last 0.15 V of headroom and reaches zero at zero headroom, which a logistic cannot follow.
+     - The knee is min(h / vknee, 1) with its corner rounded by a softplus of width vsoft. The fit now meets the sweep within about 1 %.
+   * - The first planted model fault, mirror_p's output device drawn W 100 instead of W 120, stopped the model fit instead of moving g.
+     - The narrow output device makes the copy error depend on the current, and the fit refuses a line that misses the sweeps by more than 1 % of full scale (1.17 % here).
+     - The planted fault is a slip of R1's length, a pure gain change that the fit follows and the row model_gain_tt catches.
+   * - The model's supply term came out at 1.6 %/V, three times the transistors' 0.18 % change at 50 uA between 1.62 and 1.98 V.
+     - g, vos and a were fitted together over every current of the three sweeps, and the transistors' offset also rises with the supply, which one vos cannot follow.
+     - g and vos come from the sweep at the corner's own supply and a from the current at the vin of 50 uA. a is now 0.46 to 0.52 %/V.

@@ -63,7 +63,7 @@ Fit
    * - Block run
      - Parameters
    * - DC sweep of Vin for 10 to 100 uA at 1.62, 1.8 and 1.98 V, electrode held at 0.55 V
-     - g, vos and a, in one least-squares fit over the three sweeps
+     - g and vos from the line of the sweep at the corner's own supply, and a from the current at the vin that gives 50 uA there, across the three supplies
    * - DC sweep of the electrode voltage from 0 V to the corner's VDD at 100 uA
      - vknee and vsoft
    * - 50 uA phase into Rs 10k and Cdl 100n at the corner's VDD, Vin from the R1 replica
@@ -74,7 +74,7 @@ The fit fails, and so does the bench, when a record is missing, short or unreada
 Agreement
 ---------
 
-The bench then runs the fitted model in the same 50 uA phase with the same Vin and compares the current averaged over 40 to 210 us. The figures below are from ``signoff sim -j 1 signoff/prastim.toml model --corner CORNER`` at commit 9c371cc, one corner at a time. The rows model_agreement (2 %, every corner) and model_gain_tt (fitted g against 5/25k, 5 % at tt) judge them.
+The bench then runs the fitted model in the same 50 uA phase with the same Vin and compares the current averaged over 40 to 210 us. The figures below are from ``signoff sim -j 1 signoff/prastim.toml model --corner CORNER`` at commit 82ee32d, one corner at a time, each taking about a minute. The rows model_agreement (2 %, every corner) and model_gain_tt (fitted g against 5/25k, 5 % at tt) judge them.
 
 .. list-table::
    :header-rows: 1
@@ -88,29 +88,29 @@ The bench then runs the fitted model in the same 50 uA phase with the same Vin a
      - 50.054
      - 50.308
    * - Model, same phase (uA)
-     - 50.272
-     - 50.023
-     - 50.593
+     - 50.275
+     - 50.060
+     - 50.555
    * - agreement_pct
      - 0.24
-     - 0.06
-     - 0.57
+     - 0.01
+     - 0.49
    * - g (uS)
-     - 202.22
-     - 180.59
-     - 229.24
+     - 202.25
+     - 179.82
+     - 230.13
    * - gain_deviation_pct
-     - 1.11
-     - 9.70
-     - 14.62
+     - 1.13
+     - 10.09
+     - 15.07
    * - vos (mV)
-     - 1.39
-     - 0.95
-     - 1.85
+     - 1.41
+     - 0.14
+     - 2.43
    * - a (%/V)
-     - 1.64
-     - 1.68
-     - 1.58
+     - 0.50
+     - 0.52
+     - 0.46
    * - vknee (V)
      - 0.153
      - 0.163
@@ -123,12 +123,8 @@ The bench then runs the fitted model in the same 50 uA phase with the same Vin a
      - 15.1
      - 21.0
      - 11.7
-   * - Run time (s)
-     - 84
-     - 68
-     - 62
 
-Most of the remaining difference is the transistors' bow about the fitted line, which is largest at ff_hot. The fitted a is larger than the supply bench suggests, because the offset grows with the supply too (0.68 to 2.08 mV at tt between 1.62 and 1.98 V) and one vos cannot follow it. At 50 uA the model therefore moves by about 0.6 % from 1.62 to 1.98 V where the transistors move by 0.18 %. The agreement is taken at the corner's own supply, where both sweeps were fitted. The model has no edge spike, break-before-make separation or well selector, and no temperature term, since it is fitted at each corner.
+Most of the remaining difference is the transistors' bow about the fitted line, which is largest at ff_hot. The offset of the transistors grows with the supply (from 0.68 to 2.08 mV at tt between 1.62 and 1.98 V), which one vos cannot follow. A fit of a over every current of the three sweeps put that movement into a and gave 1.6 %/V, so that the model moved by 0.6 % at 50 uA between 1.62 and 1.98 V where the transistors move by 0.18 %. a is therefore taken at the vin of 50 uA, where the supply rows are judged, and the model's supply change there equals the transistors'. At 10 uA the model's supply change is then smaller than the transistors'. The model has no edge spike, break-before-make separation or well selector, and no temperature term, since it is fitted at each corner.
 
 Residual electrode voltage
 --------------------------
@@ -137,4 +133,4 @@ Residual electrode voltage
 
 .. image:: img/residual.png
 
-In the run of ``make residual`` at commit d305bb4 the record took 2.1 s of ngspice and the whole target 64 s. The residual is 0.231 mV after the first pulse and settles at 11.66 mV. Both phases of the model carry the same charge, so the residual is the charge that Rdl takes from Cdl during the pulse. It decays through Rdl Cdl (0.1 s) between pulses and settles where that decay over 2 ms equals the step of one pulse, 0.231 mV x 0.1 s / 2 ms, about 11.5 mV.
+In the run of ``make residual`` at commit 4cb15b3 the record took 2.6 s of ngspice, and the whole target, with the model bench at tt before it, about 75 s. The residual is 0.231 mV after the first pulse and settles at 11.66 mV. Both phases of the model carry the same charge, so the residual is the charge that Rdl takes from Cdl during the pulse. It decays through Rdl Cdl (0.1 s) between pulses and settles where that decay over 2 ms equals the step of one pulse, 0.231 mV x 0.1 s / 2 ms, about 11.5 mV.

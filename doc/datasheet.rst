@@ -8,17 +8,11 @@ Block diagram
 
 ::
 
-                     VDD (1.62 to 1.98 V)
-      ------+-------------+--------------+------------------+-----------
-            |             |              |                  |
-   IREF --> bias -- VBP, VCP, VCN        |              hbridge (5 V devices)
-                                         |            +-- ELA --+
-   VIN --10k--> vtoi --I1--> mirror_p --I1--> mirror_n --X--> rgc --SINK--+    electrode
-                Vin/R1         1:1          1:5 (Y)           |  +-- ELB --+
-                                                              |      ^
-   clk 1 MHz --> prastim_sequencer --> kit buffers ---- PHC, PHA -----+
-      ------+-------------+--------------+------------------+-----------
-                     VSS
+   VIN --10k--> vtoi --I1 = Vin/R1--> mirror_p (1:1) --I1--> mirror_n (1:5) --X--> rgc --SINK--> hbridge --> ELA, ELB
+   IREF (1 uA) --> bias --> VBP, VCP, VCN                    Y (input-side drain) --^    PHC, PHA --^
+   clk (1 MHz) --> prastim_sequencer --> kit buffers --> PHC, PHA
+
+Every block runs from the one rail VDD. The electrode (Rs in series with Rdl parallel to Cdl) sits between ELA and ELB.
 
 The output core (mirror_n, rgc and hbridge) is drawn in Magic as one cell. Every figure below that names the extracted core is simulated from its extraction with wiring capacitance, with bias, vtoi and mirror_p from their schematics.
 
@@ -170,52 +164,344 @@ At the start of the second phase the electrode node on the sink side starts at V
      - rail of the ff_hot corner
    * - ELA, ELB, SINK, VWELL
      - 5.5 V across any 5 V device
-     - @STRESS5@
+     - 2.83 V across a 5 V device, ELB at 2.78 V (ff_hot, Rs 1k, Cdl 10 nF, 40 uA), extracted
    * - Any 1.8 V device of the core
      - 1.98 V across any two terminals
-     - @STRESS1V8@
+     - 2.04 V at ff_hot, 1.90 V at tt, 1.80 V at ss_cold, extracted
 
 The 1.8 V limit is missed at ff_hot by overshoot of tens of millivolts above the 1.98 V rail on logic nodes of the bridge drivers and on the well selector's mirror node, for nanoseconds at the phase edges. A single run of the kit's inv_1 driving inv_4 with a 1 ns edge at ff, 85 C and 1.98 V, made outside CI, showed the same overshoot of 21 mV on the inv_4 output, so logic from the kit's standard cells cannot stay within 1.98 V at that rail. The row stays open in ``signoff/pending``.
 
 Electrical characteristics
 --------------------------
 
-@CHARACTERISTICS@
+The figures below come from ``signoff run signoff/prastim.toml`` on commit a9fd902, which ran every bench at the three corners of the table below and ended SIGNOFF OPEN with the one open row named under absolute limits. Typical is tt, and min and max are taken over tt, ss_cold and ff_hot. The source column says what was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+   * - ss_cold
+     - ss, high resistors and capacitors
+     - 1.62 V
+     - 0 C
+   * - ff_hot
+     - ff, low resistors and capacitors
+     - 1.98 V
+     - 85 C
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Meaning
+   * - extracted
+     - The output core simulated from its Magic extraction with wiring capacitance, and bias, vtoi and mirror_p from their schematics with estimated wire loads
+   * - model
+     - The Verilog-A model, fitted from block runs of the extracted channel at the same corner
+   * - RTL
+     - The sequencer's RTL in Verilator or Icarus
+   * - flow
+     - The sequencer through the stock OpenROAD flow on sky130hd, timed with the kit's slow and fast Liberty
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 8 8 8 8 8
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Output amplitude
+     - Vin 0.25 V from 10 kOhm, nominal electrode
+     - 44.88
+     - 50.16
+     - 56.78
+     - uA
+     - extracted
+   * - Gain error against 5 Vin/25k, before trim
+     - Vin 0.25 V
+     - -10.2
+     - +0.31
+     - +13.6
+     - %
+     - extracted
+   * - Net charge per pulse, share of one phase
+     - 50 uA, 200/30/200 us at 500 Hz, Rs 10k, Rdl 1M, Cdl 100n
+     - 0.0011
+     - 0.0020
+     - 0.0020
+     - %
+     - extracted
+   * - Net charge per pulse, 20 mismatch samples
+     - as above, tt
+     -
+     -
+     - 0.0033
+     - %
+     - extracted
+   * - Net charge per pulse, small Cdl, substrate estimate included
+     - 40 uA, Rs 1k, Rdl 10M, Cdl 10n
+     - 0.025
+     - 0.025
+     - 0.042
+     - %
+     - extracted
+   * - Amplitude change with supply
+     - 50 uA, 1.62 to 1.98 V, Rs 10k, Cdl 100n
+     - 0.17
+     - 0.18
+     - 0.19
+     - %
+     - extracted
+   * - Deviation after a supply step, from 5 us after the edge
+     - 50 uA, 1.62 to 1.98 V and back, 1 us edges
+     - 0.17
+     - 0.18
+     - 0.19
+     - %
+     - extracted
+   * - Peak deviation during a supply step
+     - as above, within the 1 us edges
+     - 1.10
+     - 1.21
+     - 1.40
+     - %
+     - extracted
+   * - Droop, phase end against 20 us into the phase
+     - 80 uA, 1.62 V, Rs 10k, Cdl 100n
+     - 0.00005
+     - 0.0001
+     - 0.0002
+     - %
+     - extracted
+   * - Current change at 1.0 V across the electrode against 0.2 V
+     - 100 uA, 1.62 V
+     - 0.0002
+     - 0.0004
+     - 0.0008
+     - %
+     - extracted
+   * - Current change at 1.4 V across the electrode against 0.2 V
+     - 100 uA, 1.62 V
+     - -10.0
+     - -6.2
+     - -5.9
+     - %
+     - extracted
+   * - Deviation from the best-fit line
+     - 10 to 100 uA
+     - 0.055
+     - 0.18
+     - 0.36
+     - % FS
+     - extracted
+   * - Rise time, phase edge to 90 uA
+     - 100 uA, nominal electrode
+     - 0.012
+     - 0.016
+     - 0.022
+     - us
+     - extracted
+   * - Peak current at the phase edge
+     - 100 uA phase
+     - 143
+     - 161
+     - 177
+     - uA
+     - extracted
+   * - Op-amp loop phase margin
+     - 10 to 100 uA, Vin 0.05 and 0.5 V
+     - 59.8
+     - 67.4
+     - 73.5
+     - deg
+     - extracted
+   * - Regulated cascode phase margin
+     - 10 to 100 uA over the electrode ranges
+     - 75.1
+     - 75.4
+     - 76.3
+     - deg
+     - extracted
+   * - Supply power less the delivered current
+     - 50 uA phase, tt only
+     -
+     - 80.2
+     -
+     - uW
+     - extracted
+   * - Supply current
+     - 50 uA phase, tt only
+     -
+     - 94.7
+     -
+     - uA
+     - extracted
+   * - Output with Vin at the rail, and recovery after it
+     - 50 uA before, Vin at VDD for 40 us
+     - 119
+     - 162
+     - 205
+     - uA
+     - extracted
+   * - Model amplitude against transistors
+     - 50 uA phase, Rs 10k, Cdl 100n
+     - 0.013
+     - 0.24
+     - 0.49
+     - %
+     - model
+   * - Sequencer testbench failures and unknown outputs after reset
+     -
+     -
+     - 0
+     -
+     -
+     - RTL
+   * - Sequencer worst setup and hold slack
+     - 1 MHz, slow and fast Liberty, 5 % derate
+     -
+     - 789.4, 0.289
+     -
+     - ns
+     - flow
+   * - Sequencer area and power
+     - 1 MHz, power at the slow Liberty with the flow's default activity
+     -
+     - 5147, 12.3
+     -
+     - um2, uW
+     - flow
+   * - Output core area
+     - mirror_n, rgc and hbridge as one drawn cell
+     -
+     - 27985
+     -
+     - um2
+     - layout
+
+After Vin has been held at the rail for 40 us, the current returns to its value before within the bench's resolution at every corner. The sequencer's power is not part of the supply power above, which is the transistor run with the phase buffers on a rail of their own.
 
 Gain error and trim
 -------------------
 
-@GAIN@
+The output is 5 Vin/R1 with R1 a res_high_po resistor of 25 kOhm nominal, so the gain follows the resistor's sheet resistance and temperature coefficient. Against 5 Vin/25k the amplitude at Vin 0.25 V is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over 20 fixed-seed mismatch samples at tt the gain error spans -0.95 to +1.84 % with a standard deviation of 0.76 %. The offset of the fitted model at tt (1.4 mV) accounts for 0.6 % of the current at Vin 0.25 V and 2.8 % at Vin 0.05 V. No trim is built, so every figure here is before trim. These figures are from ``signoff run signoff/prastim.toml`` on commit a9fd902.
 
 Compliance
 ----------
 
-@COMPLIANCE@
+The current holds within 0.001 % up to 1.0 V across the electrode at 1.62 V, and within 0.005 % up to 1.2 V. Beyond that the sink stack leaves saturation and the current falls, by 5.9 to 10.0 % at 1.4 V.
+
+.. image:: img/compliance.png
+
+Made by ``make plots`` at commit 4b20d6e (the compliance, linearity and supply_step benches at tt, ss_cold and ff_hot).
 
 Linearity
 ---------
 
-@LINEARITY@
+The current follows Vin from 10 to 100 uA with the electrode held at 0.4 V through 1 kOhm. The worst deviation from the best-fit line is 0.18 % of full scale at tt, 0.055 % at ss_cold and 0.36 % at ff_hot.
+
+.. image:: img/linearity.png
+
+Made by ``make plots`` at commit 4b20d6e.
 
 Supply step
 -----------
 
-@SUPPLY@
+A wirelessly powered rail moves with the coil coupling. In the supply_step bench a 50 uA cathodic phase runs while the rail steps from 1.62 to 1.98 V and back with 1 us edges. From 5 us after each edge the current stays within 0.17 to 0.19 % of its value before the steps, which is the supply row's static change. During the edges it moves by up to 1.1 to 1.4 %, as the rail's edge reaches the sink node through Cdl and the node's capacitance. This cause is an estimate and was not simulated apart.
+
+.. image:: img/supply_step.png
+
+Made by ``make plots`` at commit 4b20d6e.
 
 Pulse
 -----
 
-@PULSE@
+The pulse bench runs the channel with the co-simulated sequencer, 200 us cathodic, 30 us gap and 200 us anodic at 500 Hz, at Vin 0.25 V into the nominal electrode, after the rail has ramped from 0 V in 10 us and the sequencer has been held in reset for 20 us. At tt the two phases carry 50.155 and 50.155 uA.
+
+.. image:: img/pulse_tt.png
+
+Made by ``make`` with the extracted core, at commit 3e8104a.
 
 Behavioural model
 -----------------
 
-@MODEL@
+The Verilog-A model ``model/prastim.va`` is one current source between ELA and ELB of amplitude g (Vin - vos) (1 + a (VDD - 1.8)), cut by a compliance knee in the sink headroom and steered by PHC and PHA through a first-order edge. Its parameters are fitted from block runs of the extracted channel at each corner. The fit, the parameters and the agreement are given in the model manual (``doc/model.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - g (uS)
+     - 202.3
+     - 179.8
+     - 230.1
+   * - vos (mV)
+     - 1.41
+     - 0.14
+     - 2.43
+   * - a (%/V)
+     - 0.50
+     - 0.52
+     - 0.46
+   * - vknee (V)
+     - 0.153
+     - 0.163
+     - 0.166
+   * - tau (ns)
+     - 15.1
+     - 21.0
+     - 11.7
+   * - Model against transistors, 50 uA (%)
+     - 0.24
+     - 0.013
+     - 0.49
+
+These are from ``signoff run signoff/prastim.toml`` on commit a9fd902. A thousand pulses of the model fitted at tt, 50 uA at 500 Hz into the nominal electrode, leave 0.23 mV on Cdl after the first pulse and settle at 11.7 mV. The model's two phases carry equal charge, so this residual is the charge that Rdl takes from Cdl during each pulse, settled against its decay through Rdl between pulses. The transistors' net charge of 0.002 % would add about 0.1 mV.
+
+.. image:: img/residual.png
+
+Made by ``make residual`` at commit 4cb15b3.
 
 Sequencer timing
 ----------------
 
-@SEQUENCER@
+The sequencer counts in clock periods of its 1 MHz clock. A pulse starts at a clock edge that sees enable high and both widths non-zero, and its widths, gap and period are latched at that edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Interval
+     - Length in clocks
+   * - phase_c high
+     - cathodic_width
+   * - gap, both low
+     - max(gap, 1)
+   * - phase_a high
+     - anodic_width
+   * - rest, both low
+     - period - (cathodic_width + max(gap, 1) + anodic_width), at least 1
+   * - pulse period
+     - period, or cathodic_width + max(gap, 1) + anodic_width + 1 when period is not longer than that sum
+
+phase_c and phase_a are never high in the same or adjacent clocks. A zero width gives no pulse. When enable falls, the running pulse finishes, anodic phase and rest included, and no new one starts. rst_n forces both outputs low at once, which can leave up to one phase of charge on Cdl, so it is meant for power-on.
+
+The self-checking testbench compares the RTL with a reference model every clock over 4.3 million clocks (32,552 pulses), with every timing pin changed in every state, enable dropped and rst_n asserted in every state, period at pulse - 1, pulse and pulse + 1 with gap 0 and 1, zero widths and the largest values. It counted 0 failures, and the Icarus reset test counted 0 unknown output bits over 8,283 samples. Through the stock OpenROAD flow on sky130hd at 1 MHz the sequencer routes with no violation in a 120 x 120 um die, with a worst setup slack of 789.4 ns and a worst hold slack of 0.289 ns over the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a 5 % derate. Its cells cover 5,147 um2, and the flow's power estimate is 12.3 uW at the slow corner, with the flow's default switching activity. These figures are from the same run.
 
 Noise
 -----

@@ -16,34 +16,40 @@ The plot is the pulse bench at tt with the extracted core, made by `make` (its r
 
 ## Results
 
-Every figure below is from `signoff run` on the configurations in `signoff/`, in the run of `.ci/run` on a fresh clone of commit 3e8104a (6 minutes on 8 cores), which ended SIGNOFF OPEN for `prastim` and SIGNOFF PASS for `core`. The output core (mirror_n, rgc and hbridge) is simulated from its Magic extraction with wiring capacitance ("extracted"), and bias, vtoi and mirror_p from their schematics with the estimated wire loads of `channel.spice`. The mismatch figures are over 20 fixed-seed samples at tt. No figure is from a model yet.
+Every figure below is from `signoff run` on the two configurations in `signoff/` at commit a9fd902 (11 minutes for `prastim` and 1 minute for `core`, on 8 cores), which ended SIGNOFF OPEN for `prastim` and SIGNOFF PASS for `core`. The source column marks each figure. "Extracted" is the output core (mirror_n, rgc and hbridge) simulated from its Magic extraction with wiring capacitance, with bias, vtoi and mirror_p from their schematics and the estimated wire loads of `channel.spice`. "Model" is the Verilog-A model fitted from block runs of the extracted channel at the same corner, "RTL" the sequencer's RTL in Verilator and Icarus, and "flow" the sequencer through the stock OpenROAD flow on sky130hd. The mismatch figures are over 20 fixed-seed samples at tt. The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Net charge per pulse | 1 % (stretch 0.2 %) | 0.0020 % | 0.0011 % | 0.0012 % | extracted core |
-| Net charge, 20 mismatch samples at tt | 1 % | worst 0.0033 % | | | extracted core |
-| Function error, amplitude, widths and gap | 5 % at tt, 25 % at every corner | 0.31 % | 10.2 % | 13.6 % | extracted core |
-| Amplitude change, 1.62 to 1.98 V at 50 uA | 1 % | 0.18 % | 0.19 % | 0.17 % | extracted core |
-| Droop at 80 uA, 1.62 V | 3 % | 0.0001 % | 0.00005 % | 0.0002 % | extracted core |
-| Droop of the core alone at 80 uA, 1.62 V (`signoff/core.toml`) | 3 % | 0.0001 % | 0.00009 % | 0.0002 % | extracted core |
-| Deviation from best-fit line, 10 to 100 uA | 1 % FS | 0.18 % | 0.06 % | 0.36 % | extracted core |
-| Rise to 90 uA of a 100 uA phase | 5 us | 0.016 us | 0.022 us | 0.012 us | extracted core |
-| Op-amp loop phase margin | 55 deg | 67.4 deg | 73.5 deg | 59.8 deg | schematic vtoi, extracted core |
-| Regulated cascode phase margin | 55 deg | 75.4 deg | 76.3 deg | 75.1 deg | extracted core |
-| Supply power less the delivered current, 50 uA phase | 120 uW | 80.2 uW | | | extracted core |
-| Net charge, Rs 1k, Cdl 10 nF, Rdl 10 MOhm, 40 uA, with the substrate estimate (own row) | 1 % (stretch 0.2 %) | 0.025 % | 0.029 % | 0.042 % | extracted core |
-| Highest voltage across a 1.8 V device of the core, same load (own row) | 1.98 V | 1.90 V | 1.80 V | 2.04 V, unmet | extracted core |
-| Highest voltage across a 5 V device of the core, same load (own row) | 5.5 V | 2.71 V | 2.53 V | 2.83 V | extracted core |
-| Current at 1.0 V across the electrode against 0.2 V, 100 uA, 1.62 V (own row) | 1 % | 0.0004 % | 0.0002 % | 0.0008 % | extracted core |
-| Current after Vin was held at the rail for 40 us (own row) | 1 % | 0 % | 0 % | 0 % | extracted core |
-| Analog clock edges less the edges the sequencer took (own row) | 0 | 0 | 0 | 0 | extracted core |
-| One sigma of the gain error, 20 mismatch samples at tt (own stretch row) | 1 % | 0.76 % | | | extracted core |
-| Verilog-A model against transistors | 2 % | not built | | | |
-| Sequencer testbench, reset test and flow | 0 failures, 0 unknowns, no violation, slack 0 ns | not built | | | |
+| Net charge per pulse | 1 % (stretch 0.2 %) | 0.0020 % | 0.0011 % | 0.0012 % | extracted |
+| Net charge, 20 mismatch samples at tt | 1 % | worst 0.0033 % | | | extracted |
+| Function error, amplitude, widths and gap | 5 % at tt, 25 % at every corner | 0.31 % | 10.2 % | 13.6 % | extracted |
+| Amplitude change, 1.62 to 1.98 V at 50 uA | 1 % | 0.18 % | 0.19 % | 0.17 % | extracted |
+| Droop at 80 uA, 1.62 V | 3 % | 0.0001 % | 0.00005 % | 0.0002 % | extracted |
+| Droop of the core alone at 80 uA, 1.62 V (`signoff/core.toml`) | 3 % | 0.0001 % | 0.00009 % | 0.0002 % | extracted |
+| Deviation from best-fit line, 10 to 100 uA | 1 % FS | 0.18 % | 0.06 % | 0.36 % | extracted |
+| Rise to 90 uA of a 100 uA phase | 5 us | 0.016 us | 0.022 us | 0.012 us | extracted |
+| Op-amp loop phase margin | 55 deg | 67.4 deg | 73.5 deg | 59.8 deg | extracted |
+| Regulated cascode phase margin | 55 deg | 75.4 deg | 76.3 deg | 75.1 deg | extracted |
+| Supply power less the delivered current, 50 uA phase | 120 uW | 80.2 uW | | | extracted |
+| Model against transistors, 50 uA amplitude | 2 % | 0.24 % | 0.013 % | 0.49 % | model |
+| Sequencer testbench failures | 0 | 0 | | | RTL |
+| Unknown sequencer outputs after reset | 0 | 0 | | | RTL |
+| Sequencer routing violations | 0 | 0 | | | flow |
+| Sequencer worst setup slack, slow and fast, 5 % derate | 0 ns | 789.4 ns | | | flow |
+| Sequencer worst hold slack, slow and fast, 5 % derate | 0 ns | 0.289 ns | | | flow |
+| Net charge, Rs 1k, Cdl 10 nF, Rdl 10 MOhm, 40 uA, with the substrate estimate (own row) | 1 % (stretch 0.2 %) | 0.025 % | 0.029 % | 0.042 % | extracted |
+| Highest voltage across a 1.8 V device of the core, same load (own row) | 1.98 V | 1.90 V | 1.80 V | 2.04 V, unmet | extracted |
+| Highest voltage across a 5 V device of the core, same load (own row) | 5.5 V | 2.71 V | 2.53 V | 2.83 V | extracted |
+| Current at 1.0 V across the electrode against 0.2 V, 100 uA, 1.62 V (own row) | 1 % | 0.0004 % | 0.0002 % | 0.0008 % | extracted |
+| Current after Vin was held at the rail for 40 us (own row) | 1 % | 0 % | 0 % | 0 % | extracted |
+| Analog clock edges less the edges the sequencer took (own row) | 0 | 0 | 0 | 0 | extracted |
+| Current from 5 us after a 1 us rail step between 1.62 and 1.98 V, 50 uA (own row) | 1 % | 0.18 % | 0.19 % | 0.17 % | extracted |
+| Fitted model gain against 5/25k (own row) | 5 % at tt | 1.13 % | | | model |
+| One sigma of the gain error, 20 mismatch samples at tt (own stretch row) | 1 % | 0.76 % | | | extracted |
 
 The core's layout has zero DRC errors in the kit's KLayout deck and Magic's full rules, and its LVS matches (142 devices). Its area is 27,985 um2.
 
-Gain error against 5 Vin/25k is reported and not bound. It is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over the 20 mismatch samples at tt it spans -0.95 to +1.84 %. The small-Cdl net charge adds an estimate of the charge that substrate PNPs would carry, the charge through forward-biased bridge junctions times a current gain of 16.6, which ngspice does not model. It is at most 0.016 % of the phase. The electrode node itself reaches 2.78 V at ff_hot with that load. The rise bench's current peaks at 143 to 177 uA for a few nanoseconds at the phase edge, and beyond the compliance row the current at 1.4 V across the electrode is 5.9 to 10.0 % below its value at 0.2 V (within 0.005 % at 1.2 V). Every unmet row and every part not built yet is listed in `signoff/pending`, which `make test` prints. The short benches were also run once at five crossings of the specification's ranges, outside CI (`doc/crossings.rst`).
+Gain error against 5 Vin/25k is reported and not bound. It is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over the 20 mismatch samples at tt it spans -0.95 to +1.84 %. The small-Cdl net charge adds an estimate of the charge that substrate PNPs would carry, the charge through forward-biased bridge junctions times a current gain of 16.6, which ngspice does not model. It is at most 0.016 % of the phase. The electrode node itself reaches 2.78 V at ff_hot with that load. The rise bench's current peaks at 143 to 177 uA for a few nanoseconds at the phase edge, and beyond the compliance row the current at 1.4 V across the electrode is 5.9 to 10.0 % below its value at 0.2 V (within 0.005 % at 1.2 V). The one unmet row, stress_1v8 at ff_hot, is listed in `signoff/pending`, which `make test` prints. Its overshoot above the 1.98 V rail comes from the kit's logic cells and the well comparator's mirror node at the phase edges, and a run of the kit's own inverters showed the same overshoot (`doc/failures.rst`). Through the supply step the current moves by up to 1.1 to 1.4 % within the 1 us edges. The sequencer's cells cover 5,147 um2 in a 120 x 120 um die, and the flow estimates its power at 12.3 uW at the slow corner with its default switching activity, apart from the transistor power above. The short benches were also run once at five crossings of the specification's ranges, outside CI (`doc/crossings.rst`).
 
 ![core layout](doc/img/core_layout.png)
 
@@ -60,19 +66,21 @@ make test
 
 `.ci/run` installs what they use (Debian packages, and numpy, scipy, matplotlib and pytest from PyPI) and then runs `make test`.
 
-The project needs `signoff`, the sign-off command that is installed on the machine, besides xschem, ngspice with its Icarus bridge, Icarus Verilog, Magic, KLayout (for the layout picture only) and the sky130A PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command that is installed on the machine, besides xschem, ngspice with its Icarus bridge, Icarus Verilog, Verilator, OpenVAF, Magic, KLayout, Yosys, OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, and the sky130A PDK under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Blocks
 
-| Cell | Ports | Contents |
-|---|---|---|
-| bias | VDD VSS IREF VBP VCP VCN | NMOS diode on IREF, cascoded 1 uA VBP diode, weak lvt diode for VCP, weak NMOS diode for VCN |
-| vtoi | VDD VSS VIN VBP IOUT | two-stage Miller op-amp A1 (lvt PMOS pair W 48 L 12 with its n-well on VDD), lvt NMOS follower MF, R1 of 25 kOhm res_high_po, 1.8 pF MIM with a 51 kOhm nulling resistor |
-| mirror_p | VDD IIN VCP IOUT | lvt PMOS low-voltage cascode mirror, 1:1, W 120 L 12 |
-| mirror_n | VSS IIN VCN X Y | NMOS low-voltage cascode mirror, two input and ten output units of W 30 L 6 |
-| rgc | VDD VSS VBP X Y SENSE SINK | auxiliary amplifier A2 (standard PMOS pair) sensing SENSE against Y and driving the lvt cascode MC, 0.2 pF MIM on the MC gate, and the 5 V cascode MK (gate on VDD) from MC's drain KD to SINK |
-| hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic) and well_select (comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB) |
-| core | VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL | mirror_n, rgc and hbridge, drawn as one cell |
+| Cell | Ports | Contents | Simulated as |
+|---|---|---|---|
+| bias | VDD VSS IREF VBP VCP VCN | NMOS diode on IREF, cascoded 1 uA VBP diode, weak lvt diode for VCP, weak NMOS diode for VCN | schematic |
+| vtoi | VDD VSS VIN VBP IOUT | two-stage Miller op-amp A1 (lvt PMOS pair W 48 L 12 with its n-well on VDD), lvt NMOS follower MF, R1 of 25 kOhm res_high_po, 1.8 pF MIM with a 51 kOhm nulling resistor | schematic |
+| mirror_p | VDD IIN VCP IOUT | lvt PMOS low-voltage cascode mirror, 1:1, W 120 L 12 | schematic |
+| mirror_n | VSS IIN VCN X Y | NMOS low-voltage cascode mirror, two input and ten output units of W 30 L 6 | extracted, in core |
+| rgc | VDD VSS VBP X Y SENSE SINK | auxiliary amplifier A2 (standard PMOS pair) sensing SENSE against Y and driving the lvt cascode MC, 0.2 pF MIM on the MC gate, and the 5 V cascode MK (gate on VDD) from MC's drain KD to SINK | extracted, in core |
+| hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic) and well_select (comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB) | extracted, in core |
+| core | VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL | mirror_n, rgc and hbridge, drawn as one cell | extracted |
+| prastim_sequencer | clk rst_n enable cathodic_width[9:0] anodic_width[9:0] gap[7:0] period[15:0] phase_c phase_a | SystemVerilog pulse sequencer on a 1 MHz clock | RTL (co-simulated with Icarus in the transistor benches) |
+| prastim (model) | ELA ELB VIN VDD VSS PHC PHA | Verilog-A current source between ELA and ELB, fitted from block runs at each corner | model |
 
 The leaves are xschem schematics in `xschem/`, netlisted by the Makefile into `build/xschem/`. The bridge's repeated groups (bridge_gate, level_shifter, bridge_driver, well_select) are schematics with symbols of their own, netlisted into hbridge's netlist. `spice/core.spice` joins mirror_n, rgc and hbridge, and `spice/channel.spice` joins bias, vtoi, mirror_p and core with the estimated wire loads of the blocks that are not drawn. The loop probe of the regulated cascode (`vloop`, between X and SENSE) sits in `channel.spice`, outside the drawn core, and vtoi holds its own probe in its feedback wire. Both serve Tian's method in the loop benches.
 
@@ -83,6 +91,12 @@ The electrode node on the sink side rises above VDD at the start of the second p
 ## Layout
 
 `layout/core.tcl` draws the core in Magic with the kit's device generators and the kit's standard cells, and `make layout` writes `build/layout/core.gds` with its subcells. MO and MN1 are twelve units in two rows of a common-centroid array with dummies at both ends, A2's pair is interdigitated ABBA, and the four transmission gates sit in one row mirrored about the SINK track. A KLayout measurement made while drawing, not kept in the repository, found every n-well on VWELL at least 2 um from the n-wells on VDD. `make lvs-netlist` joins the three leaf netlists as in `core.spice` into the LVS schematic `build/lvs/core.spice`. `signoff/core.toml` runs DRC, LVS and extraction on the core and the core_droop row on it alone, and `signoff/prastim.toml` simulates every row with the core's extraction. The planted fault `tests/faults/mirror_unit_on_input.patch` draws one output unit of the mirror array as an input unit, and LVS must fail.
+
+## Model and sequencer
+
+`model/prastim.va` is the channel as one Verilog-A current source for OpenVAF, and `make build` compiles it into `build/prastim.osdi`. The model bench (`python3 -m model.bench`) runs Vin sweeps at 1.62, 1.8 and 1.98 V, an electrode sweep and a 50 uA phase of the channel on the netlists that signoff passes, fits the model's parameters with `model/fit.py`, and compares the model with the transistors in the same phase. `make residual` drives the model fitted at tt through a thousand pulses into the nominal electrode and plots the residual Cdl voltage into `doc/img/residual.png`. `doc/model.rst` describes the model, its fit and the residual record.
+
+The sequencer's testbench (`verification/sequencer_bench.cpp`) runs the RTL under Verilator against a cycle-level reference model (`verification/sequencer_model.h`) written from the timing rules, with one named check for each rule. `verification/sequencer_reset.sv` is the Icarus reset test, which counts unknown output bits through five resets with the inputs unknown, floating or driven. It cannot see a state register left out of the reset, because Icarus takes an unknown state to the case statement's default branch, which returns to IDLE with both outputs low. Every register of the RTL is in its reset. `make sequencer` runs both, and `make flow` runs the stock OpenROAD flow on the sequencer with `flow/config.mk` and `flow/constraint.sdc`. `make plots` runs the compliance, linearity and supply_step benches at the three corners and draws the datasheet's plots.
 
 ## Benches
 
@@ -102,11 +116,17 @@ Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are
 | opamp_loop | Tian's method at 10, 50 and 100 uA and at VIN 0.05 and 0.5 V | pm_deg | 7 s |
 | rgc_loop | Tian's method at 10, 50 and 100 uA over Rs 1k and 20k, Cdl 10n and 1u, Rdl 0.1M and 10M, within compliance | pm_deg | 20 s |
 | power | 50 uA phase, phase buffers on a rail of their own | overhead_uw | 4 s |
+| supply_step | 50 uA phase while the rail steps from 1.62 to 1.98 V and back with 1 us edges | settled_deviation_pct (from 5 us after each edge), peak_deviation_pct | 7 s |
+| model | command: Vin sweeps at three supplies, an electrode sweep and a 50 uA phase of the channel, the fit, and the Verilog-A model in the same phase | agreement_pct, gain_deviation_pct and the fitted parameters | 60 to 85 s |
+| sequencer | command: the Verilator testbench against a reference model and the Icarus reset test | failures, unknown_outputs | 8 s |
+| flow | command: the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast Liberty, 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw | 2 to 3 minutes |
 
-The run times are single runs of `signoff sim -j 1` at tt on this machine with the extracted core, on commit 3e8104a. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
+The run times are single runs of `signoff sim -j 1` at tt on this machine with the extracted core, on commit 3e8104a for the first twelve benches and on the commits that added the last four. The flow took 185 s on 2 cores in the signoff run at a9fd902. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the pulse, not when it is equal, and the sequencer testbench must count failures. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
 
 ## Documents
 
+- `doc/datasheet.rst`: the channel's datasheet, with every figure marked model, schematic or extracted.
+- `doc/model.rst`: the Verilog-A model, its fit and the residual record.
 - `doc/design_review.rst`: the review cases of the plan, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/crossings.rst`: the short benches at the crossings of the specification's ranges.

@@ -39,20 +39,13 @@ module sequencer_reset;
         end
     end
 
-    task automatic drive_unknown();
-        enable = 'x;
-        cathodic_width = 'x;
-        anodic_width = 'x;
-        gap = 'x;
-        period = 'x;
-    endtask
-
-    task automatic drive_floating();
-        enable = 'z;
-        cathodic_width = 'z;
-        anodic_width = 'z;
-        gap = 'z;
-        period = 'z;
+    // every input but the clock and reset at one level, x or z
+    task automatic drive_all(logic level);
+        enable = level;
+        cathodic_width = {10{level}};
+        anodic_width = {10{level}};
+        gap = {8{level}};
+        period = {16{level}};
     endtask
 
     task automatic drive_random();
@@ -103,7 +96,7 @@ module sequencer_reset;
         // inputs go unknown while reset is held, and are driven again at release
         @(negedge clk);
         assert_reset();
-        drive_unknown();
+        drive_all(1'bx);
         repeat (3) @(negedge clk);
         drive_random();
         release_reset();
@@ -113,7 +106,7 @@ module sequencer_reset;
         @(posedge clk);
         #(CLOCK_PERIOD / 8);
         assert_reset();
-        drive_floating();
+        drive_all(1'bz);
         repeat (2) @(negedge clk);
         drive_pulses();
         release_reset();
@@ -124,7 +117,7 @@ module sequencer_reset;
         clock_running = 0;
         #(CLOCK_PERIOD / 4);
         assert_reset();
-        drive_unknown();
+        drive_all(1'bx);
         #(4 * CLOCK_PERIOD);
         drive_pulses();
         release_reset();
@@ -133,7 +126,7 @@ module sequencer_reset;
         // disabled after reset, timing pins still unknown until programmed
         @(negedge clk);
         assert_reset();
-        drive_unknown();
+        drive_all(1'bx);
         enable = 1'b0;
         repeat (2) @(negedge clk);
         release_reset();

@@ -158,7 +158,7 @@ At the start of the second phase the electrode node on the sink side starts at V
 
    * - Node or device
      - Limit
-     - Highest seen in simulation
+     - Highest in the pulse_small_cdl bench of ``signoff run signoff/prastim.toml`` on commit a9fd902
    * - VDD
      - 1.98 V
      - rail of the ff_hot corner
@@ -401,7 +401,7 @@ The output is 5 Vin/R1 with R1 a res_high_po resistor of 25 kOhm nominal, so the
 Compliance
 ----------
 
-The current holds within 0.001 % up to 1.0 V across the electrode at 1.62 V, and within 0.005 % up to 1.2 V. Beyond that the sink stack leaves saturation and the current falls, by 5.9 to 10.0 % at 1.4 V.
+In ``signoff run signoff/prastim.toml`` on commit a9fd902 the current held within 0.001 % up to 1.0 V across the electrode at 1.62 V, and within 0.005 % up to 1.2 V. Beyond that the sink stack leaves saturation and the current fell by 5.9 to 10.0 % at 1.4 V.
 
 .. image:: img/compliance.png
 
@@ -410,7 +410,7 @@ Made by ``make plots`` at commit 4b20d6e (the compliance, linearity and supply_s
 Linearity
 ---------
 
-The current follows Vin from 10 to 100 uA with the electrode held at 0.4 V through 1 kOhm. The worst deviation from the best-fit line is 0.18 % of full scale at tt, 0.055 % at ss_cold and 0.36 % at ff_hot.
+The current follows Vin from 10 to 100 uA with the electrode held at 0.4 V through 1 kOhm. In ``signoff run signoff/prastim.toml`` on commit a9fd902 the worst deviation from the best-fit line was 0.18 % of full scale at tt, 0.055 % at ss_cold and 0.36 % at ff_hot.
 
 .. image:: img/linearity.png
 
@@ -419,7 +419,7 @@ Made by ``make plots`` at commit 4b20d6e.
 Supply step
 -----------
 
-A wirelessly powered rail moves with the coil coupling. In the supply_step bench a 50 uA cathodic phase runs while the rail steps from 1.62 to 1.98 V and back with 1 us edges. From 5 us after each edge the current stays within 0.17 to 0.19 % of its value before the steps, which is the supply row's static change. During the edges it moves by up to 1.1 to 1.4 %, as the rail's edge reaches the sink node through Cdl and the node's capacitance. This cause is an estimate and was not simulated apart.
+A wirelessly powered rail moves with the coil coupling. In the supply_step bench a 50 uA cathodic phase runs while the rail steps from 1.62 to 1.98 V and back with 1 us edges. In ``signoff run signoff/prastim.toml`` on commit a9fd902, from 5 us after each edge the current stayed within 0.17 to 0.19 % of its value before the steps, which is the supply row's static change. During the edges it moved by up to 1.1 to 1.4 %, as the rail's edge reaches the sink node through Cdl and the node's capacitance. This cause is an estimate and was not simulated apart.
 
 .. image:: img/supply_step.png
 
@@ -428,7 +428,7 @@ Made by ``make plots`` at commit 4b20d6e.
 Pulse
 -----
 
-The pulse bench runs the channel with the co-simulated sequencer, 200 us cathodic, 30 us gap and 200 us anodic at 500 Hz, at Vin 0.25 V into the nominal electrode, after the rail has ramped from 0 V in 10 us and the sequencer has been held in reset for 20 us. At tt the two phases carry 50.155 and 50.155 uA.
+The pulse bench runs the channel with the co-simulated sequencer, 200 us cathodic, 30 us gap and 200 us anodic at 500 Hz, at Vin 0.25 V into the nominal electrode, after the rail has ramped from 0 V in 10 us and the sequencer has been held in reset for 20 us. In ``signoff run signoff/prastim.toml`` on commit a9fd902 the two phases carried 50.155 and 50.155 uA at tt.
 
 .. image:: img/pulse_tt.png
 
@@ -501,7 +501,7 @@ The sequencer counts in clock periods of its 1 MHz clock. A pulse starts at a cl
 
 phase_c and phase_a are never high in the same or adjacent clocks. A zero width gives no pulse. When enable falls, the running pulse finishes, anodic phase and rest included, and no new one starts. rst_n forces both outputs low at once, which can leave up to one phase of charge on Cdl, so it is meant for power-on.
 
-The self-checking testbench compares the RTL with a reference model every clock over 4.3 million clocks (32,552 pulses), with every timing pin changed in every state, enable dropped and rst_n asserted in every state, period at pulse - 1, pulse and pulse + 1 with gap 0 and 1, zero widths and the largest values. It counted 0 failures, and the Icarus reset test counted 0 unknown output bits over 8,283 samples. Through the stock OpenROAD flow on sky130hd at 1 MHz the sequencer routes with no violation in a 120 x 120 um die, with a worst setup slack of 789.4 ns and a worst hold slack of 0.289 ns over the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a 5 % derate. Its cells cover 5,147 um2, and the flow's power estimate is 12.3 uW at the slow corner, with the flow's default switching activity. These figures are from the same run.
+The self-checking testbench compares the RTL with a reference model every clock over 4.3 million clocks (32,552 pulses), with every timing pin changed in every state, enable dropped and rst_n asserted in every state, period at pulse - 1, pulse and pulse + 1 with gap 0 and 1, zero widths and the largest values. It counted 0 failures, and the Icarus reset test counted 0 unknown output bits over 8,283 samples. Through the stock OpenROAD flow on sky130hd at 1 MHz the sequencer routes with no violation in a 120 x 120 um die, with a worst setup slack of 789.4 ns and a worst hold slack of 0.289 ns over the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a 5 % derate. Its cells cover 5,147 um2, and the flow's power estimate is 12.3 uW at the slow corner, with the flow's default switching activity. These figures are from ``signoff run signoff/prastim.toml`` on commit a9fd902.
 
 Noise
 -----

@@ -23,8 +23,10 @@ rphc phc_src phc_in 1k
 rpha pha_src pha_in 1k
 xbphc phc_in 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
 xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
+rwake vdd wake_in 1k
+xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
 
-xcore vdd 0 iin vcn vbp phc pha ela elb x sense vwell core
+xcore vdd 0 iin vcn vbp phc pha ela elb x sense vwell wake core
 vloop x sense 0
 
 * electrode

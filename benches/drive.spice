@@ -8,4 +8,8 @@ rpha pha_src pha_in 1k
 xbphc phc_in 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
 xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb channel
+* awake throughout
+rwake vdd wake_in 1k
+xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
+
+xchannel vdd 0 vin iref phc pha ela elb wake channel

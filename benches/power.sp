@@ -22,8 +22,10 @@ rphc phc_src phc_in 1k
 rpha pha_src pha_in 1k
 xbphc phc_in 0 0 logic logic phc sky130_fd_sc_hd__buf_2
 xbpha pha_in 0 0 logic logic pha sky130_fd_sc_hd__buf_2
+rwake logic wake_in 1k
+xbwake wake_in 0 0 logic logic wake sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb channel
+xchannel vdd 0 vin iref phc pha ela elb wake channel
 
 * electrode
 vsense ela ela_s 0

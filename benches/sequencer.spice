@@ -19,3 +19,7 @@ adrive [phc_d pha_d] [phc_raw pha_raw] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
 xbphc phc_raw 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
 xbpha pha_raw 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
+
+* awake throughout, until the sequencer drives wake
+rwake vdd wake_in 1k
+xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2

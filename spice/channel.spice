@@ -1,11 +1,11 @@
 * stimulator channel
 .include core.spice
 
-.subckt channel VDD VSS VIN IREF PHC PHA ELA ELB
+.subckt channel VDD VSS VIN IREF PHC PHA ELA ELB WAKE
 xbias VDD VSS IREF VBP VCP VCN bias
 xvtoi VDD VSS VIN VBP I1 vtoi
 xfold VDD I1 VCP IFOLD mirror_p
-xcore VDD VSS IFOLD VCN VBP PHC PHA ELA ELB X SENSE VWELL core
+xcore VDD VSS IFOLD VCN VBP PHC PHA ELA ELB X SENSE VWELL WAKE core
 
 * loop probe of the regulated cascode, outside the drawn core
 vloop X SENSE 0

@@ -85,7 +85,7 @@ crossings: build
 clean:
 	rm -rf build
 
-# layout of the output core, drawn by one Magic script
+# layout of the output core: a Magic script per block, and layout/core.tcl that places and wires them
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := core mirror_n rgc level_shifter bridge_gate bridge_driver well_select hbridge
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
@@ -95,7 +95,7 @@ LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
 # magic exits cleanly after a script error, so the output is checked instead
-$(LAYOUTS) &: layout/core.tcl
+$(LAYOUTS) &: $(wildcard layout/*.tcl)
 	@mkdir -p build/layout
 	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1

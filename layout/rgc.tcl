@@ -1,0 +1,198 @@
+# device sizes, w is per finger
+set tail_w 4
+set tail_l 1
+set tail_units 2
+set pair_w 4
+set pair_l 2
+set pair_pattern {A B B A}
+set load_w 1
+set load_l 8
+set mc_w 5
+set mc_l 1
+set mc_nf 8
+set mk_w 5
+set mk_l 0.5
+set mk_nf 6
+set cc_w 10
+set cc_l 10
+
+proc draw_rgc {} {
+    global tail_w tail_l tail_units pair_w pair_l pair_pattern load_w load_l
+    global mc_w mc_l mc_nf mk_w mk_l mk_nf cc_w cc_l row_gap hv_gap dev port_index
+    global current mark
+    set port_index 0
+    set current rgc
+    load rgc -silent
+    set pfet sky130_fd_pr__pfet_01v8
+    set nfet sky130_fd_pr__nfet_01v8
+
+    # A2 input pair between the tail halves, one ring
+    set unit_w [expr {double($pair_w) / [llength $pair_pattern] * 2}]
+    set tail_unit_w [expr {double($tail_w) / $tail_units}]
+    if {$tail_unit_w != $unit_w} {
+        error "tail and pair units share one ring, so their widths must match"
+    }
+    set specs {}
+    set tails {}
+    for {set i 1} {$i <= $tail_units / 2} {incr i} {
+        lappend specs [list $pfet MT_$i w $tail_unit_w l $tail_l nf 1 guard 1 viagt 60]
+        lappend tails MT_$i
+    }
+    set count(A) 0
+    set count(B) 0
+    set pairs {}
+    foreach kind $pair_pattern {
+        incr count($kind)
+        set name [expr {$kind eq "A" ? "MP1" : "MP2"}]_$count($kind)
+        lappend specs [list $pfet $name w $unit_w l $pair_l nf 1 guard 1 viagt 60]
+        lappend pairs [list $name $kind]
+    }
+    for {set i [expr {$tail_units / 2 + 1}]} {$i <= $tail_units} {incr i} {
+        lappend specs [list $pfet MT_$i w $tail_unit_w l $tail_l nf 1 guard 1 viagt 60]
+        lappend tails MT_$i
+    }
+    set prow [abut_row 0 0 $specs]
+    set x1 [left [lindex $prow 0]]
+    set x2 [right [lindex $prow end]]
+    set y_vdd [ring_metal $prow 1]
+
+    set y_tail -0.55
+    set y_gate 0.0
+    set y_diode 0.55
+    foreach y [list $y_tail $y_gate $y_diode] {
+        hwire metal2 $y $x1 $x2
+    }
+    foreach name $tails {
+        ring_tie $name
+        stripe_via $name 1 $y_tail
+    }
+    foreach pair $pairs {
+        lassign $pair name kind
+        stripe_via $name 0 $y_tail
+        stripe_via $name 1 [expr {$kind eq "A" ? $y_gate : $y_diode}]
+    }
+
+    # gate buses above the ring: VBP, SENSE, Y
+    set y_vbp [expr {$y_vdd + 0.9}]
+    set y_sense [expr {$y_vdd + 1.7}]
+    set y_y [expr {$y_vdd + 2.5}]
+    set x_pin [expr {$x1 - 1.0}]
+    set stubs {}
+    foreach name $tails {
+        lappend stubs [list $name $y_vbp]
+    }
+    set ynames {}
+    foreach pair $pairs {
+        lassign $pair name kind
+        if {$kind eq "A"} {
+            lappend stubs [list $name $y_sense]
+        } else {
+            lappend ynames $name
+        }
+    }
+    gate_strip $ynames 1
+    lappend stubs [list [lindex $ynames 0] $y_y]
+    foreach stub $stubs {
+        lassign $stub name y_bus
+        set x [finger_x $name 0]
+        set y0 [gate_via $name 0 1]
+        vwire metal2 $x $y0 $y_bus
+        via2 $x $y_bus
+    }
+    set x_bus_end [expr {max([finger_x [lindex $tails end] 0], [finger_x [lindex $pairs end 0] 0])}]
+    foreach y [list $y_vbp $y_sense $y_y] {
+        hwire metal3 $y $x_pin $x_bus_end 0.4
+    }
+
+    # A2 mirror load below the pair
+    set y_load [expr {[bottom [lindex $prow 0]] - $row_gap - $load_w / 2.0 - 0.785}]
+    set nrow [abut_row $x1 $y_load [list \
+        [list $nfet MN1 w $load_w l $load_l nf 1 guard 1 viagb 60] \
+        [list $nfet MN2 w $load_w l $load_l nf 1 guard 1 viagb 60]]]
+    set y_shift [expr {[bottom [lindex $prow 0]] - $row_gap - [top MN1]}]
+    shift_all $nrow 0 $y_shift
+    set y_load $dev(MN1,y)
+    set y_vss [ring_metal $nrow -1]
+    ring_tie MN1
+    ring_tie MN2
+    dummy_gate MN1 1 1
+    gate_strip $nrow 1
+    hwire metal2 $y_load [finger_x [lindex $pairs 0 0] 0] [stripe_x MN2 1]
+    stripe_via MN2 1 $y_load
+
+    # MC and MK, the 5 V device in its own ring past the thick-oxide spacing
+    set x_vdd [left [lindex $prow end]]
+    set y_row [expr {[bottom MN1] - $row_gap}]
+    device sky130_fd_pr__nfet_g5v0d10v5 MK $x_vdd 0 w $mk_w l $mk_l nf $mk_nf guard 1
+    shift_device MK 0 [expr {$y_row - [top MK]}]
+    device sky130_fd_pr__nfet_01v8_lvt MC 0 0 w $mc_w l $mc_l nf $mc_nf guard 1
+    shift_device MC [expr {[left MK] - $hv_gap - [right MC]}] [expr {$dev(MK,y) - $dev(MC,y)}]
+    set y_x [expr {$dev(MC,y) - 1.0}]
+    set y_kd [expr {$dev(MC,y) + 1.0}]
+    set x3 [expr {min([left MC], $x1)}]
+    set x4 [expr {max([right MK], $x2)}]
+    hwire metal2 $y_x [expr {$x3 - 1.0}] [stripe_x MC $mc_nf]
+    hwire metal2 $y_kd [stripe_x MC 1] [stripe_x MK [expr {$mk_nf - 1}]]
+    hwire metal2 $y_x [stripe_x MK 0] [expr {$x4 + 1.0}]
+    for {set k 0} {$k <= $mc_nf} {incr k} {
+        stripe_via MC $k [expr {$k % 2 ? $y_kd : $y_x}]
+    }
+    for {set k 0} {$k <= $mk_nf} {incr k} {
+        stripe_via MK $k [expr {$k % 2 ? $y_kd : $y_x}]
+    }
+    gate_strip MC 1
+    gate_strip MK 1
+
+    # compensation capacitor under MC
+    device sky130_fd_pr__cap_mim_m3_1 CC 0 0 w $cc_w l $cc_l
+    lassign [cellname property [instance list celldef CC] FIXED_BBOX] fx1 fy1 fx2 fy2
+    set cc_left [expr {$dev(CC,x) + $fx1 / 200.0}]
+    set cc_top [expr {$dev(CC,y) + $fy2 / 200.0}]
+    shift_device CC [expr {$x3 - $cc_left}] [expr {[bottom MC] - 2.5 - $cc_top}]
+    set cc_top [expr {$dev(CC,y) + $fy2 / 200.0}]
+
+    # GATE from the pair down to MN2, MC and the capacitor top plate
+    set x_gate [finger_x [lindex $pairs 0 0] 0]
+    set y_mc_gate [expr {[gate_y MC 1] + 0.05}]
+    set y_via3 [expr {$cc_top + 1.6}]
+    via2 $x_gate $y_gate
+    via2 $x_gate $y_load
+    via1 $x_gate $y_mc_gate
+    via2 $x_gate $y_mc_gate
+    vwire metal3 $x_gate $y_via3 $y_gate 0.4
+    via3 $x_gate $y_via3
+    vwire metal4 $x_gate [expr {$dev(CC,y)}] $y_via3 0.4
+
+    # DIODE from MP2 down to the load gates
+    set x_diode [finger_x [lindex $ynames 0] 0]
+    set y_load_gate [expr {[gate_y MN1 1] + 0.05}]
+    via1 $x_diode $y_load_gate
+    via2 $x_diode $y_load_gate
+    via2 $x_diode $y_diode
+    vwire metal3 $x_diode $y_load_gate $y_diode 0.4
+
+    # VDD from the pair's ring to the MK gates
+    set y_mk_gate [expr {[gate_y MK 1] + 0.05}]
+    via1 $x_vdd $y_vdd
+    via2 $x_vdd $y_vdd
+    via1 $x_vdd $y_mk_gate
+    via2 $x_vdd $y_mk_gate
+    vwire metal3 $x_vdd $y_mk_gate $y_vdd 0.4
+
+    # VSS from the load's ring to the capacitor bottom plate
+    set x_vss [expr {$x3 + 1.0}]
+    via1 $x_vss $y_vss
+    via2 $x_vss $y_vss
+    vwire metal3 $x_vss [expr {$cc_top - 0.5}] $y_vss 0.4
+
+    set mark(rgc,vss_join) [list $x_vss [expr {$dev(MC,y) + 2.0}]]
+
+    # ports
+    pin VDD metal1 [expr {$x1 + 0.5}] $y_vdd
+    pin VSS metal3 $x_vss [expr {$y_vss - 1.0}]
+    pin VBP metal3 [expr {$x_pin + 0.3}] $y_vbp
+    pin SENSE metal3 [expr {$x_pin + 0.3}] $y_sense
+    pin Y metal3 [expr {$x_pin + 0.3}] $y_y
+    pin X metal2 [expr {$x3 - 0.7}] $y_x
+    pin SINK metal2 [expr {$x4 + 0.7}] $y_x
+}

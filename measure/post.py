@@ -13,7 +13,7 @@ from .linearity import inl_pct
 from .loop import phase_margin, read_points, worst
 from .netlist import read_deck, transistors
 from .pulse import biphasic, crossings, function_error_pct, net_charge_pct
-from .settling import edge_time, rise_figures
+from .settling import edge_charge, edge_time, rise_figures
 from .stress import SUBSTRATE_PNP_GAIN, junction_charge, node_voltages, peak_stress
 from .waveform import read_raw, read_wrdata
 
@@ -61,6 +61,9 @@ def pulse(arguments):
     figures["peak_node_v"] = float(max(wave["ela"].max(), wave["elb"].max()))
     figures["cathodic_ua"] = -cathodic.amplitude * 1e6
     figures["anodic_ua"] = anodic.amplitude * 1e6
+    for name, phase, control in (("cathodic", cathodic, "phc"), ("anodic", anodic, "pha")):
+        charge = edge_charge(time, current, wave[control], phase, arguments.edge_window)
+        figures[f"edge_charge_{name}_pc"] = charge * 1e12
     logic = logic_clock_edges(Path(arguments.folder) / "run.log")
     figures["clock_edges_missed"] = clock_edges_missed(time, wave["clock"], logic, arguments.settled)
     if arguments.stress:
@@ -137,6 +140,8 @@ def main(argv=None):
     parser.add_argument("--expected", type=float, default=0.0,
                         help="amplitude set by the bench in amperes; only net charge is then reported")
     parser.add_argument("--settled", type=float, default=15e-6, help="start of the charge integral in seconds")
+    parser.add_argument("--edge-window", type=float, default=2e-6,
+                        help="window after each phase's control edge for its edge charge, in seconds")
     parser.add_argument("--full-scale", type=float, default=100e-6)
     parser.add_argument("--level", type=float, default=90e-6, help="current that ends the rise, in amperes")
     parser.add_argument("--stress", default="", help="instance whose transistors get stress figures, from stress.raw")

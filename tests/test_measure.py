@@ -11,7 +11,7 @@ from measure.pulse import biphasic, function_error_pct, net_charge_pct
 from measure.netlist import evaluate, read_deck, transistors
 from measure.post import clock_edges_missed, logic_clock_edges
 from measure.pulse import crossings
-from measure.settling import edge_time, rise_figures
+from measure.settling import edge_charge, edge_time, rise_figures
 from measure.stress import SUBSTRATE_PNP_GAIN, junction_charge, node_voltages, peak_stress, saturation_current
 from measure.waveform import read_raw, read_wrdata
 
@@ -86,6 +86,53 @@ def test_edge_spikes_do_not_count_as_phases():
     assert cathodic.amplitude == pytest.approx(-50e-6, rel=1e-6)
     assert anodic.amplitude == pytest.approx(50e-6, rel=1e-6)
     assert error == pytest.approx(0, abs=0.1)
+
+
+# 100 uA above 50 uA for 100 ns and a 1 ns ramp back at the cathodic start, 50 uA for 50 ns at the anodic start
+CATHODIC_EDGE_PC = 10.05
+ANODIC_EDGE_PC = 2.525
+
+
+def edge_case():
+    table = load("pulse_edge_charge.csv")
+    time, current = table[:, 0], table[:, 1]
+    return time, current, table[:, 2], table[:, 3], biphasic(time, current, 50e-6)
+
+
+def test_edge_charge_of_each_phase_start():
+    time, current, phc, pha, (cathodic, anodic) = edge_case()
+    assert edge_charge(time, current, phc, cathodic, 2e-6) * 1e12 == pytest.approx(CATHODIC_EDGE_PC, rel=1e-6)
+    assert edge_charge(time, current, pha, anodic, 2e-6) * 1e12 == pytest.approx(ANODIC_EDGE_PC, rel=1e-6)
+
+
+def test_edge_charge_does_not_grow_with_the_window():
+    time, current, phc, _, (cathodic, _) = edge_case()
+    assert edge_charge(time, current, phc, cathodic, 20e-6) * 1e12 == pytest.approx(CATHODIC_EDGE_PC, rel=1e-6)
+
+
+def test_edge_charge_with_swapped_controls_fails():
+    time, current, phc, pha, (cathodic, _) = edge_case()
+    with pytest.raises(MeasurementError, match="away from the phase"):
+        edge_charge(time, current, pha, cathodic, 2e-6)
+
+
+def test_edge_charge_window_past_the_phase_fails():
+    time, current, phc, _, (cathodic, _) = edge_case()
+    with pytest.raises(MeasurementError, match="past the phase's end"):
+        edge_charge(time, current, phc, cathodic, 250e-6)
+
+
+def test_edge_charge_without_a_control_edge_fails():
+    time, current, _, _, (cathodic, _) = edge_case()
+    with pytest.raises(MeasurementError, match="never rises"):
+        edge_charge(time, current, np.zeros_like(time), cathodic, 2e-6)
+
+
+def test_pulse_post_prints_edge_charges(tmp_path, capsys):
+    assert main(["pulse", "--folder", str(pulse_folder("pulse_edge_charge.csv", tmp_path)), "--settled", "0"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["edge_charge_cathodic_pc"]) == pytest.approx(CATHODIC_EDGE_PC, rel=1e-4)
+    assert float(printed["edge_charge_anodic_pc"]) == pytest.approx(ANODIC_EDGE_PC, rel=1e-4)
 
 
 def test_anodic_first_is_refused():

@@ -25,3 +25,4 @@ vvp -n "$work/sequencer_reset.vvp" | tee "$work/reset.log" || fail "reset test r
 
 grep -q '^failures = [0-9][0-9]*$' "$work/bench.log" || fail "no failures figure"
 grep -q '^unknown_outputs = [0-9][0-9]*$' "$work/reset.log" || fail "no unknown_outputs figure"
+grep -q '^high_in_reset = 0$' "$work/reset.log" || fail "an output was high while rst_n was low"

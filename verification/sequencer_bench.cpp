@@ -13,6 +13,7 @@ namespace {
 
 constexpr unsigned max_width = 1023;
 constexpr unsigned max_gap = 255;
+constexpr unsigned max_lead = 255;
 constexpr unsigned max_period = 65535;
 constexpr long random_cycles = 4000000;
 constexpr unsigned random_seed = 1;
@@ -40,12 +41,19 @@ struct Checks {
     Check zero_width{"zero_width"};
     Check enable_stop{"enable_stop"};
     Check reset{"reset"};
+    Check wake_rise{"wake_rise"};
+    Check wake_hold{"wake_hold"};
+    Check wake_fall{"wake_fall"};
+    Check wake_awake{"wake_awake"};
+    Check wake_reset{"wake_reset"};
+    Check wake_settle{"wake_settle"};
     Check model{"model"};
     Check coverage{"coverage"};
 
-    std::array<Check *, 12> all() {
+    std::array<Check *, 18> all() {
         return {&cathodic_width, &gap_dead_time, &anodic_width, &no_overlap, &period, &period_stretch,
-                &pin_latching, &zero_width, &enable_stop, &reset, &model, &coverage};
+                &pin_latching, &zero_width, &enable_stop, &reset, &wake_rise, &wake_hold,
+                &wake_fall, &wake_awake, &wake_reset, &wake_settle, &model, &coverage};
     }
 };
 
@@ -56,66 +64,95 @@ public:
 
     void reset() {
         tracked_.active = false;
+        closing_.valid = false;
         previous_c_ = false;
         previous_a_ = false;
+        previous_w_ = false;
+        wake_rise_ = -1;
+        first_edge_ = -1;
     }
 
-    void edge(long index, const Pins &pins, bool phase_c, bool phase_a) {
+    void edge(long index, const Pins &pins, bool phase_c, bool phase_a, bool wake) {
+        if (first_edge_ < 0) {
+            first_edge_ = index;
+            idle_from_ = index;
+        }
+        history_[index % history_size] = {pins, wake};
+
         checks_.no_overlap.judge(!(phase_c && phase_a) && !(previous_c_ && phase_a) &&
                                  !(previous_a_ && phase_c));
         bool rise_c = phase_c && !previous_c_;
+        bool rise_w = wake && !previous_w_;
+        if (rise_w)
+            wake_rise_ = index;
+        if (!pins.sleep_en)
+            checks_.wake_awake.judge(wake);
 
         if (tracked_.active) {
             long elapsed = index - tracked_.start;
             if (elapsed < tracked_.pulse.length && !pins.same_timing(tracked_.pins))
                 tracked_.pins_changed = true;
             if (elapsed == tracked_.pulse.length) {
-                close(pins.starts_pulse() == rise_c);
-            } else if (rise_c) {
-                close(false);
+                close();
+                expect_next(index, pins, rise_c, rise_w);
+                if (tracked_.active)
+                    follow(index, pins, rise_c, phase_c, phase_a, wake);
+            } else if (rise_c && tracked_.phase != Phase::lead) {
+                close();
+                judge_period(false);
+                idle_from_ = tracked_.start + 1;
             } else {
-                follow(phase_c, phase_a);
+                follow(index, pins, rise_c, phase_c, phase_a, wake);
             }
         }
 
-        if (!tracked_.active) {
-            bool zero = pins.cathodic_width == 0 || pins.anodic_width == 0;
-            if (pins.enable && zero)
-                checks_.zero_width.judge(!phase_c && !phase_a);
-            if (rise_c) {
-                checks_.enable_stop.judge(pins.enable);
-                if (!zero)
-                    start(index, pins);
-            } else if (phase_a) {
-                checks_.anodic_width.judge(false);
-            }
-        }
+        if (!tracked_.active)
+            idle(index, pins, rise_c, rise_w, phase_c, phase_a, wake);
 
         previous_c_ = phase_c;
         previous_a_ = phase_a;
+        previous_w_ = wake;
     }
 
     // a pulse still open at the end was never judged
     void finish() {
-        if (tracked_.active)
+        if (tracked_.active || closing_.valid)
             checks_.enable_stop.judge(false);
     }
 
 private:
-    enum class Phase { cathodic, gap, anodic, done };
+    enum class Phase { lead, cathodic, gap, anodic, done };
 
     struct Tracked {
         bool active = false;
         long start = 0;
         Pins pins;
         Pulse pulse;
-        Phase phase = Phase::cathodic;
+        Phase phase = Phase::lead;
         unsigned cathodic = 0;
         unsigned gap = 0;
         unsigned anodic = 0;
+        unsigned after = 0;
         bool pins_changed = false;
         bool faulty = false;
     };
+
+    // a finished pulse whose period is judged when the next one starts or fails to
+    struct Closing {
+        bool valid = false;
+        bool stretched = false;
+        bool pins_changed = false;
+        bool faulty = false;
+    };
+
+    struct Sample {
+        Pins pins;
+        bool wake = false;
+    };
+
+    static constexpr long history_size = 512;
+
+    const Sample &at(long index) const { return history_[index % history_size]; }
 
     void judge(Check &check, bool good) {
         check.judge(good);
@@ -123,20 +160,120 @@ private:
             tracked_.faulty = true;
     }
 
-    void start(long index, const Pins &pins) {
+    void track(long start, const Pins &pins, Phase phase) {
         tracked_ = Tracked();
         tracked_.active = true;
-        tracked_.start = index;
+        tracked_.start = start;
         tracked_.pins = pins;
         tracked_.pulse = Pulse::from(pins);
+        tracked_.phase = phase;
+    }
+
+    void close() {
+        judge(checks_.enable_stop, tracked_.phase == Phase::done);
+        closing_.valid = true;
+        closing_.stretched = tracked_.pulse.stretched;
+        closing_.pins_changed = tracked_.pins_changed;
+        closing_.faulty = tracked_.faulty;
+        tracked_.active = false;
+    }
+
+    void judge_period(bool on_time) {
+        if (!closing_.valid)
+            return;
+        (closing_.stretched ? checks_.period_stretch : checks_.period).judge(on_time);
+        if (closing_.pins_changed)
+            checks_.pin_latching.judge(!closing_.faulty && on_time);
+        closing_.valid = false;
+    }
+
+    // at a period's end: the next pulse starts here if the pins ask for one and, without sleep,
+    // wake has been high for wake_lead clocks
+    void expect_next(long index, const Pins &pins, bool rise_c, bool rise_w) {
+        bool settled = pins.wake_lead == 0 ||
+                       (previous_w_ && wake_rise_ >= 0 && index - wake_rise_ >= static_cast<long>(pins.wake_lead));
+        if (pins.starts_pulse() && (pins.sleep_en || settled)) {
+            track(index, pins, Phase::lead);
+        } else {
+            judge_period(!rise_c && !(rise_w && pins.sleep_en));
+            idle_from_ = index + 1;
+        }
+    }
+
+    // earliest edge whose pins explain a cathodic phase starting at index
+    long find_start(long index) const {
+        long low = std::max(idle_from_, index - static_cast<long>(max_lead));
+        for (long start = low; start <= index; ++start) {
+            const Pins &pins = at(start).pins;
+            if (!pins.starts_pulse())
+                continue;
+            if (pins.sleep_en ? start + static_cast<long>(pins.wake_lead) == index : start == index)
+                return start;
+        }
+        return -1;
+    }
+
+    // wake over the lead and at the first phase's start
+    void begin_phase(long index, bool wake) {
+        long start = tracked_.start;
+        bool held = true;
+        for (long edge = start; edge <= index; ++edge)
+            held = held && at(edge).wake;
+        judge(checks_.wake_hold, held);
+        bool low_before = start == first_edge_ || !at(start - 1).wake;
+        if (tracked_.pulse.sleep && low_before)
+            judge(checks_.wake_rise, wake_rise_ == start);
+        judge(checks_.wake_settle,
+              wake && wake_rise_ >= 0 && index - wake_rise_ >= static_cast<long>(tracked_.pins.wake_lead));
+        tracked_.phase = Phase::cathodic;
         tracked_.cathodic = 1;
     }
 
-    void follow(bool phase_c, bool phase_a) {
+    void idle(long index, const Pins &pins, bool rise_c, bool rise_w, bool phase_c, bool phase_a, bool wake) {
+        if (rise_c) {
+            long start = find_start(index);
+            checks_.enable_stop.judge(start >= 0);
+            if (start >= 0) {
+                track(start, at(start).pins, Phase::cathodic);
+                for (long edge = start; edge <= index; ++edge)
+                    if (!at(edge).pins.same_timing(tracked_.pins))
+                        tracked_.pins_changed = true;
+                begin_phase(index, wake);
+                return;
+            }
+        }
+
+        bool zero = pins.cathodic_width == 0 || pins.anodic_width == 0;
+        if (pins.enable && zero)
+            checks_.zero_width.judge(!phase_c && !phase_a && !(rise_w && pins.sleep_en));
+        else if (phase_a)
+            checks_.anodic_width.judge(false);
+    }
+
+    void follow(long index, const Pins &pins, bool rise_c, bool phase_c, bool phase_a, bool wake) {
         switch (tracked_.phase) {
+        case Phase::lead: {
+            long elapsed = index - tracked_.start;
+            long due = tracked_.pulse.cathodic_start;
+            if (!rise_c && elapsed < due) {
+                if (phase_a)
+                    judge(checks_.anodic_width, false);
+                break;
+            }
+            bool on_time = rise_c && elapsed == due;
+            judge_period(on_time);
+            if (!on_time) {
+                tracked_.active = false;
+                idle_from_ = tracked_.start + 1;
+                break;
+            }
+            begin_phase(index, wake);
+            break;
+        }
         case Phase::cathodic:
             if (phase_c) {
                 ++tracked_.cathodic;
+                judge(checks_.wake_hold, wake);
                 break;
             }
             judge(checks_.cathodic_width, tracked_.cathodic == tracked_.pins.cathodic_width);
@@ -145,12 +282,14 @@ private:
         case Phase::gap:
             if (!phase_a) {
                 ++tracked_.gap;
+                judge(checks_.wake_hold, wake);
                 break;
             }
             judge(checks_.gap_dead_time, tracked_.gap == std::max(tracked_.pins.gap, 1u));
             tracked_.phase = Phase::anodic;
             [[fallthrough]];
         case Phase::anodic:
+            judge(checks_.wake_hold, wake);
             if (phase_a) {
                 ++tracked_.anodic;
                 break;
@@ -161,31 +300,35 @@ private:
         case Phase::done:
             if (phase_a)
                 judge(checks_.anodic_width, false);
+            if (++tracked_.after == 1)
+                judge(checks_.wake_fall, wake == !pins.sleep_en);
             break;
         }
     }
 
-    // at the period's end, or at a cathodic edge that came too early
-    void close(bool on_time) {
-        judge(checks_.enable_stop, tracked_.phase == Phase::done);
-        judge(tracked_.pulse.stretched ? checks_.period_stretch : checks_.period, on_time);
-        if (tracked_.pins_changed)
-            checks_.pin_latching.judge(!tracked_.faulty);
-        tracked_.active = false;
-    }
-
     Checks &checks_;
     Tracked tracked_;
+    Closing closing_;
+    std::array<Sample, history_size> history_{};
     bool previous_c_ = false;
     bool previous_a_ = false;
+    bool previous_w_ = false;
+    long wake_rise_ = -1;
+    long first_edge_ = -1;
+    long idle_from_ = 0;
 };
 
 // what the stimulus reached, each bin a coverage failure until hit
 struct Coverage {
-    std::array<std::array<bool, stage_count>, 4> pin_change{};
+    static constexpr int pin_count = 6;
+
+    std::array<std::array<bool, stage_count>, pin_count> pin_change{};
     std::array<bool, stage_count> enable_drop{};
+    std::array<bool, stage_count> sleep_drop{};
     std::array<bool, stage_count> reset{};
-    std::array<std::array<bool, 2>, 3> period_near_pulse{};
+    std::array<std::array<bool, 2>, 3> period_at_bound{};
+    std::array<bool, 3> lead_ends{};
+    bool deferred_start = false;
     bool cathodic_zero = false;
     bool anodic_zero = false;
     bool cathodic_max = false;
@@ -200,19 +343,21 @@ struct Coverage {
         for (auto &pin : pin_change)
             for (bool hit : pin)
                 count += !hit;
-        for (bool hit : enable_drop)
-            count += !hit;
-        for (bool hit : reset)
-            count += !hit;
-        for (auto &offset : period_near_pulse)
+        for (auto *stages : {&enable_drop, &sleep_drop, &reset})
+            for (bool hit : *stages)
+                count += !hit;
+        for (auto &offset : period_at_bound)
             for (bool hit : offset)
                 count += !hit;
-        for (bool hit : {cathodic_zero, anodic_zero, cathodic_max, anodic_max, gap_max, period_max, restart})
+        for (bool hit : lead_ends)
+            count += !hit;
+        for (bool hit : {deferred_start, cathodic_zero, anodic_zero, cathodic_max, anodic_max, gap_max,
+                         period_max, restart})
             count += !hit;
         return count;
     }
 
-    static constexpr int bins = 4 * stage_count + 2 * stage_count + 3 * 2 + 7;
+    static constexpr int bins = pin_count * stage_count + 3 * stage_count + 3 * 2 + 3 + 8;
 };
 
 class Bench {
@@ -249,16 +394,19 @@ public:
 
         bool phase_c = dut_->phase_c;
         bool phase_a = dut_->phase_a;
+        bool wake = dut_->wake;
         if (in_reset_) {
             checks_.reset.judge(!phase_c && !phase_a);
+            checks_.wake_reset.judge(!wake);
             return;
         }
 
         bool was_running = model_.running();
         model_.clock(pins);
-        checks_.model.judge(phase_c == model_.phase_c() && phase_a == model_.phase_a());
-        rules_.edge(edges_, pins, phase_c, phase_a);
+        checks_.model.judge(phase_c == model_.phase_c() && phase_a == model_.phase_a() && wake == model_.wake());
+        rules_.edge(edges_, pins, phase_c, phase_a, wake);
         note_start(was_running);
+        waiting_ = !model_.running() && pins.starts_pulse() && !pins.sleep_en;
         track_stage();
     }
 
@@ -279,8 +427,10 @@ public:
         dut_->rst_n = 0;
         dut_->eval();
         checks_.reset.judge(!dut_->phase_c && !dut_->phase_a);
+        checks_.wake_reset.judge(!dut_->wake);
         in_reset_ = true;
         release_pending_ = false;
+        waiting_ = false;
         model_.reset();
         rules_.reset();
         track_stage();
@@ -327,7 +477,8 @@ public:
             std::printf("check %-16s failures %ld of %ld\n", check->name, check->failures, check->checked);
             total += check->failures;
         }
-        std::printf("cycles %ld, pulses %ld, stretched %ld\n", edges_, pulses_, stretched_);
+        std::printf("cycles %ld, pulses %ld, stretched %ld, with sleep %ld\n", edges_, pulses_, stretched_,
+                    sleeping_);
         std::printf("failures = %ld\n", total);
         return 0;
     }
@@ -339,22 +490,25 @@ private:
         dut_->anodic_width = pins.anodic_width;
         dut_->gap = pins.gap;
         dut_->period = pins.period;
+        dut_->sleep_en = pins.sleep_en;
+        dut_->wake_lead = pins.wake_lead;
     }
 
     void record_changes() {
         if (in_reset_ || !recording)
             return;
         int stage = static_cast<int>(model_.stage());
-        if (pins.cathodic_width != sampled_.cathodic_width)
-            coverage_.pin_change[0][stage] = true;
-        if (pins.anodic_width != sampled_.anodic_width)
-            coverage_.pin_change[1][stage] = true;
-        if (pins.gap != sampled_.gap)
-            coverage_.pin_change[2][stage] = true;
-        if (pins.period != sampled_.period)
-            coverage_.pin_change[3][stage] = true;
+        const bool changed[Coverage::pin_count] = {
+            pins.cathodic_width != sampled_.cathodic_width, pins.anodic_width != sampled_.anodic_width,
+            pins.gap != sampled_.gap, pins.period != sampled_.period, pins.sleep_en != sampled_.sleep_en,
+            pins.wake_lead != sampled_.wake_lead};
+        for (int pin = 0; pin < Coverage::pin_count; ++pin)
+            if (changed[pin])
+                coverage_.pin_change[pin][stage] = true;
         if (!pins.enable && sampled_.enable)
             coverage_.enable_drop[stage] = true;
+        if (!pins.sleep_en && sampled_.sleep_en)
+            coverage_.sleep_drop[stage] = true;
         if (pins.enable && pins.cathodic_width == 0 && pins.anodic_width != 0 && !model_.running())
             coverage_.cathodic_zero = true;
         if (pins.enable && pins.anodic_width == 0 && pins.cathodic_width != 0 && !model_.running())
@@ -368,13 +522,23 @@ private:
         const Pulse &pulse = model_.pulse();
         if (pulse.stretched)
             ++stretched_;
+        if (pulse.sleep)
+            ++sleeping_;
         if (!recording)
             return;
         if (was_running)
             coverage_.restart = true;
-        long offset = static_cast<long>(pins.period) - static_cast<long>(pulse.anodic_end);
-        if (offset >= -1 && offset <= 1 && pins.gap <= 1)
-            coverage_.period_near_pulse[offset + 1][pins.gap] = true;
+        long offset = static_cast<long>(pins.period) - static_cast<long>(pulse.bound);
+        if (offset >= -1 && offset <= 1)
+            coverage_.period_at_bound[offset + 1][pulse.sleep] = true;
+        if (pulse.sleep && pins.wake_lead == 0)
+            coverage_.lead_ends[0] = true;
+        if (pulse.sleep && pins.wake_lead == 1)
+            coverage_.lead_ends[1] = true;
+        if (pulse.sleep && pins.wake_lead == max_lead)
+            coverage_.lead_ends[2] = true;
+        if (!pulse.sleep && waiting_ && pins.wake_lead > 1)
+            coverage_.deferred_start = true;
         if (pins.cathodic_width == max_width)
             coverage_.cathodic_max = true;
         if (pins.anodic_width == max_width)
@@ -404,27 +568,35 @@ private:
     Pins sampled_;
     bool in_reset_ = false;
     bool release_pending_ = false;
+    bool waiting_ = false;
     long edges_ = 0;
     long pulses_ = 0;
     long stretched_ = 0;
+    long sleeping_ = 0;
     Stage last_stage_ = Stage::idle;
     unsigned stage_cycles_ = 0;
 };
 
-Pins base_pins(bool enable) {
+Pins base_pins(bool enable, bool sleep = true, unsigned lead = 3) {
     Pins pins;
     pins.enable = enable;
     pins.cathodic_width = 5;
     pins.anodic_width = 4;
     pins.gap = 3;
     pins.period = 20;
+    pins.sleep_en = sleep;
+    pins.wake_lead = lead;
     return pins;
 }
+
+unsigned bound_of(const Pins &pins) { return Pulse::from(pins).bound; }
 
 // first, second and last cycle of each stage of the base pulse, and of an idle spell
 std::vector<unsigned> offsets_in(Stage stage) {
     switch (stage) {
     case Stage::idle:
+        return {0, 1, 2};
+    case Stage::lead:
         return {0, 1, 2};
     case Stage::cathodic:
         return {0, 1, 4};
@@ -433,17 +605,17 @@ std::vector<unsigned> offsets_in(Stage stage) {
     case Stage::anodic:
         return {0, 1, 3};
     case Stage::rest:
-        return {0, 1, 7};
+        return {0, 1, 4};
     }
     return {};
 }
 
-const Stage every_stage[] = {Stage::idle, Stage::cathodic, Stage::gap, Stage::anodic, Stage::rest};
+const Stage every_stage[] = {Stage::idle, Stage::lead, Stage::cathodic, Stage::gap, Stage::anodic, Stage::rest};
 
 // a clean start of the base pulse, without touching the coverage
-void start_clean(Bench &bench, bool enable) {
+void start_clean(Bench &bench, bool enable, bool sleep = true, unsigned lead = 3) {
     bench.recording = false;
-    bench.pins = base_pins(false);
+    bench.pins = base_pins(false, sleep, lead);
     bench.reset_for(2);
     bench.run(3);
     bench.pins.enable = enable;
@@ -452,8 +624,8 @@ void start_clean(Bench &bench, bool enable) {
 }
 
 // into the second pulse, or the idle spell after it (with enable kept high through a zero width)
-void enter(Bench &bench, Stage stage, unsigned offset, bool keep_enable) {
-    start_clean(bench, true);
+void enter(Bench &bench, Stage stage, unsigned offset, bool keep_enable, bool sleep = true) {
+    start_clean(bench, true, sleep);
     bench.run(21);
     if (stage == Stage::idle) {
         if (keep_enable)
@@ -467,7 +639,7 @@ void enter(Bench &bench, Stage stage, unsigned offset, bool keep_enable) {
 void change_pins_in_every_stage(Bench &bench) {
     for (Stage stage : every_stage) {
         for (unsigned offset : offsets_in(stage)) {
-            for (int pin = 0; pin < 4; ++pin) {
+            for (int pin = 0; pin < Coverage::pin_count; ++pin) {
                 enter(bench, stage, offset, false);
                 switch (pin) {
                 case 0:
@@ -481,6 +653,12 @@ void change_pins_in_every_stage(Bench &bench) {
                     break;
                 case 3:
                     bench.pins.period = 7;
+                    break;
+                case 4:
+                    bench.pins.sleep_en = false;
+                    break;
+                case 5:
+                    bench.pins.wake_lead = 7;
                     break;
                 }
                 if (stage == Stage::idle) {
@@ -527,19 +705,70 @@ void reset_in_every_stage(Bench &bench) {
     }
 }
 
-// period one short of the pulse, equal to it and one longer, with gap 0 and 1
+// sleep_en flipped for a while in every stage, from either setting; a pulse without sleep has no lead
+void toggle_sleep_in_every_stage(Bench &bench) {
+    for (bool sleep : {true, false}) {
+        for (Stage stage : every_stage) {
+            if (stage == Stage::lead && !sleep)
+                continue;
+            for (unsigned offset : offsets_in(stage)) {
+                for (long held : {1L, 3L, 30L}) {
+                    enter(bench, stage, offset, false, sleep);
+                    bench.pins.sleep_en = !sleep;
+                    if (stage == Stage::idle)
+                        bench.pins.enable = true;
+                    bench.run(held);
+                    bench.pins.sleep_en = sleep;
+                    bench.run(60);
+                }
+            }
+        }
+    }
+}
+
+// wake_lead at its ends, with sleep and without, and a rise of wake shortly before a period's end
+void wake_leads(Bench &bench) {
+    for (unsigned lead : {0u, 1u, 2u, 30u, max_lead - 1, max_lead}) {
+        for (bool sleep : {true, false}) {
+            start_clean(bench, true, sleep, lead);
+            long span = bound_of(bench.pins) + 2;
+            bench.run(3 * span);
+
+            if (sleep) {
+                bench.run_to(Stage::rest, 0, 2 * span);
+                bench.pins.sleep_en = false;
+                bench.run(3 * span);
+            } else {
+                bench.pins.enable = false;
+                bench.run(span);
+                bench.pins.sleep_en = true;
+                bench.run(5);
+                bench.pins.sleep_en = false;
+                bench.pins.enable = true;
+                bench.run(3 * span);
+            }
+            bench.pins.enable = false;
+            bench.run(2 * span);
+        }
+    }
+}
+
+// period one short of the stretch bound, equal to it and longer, with gap 0, 1 and 2
 void period_around_pulse(Bench &bench) {
     const unsigned widths[][2] = {{1, 1}, {2, 3}, {5, 4}, {1, max_width}, {max_width, 1}, {max_width, max_width}};
-    for (auto &width : widths) {
-        for (unsigned gap : {0u, 1u, 2u}) {
-            unsigned pulse = width[0] + std::max(gap, 1u) + width[1];
-            for (int offset : {-1, 0, 1, 2}) {
-                start_clean(bench, true);
-                bench.pins.cathodic_width = width[0];
-                bench.pins.anodic_width = width[1];
-                bench.pins.gap = gap;
-                bench.pins.period = pulse + offset;
-                bench.run(3 * (pulse + 2) + 5);
+    const std::pair<bool, unsigned> modes[] = {{false, 0}, {false, 30}, {true, 0}, {true, 1}, {true, 30}};
+    for (auto &mode : modes) {
+        for (auto &width : widths) {
+            for (unsigned gap : {0u, 1u, 2u}) {
+                for (int offset : {-1, 0, 1, 2}) {
+                    start_clean(bench, true, mode.first, mode.second);
+                    bench.pins.cathodic_width = width[0];
+                    bench.pins.anodic_width = width[1];
+                    bench.pins.gap = gap;
+                    unsigned bound = bound_of(bench.pins);
+                    bench.pins.period = bound + offset;
+                    bench.run(3 * (bound + 2) + 5);
+                }
             }
         }
     }
@@ -571,16 +800,19 @@ void zero_widths(Bench &bench) {
 }
 
 void largest_values(Bench &bench) {
-    start_clean(bench, true);
-    bench.pins.cathodic_width = max_width;
-    bench.pins.anodic_width = max_width;
-    bench.pins.gap = max_gap;
-    bench.pins.period = max_period;
-    bench.run(2L * max_period + 10);
+    for (bool sleep : {true, false}) {
+        start_clean(bench, true, sleep, max_lead);
+        bench.pins.cathodic_width = max_width;
+        bench.pins.anodic_width = max_width;
+        bench.pins.gap = max_gap;
+        bench.pins.period = max_period;
+        bench.run(2L * max_period + 10);
 
-    for (unsigned period : {0u, 2301u, 2302u}) {
-        bench.pins.period = period;
-        bench.run(3L * 2303);
+        unsigned bound = bound_of(bench.pins);
+        for (unsigned period : {0u, bound, bound + 1}) {
+            bench.pins.period = period;
+            bench.run(3L * (bound + 2));
+        }
     }
 }
 
@@ -608,13 +840,24 @@ unsigned random_gap(std::mt19937 &random) {
     return pick(random, 0, 12);
 }
 
+unsigned random_lead(std::mt19937 &random) {
+    unsigned choice = pick(random, 0, 99);
+    if (choice < 15)
+        return pick(random, 0, 1);
+    if (choice < 20)
+        return max_lead - pick(random, 0, 1);
+    if (choice < 70)
+        return pick(random, 0, 8);
+    return pick(random, 0, 40);
+}
+
 unsigned random_period(std::mt19937 &random, const Pins &pins) {
-    unsigned pulse = pins.cathodic_width + std::max(pins.gap, 1u) + pins.anodic_width;
+    unsigned bound = bound_of(pins);
     unsigned choice = pick(random, 0, 999);
     if (choice < 5)
         return max_period - pick(random, 0, 1);
     if (choice < 400)
-        return std::max(pulse + pick(random, 0, 4), 2u) - 2;
+        return std::max(bound + pick(random, 0, 4), 2u) - 2;
     if (choice < 450)
         return pick(random, 0, 3);
     return pick(random, 0, 200);
@@ -636,8 +879,12 @@ void random_sequences(Bench &bench) {
             pins.period = random_period(random, pins);
         } else if (choice < 300) {
             pins.enable = !pins.enable;
-        } else if (choice < 302) {
-            bench.reset_for(pick(random, 1, 3), choice == 300);
+        } else if (choice < 320) {
+            pins.sleep_en = !pins.sleep_en;
+        } else if (choice < 340) {
+            pins.wake_lead = random_lead(random);
+        } else if (choice < 342) {
+            bench.reset_for(pick(random, 1, 3), choice == 340);
             continue;
         }
         bench.cycle();
@@ -658,6 +905,8 @@ int main(int argc, char **argv) {
     change_pins_in_every_stage(bench);
     drop_enable_in_every_stage(bench);
     reset_in_every_stage(bench);
+    toggle_sleep_in_every_stage(bench);
+    wake_leads(bench);
     period_around_pulse(bench);
     zero_widths(bench);
     largest_values(bench);

@@ -13,10 +13,14 @@ module sequencer_reset;
     logic [9:0]  anodic_width = 'x;
     logic [7:0]  gap = 'x;
     logic [15:0] period = 'x;
+    logic        sleep_en = 1'bx;
+    logic [7:0]  wake_lead = 'x;
     wire         phase_c;
     wire         phase_a;
+    wire         wake;
 
     int unknown_outputs = 0;
+    int high_in_reset = 0;
     int samples = 0;
     bit counting = 0;
     bit clock_running = 0;
@@ -35,7 +39,9 @@ module sequencer_reset;
         #(CLOCK_PERIOD / 4);
         if (counting) begin
             samples++;
-            unknown_outputs += $isunknown(phase_c) + $isunknown(phase_a);
+            unknown_outputs += $isunknown(phase_c) + $isunknown(phase_a) + $isunknown(wake);
+            if (rst_n !== 1'b1)
+                high_in_reset += (phase_c !== 1'b0) + (phase_a !== 1'b0) + (wake !== 1'b0);
         end
     end
 
@@ -46,6 +52,8 @@ module sequencer_reset;
         anodic_width = {10{level}};
         gap = {8{level}};
         period = {16{level}};
+        sleep_en = level;
+        wake_lead = {8{level}};
     endtask
 
     task automatic drive_random();
@@ -54,6 +62,8 @@ module sequencer_reset;
         anodic_width = 10'($urandom(random_state) % 12);
         gap = 8'($urandom(random_state) % 4);
         period = 16'($urandom(random_state) % 40);
+        sleep_en = $urandom(random_state) % 3 != 0;
+        wake_lead = 8'($urandom(random_state) % 6);
     endtask
 
     task automatic drive_pulses();
@@ -62,6 +72,8 @@ module sequencer_reset;
         anodic_width = 10'd4;
         gap = 8'd0;
         period = 16'd20;
+        sleep_en = 1'b1;
+        wake_lead = 8'd3;
     endtask
 
     task automatic assert_reset();
@@ -123,11 +135,12 @@ module sequencer_reset;
         release_reset();
         run_random(CYCLES_AFTER);
 
-        // disabled after reset, timing pins still unknown until programmed
+        // disabled and asleep after reset, timing pins still unknown until programmed
         @(negedge clk);
         assert_reset();
         drive_all(1'bx);
         enable = 1'b0;
+        sleep_en = 1'b1;
         repeat (2) @(negedge clk);
         release_reset();
         repeat (50) @(negedge clk);
@@ -138,6 +151,7 @@ module sequencer_reset;
         if (samples == 0)
             $fatal(1, "no output was sampled");
         $display("samples %0d", samples);
+        $display("high_in_reset = %0d", high_in_reset);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

@@ -1,7 +1,7 @@
 CELLS := bias vtoi mirror_p mirror_n rgc hbridge
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SEQUENCERS := build/seq_pulse.vvp
+SEQUENCERS := build/seq_pulse.vvp build/seq_awake.vvp
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
@@ -30,9 +30,14 @@ build/prastim.osdi: model/prastim.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
+# the co-simulated sequencer, with sleep (wake_lead 30) and always awake
 build/seq_pulse.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s seq_bench -o $@ $^
+
+build/seq_awake.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s seq_bench -P seq_bench.SLEEP=0 -o $@ $^
 
 pulse: build
 	signoff sim -j $(JOBS) --samples 0 --out build/pulse_tt signoff/prastim.toml pulse --corner tt

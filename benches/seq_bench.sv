@@ -2,16 +2,19 @@
 
 // sequencer with its timing pins tied, for co-simulation in the transistor benches
 module seq_bench #(
-    parameter int CATHODIC = 200,
-    parameter int ANODIC   = 200,
-    parameter int GAP      = 30,
-    parameter int PERIOD   = 2000
+    parameter int CATHODIC  = 200,
+    parameter int ANODIC    = 200,
+    parameter int GAP       = 30,
+    parameter int PERIOD    = 2000,
+    parameter bit SLEEP     = 1'b1,
+    parameter int WAKE_LEAD = 30
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic enable,
     output logic phase_c,
-    output logic phase_a
+    output logic phase_a,
+    output logic wake
 );
 
     // one line for every rising edge that the co-simulation delivers, so the bench can count them; an
@@ -27,7 +30,10 @@ module seq_bench #(
         .gap            (8'(GAP)),
         .period         (16'(PERIOD)),
         .phase_c        (phase_c),
-        .phase_a        (phase_a)
+        .phase_a        (phase_a),
+        .sleep_en       (SLEEP),
+        .wake_lead      (8'(WAKE_LEAD)),
+        .wake           (wake)
     );
 
 endmodule

@@ -48,7 +48,7 @@ Pins
      - analog output
      - Electrode terminals, 5 V tolerant
 
-The sequencer has the pins below. Widths, gap and period are counted in clock periods and are latched when a pulse starts.
+The sequencer has the pins below. Widths, gap, period, wake_lead and sleep_en are counted in clock periods where they are lengths, and are latched when a pulse starts.
 
 .. list-table::
    :header-rows: 1
@@ -81,6 +81,15 @@ The sequencer has the pins below. Widths, gap and period are counted in clock pe
    * - phase_c, phase_a
      - output
      - Phase controls for PHC and PHA, through kit buffers on VDD
+   * - sleep_en
+     - input
+     - High lets wake fall between pulses. Low keeps wake high while rst_n is high
+   * - wake_lead[7:0]
+     - input
+     - Clocks from a rise of wake to the first phase, 0 to 255
+   * - wake
+     - output
+     - WAKE for the channel's blocks, through a kit buffer on VDD. Low in reset
 
 Operating conditions
 --------------------
@@ -480,7 +489,7 @@ Made by ``make residual`` at commit 4cb15b3.
 Sequencer timing
 ----------------
 
-The sequencer counts in clock periods of its 1 MHz clock. A pulse starts at a clock edge that sees enable high and both widths non-zero, and its widths, gap and period are latched at that edge.
+The sequencer counts in clock periods of its 1 MHz clock. A pulse starts at a clock edge that sees enable high and both widths non-zero, and its widths, gap, period, sleep_en and wake_lead are latched at that edge. With sleep_en high the pulse opens with a lead of wake_lead clocks in which wake is high and both phases are low. In the table, lead is wake_lead with sleep_en high and 0 with it low.
 
 .. list-table::
    :header-rows: 1
@@ -488,20 +497,28 @@ The sequencer counts in clock periods of its 1 MHz clock. A pulse starts at a cl
 
    * - Interval
      - Length in clocks
+   * - lead, wake high, both phases low
+     - lead
    * - phase_c high
      - cathodic_width
    * - gap, both low
      - max(gap, 1)
    * - phase_a high
      - anodic_width
+   * - wake held after phase_a
+     - 1
    * - rest, both low
-     - period - (cathodic_width + max(gap, 1) + anodic_width), at least 1
+     - period - (lead + cathodic_width + max(gap, 1) + anodic_width), at least 2
    * - pulse period
-     - period, or cathodic_width + max(gap, 1) + anodic_width + 1 when period is not longer than that sum
+     - period, or lead + cathodic_width + max(gap, 1) + anodic_width + 2 when period is not longer than lead + cathodic_width + max(gap, 1) + anodic_width + 1
 
-phase_c and phase_a are never high in the same or adjacent clocks. A zero width gives no pulse. When enable falls, the running pulse finishes, anodic phase and rest included, and no new one starts. rst_n forces both outputs low at once, which can leave up to one phase of charge on Cdl, so it is meant for power-on.
+wake is high from the start of a pulse with sleep_en high, or from the first phase of one without, to one clock after its second phase. Outside that span wake follows the sleep_en pin at the next clock edge, also in the middle of a pulse, so sleep_en low keeps wake high whenever rst_n is high. With sleep_en high, wake rises exactly wake_lead clocks before phase_c and is low for at least one clock between pulses.
 
-The self-checking testbench compares the RTL with a reference model every clock over 4.3 million clocks (32,552 pulses), with every timing pin changed in every state, enable dropped and rst_n asserted in every state, period at pulse - 1, pulse and pulse + 1 with gap 0 and 1, zero widths and the largest values. It counted 0 failures, and the Icarus reset test counted 0 unknown output bits over 8,283 samples. Through the stock OpenROAD flow on sky130hd at 1 MHz the sequencer routes with no violation in a 120 x 120 um die, with a worst setup slack of 789.4 ns and a worst hold slack of 0.289 ns over the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a 5 % derate. Its cells cover 5,147 um2, and the flow's power estimate is 12.3 uW at the slow corner, with the flow's default switching activity. These figures are from ``signoff run signoff/prastim.toml`` on commit a9fd902.
+No phase starts within wake_lead clocks of a rise of wake, whether wake rose for a pulse, at the first clock edge after reset or because sleep_en fell. A pulse with sleep_en low has no lead, so it waits at its start edge until wake has been high for wake_lead clocks. If sleep_en falls during the rest less than wake_lead clocks before the period ends and stays low, the next pulse therefore starts late, wake_lead clocks after wake rose. This is the one case in which a pulse starts after its period.
+
+phase_c and phase_a are never high in the same or adjacent clocks. A zero width gives no pulse. When enable falls, the running pulse finishes, lead, anodic phase and rest included, and no new one starts, so wake ends low unless sleep_en is low. rst_n forces phase_c, phase_a and wake low at once, which can leave up to one phase of charge on Cdl, so it is meant for power-on.
+
+The self-checking testbench compares the RTL with a reference model every clock over 5.1 million clocks (30,321 pulses, 15,545 of them with sleep and 14,535 stretched). Every timing pin, sleep_en and wake_lead are changed in every state, enable is dropped, sleep_en toggled and rst_n asserted in every state, wake_lead runs at 0, 1, 2, 30, 254 and 255 with sleep_en high and low, and the period is set one clock below the stretch bound, at it and above it. The testbench also has zero widths and the largest values. Its 18 checks, 71 coverage bins included, counted 0 failures. The Icarus reset test counted 0 unknown output bits and 0 outputs high in reset over 8,283 samples. Through the stock OpenROAD flow on sky130hd at 1 MHz the sequencer routes with no violation in a 120 x 120 um die, with a worst setup slack of 787.3 ns and a worst hold slack of 0.283 ns over the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a 5 % derate. Its cells cover 6,812 um2, and the flow's power estimate is 15.4 uW at the slow corner, with the flow's default switching activity. These figures are from ``make sequencer`` and ``make flow`` on the commit that added sleep.
 
 Noise
 -----

@@ -109,6 +109,9 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - The sequencer's first flow run ended detailed routing with two met3 spacing violations.
      - Sized by utilisation alone, the core had a margin of about 1 um, and two edge pins (cathodic_width[0] and phase_a) landed beside the VDD grid's met3 vias.
      - A 120 x 120 um die with a 10 um margin round the core. The flow then routes with no violation.
+   * - The sequencer with sleep built in Verilator but not in Icarus, which stopped with "This assignment requires an explicit cast".
+     - A conditional operator chose between two enum literals for the next state, which Icarus types as a plain vector.
+     - The choice between the lead and the cathodic phase is an if and else with one literal in each branch.
    * - The sequencer testbench's random period could wrap below zero and hand the reference model a period that the 16-bit port cannot hold.
      - The generator subtracted from the pulse length without a floor.
      - The generator is clamped, and every pin is cut to its port width before the RTL and the model see it.

@@ -101,7 +101,8 @@ module prastim_sequencer (
         endcase
     end
 
-    // a pulse holds wake from its start to one clock after its second phase
+    // a pulse holds wake from its start to one clock after its second phase. Outside that span the
+    // live sleep_en decides at the next edge, even mid-pulse, so sleep_en low always keeps wake high
     assign wake_next = !sleep_en || state == ANODIC ||
                        state_next == LEAD || state_next == CATHODIC ||
                        state_next == GAP || state_next == ANODIC;

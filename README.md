@@ -5,7 +5,7 @@ Prastim is one biphasic constant-current stimulator channel for a wirelessly pow
 ```
  VIN --10k--> vtoi --I1 = Vin/R1--> mirror_p (1:1) --I1--> mirror_n (1:5) --X--> rgc --SINK--> hbridge --> ELA/ELB
  IREF (1 uA) --> bias --> VBP, VCP, VCN                     Y (input-side drain) --^    PHC/PHA --^
- clk 1 MHz --> prastim_sequencer --> sky130_fd_sc_hd buffers --> PHC, PHA
+ clk 1 MHz --> prastim_sequencer --> sky130_fd_sc_hd buffers --> PHC, PHA, WAKE
 ```
 
 The design follows the current driver of "Ultra-Miniaturised CMOS Current Driver for Wireless Biphasic Intracortical Microstimulation" (Barbruni et al., MOCAST 2022), sections III.A and III.B, and replaces its resistor V-to-I and simple mirror, whose output follows the supply (section IV), with an op-amp V-to-I and cascoded mirrors.
@@ -79,12 +79,12 @@ The project needs `signoff`, the sign-off command that is installed on the machi
 | rgc | VDD VSS VBP X Y SENSE SINK | auxiliary amplifier A2 (standard PMOS pair) sensing SENSE against Y and driving the lvt cascode MC, 0.2 pF MIM on the MC gate, and the 5 V cascode MK (gate on VDD) from MC's drain KD to SINK | extracted, in core |
 | hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic) and well_select (comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB) | extracted, in core |
 | core | VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL | mirror_n, rgc and hbridge, drawn as one cell | extracted |
-| prastim_sequencer | clk rst_n enable cathodic_width[9:0] anodic_width[9:0] gap[7:0] period[15:0] phase_c phase_a | SystemVerilog pulse sequencer on a 1 MHz clock | RTL (co-simulated with Icarus in the transistor benches) |
+| prastim_sequencer | clk rst_n enable cathodic_width[9:0] anodic_width[9:0] gap[7:0] period[15:0] phase_c phase_a sleep_en wake_lead[7:0] wake | SystemVerilog pulse sequencer on a 1 MHz clock | RTL (co-simulated with Icarus in the transistor benches) |
 | prastim (model) | ELA ELB VIN VDD VSS PHC PHA | Verilog-A current source between ELA and ELB, fitted from block runs at each corner | model |
 
 The leaves are xschem schematics in `xschem/`, netlisted by the Makefile into `build/xschem/`. The bridge's repeated groups (bridge_gate, level_shifter, bridge_driver, well_select) are schematics with symbols of their own, netlisted into hbridge's netlist. `spice/core.spice` joins mirror_n, rgc and hbridge, and `spice/channel.spice` joins bias, vtoi, mirror_p and core with the estimated wire loads of the blocks that are not drawn. The loop probe of the regulated cascode (`vloop`, between X and SENSE) sits in `channel.spice`, outside the drawn core, and vtoi holds its own probe in its feedback wire. Both serve Tian's method in the loop benches.
 
-The sequencer (`rtl/prastim_sequencer.sv`) has the ports clk, rst_n, enable, cathodic_width[9:0], anodic_width[9:0], gap[7:0], period[15:0], phase_c and phase_a, with widths in clock periods. It latches the widths, gap and period when a pulse starts. The gap is at least one clock, at least one clock follows the anodic phase, and a period not longer than the pulse is stretched to the pulse plus one clock. Dropping enable finishes the running pulse, and rst_n clears both outputs at once. A zero width gives no pulse.
+The sequencer (`rtl/prastim_sequencer.sv`) has the ports clk, rst_n, enable, cathodic_width[9:0], anodic_width[9:0], gap[7:0], period[15:0], phase_c and phase_a, then sleep_en, wake_lead[7:0] and wake, with widths in clock periods. It latches the widths, gap, period, sleep_en and wake_lead when a pulse starts. With sleep_en high, wake rises wake_lead clocks before the first phase and falls one clock after the second. With sleep_en low, wake stays high while rst_n is high. After every rise of wake the first phase waits wake_lead clocks. The gap is at least one clock, and a period not longer than wake_lead (with sleep_en) + cathodic_width + max(gap, 1) + anodic_width + 1 is stretched to that sum plus one clock. Dropping enable finishes the running pulse, and rst_n clears phase_c, phase_a and wake at once. A zero width gives no pulse. The datasheet's "Sequencer timing" section gives the intervals and what sleep_en does in the middle of a pulse.
 
 The electrode node on the sink side rises above VDD at the start of the second phase with a small Cdl (2.78 V at ff_hot with Rs 1k, Cdl 10 nF and 40 uA). Every device with a terminal on ELA, ELB, SINK, VWELL or a level-shifted gate is therefore a g5v0d10v5 device, and MK holds MC's drain below VDD. The stress rows check the voltage across every pair of terminals of every transistor of the core over that pulse, from the simulated netlist, against 1.98 V for the 1.8 V devices and 5.5 V for the 5 V devices.
 
@@ -96,7 +96,7 @@ The electrode node on the sink side rises above VDD at the start of the second p
 
 `model/prastim.va` is the channel as one Verilog-A current source for OpenVAF, and `make build` compiles it into `build/prastim.osdi`. The model bench (`python3 -m model.bench`) runs Vin sweeps at 1.62, 1.8 and 1.98 V, an electrode sweep and a 50 uA phase of the channel on the netlists that signoff passes, fits the model's parameters with `model/fit.py`, and compares the model with the transistors in the same phase. `make residual` drives the model fitted at tt through a thousand pulses into the nominal electrode and plots the residual Cdl voltage into `doc/img/residual.png`. `doc/model.rst` describes the model, its fit and the residual record.
 
-The sequencer's testbench (`verification/sequencer_bench.cpp`) runs the RTL under Verilator against a cycle-level reference model (`verification/sequencer_model.h`) written from the timing rules, with one named check for each rule. `verification/sequencer_reset.sv` is the Icarus reset test, which counts unknown output bits through five resets with the inputs unknown, floating or driven. It cannot see a state register left out of the reset, because Icarus takes an unknown state to the case statement's default branch, which returns to IDLE with both outputs low. Every register of the RTL is in its reset. `make sequencer` runs both, and `make flow` runs the stock OpenROAD flow on the sequencer with `flow/config.mk` and `flow/constraint.sdc`. `make plots` runs the compliance, linearity and supply_step benches at the three corners and draws the datasheet's plots.
+The sequencer's testbench (`verification/sequencer_bench.cpp`) runs the RTL under Verilator against a cycle-level reference model (`verification/sequencer_model.h`) written from the timing rules, with one named check for each rule. `verification/sequencer_reset.sv` is the Icarus reset test, which counts unknown output bits (phase_c, phase_a and wake) through five resets with the inputs unknown, floating or driven, and outputs that are not low while rst_n is low. It cannot see a state register left out of the reset, because Icarus takes an unknown state to the case statement's default branch, which returns to IDLE with every output low. Every register of the RTL is in its reset. `make sequencer` runs both, and `make flow` runs the stock OpenROAD flow on the sequencer with `flow/config.mk` and `flow/constraint.sdc`. `make plots` runs the compliance, linearity and supply_step benches at the three corners and draws the datasheet's plots.
 
 ## Benches
 
@@ -121,7 +121,7 @@ Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are
 | sequencer | command: the Verilator testbench against a reference model and the Icarus reset test | failures, unknown_outputs | 8 s |
 | flow | command: the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast Liberty, 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw | 2 to 3 minutes |
 
-The run times are single runs of `signoff sim -j 1` at tt on this machine with the extracted core, on commit 3e8104a for the first twelve benches and on the commits that added the last four. The flow took 185 s on 2 cores in the signoff run at a9fd902. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the pulse, not when it is equal, and the sequencer testbench must count failures. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
+The run times are single runs of `signoff sim -j 1` at tt on this machine with the extracted core, on commit 3e8104a for the first twelve benches and on the commits that added the last four. The flow took 185 s on 2 cores in the signoff run at a9fd902. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the stretch bound, not when it is equal, and the sequencer testbench must count failures. `benches/sequencer.spice` co-simulates the sequencer with sleep on and wake_lead 30 (`build/seq_pulse.vvp`), and `benches/sequencer_awake.spice` the same wrapper with sleep_en low (`build/seq_awake.vvp`). Both hold only the d_cosim card and include `benches/sequencer_cosim.spice`, which has the sources, bridges and output buffers, so a bench picks either by its include line. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
 
 ## Documents
 

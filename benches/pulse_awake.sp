@@ -1,0 +1,14 @@
+pulse_awake: the nominal pulse with sleep_en low, so the channel stays awake from reset on
+.include ../spice/channel.spice
+* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option klu method=gear
+
+.include nominal_pulse.spice
+.include sequencer_awake.spice
+
+.control
+save i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf)
+tran 20n 500u 0 200n
+wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf)
+.endc
+.end

@@ -2,9 +2,9 @@
 .include core.spice
 
 .subckt channel VDD VSS VIN IREF PHC PHA ELA ELB WAKE
-xbias VDD VSS IREF VBP VCP VCN bias
-xvtoi VDD VSS VIN VBP I1 vtoi
-xfold VDD I1 VCP IFOLD mirror_p
+xbias VDD VSS IREF VBP VCP VCN WAKE bias
+xvtoi VDD VSS VIN VBP I1 WAKE vtoi
+xfold VDD I1 VCP IFOLD WAKE mirror_p
 xcore VDD VSS IFOLD VCN VBP PHC PHA ELA ELB X SENSE VWELL WAKE core
 
 * loop probe of the regulated cascode, outside the drawn core

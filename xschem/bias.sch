@@ -4,114 +4,172 @@ K {}
 V {}
 S {}
 E {}
-N 40 0 1100 0 {}
-N 40 560 1100 560 {}
-N 220 420 190 420 {}
-N 420 420 450 420 {}
-N 420 260 450 260 {}
+N 40 0 1420 0 {}
+N 40 640 1420 640 {}
+N 220 520 190 520 {}
+C {lab_pin.sym} 190 520 0 0 {name=s1 sig_type=std_logic lab=VSS}
+N 40 300 220 300 {}
+N 220 300 300 300 {}
+N 220 300 220 490 {}
+N 300 300 300 380 {}
+N 300 380 300 520 {}
+N 260 520 300 520 {}
+N 220 550 220 640 {}
 N 420 100 450 100 {}
-N 40 200 300 200 {}
-N 300 200 300 260 {}
-N 300 260 300 340 {}
-N 300 340 300 360 {}
-N 300 360 300 420 {}
-N 260 420 300 420 {}
-N 300 420 380 420 {}
-N 220 390 220 360 {}
-N 220 360 300 360 {}
-N 300 260 380 260 {}
-N 220 450 220 560 {}
-N 420 450 420 560 {}
-N 420 390 420 290 {}
+C {lab_pin.sym} 450 100 0 1 {name=s2 sig_type=std_logic lab=VDD}
 N 420 70 420 0 {}
 N 420 130 420 160 {}
-N 420 160 420 230 {}
+N 420 160 420 190 {}
 N 380 100 380 160 {}
 N 380 160 420 160 {}
-N 620 420 650 420 {}
+N 420 220 450 220 {}
+C {lab_pin.sym} 450 220 0 1 {name=s3 sig_type=std_logic lab=VSS}
+N 360 220 380 220 {}
+C {lab_pin.sym} 360 220 0 0 {name=s4 sig_type=std_logic lab=WAKE}
+N 420 250 420 350 {}
+N 420 380 450 380 {}
+C {lab_pin.sym} 450 380 0 1 {name=s5 sig_type=std_logic lab=VSS}
+N 300 380 380 380 {}
+N 420 410 420 490 {}
+N 420 520 450 520 {}
+C {lab_pin.sym} 450 520 0 1 {name=s6 sig_type=std_logic lab=VSS}
+N 300 520 380 520 {}
+N 420 550 420 640 {}
 N 620 100 650 100 {}
-N 300 340 560 340 {}
-N 560 340 560 420 {}
-N 560 420 580 420 {}
-N 620 450 620 560 {}
+C {lab_pin.sym} 650 100 0 1 {name=s7 sig_type=std_logic lab=VDD}
 N 620 70 620 0 {}
 N 620 130 620 160 {}
-N 620 160 620 300 {}
-N 620 300 620 390 {}
-N 580 100 580 160 {}
-N 580 160 620 160 {}
-N 920 100 950 100 {}
-N 920 420 950 420 {}
-N 420 180 840 180 {}
-N 840 180 840 100 {}
-N 840 100 880 100 {}
-N 920 70 920 0 {}
-N 920 450 920 560 {}
-N 920 130 920 250 {}
-N 920 250 920 360 {}
-N 920 360 920 390 {}
-N 880 420 880 360 {}
-N 880 360 920 360 {}
-N 840 180 840 40 {}
-N 840 40 1100 40 {}
-N 620 300 1100 300 {}
-N 920 250 1100 250 {}
+N 420 160 620 160 {}
+N 560 100 580 100 {}
+C {lab_pin.sym} 560 100 0 0 {name=s8 sig_type=std_logic lab=WAKE}
+C {lab_wire.sym} 520 160 0 0 {name=s9 sig_type=std_logic lab=VBP}
+N 820 100 850 100 {}
+C {lab_pin.sym} 850 100 0 1 {name=s10 sig_type=std_logic lab=VDD}
+N 820 70 820 0 {}
+N 820 130 820 160 {}
+N 820 160 820 190 {}
+N 780 100 780 160 {}
+N 780 160 820 160 {}
+N 820 220 850 220 {}
+C {lab_pin.sym} 850 220 0 1 {name=s11 sig_type=std_logic lab=VSS}
+N 760 220 780 220 {}
+C {lab_pin.sym} 760 220 0 0 {name=s12 sig_type=std_logic lab=WAKE}
+N 820 250 820 490 {}
+N 820 520 850 520 {}
+C {lab_pin.sym} 850 520 0 1 {name=s13 sig_type=std_logic lab=VSS}
+N 760 520 780 520 {}
+C {lab_pin.sym} 760 520 0 0 {name=s14 sig_type=std_logic lab=IREF}
+N 820 550 820 640 {}
+N 1020 100 1050 100 {}
+C {lab_pin.sym} 1050 100 0 1 {name=s15 sig_type=std_logic lab=VDD}
+N 1020 70 1020 0 {}
+N 1020 130 1020 160 {}
+N 820 160 1020 160 {}
+N 960 100 980 100 {}
+C {lab_pin.sym} 960 100 0 0 {name=s16 sig_type=std_logic lab=WAKE}
+C {lab_wire.sym} 920 160 0 0 {name=s17 sig_type=std_logic lab=VCP}
+N 1220 100 1250 100 {}
+C {lab_pin.sym} 1250 100 0 1 {name=s18 sig_type=std_logic lab=VDD}
+N 1220 70 1220 0 {}
+N 1160 100 1180 100 {}
+C {lab_pin.sym} 1160 100 0 0 {name=s19 sig_type=std_logic lab=VBP}
+N 1220 130 1220 400 {}
+N 1220 400 1220 460 {}
+N 1220 460 1220 490 {}
+N 1220 520 1250 520 {}
+C {lab_pin.sym} 1250 520 0 1 {name=s20 sig_type=std_logic lab=VSS}
+N 1180 520 1180 460 {}
+N 1180 460 1220 460 {}
+N 1220 550 1220 640 {}
+N 1380 520 1410 520 {}
+C {lab_pin.sym} 1410 520 0 1 {name=s21 sig_type=std_logic lab=VSS}
+N 1220 400 1380 400 {}
+N 1380 400 1380 490 {}
+N 1380 550 1380 640 {}
+N 1320 520 1340 520 {}
+C {lab_pin.sym} 1320 520 0 0 {name=s22 sig_type=std_logic lab=sleep}
+C {lab_wire.sym} 1300 400 0 0 {name=s23 sig_type=std_logic lab=VCN}
+N 940 300 960 300 {}
+C {lab_pin.sym} 940 300 0 0 {name=s24 sig_type=std_logic lab=WAKE}
+N 1040 300 1060 300 {}
+C {lab_pin.sym} 1060 300 0 1 {name=s25 sig_type=std_logic lab=sleep}
 C {iopin.sym} 40 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 40 560 0 0 {name=p2 lab=VSS}
-C {iopin.sym} 40 200 0 0 {name=p3 lab=IREF}
-C {iopin.sym} 1100 40 0 1 {name=p4 lab=VBP}
-C {iopin.sym} 1100 300 0 1 {name=p5 lab=VCP}
-C {iopin.sym} 1100 250 0 1 {name=p6 lab=VCN}
-C {sky130_fd_pr/nfet_01v8.sym} 240 420 0 1 {name=MB0 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {iopin.sym} 40 640 0 0 {name=p2 lab=VSS}
+C {iopin.sym} 40 300 0 0 {name=p3 lab=IREF}
+C {iopin.sym} 1500 100 0 1 {name=p4 lab=VBP}
+C {iopin.sym} 1500 160 0 1 {name=p5 lab=VCP}
+C {iopin.sym} 1500 400 0 1 {name=p6 lab=VCN}
+C {iopin.sym} 40 220 0 0 {name=p7 lab=WAKE}
+C {sky130_fd_pr/nfet_01v8.sym} 240 520 0 1 {name=MB0 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 190 420 0 0 {name=l1 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 420 0 0 {name=MB1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 420 0 1 {name=l2 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 260 0 0 {name=MB3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 260 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MB2 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 450 100 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=MB4 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 220 0 0 {name=MS1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 650 420 0 1 {name=l5 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 100 0 0 {name=MB5 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 380 0 0 {name=MB3 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 650 100 0 1 {name=l6 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 900 100 0 0 {name=MB6 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 520 0 0 {name=MB1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 950 100 0 1 {name=l7 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 420 0 0 {name=MB7 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 600 100 0 0 {name=MS2 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 950 420 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {reference diode,} 60 470 0 0 0.2 0.2 {}
-T {long L for matching} 60 486 0 0 0.2 0.2 {}
-T {1 uA into the VBP diode} 470 440 0 0 0.2 0.2 {}
-T {cascode, holds MB1 near} 470 280 0 0 0.2 0.2 {}
-T {the reference's drain voltage} 470 296 0 0 0.2 0.2 {}
-T {VBP diode, the 1 uA unit} 230 60 0 0 0.2 0.2 {}
-T {of every PMOS source} 230 76 0 0 0.2 0.2 {}
-T {1 uA into the VCP diode} 670 440 0 0 0.2 0.2 {}
-T {weak lvt diode, MP1 Vsd} 640 200 0 0 0.2 0.2 {}
-T {about 0.15 V at 24 uA (ss_cold)} 650 216 0 0 0.2 0.2 {}
-T {1 uA unit from VBP} 960 180 0 0 0.2 0.2 {}
-T {weak diode, Y 0.18 to 0.3 V} 970 440 0 0 0.2 0.2 {}
-T {over 2 to 24 uA} 970 456 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 100 0 0 {name=MB5 L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=MS3 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 800 520 0 0 {name=MB4 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 100 0 0 {name=MS4 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=MB6 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=MB7 L=10 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 520 0 0 {name=MS5 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_stdcells/inv_1.sym} 1000 300 0 0 {name=xsleep VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+T {reference diode,} 60 570 0 0 0.2 0.2 {}
+T {long L for matching} 60 586 0 0 0.2 0.2 {}
+T {1 uA into the VBP diode} 440 560 0 0 0.2 0.2 {}
+T {cascode, holds MB1 near} 440 400 0 0 0.2 0.2 {}
+T {the reference's drain voltage} 440 416 0 0 0.2 0.2 {}
+T {VBP diode, the 1 uA unit} 230 40 0 0 0.2 0.2 {}
+T {of every PMOS source} 230 56 0 0 0.2 0.2 {}
+T {opens the branch asleep, its drop} 440 230 0 0 0.2 0.2 {}
+T {sits above the cascode} 440 246 0 0 0.2 0.2 {}
+T {takes VBP to VDD asleep,} 620 40 0 0 0.2 0.2 {}
+T {L 1 for low leakage awake} 620 56 0 0 0.2 0.2 {}
+T {1 uA into the VCP diode} 840 560 0 0 0.2 0.2 {}
+T {weak lvt diode, MP1 Vsd} 840 120 0 0 0.2 0.2 {}
+T {about 0.15 V at 24 uA (ss_cold)} 840 136 0 0 0.2 0.2 {}
+T {opens the branch asleep} 840 230 0 0 0.2 0.2 {}
+T {takes VCP to VDD asleep} 1040 40 0 0 0.2 0.2 {}
+T {1 uA unit from VBP, off asleep} 1240 40 0 0 0.2 0.2 {}
+T {weak diode, Y 0.18 to 0.3 V} 1240 570 0 0 0.2 0.2 {}
+T {over 2 to 24 uA} 1240 586 0 0 0.2 0.2 {}
+T {takes VCN to VSS asleep} 1400 530 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-N 40 0 460 0 {}
+N 40 0 900 0 {}
 N 180 100 150 100 {}
 N 320 100 350 100 {}
 N 180 240 150 240 {}
@@ -25,6 +25,10 @@ N 180 300 180 360 {}
 N 180 360 40 360 {}
 N 320 270 320 420 {}
 N 320 420 460 420 {}
+N 740 200 780 200 {}
+N 820 200 850 200 {}
+N 820 170 820 0 {}
+N 820 230 820 260 {}
 C {iopin.sym} 40 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 360 0 0 {name=p2 lab=IIN}
 C {iopin.sym} 250 420 0 0 {name=p3 lab=VCP}
@@ -49,7 +53,16 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 350 240 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {iopin.sym} 740 200 0 0 {name=p5 lab=WAKE}
+C {sky130_fd_pr/pfet_01v8.sym} 800 200 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 850 200 0 1 {name=s101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 260 0 1 {name=s102 sig_type=std_logic lab=IIN}
 T {lvt for headroom, W 120 L 12 (36 times the} 420 50 0 0 0.2 0.2 {}
 T {first cut's area) holds the 1:1 copy to 0.3 % one sigma} 420 66 0 0 0.2 0.2 {}
 T {equal to MP1} 420 110 0 0 0.2 0.2 {}
 T {cascodes, W 20 L 1, shared well on VDD} 420 230 0 0 0.2 0.2 {}
+T {takes the mirror gate to VDD asleep,} 860 140 0 0 0.2 0.2 {}
+T {L 1 for low leakage awake} 860 156 0 0 0.2 0.2 {}

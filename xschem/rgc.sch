@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-N 40 0 760 0 {}
-N 40 560 760 560 {}
+N 40 0 1580 0 {}
+N 40 560 1580 560 {}
 N 320 100 350 100 {}
 N 40 100 280 100 {}
 N 320 70 320 0 {}
@@ -42,6 +42,12 @@ N 600 420 600 440 {}
 N 600 500 600 560 {}
 N 180 240 120 240 {}
 N 460 240 540 240 {}
+N 1320 240 1360 240 {}
+N 1440 240 1460 240 {}
+N 1500 420 1530 420 {}
+N 1440 420 1460 420 {}
+N 1500 390 1500 360 {}
+N 1500 450 1500 560 {}
 C {iopin.sym} 40 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 560 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 40 100 0 0 {name=p3 lab=VBP}
@@ -86,6 +92,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 750 300 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 720 360 0 0 {name=l8 sig_type=std_logic lab=KD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 470 0 0 {name=CC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_wire.sym} 640 420 0 0 {name=s101 sig_type=std_logic lab=cascode_gate}
+C {iopin.sym} 1320 240 0 0 {name=p8 lab=WAKE}
+C {sky130_stdcells/inv_1.sym} 1400 240 0 0 {name=xsleep VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1460 240 0 1 {name=s102 sig_type=std_logic lab=sleep}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 420 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1530 420 0 1 {name=s103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440 420 0 0 {name=s104 sig_type=std_logic lab=sleep}
+C {lab_pin.sym} 1500 360 0 1 {name=s105 sig_type=std_logic lab=cascode_gate}
 T {one VBP unit, 1 uA tail} 350 60 0 0 0.2 0.2 {}
 T {matched to MP1} 90 290 0 0 0.2 0.2 {}
 T {standard vth lifts the output ceiling,} 520 180 0 0 0.2 0.2 {}
@@ -100,3 +117,5 @@ T {when SINK follows the electrode up to 3 V} 900 292 0 0 0.2 0.2 {}
 T {W 30 drops 64 to 132 mV at 100 uA, a wider MK} 900 308 0 0 0.2 0.2 {}
 T {moves the compliance edge by only 10 mV} 900 324 0 0 0.2 0.2 {}
 T {0.2 pF, crossover near 2.5 MHz} 450 520 0 0 0.2 0.2 {}
+T {takes the MC gate to VSS asleep,} 1320 480 0 0 0.2 0.2 {}
+T {L 1 for low leakage awake} 1320 496 0 0 0.2 0.2 {}

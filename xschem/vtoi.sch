@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-N 40 0 1820 0 {}
-N 40 600 1820 600 {}
+N 40 0 2260 0 {}
+N 40 600 2260 600 {}
 N 300 100 270 100 {}
 N 400 100 430 100 {}
 N 340 100 350 100 {}
@@ -99,6 +99,12 @@ N 1780 560 1780 200 {}
 N 1780 200 540 200 {}
 N 540 200 540 260 {}
 N 540 260 520 260 {}
+N 1960 240 1980 240 {}
+N 2060 240 2080 240 {}
+N 2160 420 2190 420 {}
+N 2100 420 2120 420 {}
+N 2160 390 2160 360 {}
+N 2160 450 2160 600 {}
 C {iopin.sym} 40 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 600 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 40 260 0 0 {name=p3 lab=VIN}
@@ -191,6 +197,18 @@ C {sky130_fd_pr/res_high_po.sym} 1640 530 0 0 {name=R1 W=1.41 L=107.34 model=res
 C {lab_pin.sym} 1590 530 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {vsource.sym} 1740 530 0 0 {name=Vloop value=0 savecurrent=false}
 C {lab_wire.sym} 1120 200 0 0 {name=l23 sig_type=std_logic lab=fb}
+C {lab_wire.sym} 1580 340 0 0 {name=s101 sig_type=std_logic lab=follower_gate}
+C {iopin.sym} 40 160 0 0 {name=p6 lab=WAKE}
+C {sky130_stdcells/inv_1.sym} 2020 240 0 0 {name=xsleep VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1960 240 0 0 {name=s102 sig_type=std_logic lab=WAKE}
+C {lab_pin.sym} 2080 240 0 1 {name=s103 sig_type=std_logic lab=sleep}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 420 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2190 420 0 1 {name=s104 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 420 0 0 {name=s105 sig_type=std_logic lab=sleep}
+C {lab_pin.sym} 2160 360 0 1 {name=s106 sig_type=std_logic lab=follower_gate}
 T {two VBP units, tail 2 uA} 430 60 0 0 0.2 0.2 {}
 T {lvt pair, n-well on VDD,} 30 290 0 0 0.2 0.2 {}
 T {W 48 L 12 for the offset} 30 306 0 0 0.2 0.2 {}
@@ -209,3 +227,5 @@ T {W 20 gives Vdsat 0.1 V at 22 uA} 1690 386 0 0 0.2 0.2 {}
 T {R1, 25.0 kOhm at tt and 27 C with its heads} 1480 620 0 0 0.2 0.2 {}
 T {0 V probe for the loop-gain bench,} 1800 500 0 0 0.2 0.2 {}
 T {minus side on the A1 gate} 1800 516 0 0 0.2 0.2 {}
+T {takes the follower gate to VSS asleep,} 2180 450 0 0 0.2 0.2 {}
+T {L 1 for low leakage awake} 2180 466 0 0 0.2 0.2 {}

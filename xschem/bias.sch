@@ -7,7 +7,6 @@ E {}
 N 40 0 1420 0 {}
 N 40 640 1420 640 {}
 N 220 520 190 520 {}
-C {lab_pin.sym} 190 520 0 0 {name=s1 sig_type=std_logic lab=VSS}
 N 40 300 220 300 {}
 N 220 300 300 300 {}
 N 220 300 220 490 {}
@@ -16,83 +15,59 @@ N 300 380 300 520 {}
 N 260 520 300 520 {}
 N 220 550 220 640 {}
 N 420 100 450 100 {}
-C {lab_pin.sym} 450 100 0 1 {name=s2 sig_type=std_logic lab=VDD}
 N 420 70 420 0 {}
 N 420 130 420 160 {}
 N 420 160 420 190 {}
 N 380 100 380 160 {}
 N 380 160 420 160 {}
 N 420 220 450 220 {}
-C {lab_pin.sym} 450 220 0 1 {name=s3 sig_type=std_logic lab=VSS}
 N 360 220 380 220 {}
-C {lab_pin.sym} 360 220 0 0 {name=s4 sig_type=std_logic lab=WAKE}
 N 420 250 420 350 {}
 N 420 380 450 380 {}
-C {lab_pin.sym} 450 380 0 1 {name=s5 sig_type=std_logic lab=VSS}
 N 300 380 380 380 {}
 N 420 410 420 490 {}
 N 420 520 450 520 {}
-C {lab_pin.sym} 450 520 0 1 {name=s6 sig_type=std_logic lab=VSS}
 N 300 520 380 520 {}
 N 420 550 420 640 {}
 N 620 100 650 100 {}
-C {lab_pin.sym} 650 100 0 1 {name=s7 sig_type=std_logic lab=VDD}
 N 620 70 620 0 {}
 N 620 130 620 160 {}
 N 420 160 620 160 {}
 N 560 100 580 100 {}
-C {lab_pin.sym} 560 100 0 0 {name=s8 sig_type=std_logic lab=WAKE}
-C {lab_wire.sym} 520 160 0 0 {name=s9 sig_type=std_logic lab=VBP}
 N 820 100 850 100 {}
-C {lab_pin.sym} 850 100 0 1 {name=s10 sig_type=std_logic lab=VDD}
 N 820 70 820 0 {}
 N 820 130 820 160 {}
 N 820 160 820 190 {}
 N 780 100 780 160 {}
 N 780 160 820 160 {}
 N 820 220 850 220 {}
-C {lab_pin.sym} 850 220 0 1 {name=s11 sig_type=std_logic lab=VSS}
 N 760 220 780 220 {}
-C {lab_pin.sym} 760 220 0 0 {name=s12 sig_type=std_logic lab=WAKE}
 N 820 250 820 490 {}
 N 820 520 850 520 {}
-C {lab_pin.sym} 850 520 0 1 {name=s13 sig_type=std_logic lab=VSS}
 N 760 520 780 520 {}
-C {lab_pin.sym} 760 520 0 0 {name=s14 sig_type=std_logic lab=IREF}
 N 820 550 820 640 {}
 N 1020 100 1050 100 {}
-C {lab_pin.sym} 1050 100 0 1 {name=s15 sig_type=std_logic lab=VDD}
 N 1020 70 1020 0 {}
 N 1020 130 1020 160 {}
 N 820 160 1020 160 {}
 N 960 100 980 100 {}
-C {lab_pin.sym} 960 100 0 0 {name=s16 sig_type=std_logic lab=WAKE}
-C {lab_wire.sym} 920 160 0 0 {name=s17 sig_type=std_logic lab=VCP}
 N 1220 100 1250 100 {}
-C {lab_pin.sym} 1250 100 0 1 {name=s18 sig_type=std_logic lab=VDD}
 N 1220 70 1220 0 {}
 N 1160 100 1180 100 {}
-C {lab_pin.sym} 1160 100 0 0 {name=s19 sig_type=std_logic lab=VBP}
 N 1220 130 1220 400 {}
 N 1220 400 1220 460 {}
 N 1220 460 1220 490 {}
 N 1220 520 1250 520 {}
-C {lab_pin.sym} 1250 520 0 1 {name=s20 sig_type=std_logic lab=VSS}
 N 1180 520 1180 460 {}
 N 1180 460 1220 460 {}
 N 1220 550 1220 640 {}
 N 1380 520 1410 520 {}
-C {lab_pin.sym} 1410 520 0 1 {name=s21 sig_type=std_logic lab=VSS}
 N 1220 400 1380 400 {}
 N 1380 400 1380 490 {}
 N 1380 550 1380 640 {}
 N 1320 520 1340 520 {}
-C {lab_pin.sym} 1320 520 0 0 {name=s22 sig_type=std_logic lab=sleep}
-C {lab_wire.sym} 1300 400 0 0 {name=s23 sig_type=std_logic lab=VCN}
 N 940 300 960 300 {}
-C {lab_pin.sym} 940 300 0 0 {name=s24 sig_type=std_logic lab=WAKE}
 N 1040 300 1060 300 {}
-C {lab_pin.sym} 1060 300 0 1 {name=s25 sig_type=std_logic lab=sleep}
 C {iopin.sym} 40 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 640 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 40 300 0 0 {name=p3 lab=IREF}
@@ -100,6 +75,31 @@ C {iopin.sym} 1500 100 0 1 {name=p4 lab=VBP}
 C {iopin.sym} 1500 160 0 1 {name=p5 lab=VCP}
 C {iopin.sym} 1500 400 0 1 {name=p6 lab=VCN}
 C {iopin.sym} 40 220 0 0 {name=p7 lab=WAKE}
+C {lab_pin.sym} 190 520 0 0 {name=s1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 450 100 0 1 {name=s2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 450 220 0 1 {name=s3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 360 220 0 0 {name=s4 sig_type=std_logic lab=WAKE}
+C {lab_pin.sym} 450 380 0 1 {name=s5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 450 520 0 1 {name=s6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 650 100 0 1 {name=s7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 560 100 0 0 {name=s8 sig_type=std_logic lab=WAKE}
+C {lab_wire.sym} 520 160 0 0 {name=s9 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 850 100 0 1 {name=s10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 850 220 0 1 {name=s11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 220 0 0 {name=s12 sig_type=std_logic lab=WAKE}
+C {lab_pin.sym} 850 520 0 1 {name=s13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 520 0 0 {name=s14 sig_type=std_logic lab=IREF}
+C {lab_pin.sym} 1050 100 0 1 {name=s15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 960 100 0 0 {name=s16 sig_type=std_logic lab=WAKE}
+C {lab_wire.sym} 920 160 0 0 {name=s17 sig_type=std_logic lab=VCP}
+C {lab_pin.sym} 1250 100 0 1 {name=s18 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1160 100 0 0 {name=s19 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1250 520 0 1 {name=s20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1410 520 0 1 {name=s21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 520 0 0 {name=s22 sig_type=std_logic lab=sleep}
+C {lab_wire.sym} 1300 400 0 0 {name=s23 sig_type=std_logic lab=VCN}
+C {lab_pin.sym} 940 300 0 0 {name=s24 sig_type=std_logic lab=WAKE}
+C {lab_pin.sym} 1060 300 0 1 {name=s25 sig_type=std_logic lab=sleep}
 C {sky130_fd_pr/nfet_01v8.sym} 240 520 0 1 {name=MB0 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

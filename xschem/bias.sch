@@ -160,14 +160,15 @@ T {cascode, holds MB1 near} 440 400 0 0 0.2 0.2 {}
 T {the reference's drain voltage} 440 416 0 0 0.2 0.2 {}
 T {VBP diode, the 1 uA unit} 230 40 0 0 0.2 0.2 {}
 T {of every PMOS source} 230 56 0 0 0.2 0.2 {}
-T {opens the branch asleep, its drop} 440 230 0 0 0.2 0.2 {}
-T {sits above the cascode} 440 246 0 0 0.2 0.2 {}
+T {opens the branch asleep, its drop} 480 230 0 0 0.2 0.2 {}
+T {sits above the cascode} 480 246 0 0 0.2 0.2 {}
 T {takes VBP to VDD asleep,} 620 40 0 0 0.2 0.2 {}
 T {L 1 for low leakage awake} 620 56 0 0 0.2 0.2 {}
 T {1 uA into the VCP diode} 840 560 0 0 0.2 0.2 {}
 T {weak lvt diode, MP1 Vsd} 840 120 0 0 0.2 0.2 {}
 T {about 0.15 V at 24 uA (ss_cold)} 840 136 0 0 0.2 0.2 {}
-T {opens the branch asleep} 840 230 0 0 0.2 0.2 {}
+T {opens the branch asleep, a few mV} 880 230 0 0 0.2 0.2 {}
+T {at 1 uA under the diode} 880 246 0 0 0.2 0.2 {}
 T {takes VCP to VDD asleep} 1040 40 0 0 0.2 0.2 {}
 T {1 uA unit from VBP, off asleep} 1240 40 0 0 0.2 0.2 {}
 T {weak diode, Y 0.18 to 0.3 V} 1240 570 0 0 0.2 0.2 {}

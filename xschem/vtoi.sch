@@ -227,5 +227,5 @@ T {W 20 gives Vdsat 0.1 V at 22 uA} 1690 386 0 0 0.2 0.2 {}
 T {R1, 25.0 kOhm at tt and 27 C with its heads} 1480 620 0 0 0.2 0.2 {}
 T {0 V probe for the loop-gain bench,} 1800 500 0 0 0.2 0.2 {}
 T {minus side on the A1 gate} 1800 516 0 0 0.2 0.2 {}
-T {takes the follower gate to VSS asleep,} 2180 450 0 0 0.2 0.2 {}
-T {L 1 for low leakage awake} 2180 466 0 0 0.2 0.2 {}
+T {takes the follower gate to VSS asleep,} 2180 490 0 0 0.2 0.2 {}
+T {L 1 for low leakage awake} 2180 506 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := opamp_loop rgc_loop linearity droop supply rise compliance overdrive pulse_small_cdl
 
-.PHONY: all build netlist rtl osdi pulse plots residual test pytest signoff crossings clean sequencer flow
+.PHONY: all build netlist rtl osdi pulse plots residual block-current test pytest signoff crossings clean sequencer flow
 
 all: pulse
 
@@ -57,6 +57,10 @@ plots: build
 residual: build
 	signoff sim -j 1 --samples 0 --out build/model_tt signoff/prastim.toml model --corner tt
 	PYTHONPATH=. $(PYTHON) -m model.residual build/model_tt/spec/model/tt doc/img/residual.png
+
+# supply current of each block asleep and in a 50 uA phase, on the schematics at tt, outside CI
+block-current: build
+	signoff sim -j 1 --out build/block_current benches/characterisation.toml block_current --corner tt --schematic
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -107,6 +107,13 @@ proc draw_core {} {
     hwire metal2 $y_hb_vss $x_vss [expr {$x_hb_vss + 0.16}]
     via1 $x_hb_vss $y_hb_vss
 
+    # WAKE from rgc's foot past the bridge's ground track, then east towards the bridge's drivers
+    lassign [at rgc WAKE] - x_wake y_foot
+    set y_wake [expr {$y_hb_vss - 10.0}]
+    set x_wake_end [expr {$x_mark + 12.0}]
+    vwire metal3 $x_wake $y_wake $y_foot 0.4
+    hwire metal3 $y_wake [expr {$x_wake - 0.2}] $x_wake_end 0.4
+
     # ports
     pin X metal2 $x_probe $y_x
     pin SENSE metal4 $x_probe $y_probe
@@ -120,6 +127,7 @@ proc draw_core {} {
     foreach name {PHC PHA ELA ELB VWELL} {
         top_pin hbridge $name
     }
+    pin WAKE metal3 [expr {$x_wake_end - 0.2}] $y_wake
 }
 
 file mkdir build/layout

@@ -15,10 +15,12 @@ set mk_l 0.5
 set mk_nf 6
 set cc_w 10
 set cc_l 10
+set ms_w 1
+set ms_l 1
 
 proc draw_rgc {} {
     global tail_w tail_l tail_units pair_w pair_l pair_pattern load_w load_l
-    global mc_w mc_l mc_nf mk_w mk_l mk_nf cc_w cc_l row_gap hv_gap dev port_index
+    global mc_w mc_l mc_nf mk_w mk_l mk_nf cc_w cc_l ms_w ms_l row_gap hv_gap dev port_index
     global current mark
     set port_index 0
     set current rgc
@@ -187,6 +189,53 @@ proc draw_rgc {} {
 
     set mark(rgc,vss_join) [list $x_vss [expr {$dev(MC,y) + 2.0}]]
 
+    # sleep switch right of the capacitor, its row well below MK's thick-oxide marker
+    # the plate's contact strip reaches 1.5 um past the capacitor's outline
+    set cc_right [expr {$dev(CC,x) + $fx2 / 200.0}]
+    set y_row [expr {[bottom MK] - $hv_gap - 4.0}]
+    device $nfet MS1 0 0 w $ms_w l $ms_l nf 1 guard 1 viagb 60
+    shift_device MS1 [expr {$cc_right + 2.0 - [left MS1]}] [expr {$y_row - [bottom MS1]}]
+    set x_row [expr {[right MS1] + 1.2}]
+    cell_row $x_row $y_row {{tapvpwrvgnd_1 tap_left} {inv_1 xsleep} {tapvpwrvgnd_1 tap_right}}
+
+    # source and body to the row's ground rail, and the rail over to the capacitor's bottom plate
+    ring_tie MS1
+    set y_ring [ring_metal MS1 -1]
+    set x_tie [expr {([right MS1] + $x_row) / 2.0}]
+    hwire metal1 $y_ring [expr {[right MS1] - 0.2}] [expr {$x_row + 0.2}]
+    via1 $x_tie $y_ring
+    via2 $x_tie $y_ring
+    hwire metal3 $y_ring [expr {$cc_right + 1.0}] $x_tie 0.4
+
+    # VDD down past MK to the row's supply rail
+    set y_rail [expr {$y_row + 2.72}]
+    via1 $x_vdd $y_rail
+    via2 $x_vdd $y_rail
+    vwire metal3 $x_vdd $y_rail $y_mk_gate 0.4
+
+    # drain up to the MC gate line on metal4
+    set x_drain [stripe_x MS1 1]
+    stripe_via MS1 1 $dev(MS1,y)
+    via2 $x_drain $dev(MS1,y)
+    vwire metal3 $x_drain $dev(MS1,y) $y_via3 0.4
+    via3 $x_drain $y_via3
+    hwire metal4 $y_via3 [expr {$x_gate - 0.2}] [expr {$x_drain + 0.2}] 0.4
+
+    # inverter output to the switch gate
+    gate_strip MS1 1
+    set y_sleep [gate_via MS1 0 1]
+    lassign [cell_via xsleep Y] x_out y_out
+    vwire metal2 $x_out $y_out $y_sleep
+    hwire metal2 $y_sleep [finger_x MS1 0] [expr {$x_out + 0.15}]
+
+    # WAKE down to the cell's bottom edge, onto metal3 below the row to clear the output's drop
+    lassign [cell_via xsleep A] x_wake y_wake
+    set y_bottom [expr {$dev(CC,y) + $fy1 / 200.0}]
+    set y_turn [expr {$y_row - 0.8}]
+    vwire metal2 $x_wake $y_turn $y_wake
+    via2 $x_wake $y_turn
+    vwire metal3 $x_wake $y_bottom $y_turn 0.4
+
     # ports
     pin VDD metal1 [expr {$x1 + 0.5}] $y_vdd
     pin VSS metal3 $x_vss [expr {$y_vss - 1.0}]
@@ -195,4 +244,5 @@ proc draw_rgc {} {
     pin Y metal3 [expr {$x_pin + 0.3}] $y_y
     pin X metal2 [expr {$x3 - 0.7}] $y_x
     pin SINK metal2 [expr {$x4 + 0.7}] $y_x
+    pin WAKE metal3 $x_wake [expr {$y_bottom + 0.3}]
 }

@@ -189,7 +189,8 @@ proc draw_rgc {} {
 
     set mark(rgc,vss_join) [list $x_vss [expr {$dev(MC,y) + 2.0}]]
 
-    # sleep switch right of the capacitor, its row well below MK's thick-oxide marker
+    # sleep switch and its inverter right of the capacitor
+    # the row sits 4 um further down for its own height and the marker's overhang, so it keeps hv_gap from MK
     # the plate's contact strip reaches 1.5 um past the capacitor's outline
     set cc_right [expr {$dev(CC,x) + $fx2 / 200.0}]
     set y_row [expr {[bottom MK] - $hv_gap - 4.0}]

@@ -121,3 +121,24 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - The model's supply term came out at 1.6 %/V, three times the transistors' 0.18 % change at 50 uA between 1.62 and 1.98 V.
      - g, vos and a were fitted together over every current of the three sweeps, and the transistors' offset also rises with the supply, which one vos cannot follow.
      - g and vos come from the sweep at the corner's own supply and a from the current at the vin of 50 uA. a is now 0.46 to 0.52 %/V.
+   * - The first low-power well selector (1 uA budget awake, 0.2 uA asleep) left both comparator outputs at 1.15 V when the channel fell asleep at tt, and its inverters drew 0.3 uA.
+     - Its output sinks took 0.6 of the tail. With ELA, ELB and VDD equal, a third of the tail plus the keeper, raised by the copy's higher drain voltage, matched the sink before the hysteresis branch could engage.
+     - Sinks at 0.8 of the tail, and 0.25 more on the side that is not selected.
+   * - The same selector at ff_hot asleep held its outputs at 0.65 V and drew 11 uA.
+     - Its lvt W 2 L 1 mirror diode carried 9 nA with 75 mV across it, below saturation and with a short channel, so the copy was twice the input.
+     - Mirrors of lvt W 2 L 4. The diode keeps 0.16 V or more at ff_hot asleep and the copy is within 20 % at every corner.
+   * - A standard-threshold mirror in the selector left the inputs 0.08 V of drain-source voltage at ss_cold.
+     - Its source-gate voltage at tens of nanoamperes is close to the 5 V input device's gate-source voltage, so a winning node would share the tail with the VDD input.
+     - The mirrors stay lvt.
+   * - The selector followed a 0.76 V step of ELB in 22 to 33 ns with a W 0.5 L 4 mirror and 0.2 pF on the tail, and in 84 to 109 ns with W 0.42 L 8 (block-level deck, tt, ss_cold, ff_hot).
+     - The step current that flips the comparator comes from the tail capacitor through the winning input, and the mirror diode limits it. The mirror node cannot fall below the tail, so a standard-threshold pair beside the mirror added nothing.
+     - W 2 L 4 mirrors and 0.4 pF on the tail: 11 to 14 ns in the same deck.
+   * - pfet_01v8 at W 0.42 L 20 stopped ngspice at ss with a negative Pclm in the model's parameter check.
+     - The model bin at that length.
+     - The reference chain is of pfet_g5v0d10v5 at L 19.5.
+   * - stress_1v8 read 2.056 V at ff_hot with the low-power selector, against 2.046 V with the previous one on the schematic.
+     - At the anodic start the mirror node falls 0.5 V in a few nanoseconds and the copy's gate-drain capacitance pulled the comparator output 76 mV below VSS, so the first inverter's PMOS saw the rail plus 76 mV.
+     - A 2 x 2 um MIM capacitor on each comparator output. The selector's worst 1.8 V figure is 2.040 V and the row 2.042 V (a nand2 of a bridge driver).
+   * - xschem refused to netlist hbridge after WAKE was added to the selector.
+     - The symbol's WAKE pin was an input while the schematic's pin is an iopin.
+     - The symbol's pin is inout, as its other pins are.

@@ -2,5 +2,5 @@
 .subckt core VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL WAKE
 xmirror VSS IIN VCN X Y mirror_n
 xcascode VDD VSS VBP X Y SENSE SINK rgc
-xbridge VDD VSS PHC PHA SINK ELA ELB VWELL hbridge
+xbridge VDD VSS PHC PHA SINK ELA ELB VWELL WAKE hbridge
 .ends

@@ -72,6 +72,8 @@ N 1400 -20 1380 -20 {lab=VDD}
 N 1400 20 1380 20 {lab=VSS}
 N 1600 0 1680 0 {lab=VWELL}
 N 200 720 260 720 {lab=VSS}
+N 1500 80 1500 120 {lab=WAKE}
+N 1500 120 1680 120 {lab=WAKE}
 C {iopin.sym} 200 -480 0 1 {name=p_vdd lab=VDD}
 C {iopin.sym} 200 720 0 1 {name=p_vss lab=VSS}
 C {iopin.sym} -200 -240 0 1 {name=p_phc lab=PHC}
@@ -80,6 +82,7 @@ C {iopin.sym} 800 540 0 0 {name=p_sink lab=SINK}
 C {iopin.sym} 460 0 0 1 {name=p_ela lab=ELA}
 C {iopin.sym} 1220 0 0 0 {name=p_elb lab=ELB}
 C {iopin.sym} 1680 0 0 0 {name=p_vwell lab=VWELL}
+C {iopin.sym} 1680 120 0 0 {name=p_wake lab=WAKE}
 C {xschem/bridge_driver.sym} 0 -200 0 0 {name=xcathodic}
 C {xschem/bridge_driver.sym} 0 300 0 0 {name=xanodic}
 C {lab_pin.sym} 560 -330 0 0 {name=l_vdd_1 sig_type=std_logic lab=VDD}

@@ -23,5 +23,8 @@ T {ELA} -27 -57 0 0 0.2 0.2 {}
 L 7 30 -80 30 -60 {}
 B 5 27.5 -82.5 32.5 -77.5 {name=ELB dir=inout}
 T {ELB} 33 -57 0 0 0.2 0.2 {}
+L 7 0 60 0 80 {}
+B 5 -2.5 77.5 2.5 82.5 {name=WAKE dir=inout}
+T {WAKE} -15 43 0 0 0.2 0.2 {}
 T {@symname} -75 -100 0 0 0.3 0.3 {}
 T {@name} 75 65 0 1 0.25 0.25 {}

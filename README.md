@@ -77,7 +77,7 @@ The project needs `signoff`, the sign-off command that is installed on the machi
 | mirror_p | VDD IIN VCP IOUT | lvt PMOS low-voltage cascode mirror, 1:1, W 120 L 12 | schematic |
 | mirror_n | VSS IIN VCN X Y | NMOS low-voltage cascode mirror, two input and ten output units of W 30 L 6 | extracted, in core |
 | rgc | VDD VSS VBP X Y SENSE SINK | auxiliary amplifier A2 (standard PMOS pair) sensing SENSE against Y and driving the lvt cascode MC, 0.2 pF MIM on the MC gate, and the 5 V cascode MK (gate on VDD) from MC's drain KD to SINK | extracted, in core |
-| hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic) and well_select (comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB) | extracted, in core |
+| hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL WAKE | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic) and well_select (a nanoampere comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB, biased higher while WAKE is high) | extracted, in core, except well_select, which is not drawn yet |
 | core | VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL | mirror_n, rgc and hbridge, drawn as one cell | extracted |
 | prastim_sequencer | clk rst_n enable cathodic_width[9:0] anodic_width[9:0] gap[7:0] period[15:0] phase_c phase_a | SystemVerilog pulse sequencer on a 1 MHz clock | RTL (co-simulated with Icarus in the transistor benches) |
 | prastim (model) | ELA ELB VIN VDD VSS PHC PHA | Verilog-A current source between ELA and ELB, fitted from block runs at each corner | model |

@@ -121,7 +121,7 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - The model's supply term came out at 1.6 %/V, three times the transistors' 0.18 % change at 50 uA between 1.62 and 1.98 V.
      - g, vos and a were fitted together over every current of the three sweeps, and the transistors' offset also rises with the supply, which one vos cannot follow.
      - g and vos come from the sweep at the corner's own supply and a from the current at the vin of 50 uA. a is now 0.46 to 0.52 %/V.
-   * - The first low-power well selector (1 uA budget awake, 0.2 uA asleep) left both comparator outputs at 1.15 V when the channel fell asleep at tt, and its inverters drew 0.3 uA.
+   * - The first low-power well selector (budget 2 uA awake and 0.2 uA asleep) left both comparator outputs at 1.15 V when the channel fell asleep at tt, and its inverters drew 0.3 uA.
      - Its output sinks took 0.6 of the tail. With ELA, ELB and VDD equal, a third of the tail plus the keeper, raised by the copy's higher drain voltage, matched the sink before the hysteresis branch could engage.
      - Sinks at 0.8 of the tail, and 0.25 more on the side that is not selected.
    * - The same selector at ff_hot asleep held its outputs at 0.65 V and drew 11 uA.

@@ -381,46 +381,49 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 2640 60 2780 60 {lab=gate_a}
+C {lab_pin.sym} 2780 60 0 1 {name=l_90 sig_type=std_logic lab=gate_a}
 N 2820 30 2860 30 {lab=ELA}
-C {lab_pin.sym} 2860 30 0 0 {name=l_90 sig_type=std_logic lab=ELA}
+C {lab_pin.sym} 2860 30 0 0 {name=l_91 sig_type=std_logic lab=ELA}
 N 2820 90 2880 90 {lab=VWELL}
 N 2880 90 2900 90 {lab=VWELL}
 N 2820 60 2880 60 {lab=VWELL}
 N 2880 60 2880 90 {lab=VWELL}
 C {xschem/level_shifter.sym} 2560 240 0 0 {name=xshift_b}
 N 2480 220 2460 220 {lab=on_b}
-C {lab_pin.sym} 2460 220 0 1 {name=l_91 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 2460 220 0 1 {name=l_92 sig_type=std_logic lab=on_b}
 N 2480 260 2460 260 {lab=off_b}
-C {lab_pin.sym} 2460 260 0 1 {name=l_92 sig_type=std_logic lab=off_b}
-C {lab_pin.sym} 2560 180 0 0 {name=l_93 sig_type=std_logic lab=VWELL}
-C {lab_pin.sym} 2520 180 0 1 {name=l_94 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2560 300 0 0 {name=l_95 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2460 260 0 1 {name=l_93 sig_type=std_logic lab=off_b}
+C {lab_pin.sym} 2560 180 0 0 {name=l_94 sig_type=std_logic lab=VWELL}
+C {lab_pin.sym} 2520 180 0 1 {name=l_95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2560 300 0 0 {name=l_96 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 240 0 0 {name=MSB L=0.5 W=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 2640 240 2780 240 {lab=gate_b}
+C {lab_pin.sym} 2780 240 0 1 {name=l_97 sig_type=std_logic lab=gate_b}
 N 2820 210 2860 210 {lab=ELB}
-C {lab_pin.sym} 2860 210 0 0 {name=l_96 sig_type=std_logic lab=ELB}
+C {lab_pin.sym} 2860 210 0 0 {name=l_98 sig_type=std_logic lab=ELB}
 N 2820 270 2880 270 {lab=VWELL}
 N 2880 270 2900 270 {lab=VWELL}
 N 2820 240 2880 240 {lab=VWELL}
 N 2880 240 2880 270 {lab=VWELL}
 C {xschem/level_shifter.sym} 2560 420 0 0 {name=xshift_v}
 N 2480 400 2460 400 {lab=on_v}
-C {lab_pin.sym} 2460 400 0 1 {name=l_97 sig_type=std_logic lab=on_v}
+C {lab_pin.sym} 2460 400 0 1 {name=l_99 sig_type=std_logic lab=on_v}
 N 2480 440 2460 440 {lab=off_v}
-C {lab_pin.sym} 2460 440 0 1 {name=l_98 sig_type=std_logic lab=off_v}
-C {lab_pin.sym} 2560 360 0 0 {name=l_99 sig_type=std_logic lab=VWELL}
-C {lab_pin.sym} 2520 360 0 1 {name=l_100 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2560 480 0 0 {name=l_101 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2460 440 0 1 {name=l_100 sig_type=std_logic lab=off_v}
+C {lab_pin.sym} 2560 360 0 0 {name=l_101 sig_type=std_logic lab=VWELL}
+C {lab_pin.sym} 2520 360 0 1 {name=l_102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2560 480 0 0 {name=l_103 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 420 0 0 {name=MSV L=0.5 W=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 N 2640 420 2780 420 {lab=gate_v}
+C {lab_pin.sym} 2780 420 0 1 {name=l_104 sig_type=std_logic lab=gate_v}
 N 2820 390 2860 390 {lab=VDD}
-C {lab_pin.sym} 2860 390 0 0 {name=l_102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2860 390 0 0 {name=l_105 sig_type=std_logic lab=VDD}
 N 2820 450 2880 450 {lab=VWELL}
 N 2880 450 2900 450 {lab=VWELL}
 N 2820 420 2880 420 {lab=VWELL}

@@ -88,6 +88,13 @@ The sequencer (`rtl/prastim_sequencer.sv`) has the ports clk, rst_n, enable, cat
 
 The electrode node on the sink side rises above VDD at the start of the second phase with a small Cdl (2.78 V at ff_hot with Rs 1k, Cdl 10 nF and 40 uA). Every device with a terminal on ELA, ELB, SINK, VWELL or a level-shifted gate is therefore a g5v0d10v5 device, and MK holds MC's drain below VDD. The stress rows check the voltage across every pair of terminals of every transistor of the core over that pulse, from the simulated netlist, against 1.98 V for the 1.8 V devices and 5.5 V for the 5 V devices.
 
+The well selector (well_select) compares ELA, ELB and VDD in a current-steering comparator whose tail runs at nanoamperes, and closes one of three 5 V PMOS switches onto VWELL through level shifters. Its bias comes from a chain of ten long 5 V PMOS devices across the rail, and WAKE adds a single long device to the same bias diode. A 0.4 pF capacitor on the comparator's tail turns an electrode node's step above VDD into a current burst through that node's input, so the selector follows the second phase's start with the small Cdl in about 10 ns without any standing current for it. A development deck with the selector on a supply source of its own, the nominal electrode and the sequencer's sleep-mode timing, measured the selector's current below. It is not a CI figure.
+
+| Selector supply current | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| awake, averaged over a 200 us phase at 50 uA | 0.53 uA | 0.27 uA | 0.88 uA |
+| asleep, 100 us after wake fell | 53 nA | 26 nA | 73 nA |
+
 ## Layout
 
 `layout/core.tcl` draws the core in Magic with the kit's device generators and the kit's standard cells, and `make layout` writes `build/layout/core.gds` with its subcells. MO and MN1 are twelve units in two rows of a common-centroid array with dummies at both ends, A2's pair is interdigitated ABBA, and the four transmission gates sit in one row mirrored about the SINK track. A KLayout measurement made while drawing, not kept in the repository, found every n-well on VWELL at least 2 um from the n-wells on VDD. `make lvs-netlist` joins the three leaf netlists as in `core.spice` into the LVS schematic `build/lvs/core.spice`. `signoff/core.toml` runs DRC, LVS and extraction on the core and the core_droop row on it alone, and `signoff/prastim.toml` simulates every row with the core's extraction. The planted fault `tests/faults/mirror_unit_on_input.patch` draws one output unit of the mirror array as an input unit, and LVS must fail.

@@ -77,7 +77,7 @@ The project needs `signoff`, the sign-off command that is installed on the machi
 | mirror_p | VDD IIN VCP IOUT | lvt PMOS low-voltage cascode mirror, 1:1, W 120 L 12 | schematic |
 | mirror_n | VSS IIN VCN X Y | NMOS low-voltage cascode mirror, two input and ten output units of W 30 L 6 | extracted, in core |
 | rgc | VDD VSS VBP X Y SENSE SINK | auxiliary amplifier A2 (standard PMOS pair) sensing SENSE against Y and driving the lvt cascode MC, 0.2 pF MIM on the MC gate, and the 5 V cascode MK (gate on VDD) from MC's drain KD to SINK | extracted, in core |
-| hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic) and well_select (comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB) | extracted, in core |
+| hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL WAKE | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic) and well_select (a nanoampere comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB, biased higher while WAKE is high) | extracted, in core, except well_select, which is not drawn yet |
 | core | VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL | mirror_n, rgc and hbridge, drawn as one cell | extracted |
 | prastim_sequencer | clk rst_n enable cathodic_width[9:0] anodic_width[9:0] gap[7:0] period[15:0] phase_c phase_a sleep_en wake_lead[7:0] wake | SystemVerilog pulse sequencer on a 1 MHz clock | RTL (co-simulated with Icarus in the transistor benches) |
 | prastim (model) | ELA ELB VIN VDD VSS PHC PHA | Verilog-A current source between ELA and ELB, fitted from block runs at each corner | model |
@@ -87,6 +87,13 @@ The leaves are xschem schematics in `xschem/`, netlisted by the Makefile into `b
 The sequencer (`rtl/prastim_sequencer.sv`) has the ports clk, rst_n, enable, cathodic_width[9:0], anodic_width[9:0], gap[7:0], period[15:0], phase_c and phase_a, then sleep_en, wake_lead[7:0] and wake, with widths in clock periods. It latches the widths, gap, period, sleep_en and wake_lead when a pulse starts. With sleep_en high, wake rises wake_lead clocks before the first phase and falls one clock after the second. With sleep_en low, wake stays high while rst_n is high. After every rise of wake the first phase waits wake_lead clocks. The gap is at least one clock, and a period not longer than wake_lead (with sleep_en) + cathodic_width + max(gap, 1) + anodic_width + 1 is stretched to that sum plus one clock. Dropping enable finishes the running pulse, and rst_n clears phase_c, phase_a and wake at once. A zero width gives no pulse. The datasheet's "Sequencer timing" section gives the intervals and what sleep_en does in the middle of a pulse.
 
 The electrode node on the sink side rises above VDD at the start of the second phase with a small Cdl (2.78 V at ff_hot with Rs 1k, Cdl 10 nF and 40 uA). Every device with a terminal on ELA, ELB, SINK, VWELL or a level-shifted gate is therefore a g5v0d10v5 device, and MK holds MC's drain below VDD. The stress rows check the voltage across every pair of terminals of every transistor of the core over that pulse, from the simulated netlist, against 1.98 V for the 1.8 V devices and 5.5 V for the 5 V devices.
+
+The well selector (well_select) compares ELA, ELB and VDD in a current-steering comparator whose tail runs at nanoamperes, and closes one of three 5 V PMOS switches onto VWELL through level shifters. Its bias comes from a chain of ten long 5 V PMOS devices across the rail, and WAKE adds a single long device to the same bias diode. A 0.4 pF capacitor on the comparator's tail turns an electrode node's step above VDD into a current burst through that node's input, so the selector follows the second phase's start with the small Cdl in about 10 ns without any standing current for it. A development deck with the selector on a supply source of its own, the nominal electrode and the sequencer's sleep-mode timing, measured the selector's current below. It is not a CI figure.
+
+| Selector supply current | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| awake, averaged over a 200 us phase at 50 uA | 0.53 uA | 0.27 uA | 0.88 uA |
+| asleep, 100 us after wake fell | 53 nA | 26 nA | 73 nA |
 
 ## Layout
 

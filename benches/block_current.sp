@@ -34,7 +34,7 @@ xela_vdd VDD_ON_A VDD_OFF_A VWELL VSS VDD_DELIVERED ELA VDD_SHIFTERS bridge_gate
 xela_sink SINK_ON_C SINK_OFF_C VWELL VSS ELA SINK VDD_SHIFTERS bridge_gate
 xelb_vdd VDD_ON_C VDD_OFF_C VWELL VSS VDD_DELIVERED ELB VDD_SHIFTERS bridge_gate
 xelb_sink SINK_ON_A SINK_OFF_A VWELL VSS ELB SINK VDD_SHIFTERS bridge_gate
-xwell VDD_WELL VSS VWELL ELA ELB well_select
+xwell VDD_WELL VSS VWELL ELA ELB WAKE well_select
 .ends
 
 * vin that makes five times I1 the named current at this corner

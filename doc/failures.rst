@@ -145,3 +145,12 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - xschem refused to netlist hbridge after WAKE was added to the selector.
      - The symbol's WAKE pin was an input while the schematic's pin is an iopin.
      - The symbol's pin is inout, as its other pins are.
+   * - The first planted sleep fault, bias's VBP branch switch driven from the inverse of WAKE, failed wake_settle by only 0.45 to 1.2 % at tt and ss_cold.
+     - It left both copies of the wake bench without bias, so the row compared two dead channels.
+     - The planted fault drives the VCP branch switch from the inverse of WAKE instead. VCP then floats in both copies, but the woken copy starts from VDD and the always-awake copy from its last level, which the row sees at every corner.
+   * - rgc's first sleep row had three metal2 spacing errors of 0.125 um in Magic's rules.
+     - The via2 that takes WAKE down landed on the inverter's input pin, too close to the metal2 drop from its output.
+     - The via2 sits 0.8 um below the row.
+   * - The first period_power run measured the sleep current inside the cathodic phase.
+     - The wake buffer's output crossed half the rail while the rail ramped up, so the first falling crossing of wake came at 2.7 us, before reset released.
+     - Every wake crossing is searched from 15 us on, after reset is asserted on a settled rail, and the sleep window starts 100 us after the fall that follows the first rise.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work against the specification, and a second reading added three cases. The first cut was then reviewed as netlists, decks and CI records, and the change to a 5 V output stage was reviewed again (cases 12 to 20). Each table keeps every case that held, with the fix and the bench or run of this repository that covers it.
+The plan was reviewed before design work against the specification, and a second reading added three cases. The first cut was then reviewed as netlists, decks and CI records, and the change to a 5 V output stage was reviewed again (cases 12 to 20). The drawn core and the plan for sleep between pulses were reviewed last (cases 23 to 32). Each table keeps every case that held, with the fix and the bench or run of this repository that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan was reviewed before design work against the specification, and a second
    * - 5
      - A period equal to the pulse length put phase_a and phase_c in adjacent clocks.
      - medium
-     - The sequencer stretches any period not longer than cathodic + max(gap, 1) + anodic to that sum plus one clock.
+     - The sequencer stretched any period not longer than cathodic + max(gap, 1) + anodic to that sum plus one clock. With sleep the bound is wake_lead (with sleep_en) + cathodic + max(gap, 1) + anodic + 1, stretched to that sum plus one clock, so wake is low for at least a clock between pulses.
      - The sequencer testbench's period_stretch and no_overlap checks at period = pulse - 1, pulse and pulse + 1 with gap 0 and 1 (row sequencer_bench). The planted fault that stretches one clock too late is caught there.
    * - 6
      - A reset in mid-phase leaves up to one phase of charge on Cdl.
@@ -135,3 +135,68 @@ Review of the first cut and of the 5 V output stage
      - medium
      - ``make crossings`` runs each block's short benches once at five crossings outside CI.
      - ``doc/crossings.rst``.
+
+Review of the drawn core, and of sleep between pulses
+------------------------------------------------------
+
+The drawn core, the model, the sequencer and the datasheet were read as netlists, schematics, layout and CI records, with a split of the supply current by block at tt. The plan then gained sleep between pulses, and the change was read again against the specification and the design. Cases 23 to 27 are the review's findings, and cases 28 to 32 are the repairs that sleep needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 23
+     - The channel spent 44.3 uA of overhead for a 50 uA phase at tt (80 uW), and the same between pulses, although it is idle 78 % of the time at 500 Hz. The well selector alone drew 16.5 uA in a phase and 19.8 uA between pulses from a long PMOS across the rail, so its current also followed the supply.
+     - high
+     - The well selector runs from a chain of ten long 5 V PMOS devices (about 24 nA at tt), and WAKE adds one more device to its bias diode. A 0.4 pF capacitor on its comparator's tail turns an electrode step above VDD into a current burst through that node's input, so it follows the second phase's start without a standing current. The channel sleeps between pulses (case 28).
+     - ``make block-current`` (selector current awake and asleep, in the datasheet). Rows sleep_current and average_power on period_power at tt. Rows net_charge_small_cdl, its stretch row, stress_1v8 and stress_5v on pulse_small_cdl in sleep mode at every corner.
+   * - 24
+     - stress_1v8 read 2.04 V at ff_hot against 1.98 V. A chain of the kit's inv_1, inv_4 and inv_4 at ff, 85 C on a 1.98 V rail overshoots it by 7, 21 and 56 mV, so no design with the kit's logic meets a limit equal to the rail. The old comparator's mirror node floated at VDD while its side was off and was kicked 69 mV above the rail.
+     - medium
+     - The row carries ``out_of_reach`` with its three attempts (2.28, 2.10 and 2.04 V at ff_hot) and keeps its pending row with the best figure. Every mirror node of the new selector has a keeper to VSS, and each comparator output has a 2 x 2 um MIM capacitor against the kick of the anodic step, so no analog node of the selector floats.
+     - Row stress_1v8 on pulse_small_cdl at every corner, printed as unmet at ff_hot, and its row in ``signoff/pending``.
+   * - 25
+     - The supply current was split by block only in a development deck outside the repository.
+     - low
+     - A bench puts every block, the bridge's drivers, level shifters and well selector and the current delivered through the VDD-side gates on 0 V meters of their own.
+     - ``make block-current`` on the schematics at tt, with its table in the datasheet.
+   * - 26
+     - Each phase start carries about 5 pC above the settled current in a spike of 70 to 100 ns. It cancels between the phases, but sleep changes the sink's starting state and could unbalance it.
+     - low
+     - The pulse benches print the charge beyond the settled amplitude in the 2 us after each phase's control edge (edge_charge_cathodic_pc, edge_charge_anodic_pc), and the datasheet states it.
+     - pulse, pulse_awake and pulse_small_cdl at every corner, and the measurement's tests on a record with known edge charges.
+   * - 27
+     - The core's one layout script of 1,484 lines drew three blocks and their wiring.
+     - low
+     - One script per drawn block (mirror_n, rgc, level_shifter, bridge_gate, bridge_driver, well_select, hbridge), a file of painting helpers, and ``layout/core.tcl``, which places and wires them. The GDS written after the split was identical to the one before it. The compact floorplan is left for the drawing of the whole channel.
+     - ``signoff/core.toml`` DRC and LVS, and the planted layout fault.
+   * - 28
+     - Between pulses every block kept its bias, although no phase needed it.
+     - high
+     - WAKE low opens bias's VBP and VCP branches and pulls VBP and VCP to VDD and VCN to VSS while the IREF diode keeps its 1 uA. A1 and A2 lose their tails through VBP, MF's gate and the MC gate are pulled to VSS, and mirror_p's gate to VDD. mirror_n needs no switch, because nothing feeds it asleep and it settles from either rail well inside the wake lead. The well selector runs on its trickle bias.
+     - Rows wake_settle (every corner), sleep_current and average_power (tt), and the specification's pulse rows, which run in sleep mode.
+   * - 29
+     - With sleep_en low, wake rises at reset release and the first phase could start one clock later, while A1 slews and the mirror gates charge: 1.4 to 2.2 us of the first phase lost, 0.7 to 1.1 % net charge.
+     - high
+     - After every rise of wake, from sleep, from reset or from sleep_en going low, the first phase waits wake_lead clocks. wake rises exactly wake_lead clocks before the first phase with sleep on, falls one clock after the second, stays high with sleep_en low and is low through reset.
+     - The sequencer testbench's checks wake_rise, wake_hold, wake_fall, wake_awake, wake_reset and wake_settle, the reset test on wake, the flow, and row net_charge_awake on pulse_awake at tt.
+   * - 30
+     - No row would see a wake that is still settling at the first phase, a channel that draws current asleep, or the always-awake channel's first phase.
+     - medium
+     - Rows of the project's own: wake_settle (a 10 uA phase 30 us after wake against a copy awake throughout, mean over the first 20 us, 0.1 %), sleep_current (1.5 uA, reference included), average_power (20 uW over a 2 ms period at 500 Hz) and net_charge_awake (1 %). The specification's power row stays on a 50 uA phase, awake.
+     - benches wake, period_power and pulse_awake.
+   * - 31
+     - A slip in the sleep circuits of a block that stays a schematic in sign-off could pass every row of the specification.
+     - medium
+     - The planted fault ``tests/faults/vcp_switch_on_sleep.patch`` drives bias's VCP branch switch from the inverse of WAKE, so the branch is open whenever the channel is awake and VCP keeps whatever level it had.
+     - Row wake_settle must fail at every corner with the patch applied.
+   * - 32
+     - The drawn core lacked the sleep devices of rgc and the new well selector.
+     - medium
+     - rgc's inverter and MC gate pull-down and the new selector are drawn in their blocks' scripts, and WAKE is a port of the core that joins rgc and hbridge.
+     - ``signoff/core.toml``: DRC, LVS, core_droop and the planted layout fault. Every row of ``signoff/prastim.toml`` simulates the new extraction.

@@ -47,6 +47,9 @@ Pins
    * - ELA, ELB
      - analog output
      - Electrode terminals, 5 V tolerant
+   * - WAKE
+     - logic input
+     - High wakes the channel. Low puts every block but the well selector to sleep, which needs PHC and PHA low
 
 The sequencer has the pins below. Widths, gap, period, wake_lead and sleep_en are counted in clock periods where they are lengths, and are latched when a pulse starts.
 
@@ -401,6 +404,50 @@ The figures below come from ``signoff run signoff/prastim.toml`` on commit a9fd9
      - layout
 
 After Vin has been held at the rail for 40 us, the current returns to its value before within the bench's resolution at every corner. The sequencer's power is not part of the supply power above, which is the transistor run with the phase buffers on a rail of their own.
+
+Power and sleep
+---------------
+
+With WAKE high every block is biased. With WAKE low bias opens its VBP and VCP branches and takes VBP and VCP to VDD and VCN to VSS, while the IREF diode keeps its 1 uA, because the reference is a current source outside the channel. A1 and A2 then lose their tails, MF's gate and the MC gate are pulled to VSS, and mirror_p's gate is pulled to VDD, so I1 and the mirrors carry nothing. The bridge's drivers, level shifters and well selector keep working asleep, because a floating electrode can sit above VDD for up to Rdl Cdl (100 ms) after a pulse. The selector then runs on a trickle bias of about 24 nA at tt. The sequencer holds PHC and PHA low while WAKE is low, and raises WAKE wake_lead clocks (30 by default) before the first phase. It drops WAKE one clock after the second phase.
+
+The table splits the supply current by block. It comes from ``make block-current`` on commit 82a61b9, which runs the schematics at tt with each block on a 0 V meter of its own. The channel sleeps for 140 us from power-up and is measured from 110 to 150 us, then runs a 50 uA cathodic phase into the nominal electrode, measured from 20 us into the phase to its end. The current delivered through the VDD-side gates is metered apart and is not part of any row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Block
+     - Awake, 50 uA phase (uA)
+     - Asleep (uA)
+   * - IREF, the bench reference
+     - 1.000
+     - 1.000
+   * - bias
+     - 2.296
+     - 0.000008
+   * - vtoi (A1)
+     - 3.855
+     - 0.000027
+   * - mirror_p (I1 and its copy)
+     - 20.03
+     - 0.000037
+   * - rgc (A2)
+     - 0.629
+     - 0.000011
+   * - bridge drivers
+     - 0.0001
+     - 0.000075
+   * - bridge level shifters
+     - below 0.000001
+     - below 0.000001
+   * - well selector
+     - 0.534
+     - 0.042
+   * - Total
+     - 28.35
+     - 1.042
+
+mirror_n has no supply pin of its own, and its current is mirror_p's copy. At 1.8 V the total is 51.0 uW awake and 1.9 uW asleep.
 
 Gain error and trim
 -------------------

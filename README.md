@@ -1,10 +1,11 @@
 # Prastim
 
-Prastim is one biphasic constant-current stimulator channel for a wirelessly powered intracortical implant, on SKY130 (sky130A), with 1.8 V devices and 5 V devices where a node can rise above VDD. It delivers 10 to 100 uA from a 1.62 to 1.98 V rectified rail. A supply-independent V-to-I converter sets I1 = Vin/R1, two low-voltage cascode mirrors fold it and multiply it by five, and a regulated cascode makes the one current sink stiff. An H-bridge of four transmission gates steers that sink through the electrode in both phases, so the cathodic and anodic charges match by construction. A SystemVerilog sequencer on a 1 MHz clock times the pulses.
+Prastim is one biphasic constant-current stimulator channel for a wirelessly powered intracortical implant, on SKY130 (sky130A), with 1.8 V devices and 5 V devices where a node can rise above VDD. It delivers 10 to 100 uA from a 1.62 to 1.98 V rectified rail. A supply-independent V-to-I converter sets I1 = Vin/R1, two low-voltage cascode mirrors fold it and multiply it by five, and a regulated cascode makes the one current sink stiff. An H-bridge of four transmission gates steers that sink through the electrode in both phases, so the cathodic and anodic charges match by construction. A SystemVerilog sequencer on a 1 MHz clock times the pulses and puts the channel to sleep between them.
 
 ```
  VIN --10k--> vtoi --I1 = Vin/R1--> mirror_p (1:1) --I1--> mirror_n (1:5) --X--> rgc --SINK--> hbridge --> ELA/ELB
  IREF (1 uA) --> bias --> VBP, VCP, VCN                     Y (input-side drain) --^    PHC/PHA --^
+ WAKE --> bias, vtoi, mirror_p, rgc, well selector
  clk 1 MHz --> prastim_sequencer --> sky130_fd_sc_hd buffers --> PHC, PHA, WAKE
 ```
 
@@ -72,13 +73,14 @@ The project needs `signoff`, the sign-off command that is installed on the machi
 
 | Cell | Ports | Contents | Simulated as |
 |---|---|---|---|
-| bias | VDD VSS IREF VBP VCP VCN | NMOS diode on IREF, cascoded 1 uA VBP diode, weak lvt diode for VCP, weak NMOS diode for VCN | schematic |
-| vtoi | VDD VSS VIN VBP IOUT | two-stage Miller op-amp A1 (lvt PMOS pair W 48 L 12 with its n-well on VDD), lvt NMOS follower MF, R1 of 25 kOhm res_high_po, 1.8 pF MIM with a 51 kOhm nulling resistor | schematic |
-| mirror_p | VDD IIN VCP IOUT | lvt PMOS low-voltage cascode mirror, 1:1, W 120 L 12 | schematic |
+| bias | VDD VSS IREF VBP VCP VCN WAKE | NMOS diode on IREF, cascoded 1 uA VBP diode, weak lvt diode for VCP, weak NMOS diode for VCN, and sleep switches that open the VBP and VCP branches and take VBP, VCP to VDD and VCN to VSS | schematic |
+| vtoi | VDD VSS VIN VBP IOUT WAKE | two-stage Miller op-amp A1 (lvt PMOS pair W 48 L 12 with its n-well on VDD), lvt NMOS follower MF, R1 of 25 kOhm res_high_po, 1.8 pF MIM with a 51 kOhm nulling resistor, and a pull-down on MF's gate asleep | schematic |
+| mirror_p | VDD IIN VCP IOUT WAKE | lvt PMOS low-voltage cascode mirror, 1:1, W 120 L 12, its gate pulled to VDD asleep | schematic |
 | mirror_n | VSS IIN VCN X Y | NMOS low-voltage cascode mirror, two input and ten output units of W 30 L 6 | extracted, in core |
-| rgc | VDD VSS VBP X Y SENSE SINK | auxiliary amplifier A2 (standard PMOS pair) sensing SENSE against Y and driving the lvt cascode MC, 0.2 pF MIM on the MC gate, and the 5 V cascode MK (gate on VDD) from MC's drain KD to SINK | extracted, in core |
-| hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL WAKE | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic) and well_select (a nanoampere comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB, biased higher while WAKE is high) | extracted, in core, except well_select, which is not drawn yet |
-| core | VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL | mirror_n, rgc and hbridge, drawn as one cell | extracted |
+| rgc | VDD VSS VBP X Y SENSE SINK WAKE | auxiliary amplifier A2 (standard PMOS pair) sensing SENSE against Y and driving the lvt cascode MC, 0.2 pF MIM on the MC gate, the 5 V cascode MK (gate on VDD) from MC's drain KD to SINK, and a pull-down on the MC gate asleep | extracted, in core |
+| hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL WAKE | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic) and well_select (a nanoampere comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB, biased higher while WAKE is high) | extracted, in core |
+| core | VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL WAKE | mirror_n, rgc and hbridge, drawn as one cell | extracted |
+| channel | VDD VSS VIN IREF PHC PHA ELA ELB WAKE | bias, vtoi, mirror_p and core, with the loop probe and estimated wire loads (`spice/channel.spice`) | as its blocks |
 | prastim_sequencer | clk rst_n enable cathodic_width[9:0] anodic_width[9:0] gap[7:0] period[15:0] phase_c phase_a sleep_en wake_lead[7:0] wake | SystemVerilog pulse sequencer on a 1 MHz clock | RTL (co-simulated with Icarus in the transistor benches) |
 | prastim (model) | ELA ELB VIN VDD VSS PHC PHA | Verilog-A current source between ELA and ELB, fitted from block runs at each corner | model |
 
@@ -88,16 +90,13 @@ The sequencer (`rtl/prastim_sequencer.sv`) has the ports clk, rst_n, enable, cat
 
 The electrode node on the sink side rises above VDD at the start of the second phase with a small Cdl (2.78 V at ff_hot with Rs 1k, Cdl 10 nF and 40 uA). Every device with a terminal on ELA, ELB, SINK, VWELL or a level-shifted gate is therefore a g5v0d10v5 device, and MK holds MC's drain below VDD. The stress rows check the voltage across every pair of terminals of every transistor of the core over that pulse, from the simulated netlist, against 1.98 V for the 1.8 V devices and 5.5 V for the 5 V devices.
 
-The well selector (well_select) compares ELA, ELB and VDD in a current-steering comparator whose tail runs at nanoamperes, and closes one of three 5 V PMOS switches onto VWELL through level shifters. Its bias comes from a chain of ten long 5 V PMOS devices across the rail, and WAKE adds a single long device to the same bias diode. A 0.4 pF capacitor on the comparator's tail turns an electrode node's step above VDD into a current burst through that node's input, so the selector follows the second phase's start with the small Cdl in about 10 ns without any standing current for it. A development deck with the selector on a supply source of its own, the nominal electrode and the sequencer's sleep-mode timing, measured the selector's current below. It is not a CI figure.
+The well selector (well_select) compares ELA, ELB and VDD in a current-steering comparator whose tail runs at nanoamperes, and closes one of three 5 V PMOS switches onto VWELL through level shifters. Its bias comes from a chain of ten long 5 V PMOS devices across the rail, and WAKE adds a single long device to the same bias diode. A 0.4 pF capacitor on the comparator's tail turns an electrode node's step above VDD into a current burst through that node's input, so the selector follows the second phase's start with the small Cdl in about 10 ns without any standing current for it. Its current, with every other block's, is in the datasheet's power section (`make block-current`).
 
-| Selector supply current | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| awake, averaged over a 200 us phase at 50 uA | 0.53 uA | 0.27 uA | 0.88 uA |
-| asleep, 100 us after wake fell | 53 nA | 26 nA | 73 nA |
+WAKE puts the channel to sleep between pulses. Low, it opens bias's VBP and VCP branches, takes VBP and VCP to VDD and VCN to VSS while the IREF diode keeps its 1 uA, cuts A1's and A2's tails, and pulls MF's gate and the MC gate to VSS and mirror_p's gate to VDD. mirror_n needs no switch, because nothing feeds it asleep. Each block that needs the inverse of WAKE makes it from a kit inverter of its own. The well selector keeps running on its trickle bias, because a floating electrode can sit above VDD for up to 100 ms after a pulse. Every pulse bench of the specification runs in sleep mode with a 30-clock wake lead.
 
 ## Layout
 
-`layout/core.tcl` draws the core in Magic with the kit's device generators and the kit's standard cells, and `make layout` writes `build/layout/core.gds` with its subcells. MO and MN1 are twelve units in two rows of a common-centroid array with dummies at both ends, A2's pair is interdigitated ABBA, and the four transmission gates sit in one row mirrored about the SINK track. A KLayout measurement made while drawing, not kept in the repository, found every n-well on VWELL at least 2 um from the n-wells on VDD. `make lvs-netlist` joins the three leaf netlists as in `core.spice` into the LVS schematic `build/lvs/core.spice`. `signoff/core.toml` runs DRC, LVS and extraction on the core and the core_droop row on it alone, and `signoff/prastim.toml` simulates every row with the core's extraction. The planted fault `tests/faults/mirror_unit_on_input.patch` draws one output unit of the mirror array as an input unit, and LVS must fail.
+The core is drawn in Magic with the kit's device generators and the kit's standard cells, one script per block (`layout/mirror_n.tcl`, `rgc.tcl`, `level_shifter.tcl`, `bridge_gate.tcl`, `bridge_driver.tcl`, `well_select.tcl` and `hbridge.tcl`), with the painting helpers that they share in `layout/paint.tcl`. `layout/core.tcl` sources them, places and wires the leaves, and `make layout` writes `build/layout/core.gds` with its subcells. MO and MN1 are twelve units in two rows of a common-centroid array with dummies at both ends, A2's pair is interdigitated ABBA, and the four transmission gates sit in one row mirrored about the SINK track. A KLayout measurement made while drawing, not kept in the repository, found every n-well on VWELL at least 2 um from the n-wells on VDD. `make lvs-netlist` joins the three leaf netlists as in `core.spice` into the LVS schematic `build/lvs/core.spice`. `signoff/core.toml` runs DRC, LVS and extraction on the core and the core_droop row on it alone, and `signoff/prastim.toml` simulates every row with the core's extraction. The planted fault `tests/faults/mirror_unit_on_input.patch` draws one output unit of the mirror array as an input unit, and LVS must fail.
 
 ## Model and sequencer
 

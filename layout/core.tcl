@@ -114,6 +114,11 @@ proc draw_core {} {
     vwire metal3 $x_wake $y_wake $y_foot 0.4
     hwire metal3 $y_wake [expr {$x_wake - 0.2}] $x_wake_end 0.4
 
+    # hbridge's WAKE onto the track
+    lassign [at hbridge WAKE] - x_bridge y_bridge
+    hwire metal3 $y_wake [expr {min($x_bridge, $x_wake) - 0.2}] [expr {max($x_bridge, $x_wake) + 0.2}] 0.4
+    vwire metal3 $x_bridge [expr {min($y_bridge, $y_wake) - 0.2}] [expr {max($y_bridge, $y_wake) + 0.2}] 0.4
+
     # ports
     pin X metal2 $x_probe $y_x
     pin SENSE metal4 $x_probe $y_probe

@@ -173,6 +173,14 @@ proc draw_hbridge {} {
         }
     }
 
+    # WAKE out past the selector's left edge and up beside the drivers
+    lassign [port_at xwell WAKE] - x y
+    lassign [inst_box xwell] x_box
+    set x_wake [expr {$x_box - 1.0}]
+    set y_wake [expr {$y_vss_rail - 10.0}]
+    hwire metal3 $y [expr {$x_wake - 0.2}] [expr {$x + 0.2}] 0.4
+    vwire metal3 $x_wake $y $y_wake 0.4
+
     # ports
     pin SINK metal2 [expr {$x_left + 0.2}] $y_sink
     pin VDD metal2 [expr {$x_left + 0.2}] $y_vdd
@@ -180,6 +188,7 @@ proc draw_hbridge {} {
     pin VWELL metal2 [expr {$x_down(VWELL) - 1.0}] $y_well
     pin ELA metal2 [expr {$x_down(ELA) - 1.0}] $y_ela
     pin ELB metal2 [expr {$x_down(ELB) - 1.0}] $y_elb
+    pin WAKE metal3 $x_wake [expr {$y_wake - 0.2}]
     foreach spec {{xcathodic PHC} {xanodic PHA}} {
         lassign $spec driver name
         lassign [port_at $driver PH] - x y

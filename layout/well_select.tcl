@@ -7,8 +7,12 @@ proc drop_via2 {x y} {
 
 # channel tracks on metal3, one a net; drops on metal2 join them at via2
 proc track_drop {net x y} {
-    global track span
     via1 $x $y
+    metal2_drop $net $x $y
+}
+
+proc metal2_drop {net x y} {
+    global track span
     vwire metal2 $x $y $track($net)
     drop_via2 $x $track($net)
     lassign $span($net) x1 x2
@@ -38,6 +42,51 @@ proc gate_drop {name net {dx 0}} {
     track_drop $net $x $y
 }
 
+# stripe ka of a to stripe kb of b on metal2, along a's centre line and then up or down b's stripe
+proc stripe_link {a ka b kb} {
+    global dev
+    set xa [stripe_x $a $ka]
+    set xb [stripe_x $b $kb]
+    set ya $dev($a,y)
+    set yb $dev($b,y)
+    via1 $xa $ya
+    via1 $xb $yb
+    if {$xa != $xb} {
+        hwire metal2 $ya [expr {min($xa, $xb) - 0.15}] [expr {max($xa, $xb) + 0.15}]
+    }
+    if {$ya != $yb} {
+        vwire metal2 $xb $ya $yb
+    }
+}
+
+# both plates of a MIM capacitor down to their tracks below it, the top plate on metal4
+# and the bottom plate on its own metal3 past the contact strip
+proc cap_drops {name top bottom} {
+    global dev
+    lassign [cellname property [instance list celldef $name] FIXED_BBOX] fx1 fy1 fx2 fy2
+    set y_low [expr {$dev($name,y) + $fy1 / 200.0}]
+    set y [expr {$y_low - 1.4}]
+    set x_top [expr {$dev($name,x) + ($fx1 + $fx2) / 400.0}]
+    set x_bottom [expr {$dev($name,x) + $fx2 / 200.0 + 1.2}]
+    vwire metal4 $x_top $y $dev($name,y) 0.4
+    via3 $x_top $y
+    via2 $x_top $y
+    pad metal3 $x_top $y 0.5
+    metal2_drop $top $x_top $y
+    vwire metal3 $x_bottom $y [expr {$y_low + 0.5}] 0.4
+    via2 $x_bottom $y
+    pad metal3 $x_bottom $y 0.5
+    metal2_drop $bottom $x_bottom $y
+}
+
+# outline of a MIM capacitor's bottom plate, with its contact strip
+proc cap_box {name} {
+    global dev
+    lassign [cellname property [instance list celldef $name] FIXED_BBOX] fx1 fy1 fx2 fy2
+    return [list [expr {$dev($name,x) + $fx1 / 200.0}] [expr {$dev($name,y) + $fy1 / 200.0}] \
+        [expr {$dev($name,x) + $fx2 / 200.0 + 1.46}] [expr {$dev($name,y) + $fy2 / 200.0}]]
+}
+
 proc draw_well_select {} {
     global dev port_index current hv_gap hv_ntap_gap track span stdpin bbox
     set port_index 0
@@ -47,120 +96,167 @@ proc draw_well_select {} {
     array unset span
     set nfet sky130_fd_pr__nfet_g5v0d10v5
     set pfet sky130_fd_pr__pfet_g5v0d10v5
+    set lvt sky130_fd_pr__pfet_01v8_lvt
 
-    # bias and comparator devices on the lower line, rings at y 0
-    set specs [list \
-        [list $nfet MBN w 1 l 2 nf 1 guard 1 viagb 60] \
-        [list $nfet MT w 8 l 2 nf 1 guard 1 viagb 60] \
-        [list $nfet MNA w 4.8 l 2 nf 1 guard 1 viagb 60] \
-        [list $nfet MNB w 4.8 l 2 nf 1 guard 1 viagb 60] \
-        [list $nfet MCV w 1 l 1 nf 1 guard 1 viagb 60] \
-        [list $nfet MCA w 1 l 1 nf 1 guard 1 viagb 60] \
-        [list $nfet MCB w 1 l 1 nf 1 guard 1 viagb 60] \
-        [list $nfet MHA w 1.6 l 2 nf 1 guard 1 viagb 60] \
-        [list $nfet MEA w 1 l 0.5 nf 1 guard 1 viagb 60] \
-        [list $nfet MHB w 1.6 l 2 nf 1 guard 1 viagb 60] \
-        [list $nfet MEB w 1 l 0.5 nf 1 guard 1 viagb 60]]
+    # bias, comparator, keeper and hysteresis devices on the lower line, rings at y 0
+    set specs {}
+    foreach spec {
+        {MBN 8 4} {MT 4 4} {MCV 1 1} {MCA 1 1} {MCB 1 1}
+        {MNA 3.2 4} {MKA 0.5 4} {MHA 1 4} {MEA 1 0.5}
+        {MNB 3.2 4} {MKB 0.5 4} {MHB 1 4} {MEB 1 0.5}
+    } {
+        lassign $spec name w l
+        lappend specs [list $nfet $name w $w l $l nf 1 guard 1 viagb 60]
+    }
     set nrow [abut_row 0 0 $specs $hv_ntap_gap]
     foreach name $nrow {
         shift_device $name 0 [expr {-[bottom $name]}]
     }
-    set y_top 0
-    foreach name $nrow {
-        set y_top [expr {max($y_top, [top $name])}]
-    }
-    hwire metal1 [bottom MBN] [expr {[left MBN] + 0.1}] [expr {[right MEB] - 0.1}] 0.23
+    hwire metal1 0 [expr {[left MBN] + 0.1}] [expr {[right MEB] - 0.1}] 0.23
 
-    set x [expr {[right MEB] + 3.0}]
-    device sky130_fd_pr__pfet_01v8 MBP 0 0 w 0.42 l 10 nf 1 guard 1
-    shift_device MBP [expr {$x - [left MBP]}] [expr {-[bottom MBP]}]
-    set lvt sky130_fd_pr__pfet_01v8_lvt
-    set prow [abut_row [expr {[right MBP] + $hv_gap}] 0 [list \
-        [list $lvt MPA w 2 l 0.5 nf 1 guard 1] \
-        [list $lvt MQA w 2 l 0.5 nf 1 guard 1] \
-        [list $lvt MPB w 2 l 0.5 nf 1 guard 1] \
-        [list $lvt MQB w 2 l 0.5 nf 1 guard 1]]]
+    set specs {}
+    foreach name {MPA MQA MPB MQB} {
+        lappend specs [list $lvt $name w 2 l 4 nf 1 guard 1]
+    }
+    set prow [abut_row [expr {[right MEB] + $hv_gap}] 0 $specs]
     foreach name $prow {
         shift_device $name 0 [expr {-[bottom $name]}]
     }
-    foreach name [concat $nrow MBP $prow] {
+    set y_top 0
+    foreach name [concat $nrow $prow] {
         set y_top [expr {max($y_top, [top $name])}]
     }
     set lower_right [right MQB]
 
     # channel tracks above the lower line
-    set nets {VSS net1 net2 net3 net4 net5 net6 net7 net8 net9 net10 net11 net12 hya hyb VDD ELA ELB VWELL}
+    set nets {
+        mirror_a mirror_b off_a off_b VSS nbias tail above_a above_b VDD ELA ELB
+        wake_b WAKE on_a on_b on_v off_v VWELL
+    }
     set y [expr {$y_top + 1.0}]
     foreach net $nets {
         set track($net) $y
         set span($net) {1e9 -1e9}
         set y [expr {$y + 0.8}]
     }
-    set y_upper [expr {$y + 1.0}]
+    set y_upper [expr {$y + 1.6}]
 
     # sources on the rings, the rest up to the channel
-    foreach name {MBN MT MNA MNB} {
+    foreach name {MBN MT MNA MNB MKA MKB MHA MHB} {
         ring_tie $name 0 -1
     }
     foreach spec {
-        {MBN net1 net1} {MT net2 net1} {MNA net5 net1} {MNB net6 net1}
+        {MBN nbias nbias} {MT tail nbias} {MNA above_a nbias} {MNB above_b nbias}
+        {MKA mirror_a nbias} {MKB mirror_b nbias}
     } {
         lassign $spec name drain gate
         stripe_drop $name 1 $drain
         gate_drop $name $gate
     }
-    foreach spec {{MCV VDD VDD} {MCA net3 ELA} {MCB net4 ELB}} {
+    foreach spec {{MCV VDD VDD} {MCA mirror_a ELA} {MCB mirror_b ELB}} {
         lassign $spec name drain gate
-        stripe_drop $name 0 net2
+        stripe_drop $name 0 tail
         stripe_drop $name 1 $drain
         gate_drop $name $gate
     }
 
-    # hysteresis legs, which add pull-down on a mirror output once it has fallen
-    foreach spec {{MHA MEA hya net5 net7} {MHB MEB hyb net6 net9}} {
-        lassign $spec leg switch mid above off
-        stripe_drop $leg 0 $mid
-        stripe_drop $leg 1 $above
-        gate_drop $leg net1
-        ring_tie $switch 0 -1
-        stripe_drop $switch 1 $mid
+    # hysteresis legs, the switch above the bias device and joined to it beside the rings
+    foreach spec {{MHA MEA above_a off_a} {MHB MEB above_b off_b}} {
+        lassign $spec leg switch above off
+        gate_drop $leg nbias
+        stripe_link $leg 1 $switch 0
+        stripe_drop $switch 1 $above
         gate_drop $switch $off -0.2
     }
 
-    ring_tie MBP 0 -1
-    stripe_drop MBP 1 net1
-    gate_drop MBP VSS
-    foreach spec {{MPA net3 net3} {MQA net5 net3} {MPB net4 net4} {MQB net6 net4}} {
+    foreach spec {{MPA mirror_a mirror_a} {MQA above_a mirror_a} {MPB mirror_b mirror_b} {MQB above_b mirror_b}} {
         lassign $spec name drain gate
         ring_tie $name 0 -1
         stripe_drop $name 1 $drain
-        gate_drop $name $gate -0.2
+        gate_drop $name $gate
     }
-    # the p rings join VDD through their own n-well, and MBN's ring carries VSS
-    set x_ring_vdd [expr {[left MBP] + 0.6}]
-    pad mcon $x_ring_vdd [bottom MBP] 0.17
-    track_drop VDD $x_ring_vdd [bottom MBP]
-    track_drop VSS [expr {[left MBN] + 0.6}] [bottom MBN]
-    hwire locali [bottom MPA] [expr {[right MBP] - 0.1}] [expr {[left MPA] + 0.1}] 0.17
 
-    # logic row on the upper line, past the lower line
-    set x0 [expr {$lower_right + 3.0}]
+    # the p rings join VDD through a contact of their own, and MBN's ring carries VSS
+    set x_ring_vdd [expr {[left MPA] + 0.6}]
+    pad mcon $x_ring_vdd [bottom MPA] 0.17
+    track_drop VDD $x_ring_vdd [bottom MPA]
+    track_drop VSS [expr {[left MBN] + 0.6}] [bottom MBN]
+
+    # reference chain folded into rows of three from the top, the WAKE device beside the last one
+    set chain {{MR1 MR2 MR3} {MR6 MR5 MR4} {MR7 MR8 MR9} {{} MRW MR10}}
+    set n_rows [llength $chain]
+    set i 0
+    foreach row $chain {
+        set col 0
+        foreach name $row {
+            if {$name ne ""} {
+                # each starts far off, because a copy made on top of an identical one is dropped
+                device $pfet $name 0 [expr {400 + 4 * $i}] w 0.42 l 19.5 nf 1 guard 1
+                incr i
+                set b [expr {$n_rows - 1 - [lsearch $chain $row]}]
+                set x [expr {(2 * $col + 1) * $dev($name,fx)}]
+                set y [expr {$y_upper + (2 * $b + 1) * $dev($name,fy)}]
+                shift_device $name [expr {$x - $dev($name,x)}] [expr {$y - $dev($name,y)}]
+            }
+            incr col
+        }
+    }
+    foreach link {
+        {MR1 1 MR2 0} {MR2 1 MR3 0} {MR3 1 MR4 1} {MR4 0 MR5 1} {MR5 0 MR6 1}
+        {MR6 0 MR7 0} {MR7 1 MR8 0} {MR8 1 MR9 0} {MR9 1 MR10 1} {MRW 1 MR10 0}
+    } {
+        stripe_link {*}$link
+    }
+    ring_tie MR1 0 -1
+    ring_tie MRW 0 -1
+
+    # chain gates on VSS down one column, the WAKE gate and nbias straight down
+    set x_gates [finger_x MR10 0]
+    set y_first 0
+    foreach row [lrange $chain 0 end-1] {
+        foreach name $row {
+            set y [gate_via $name 0 -1]
+        }
+        set y_first [expr {max($y_first, $y)}]
+        hwire metal2 $y [finger_x [lindex $row 0] 0] [finger_x [lindex $row end] 0]
+    }
+    set y [gate_via MR10 0 -1]
+    vwire metal2 $x_gates $y $y_first
+    track_drop VSS $x_gates $y
+    track_drop wake_b [finger_x MRW 0] [gate_via MRW 0 -1]
+    track_drop nbias [stripe_x MRW 1] $dev(MRW,y)
+    set x_ring_vdd [expr {[left MRW] + 0.6}]
+    pad mcon $x_ring_vdd [bottom MRW] 0.17
+    track_drop VDD $x_ring_vdd [bottom MRW]
+
+    # output capacitors in the chain's empty corner, the tail capacitor right of the chain
+    set corner_y [expr {$y_upper + $dev(MRW,fy)}]
+    device sky130_fd_pr__cap_mim_m3_1 CA 5.33 $corner_y w 2 l 2
+    device sky130_fd_pr__cap_mim_m3_1 CB 10.33 $corner_y w 2 l 2
+    device sky130_fd_pr__cap_mim_m3_1 CT 0 0 w 14 l 14
+    lassign [cap_box CT] x1 y1
+    shift_device CT [expr {[right MR3] + 1.5 - $x1}] [expr {$y_upper - $y1}]
+    cap_drops CA above_a VSS
+    cap_drops CB above_b VSS
+    cap_drops CT tail VSS
+    lassign [cap_box CT] - - ct_right
+
+    # logic row on the upper line, past the lower line and the tail capacitor
+    set x0 [expr {max($lower_right, $ct_right) + 3.0}]
     set x_end [cell_row $x0 $y_upper {
-        {tapvpwrvgnd_1 tap1} {inv_1 xoff_a} {inv_1 xon_a} {tapvpwrvgnd_1 tap2}
-        {inv_1 xoff_b} {inv_1 xon_b} {tapvpwrvgnd_1 tap3} {inv_1 xoff_v}
+        {tapvpwrvgnd_1 tap0} {inv_1 xwake} {tapvpwrvgnd_1 tap1} {inv_1 xoff_a} {inv_1 xon_a}
+        {tapvpwrvgnd_1 tap2} {inv_1 xoff_b} {inv_1 xon_b} {tapvpwrvgnd_1 tap3} {inv_1 xoff_v}
         {nor2_1 xon_v} {tapvpwrvgnd_1 tap4}
     }]
     foreach spec {
-        {xoff_a A net5} {xoff_a Y net7} {xon_a A net7} {xon_a Y net8}
-        {xoff_b A net6} {xoff_b Y net9} {xon_b A net9} {xon_b Y net10}
-        {xon_v A net8} {xon_v B net10} {xoff_v A net11} {xoff_v Y net12}
+        {xwake A WAKE} {xwake Y wake_b}
+        {xoff_a A above_a} {xoff_a Y off_a} {xon_a A off_a} {xon_a Y on_a}
+        {xoff_b A above_b} {xoff_b Y off_b} {xon_b A off_b} {xon_b Y on_b}
+        {xon_v A on_a} {xon_v B on_b} {xoff_v A on_v} {xoff_v Y off_v}
     } {
         lassign $spec inst name net
         lassign [cell_via $inst $name] x vy
-        vwire metal2 $x $vy $track($net)
-        drop_via2 $x $track($net)
-        lassign $span($net) x1 x2
-        set span($net) [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+        metal2_drop $net $x $vy
     }
 
     # the nor output shares its column with B, so it leaves over the row's end
@@ -171,10 +267,7 @@ proc draw_well_select {} {
     via2 $x $y_jog
     hwire metal3 $y_jog [expr {$x - 0.2}] [expr {$x_jog + 0.2}] 0.4
     via2 $x_jog $y_jog
-    vwire metal2 $x_jog $track(net11) $y_jog
-    via2 $x_jog $track(net11)
-    lassign $span(net11) x1 x2
-    set span(net11) [list [expr {min($x1, $x_jog)}] [expr {max($x2, $x_jog)}]]
+    metal2_drop on_v $x_jog $y_jog
 
     # rails down to the channel from two taps
     set x [expr {[lindex $stdpin(xoff_a,A) 0] - 0.445 - 0.23}]
@@ -185,11 +278,8 @@ proc draw_well_select {} {
     # three shifters, each with its well switch to the right
     set x [expr {$x_jog + 2.0}]
     lassign $bbox(level_shifter) lx1 ly1 lx2 ly2
-    set ls_width [expr {($lx2 - $lx1) / 200.0}]
-    set i 0
-    foreach spec {{a net8 net7 ELA} {b net10 net9 ELB} {v net11 net12 VDD}} {
+    foreach spec {{a on_a off_a ELA} {b on_b off_b ELB} {v on_v off_v VDD}} {
         lassign $spec tag in inb out
-        incr i
         set inst shift_$tag
         put level_shifter $inst [expr {$x - $lx1 / 200.0}] [expr {$y_upper - $ly1 / 200.0}]
         foreach {name net} [list IN $in INB $inb] {
@@ -232,8 +322,11 @@ proc draw_well_select {} {
         set x [expr {[right $name] + $hv_gap}]
     }
 
+    # WAKE enters at the cell's left edge
+    lassign $span(WAKE) x1 x2
+    set span(WAKE) [list 0.4 $x2]
     draw_tracks
-    foreach net {VDD VSS ELA ELB VWELL} {
+    foreach net {VDD VSS VWELL ELA ELB WAKE} {
         lassign $span($net) x1
         pin $net metal3 $x1 $track($net)
     }

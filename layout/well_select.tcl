@@ -65,6 +65,7 @@ proc cap_drops {name top bottom} {
     global dev
     lassign [cellname property [instance list celldef $name] FIXED_BBOX] fx1 fy1 fx2 fy2
     set y_low [expr {$dev($name,y) + $fy1 / 200.0}]
+    # the landing pads keep 1.34 um from the capm, as the MIM rules ask of any other metal3
     set y [expr {$y_low - 1.4}]
     set x_top [expr {$dev($name,x) + ($fx1 + $fx2) / 400.0}]
     set x_bottom [expr {$dev($name,x) + $fx2 / 200.0 + 1.2}]
@@ -129,6 +130,8 @@ proc draw_well_select {} {
     set lower_right [right MQB]
 
     # channel tracks above the lower line
+    # VSS, VDD, ELA, ELB and VWELL must climb in this order, because hbridge turns them up
+    # side by side past the cell's right edge
     set nets {
         mirror_a mirror_b off_a off_b VSS nbias tail above_a above_b VDD ELA ELB
         wake_b WAKE on_a on_b on_v off_v VWELL
@@ -230,6 +233,7 @@ proc draw_well_select {} {
     track_drop VDD $x_ring_vdd [bottom MRW]
 
     # output capacitors in the chain's empty corner, the tail capacitor right of the chain
+    # CA and CB sit where their plate drops pass between the lower line's drops
     set corner_y [expr {$y_upper + $dev(MRW,fy)}]
     device sky130_fd_pr__cap_mim_m3_1 CA 5.33 $corner_y w 2 l 2
     device sky130_fd_pr__cap_mim_m3_1 CB 10.33 $corner_y w 2 l 2

@@ -132,9 +132,10 @@ proc draw_well_select {} {
     # channel tracks above the lower line
     # VSS, VDD, ELA, ELB and VWELL must climb in this order, because hbridge turns them up
     # side by side past the cell's right edge
+    # WAKE and wake_b are kept apart by VDD: side by side, WAKE's edge kicked wake_b 0.1 V past the rails
     set nets {
-        mirror_a mirror_b off_a off_b VSS nbias tail above_a above_b VDD ELA ELB
-        wake_b WAKE on_a on_b on_v off_v VWELL
+        mirror_a mirror_b off_a off_b nbias tail above_a above_b VSS wake_b VDD WAKE
+        ELA ELB on_a on_b on_v off_v VWELL
     }
     set y [expr {$y_top + 1.0}]
     foreach net $nets {

@@ -173,7 +173,7 @@ proc draw_hbridge {} {
         }
     }
 
-    # WAKE out past the selector's left edge and up beside the drivers
+    # WAKE out past the selector's left edge and up to the level of the core's WAKE track
     lassign [port_at xwell WAKE] - x y
     lassign [inst_box xwell] x_box
     set x_wake [expr {$x_box - 1.0}]

@@ -3,6 +3,8 @@ compliance: dc sweep of the electrode voltage at 100 uA
 .include replica.spice
 .include drive.spice
 .param named=100e-6
+* the well selector's nanoampere nodes let a dc sweep at the default reltol accept a point 5 % off the current
+.option reltol=1e-4
 
 * vin that makes five times I1 the named current at this corner
 bvinput vin_src 0 v = {named} / 5 * 0.5 / abs(i(vreplica))

@@ -3,6 +3,8 @@ linearity: dc sweep of vin over 10 to 100 uA into a held electrode voltage
 .include replica.spice
 .include drive.spice
 .param named=0
+* the well selector's nanoampere nodes let a dc sweep at the default reltol accept a point 5 % off the current
+.option reltol=1e-4
 
 * named output current, swept, with vin following it through the replica
 vnamed named_current 0 0

@@ -154,3 +154,6 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - The first period_power run measured the sleep current inside the cathodic phase.
      - The wake buffer's output crossed half the rail while the rail ramped up, so the first falling crossing of wake came at 2.7 us, before reset released.
      - Every wake crossing is searched from 15 us on, after reset is asserted on a settled rail, and the sleep window starts 100 us after the fall that follows the first rise.
+   * - Under the planted R1 length slip the model bench stopped: its compliance fit missed the electrode sweep by 5.2 % of the plateau (first full run with the nanoampere well selector).
+     - One point of the dc sweep, at 1.16 V across the electrode, read 97.3 uA against 92.4 uA at its neighbours. ngspice had accepted a barely converged solution at the default reltol, with the selector's nanoampere nodes and its level shifters a few millivolts off. The same deck without the slip, and the same point with more nodes saved, did not show it.
+     - Every dc sweep (the model bench's gain and compliance sweeps, and the compliance and linearity benches) runs at reltol 1e-4. The slip then moves the fitted g by 7.4 % at tt and model_gain_tt fails as it should.

@@ -77,12 +77,18 @@ set num_threads=1
 """
 
 
+# the well selector's nanoampere nodes let a dc sweep at the default reltol accept a point 5 % off the current
+DC_TOLERANCE = ".option reltol=1e-4"
+
+
 def gain_deck(header, netlist):
     control = []
     for number, supply in enumerate(SUPPLIES, 1):
         control += [f"alter vsupply dc = {supply}", "dc vnamed 10e-6 100.1e-6 5e-6",
                     f"wrdata gain_{number}.dat v(vin_src) i(vsense) v(vdd)"]
-    body = f"""* named output current, swept, with vin following it through the replica
+    body = f"""{DC_TOLERANCE}
+
+* named output current, swept, with vin following it through the replica
 vnamed named_current 0 0
 bvlinear vin_src 0 v = v(named_current) / {MIRROR_GAIN} * 0.5 / abs(i(vreplica))
 
@@ -99,7 +105,8 @@ velectrode elb ela_s {fit.HELD}
 
 
 def compliance_deck(header, netlist, vdd):
-    body = f"""bvinput vin_src 0 v = 100e-6 / {MIRROR_GAIN} * 0.5 / abs(i(vreplica))
+    body = f"""{DC_TOLERANCE}
+bvinput vin_src 0 v = 100e-6 / {MIRROR_GAIN} * 0.5 / abs(i(vreplica))
 
 vsupply vdd 0 {vdd}
 vphc phc_src 0 {vdd}

@@ -110,8 +110,9 @@ Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are
 
 | Bench | Stimulus | Figures | Run time at tt |
 |---|---|---|---|
-| pulse | channel and co-simulated sequencer, 200/30/200 us at 500 Hz, VIN 0.25 V, Rs 10k, Rdl 1M, Cdl 100n, rail ramped from 0 V, reset held 20 us | net_charge_pct, function_error_pct, gain_error_pct, clock_edges_missed | 69 s |
-| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v | 77 s |
+| pulse | channel and co-simulated sequencer with sleep on (wake 30 clocks before the first phase), 200/30/200 us at 500 Hz, VIN 0.25 V, Rs 10k, Rdl 1M, Cdl 100n, rail ramped from 0 V, reset held 20 us | net_charge_pct, function_error_pct, gain_error_pct, clock_edges_missed, edge_charge_cathodic_pc, edge_charge_anodic_pc | 87 s |
+| pulse_awake | as pulse with sleep_en low, so wake rises at reset release and stays high | as pulse | 80 s |
+| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v, edge charges | 77 s |
 | supply | 50 uA phase at 1.62 V and at 1.98 V with the same VIN | amplitude_change_pct | 6 s |
 | droop | 80 uA phase at 1.62 V | droop_pct (200 us against 20 us) | 5 s |
 | core_droop | the core alone, 80 uA phase at 1.62 V, input from a 20 MOhm source, bench bias diodes | droop_pct | 5 s |
@@ -123,11 +124,13 @@ Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are
 | rgc_loop | Tian's method at 10, 50 and 100 uA over Rs 1k and 20k, Cdl 10n and 1u, Rdl 0.1M and 10M, within compliance | pm_deg | 20 s |
 | power | 50 uA phase, phase buffers on a rail of their own | overhead_uw | 4 s |
 | supply_step | 50 uA phase while the rail steps from 1.62 to 1.98 V and back with 1 us edges | settled_deviation_pct (from 5 us after each edge), peak_deviation_pct | 7 s |
+| wake | two channels, one asleep for 100 us and woken 30 us before a 10 uA phase, one awake throughout, each with its own electrode and buffers | settle_error_pct (mean over the first 20 us of the phase), end_error_pct | 16 s |
+| period_power | the pulse bench's channel and sequencer with sleep on, run for one whole 2 ms period after power-up, the channel and IREF on a meter of their own | average_power_uw (supply power less VDD times the delivered current, over the period), sleep_current_ua (100 to 400 us after wake fell) | 7.5 minutes |
 | model | command: Vin sweeps at three supplies, an electrode sweep and a 50 uA phase of the channel, the fit, and the Verilog-A model in the same phase | agreement_pct, gain_deviation_pct and the fitted parameters | 60 to 85 s |
 | sequencer | command: the Verilator testbench against a reference model and the Icarus reset test | failures, unknown_outputs | 8 s |
 | flow | command: the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast Liberty, 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw | 2 to 3 minutes |
 
-The run times are single runs of `signoff sim -j 1` at tt on this machine with the extracted core, on commit 3e8104a for the first twelve benches and on the commits that added the last four. The flow took 185 s on 2 cores in the signoff run at a9fd902. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the stretch bound, not when it is equal, and the sequencer testbench must count failures. `benches/sequencer.spice` co-simulates the sequencer with sleep on and wake_lead 30 (`build/seq_pulse.vvp`), and `benches/sequencer_awake.spice` the same wrapper with sleep_en low (`build/seq_awake.vvp`). Both hold only the d_cosim card and include `benches/sequencer_cosim.spice`, which has the sources, bridges and output buffers, so a bench picks either by its include line. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
+The run times are single runs of `signoff sim -j 1` at tt on this machine with the extracted core, on commit 3e8104a for the first twelve benches and on the commits that added the others; pulse, pulse_awake, wake and period_power were timed on the drawn core with sleep, while other runs shared the machine. `make block-current` runs `benches/block_current.sp` outside CI, on the schematics at tt, with every block, the bridge's drivers, level shifters and well selector, and the current delivered through the VDD-side gates on 0 V meters of their own (`benches/characterisation.toml` registers it). Its table is in the datasheet's power section. The flow took 185 s on 2 cores in the signoff run at a9fd902. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the stretch bound, not when it is equal, and the sequencer testbench must count failures. `tests/faults/vcp_switch_on_sleep.patch` drives bias's VCP branch switch from the inverse of WAKE, so the branch is open whenever the channel is awake, and the row wake_settle must fail at every corner. `benches/sequencer.spice` co-simulates the sequencer with sleep on and wake_lead 30 (`build/seq_pulse.vvp`), and `benches/sequencer_awake.spice` the same wrapper with sleep_en low (`build/seq_awake.vvp`). Both hold only the d_cosim card and include `benches/sequencer_cosim.spice`, which has the sources, bridges and output buffers, so a bench picks either by its include line. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
 
 ## Documents
 

@@ -1,7 +1,7 @@
 Prastim stimulator channel
 ==========================
 
-Prastim is one biphasic constant-current stimulator channel for a wirelessly powered intracortical implant, on SKY130 (sky130A). It drives 10 to 100 uA through a tissue electrode from a single rectified rail of 1.62 to 1.98 V. An op-amp voltage-to-current converter forces Vin across a 25 kOhm poly resistor, two low-voltage cascode mirrors fold that current and multiply it by five, and a regulated cascode makes the one current sink stiff. An H-bridge of four transmission gates steers the sink through the electrode in both phases, so the cathodic and anodic charges match by construction. The amplitude is set by Vin and holds against the moving rail and the electrode voltage. A SystemVerilog sequencer on a 1 MHz clock times the phases.
+Prastim is one biphasic constant-current stimulator channel for a wirelessly powered intracortical implant, on SKY130 (sky130A). It drives 10 to 100 uA through a tissue electrode from a single rectified rail of 1.62 to 1.98 V. An op-amp voltage-to-current converter forces Vin across a 25 kOhm poly resistor, two low-voltage cascode mirrors fold that current and multiply it by five, and a regulated cascode makes the one current sink stiff. An H-bridge of four transmission gates steers the sink through the electrode in both phases, so the cathodic and anodic charges match by construction. The amplitude is set by Vin and holds against the moving rail and the electrode voltage. A SystemVerilog sequencer on a 1 MHz clock times the phases, and the channel sleeps between pulses, drawing about 1 uA.
 
 Block diagram
 -------------
@@ -10,7 +10,8 @@ Block diagram
 
    VIN --10k--> vtoi --I1 = Vin/R1--> mirror_p (1:1) --I1--> mirror_n (1:5) --X--> rgc --SINK--> hbridge --> ELA, ELB
    IREF (1 uA) --> bias --> VBP, VCP, VCN                    Y (input-side drain) --^    PHC, PHA --^
-   clk (1 MHz) --> prastim_sequencer --> kit buffers --> PHC, PHA
+   WAKE --> bias, vtoi, mirror_p, rgc, well selector
+   clk (1 MHz) --> prastim_sequencer --> kit buffers --> PHC, PHA, WAKE
 
 Every block runs from the one rail VDD. The electrode (Rs in series with Rdl parallel to Cdl) sits between ELA and ELB.
 
@@ -170,23 +171,23 @@ At the start of the second phase the electrode node on the sink side starts at V
 
    * - Node or device
      - Limit
-     - Highest in the pulse_small_cdl bench of ``signoff run signoff/prastim.toml`` on commit a9fd902
+     - Highest in the pulse_small_cdl bench of ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 9f92eaf
    * - VDD
      - 1.98 V
      - rail of the ff_hot corner
    * - ELA, ELB, SINK, VWELL
      - 5.5 V across any 5 V device
-     - 2.83 V across a 5 V device, ELB at 2.78 V (ff_hot, Rs 1k, Cdl 10 nF, 40 uA), extracted
+     - 2.73 V across a 5 V device, ELB at 2.73 V (ff_hot, Rs 1k, Cdl 10 nF, 40 uA), extracted
    * - Any 1.8 V device of the core
      - 1.98 V across any two terminals
-     - 2.04 V at ff_hot, 1.90 V at tt, 1.80 V at ss_cold, extracted
+     - 2.03 V at ff_hot, 1.86 V at tt, 1.75 V at ss_cold, extracted
 
-The 1.8 V limit is missed at ff_hot by overshoot of tens of millivolts above the 1.98 V rail on logic nodes of the bridge drivers and on the well selector's mirror node, for nanoseconds at the phase edges. A single run of the kit's inv_1 driving inv_4 with a 1 ns edge at ff, 85 C and 1.98 V, made outside CI, showed the same overshoot of 21 mV on the inv_4 output, so logic from the kit's standard cells cannot stay within 1.98 V at that rail. The row stays open in ``signoff/pending``.
+The 1.8 V limit is missed at ff_hot by tens of millivolts for nanoseconds at the phase edges. With the nanoampere well selector the highest figure is across an input device of rgc's A2, from its gate on X, which the anodic edge kicks about 55 mV below VSS, to its body on VDD. Logic nodes of the kit's cells also overshoot the 1.98 V rail. A single run of the kit's inv_1 driving inv_4 with a 1 ns edge at ff, 85 C and 1.98 V, made outside CI, showed 21 mV of overshoot on the inv_4 output, so logic from the kit's standard cells cannot stay within 1.98 V at that rail. The row carries ``out_of_reach`` with its three attempts (2.28, 2.10 and 2.04 V at ff_hot) and stays open in ``signoff/pending``.
 
 Electrical characteristics
 --------------------------
 
-The figures below come from ``signoff run signoff/prastim.toml`` on commit a9fd902, which ran every bench at the three corners of the table below and ended SIGNOFF OPEN with the one open row named under absolute limits. Typical is tt, and min and max are taken over tt, ss_cold and ff_hot. The source column says what was simulated.
+The figures below come from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 9f92eaf, which ran every bench at the three corners of the table below and ended SIGNOFF OPEN with the one open row named under absolute limits, and from ``signoff run signoff/core.toml`` in the same run for the core's area. The pulse benches run with sleep on, as the sequencer does by default. Typical is tt, and min and max are taken over tt, ss_cold and ff_hot. The source column says what was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -238,7 +239,7 @@ The figures below come from ``signoff run signoff/prastim.toml`` on commit a9fd9
      - Vin 0.25 V from 10 kOhm, nominal electrode
      - 44.88
      - 50.16
-     - 56.78
+     - 56.79
      - uA
      - extracted
    * - Gain error against 5 Vin/25k, before trim
@@ -249,25 +250,46 @@ The figures below come from ``signoff run signoff/prastim.toml`` on commit a9fd9
      - %
      - extracted
    * - Net charge per pulse, share of one phase
-     - 50 uA, 200/30/200 us at 500 Hz, Rs 10k, Rdl 1M, Cdl 100n
-     - 0.0011
-     - 0.0020
-     - 0.0020
+     - 50 uA, 200/30/200 us at 500 Hz, Rs 10k, Rdl 1M, Cdl 100n, sleep on
+     - 0.00072
+     - 0.0014
+     - 0.0014
      - %
      - extracted
    * - Net charge per pulse, 20 mismatch samples
      - as above, tt
      -
      -
-     - 0.0033
+     - 0.0026
+     - %
+     - extracted
+   * - Net charge per pulse, always awake
+     - as above with sleep_en low, tt
+     -
+     - 0.0015
+     -
      - %
      - extracted
    * - Net charge per pulse, small Cdl, substrate estimate included
-     - 40 uA, Rs 1k, Rdl 10M, Cdl 10n
-     - 0.025
-     - 0.025
-     - 0.042
+     - 40 uA, Rs 1k, Rdl 10M, Cdl 10n, sleep on
+     - 0.028
+     - 0.028
+     - 0.070
      - %
+     - extracted
+   * - Edge charge at a phase start, beyond the settled current
+     - nominal pulse, 2 us from each control edge
+     - 3.6
+     - 4.4, 4.4
+     - 5.3
+     - pC
+     - extracted
+   * - Edge charge at a phase start, small Cdl
+     - as the small-Cdl pulse
+     - 3.9
+     - 4.6, 6.0
+     - 7.2
+     - pC
      - extracted
    * - Amplitude change with supply
      - 50 uA, 1.62 to 1.98 V, Rs 10k, Cdl 100n
@@ -285,7 +307,7 @@ The figures below come from ``signoff run signoff/prastim.toml`` on commit a9fd9
      - extracted
    * - Peak deviation during a supply step
      - as above, within the 1 us edges
-     - 1.10
+     - 1.11
      - 1.21
      - 1.40
      - %
@@ -293,43 +315,43 @@ The figures below come from ``signoff run signoff/prastim.toml`` on commit a9fd9
    * - Droop, phase end against 20 us into the phase
      - 80 uA, 1.62 V, Rs 10k, Cdl 100n
      - 0.00005
-     - 0.0001
+     - 0.00010
      - 0.0002
      - %
      - extracted
    * - Current change at 1.0 V across the electrode against 0.2 V
      - 100 uA, 1.62 V
-     - 0.0002
+     - 0.0003
      - 0.0004
-     - 0.0008
+     - 0.0009
      - %
      - extracted
    * - Current change at 1.4 V across the electrode against 0.2 V
      - 100 uA, 1.62 V
-     - -10.0
+     - -10
      - -6.2
      - -5.9
      - %
      - extracted
    * - Deviation from the best-fit line
      - 10 to 100 uA
-     - 0.055
+     - 0.056
      - 0.18
-     - 0.36
+     - 0.37
      - % FS
      - extracted
    * - Rise time, phase edge to 90 uA
      - 100 uA, nominal electrode
      - 0.012
-     - 0.016
-     - 0.022
+     - 0.015
+     - 0.021
      - us
      - extracted
    * - Peak current at the phase edge
      - 100 uA phase
-     - 143
-     - 161
-     - 177
+     - 142
+     - 159
+     - 176
      - uA
      - extracted
    * - Op-amp loop phase margin
@@ -341,64 +363,78 @@ The figures below come from ``signoff run signoff/prastim.toml`` on commit a9fd9
      - extracted
    * - Regulated cascode phase margin
      - 10 to 100 uA over the electrode ranges
-     - 75.1
-     - 75.4
-     - 76.3
+     - 75.2
+     - 75.5
+     - 76.4
      - deg
      - extracted
+   * - Wake settling, mean current over the first 20 us
+     - 10 uA phase 30 us after wake, against always awake
+     - 0.0006
+     - 0.0008
+     - 0.03
+     - %
+     - extracted
    * - Supply power less the delivered current
-     - 50 uA phase, tt only
+     - 50 uA phase, awake, tt only
      -
-     - 80.2
+     - 51.4
      -
      - uW
      - extracted
-   * - Supply current
-     - 50 uA phase, tt only
+   * - Supply current asleep, reference included
+     - 100 to 400 us after wake fell, tt only
      -
-     - 94.7
+     - 1.05
      -
      - uA
+     - extracted
+   * - Average supply power less the delivered current
+     - one 2 ms period at 500 Hz, nominal pulse, sleep on, tt only
+     -
+     - 13.3
+     -
+     - uW
      - extracted
    * - Output with Vin at the rail, and recovery after it
      - 50 uA before, Vin at VDD for 40 us
      - 119
      - 162
-     - 205
+     - 204
      - uA
      - extracted
    * - Model amplitude against transistors
      - 50 uA phase, Rs 10k, Cdl 100n
      - 0.013
-     - 0.24
+     - 0.23
      - 0.49
      - %
      - model
    * - Sequencer testbench failures and unknown outputs after reset
      -
      -
-     - 0
+     - 0, 0
      -
      -
      - RTL
    * - Sequencer worst setup and hold slack
      - 1 MHz, slow and fast Liberty, 5 % derate
      -
-     - 789.4, 0.289
+     - 787.3, 0.283
      -
      - ns
      - flow
    * - Sequencer area and power
      - 1 MHz, power at the slow Liberty with the flow's default activity
      -
-     - 5147, 12.3
+     - 6812, 15.4
      -
      - um2, uW
      - flow
    * - Output core area
      - mirror_n, rgc and hbridge as one drawn cell
      -
-     - 27985
+     - 28580
      -
      - um2
      - layout
@@ -449,15 +485,19 @@ The table splits the supply current by block. It comes from ``make block-current
 
 mirror_n has no supply pin of its own, and its current is mirror_p's copy. At 1.8 V the total is 51.0 uW awake and 1.9 uW asleep.
 
+On the extracted core, in ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 9f92eaf, the power bench reads 51.4 uW of supply power less the delivered current in a 50 uA phase, awake, at tt. The period_power bench runs one whole 2 ms period at 500 Hz with the nominal pulse and sleep on, from one rise of WAKE to the next. The channel is then awake for the 30 us lead and the 431 us of the pulse and asleep for the rest, and it averages 13.3 uW of supply power less VDD times the delivered current. Its supply current asleep, from 100 to 400 us after WAKE fell, is 1.05 uA with the 1 uA reference.
+
+After WAKE rises, a 10 uA phase that starts 30 us later carries within 0.0008 % (tt), 0.0006 % (ss_cold) and 0.033 % (ff_hot) of the mean current of a channel that was awake throughout, over the phase's first 20 us (the wake bench, same run). In development runs on the schematics outside CI, a lead of 6 us already gave no measurable error at ss_cold and 0.02 % at ff_hot, while 3 us left 1.7 % at ss_cold.
+
 Gain error and trim
 -------------------
 
-The output is 5 Vin/R1 with R1 a res_high_po resistor of 25 kOhm nominal, so the gain follows the resistor's sheet resistance and temperature coefficient. Against 5 Vin/25k the amplitude at Vin 0.25 V is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over 20 fixed-seed mismatch samples at tt the gain error spans -0.95 to +1.84 % with a standard deviation of 0.76 %. The offset of the fitted model at tt (1.4 mV) accounts for 0.6 % of the current at Vin 0.25 V and 2.8 % at Vin 0.05 V. No trim is built, so every figure here is before trim. These figures are from ``signoff run signoff/prastim.toml`` on commit a9fd902.
+The output is 5 Vin/R1 with R1 a res_high_po resistor of 25 kOhm nominal, so the gain follows the resistor's sheet resistance and temperature coefficient. Against 5 Vin/25k the amplitude at Vin 0.25 V is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over 20 fixed-seed mismatch samples at tt the gain error spans -1.12 to +1.40 % with a standard deviation of 0.69 %. The offset of the fitted model at tt (1.39 mV) accounts for 0.6 % of the current at Vin 0.25 V and 2.8 % at Vin 0.05 V. No trim is built, so every figure here is before trim. These figures are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 9f92eaf.
 
 Compliance
 ----------
 
-In ``signoff run signoff/prastim.toml`` on commit a9fd902 the current held within 0.001 % up to 1.0 V across the electrode at 1.62 V, and within 0.005 % up to 1.2 V. Beyond that the sink stack leaves saturation and the current fell by 5.9 to 10.0 % at 1.4 V.
+In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 9f92eaf the current held within 0.001 % up to 1.0 V across the electrode at 1.62 V, and within 0.005 % up to 1.2 V. Beyond that the sink stack leaves saturation and the current fell by 5.9 to 10.0 % at 1.4 V.
 
 .. image:: img/compliance.png
 
@@ -466,7 +506,7 @@ Made by ``make plots`` at commit 4b20d6e (the compliance, linearity and supply_s
 Linearity
 ---------
 
-The current follows Vin from 10 to 100 uA with the electrode held at 0.4 V through 1 kOhm. In ``signoff run signoff/prastim.toml`` on commit a9fd902 the worst deviation from the best-fit line was 0.18 % of full scale at tt, 0.055 % at ss_cold and 0.36 % at ff_hot.
+The current follows Vin from 10 to 100 uA with the electrode held at 0.4 V through 1 kOhm. In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 9f92eaf the worst deviation from the best-fit line was 0.19 % of full scale at tt, 0.057 % at ss_cold and 0.37 % at ff_hot.
 
 .. image:: img/linearity.png
 
@@ -475,7 +515,7 @@ Made by ``make plots`` at commit 4b20d6e.
 Supply step
 -----------
 
-A wirelessly powered rail moves with the coil coupling. In the supply_step bench a 50 uA cathodic phase runs while the rail steps from 1.62 to 1.98 V and back with 1 us edges. In ``signoff run signoff/prastim.toml`` on commit a9fd902, from 5 us after each edge the current stayed within 0.17 to 0.19 % of its value before the steps, which is the supply row's static change. During the edges it moved by up to 1.1 to 1.4 %, as the rail's edge reaches the sink node through Cdl and the node's capacitance. This cause is an estimate and was not simulated apart.
+A wirelessly powered rail moves with the coil coupling. In the supply_step bench a 50 uA cathodic phase runs while the rail steps from 1.62 to 1.98 V and back with 1 us edges. In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 9f92eaf, from 5 us after each edge the current stayed within 0.17 to 0.19 % of its value before the steps, which is the supply row's static change. During the edges it moved by up to 1.1 to 1.4 %, as the rail's edge reaches the sink node through Cdl and the node's capacitance. This cause is an estimate and was not simulated apart.
 
 .. image:: img/supply_step.png
 
@@ -484,7 +524,9 @@ Made by ``make plots`` at commit 4b20d6e.
 Pulse
 -----
 
-The pulse bench runs the channel with the co-simulated sequencer, 200 us cathodic, 30 us gap and 200 us anodic at 500 Hz, at Vin 0.25 V into the nominal electrode, after the rail has ramped from 0 V in 10 us and the sequencer has been held in reset for 20 us. In ``signoff run signoff/prastim.toml`` on commit a9fd902 the two phases carried 50.155 and 50.155 uA at tt.
+The pulse bench runs the channel with the co-simulated sequencer, 200 us cathodic, 30 us gap and 200 us anodic at 500 Hz, at Vin 0.25 V into the nominal electrode, after the rail has ramped from 0 V in 10 us and the sequencer has been held in reset for 20 us. With sleep on, wake rises at the first clock after reset and the cathodic phase follows 30 clocks later. In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 9f92eaf the two phases carried 50.156 and 50.156 uA at tt.
+
+Each phase start carries a spike of 70 to 100 ns above the settled current, from the sink's recovery after the gap. The pulse benches print its charge beyond the settled amplitude over the 2 us that follow each phase's control edge. With the nominal electrode it is 3.6 to 5.3 pC at every phase start, and the two starts of one pulse differ by at most 0.08 pC, 0.0008 % of a phase's 10 nC. With the small Cdl the second start carries 1.3 to 1.9 pC more than the first (3.9 to 7.2 pC), 0.02 % of its 8 nC, and the difference is part of the small-Cdl net charge.
 
 .. image:: img/pulse_tt.png
 
@@ -503,31 +545,31 @@ The Verilog-A model ``model/prastim.va`` is one current source between ELA and E
      - ss_cold
      - ff_hot
    * - g (uS)
-     - 202.3
+     - 202.2
      - 179.8
-     - 230.1
+     - 230.2
    * - vos (mV)
-     - 1.41
+     - 1.39
      - 0.14
-     - 2.43
+     - 2.45
    * - a (%/V)
      - 0.50
      - 0.52
-     - 0.46
+     - 0.47
    * - vknee (V)
      - 0.153
      - 0.163
      - 0.166
    * - tau (ns)
      - 15.1
-     - 21.0
-     - 11.7
+     - 21.3
+     - 12.1
    * - Model against transistors, 50 uA (%)
-     - 0.24
+     - 0.23
      - 0.013
      - 0.49
 
-These are from ``signoff run signoff/prastim.toml`` on commit a9fd902. A thousand pulses of the model fitted at tt, 50 uA at 500 Hz into the nominal electrode, leave 0.23 mV on Cdl after the first pulse and settle at 11.7 mV. The model's two phases carry equal charge, so this residual is the charge that Rdl takes from Cdl during each pulse, settled against its decay through Rdl between pulses. The transistors' net charge of 0.002 % would add about 0.1 mV.
+These are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 9f92eaf. The model bench holds WAKE high, and the model has no sleep state. A thousand pulses of the model fitted at tt, from ``make residual`` at commit 4cb15b3, 50 uA at 500 Hz into the nominal electrode, leave 0.23 mV on Cdl after the first pulse and settle at 11.7 mV. The model's two phases carry equal charge, so this residual is the charge that Rdl takes from Cdl during each pulse, settled against its decay through Rdl between pulses. The transistors' net charge of 0.0014 % would add less than 0.1 mV.
 
 .. image:: img/residual.png
 

@@ -109,7 +109,7 @@ Review of the first cut and of the 5 V output stage
      - With only the three leaves listed, the wires and seams between them were never checked or extracted.
      - high
      - The core is drawn as one cell with its leaves as subcells, and its LVS schematic is the leaf netlists joined as in ``core.spice`` without the estimated loads.
-     - signoff/core.toml: zero DRC errors, LVS match of 142 devices, core_droop on the core alone. Every row of signoff/prastim.toml simulates the core's extraction.
+     - signoff/core.toml: zero DRC errors, LVS match (185 devices since the sleep devices and the new well selector), core_droop on the core alone. Every row of signoff/prastim.toml simulates the core's extraction.
    * - 18
      - ss, 0 C, small Cdl: a 5 V selector PMOS with its gate on VDD does not follow a step of 0.76 V above VDD, and the bridge junctions that forward-bias meanwhile are emitters of substrate PNPs that ngspice does not model.
      - medium

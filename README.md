@@ -17,40 +17,54 @@ The plot is the pulse bench at tt with the extracted core, made by `make` (its r
 
 ## Results
 
-Every figure below is from `signoff run` on the two configurations in `signoff/` at commit a9fd902 (11 minutes for `prastim` and 1 minute for `core`, on 8 cores), which ended SIGNOFF OPEN for `prastim` and SIGNOFF PASS for `core`. The source column marks each figure. "Extracted" is the output core (mirror_n, rgc and hbridge) simulated from its Magic extraction with wiring capacitance, with bias, vtoi and mirror_p from their schematics and the estimated wire loads of `channel.spice`. "Model" is the Verilog-A model fitted from block runs of the extracted channel at the same corner, "RTL" the sequencer's RTL in Verilator and Icarus, and "flow" the sequencer through the stock OpenROAD flow on sky130hd. The mismatch figures are over 20 fixed-seed samples at tt. The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max.
+Every figure below is from `signoff run` on the two configurations in `signoff/`, run by `.ci/run` on a fresh clone at commit 9f92eaf (MINUTES_PRASTIM minutes for `prastim` and under a minute for `core`, on 8 cores), which ended SIGNOFF OPEN for `prastim` and SIGNOFF PASS for `core`. The source column marks each figure. "Extracted" is the output core (mirror_n, rgc and hbridge) simulated from its Magic extraction with wiring capacitance, with bias, vtoi and mirror_p from their schematics and the estimated wire loads of `channel.spice`. "Model" is the Verilog-A model fitted from block runs of the extracted channel at the same corner, "RTL" the sequencer's RTL in Verilator and Icarus, and "flow" the sequencer through the stock OpenROAD flow on sky130hd. The mismatch figures are over 20 fixed-seed samples at tt. Every pulse bench runs with sleep on, as the sequencer does by default, except pulse_awake. The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Net charge per pulse | 1 % (stretch 0.2 %) | 0.0020 % | 0.0011 % | 0.0012 % | extracted |
-| Net charge, 20 mismatch samples at tt | 1 % | worst 0.0033 % | | | extracted |
-| Function error, amplitude, widths and gap | 5 % at tt, 25 % at every corner | 0.31 % | 10.2 % | 13.6 % | extracted |
+| Net charge per pulse, sleep on | 1 % (stretch 0.2 %) | 0.0014 % | 0.00072 % | 0.0014 % | extracted |
+| Net charge, 20 mismatch samples at tt | 1 % | worst 0.0026 % | | | extracted |
+| Function error, amplitude, widths and gap | 5 % at tt, 25 % at every corner | 0.312 % | 10.2 % | 13.6 % | extracted |
 | Amplitude change, 1.62 to 1.98 V at 50 uA | 1 % | 0.18 % | 0.19 % | 0.17 % | extracted |
-| Droop at 80 uA, 1.62 V | 3 % | 0.0001 % | 0.00005 % | 0.0002 % | extracted |
-| Droop of the core alone at 80 uA, 1.62 V (`signoff/core.toml`) | 3 % | 0.0001 % | 0.00009 % | 0.0002 % | extracted |
-| Deviation from best-fit line, 10 to 100 uA | 1 % FS | 0.18 % | 0.06 % | 0.36 % | extracted |
-| Rise to 90 uA of a 100 uA phase | 5 us | 0.016 us | 0.022 us | 0.012 us | extracted |
+| Droop at 80 uA, 1.62 V | 3 % | 0.00010 % | 0.00005 % | 0.0002 % | extracted |
+| Droop of the core alone at 80 uA, 1.62 V (`signoff/core.toml`) | 3 % | 0.00009 % | 0.00009 % | 0.0002 % | extracted |
+| Deviation from best-fit line, 10 to 100 uA | 1 % FS | 0.18 % | 0.056 % | 0.37 % | extracted |
+| Rise to 90 uA of a 100 uA phase | 5 us | 0.015 us | 0.021 us | 0.012 us | extracted |
 | Op-amp loop phase margin | 55 deg | 67.4 deg | 73.5 deg | 59.8 deg | extracted |
-| Regulated cascode phase margin | 55 deg | 75.4 deg | 76.3 deg | 75.1 deg | extracted |
-| Supply power less the delivered current, 50 uA phase | 120 uW | 80.2 uW | | | extracted |
-| Model against transistors, 50 uA amplitude | 2 % | 0.24 % | 0.013 % | 0.49 % | model |
+| Regulated cascode phase margin | 55 deg | 75.5 deg | 76.4 deg | 75.2 deg | extracted |
+| Supply power less the delivered current, 50 uA phase, awake | 120 uW | 51.4 uW | | | extracted |
+| Model against transistors, 50 uA amplitude | 2 % | 0.23 % | 0.013 % | 0.49 % | model |
 | Sequencer testbench failures | 0 | 0 | | | RTL |
 | Unknown sequencer outputs after reset | 0 | 0 | | | RTL |
 | Sequencer routing violations | 0 | 0 | | | flow |
-| Sequencer worst setup slack, slow and fast, 5 % derate | 0 ns | 789.4 ns | | | flow |
-| Sequencer worst hold slack, slow and fast, 5 % derate | 0 ns | 0.289 ns | | | flow |
-| Net charge, Rs 1k, Cdl 10 nF, Rdl 10 MOhm, 40 uA, with the substrate estimate (own row) | 1 % (stretch 0.2 %) | 0.025 % | 0.029 % | 0.042 % | extracted |
-| Highest voltage across a 1.8 V device of the core, same load (own row) | 1.98 V | 1.90 V | 1.80 V | 2.04 V, unmet | extracted |
-| Highest voltage across a 5 V device of the core, same load (own row) | 5.5 V | 2.71 V | 2.53 V | 2.83 V | extracted |
-| Current at 1.0 V across the electrode against 0.2 V, 100 uA, 1.62 V (own row) | 1 % | 0.0004 % | 0.0002 % | 0.0008 % | extracted |
+| Sequencer worst setup slack, slow and fast, 5 % derate | 0 ns | 787.3 ns | | | flow |
+| Sequencer worst hold slack, slow and fast, 5 % derate | 0 ns | 0.283 ns | | | flow |
+| Net charge, Rs 1k, Cdl 10 nF, Rdl 10 MOhm, 40 uA, with the substrate estimate (own row) | 1 % (stretch 0.2 %) | 0.028 % | 0.029 % | 0.070 % | extracted |
+| Highest voltage across a 1.8 V device of the core, same load (own row, out of reach) | 1.98 V | 1.86 V | 1.75 V | 2.03 V, unmet | extracted |
+| Highest voltage across a 5 V device of the core, same load (own row) | 5.5 V | 2.59 V | 2.43 V | 2.73 V | extracted |
+| Current at 1.0 V across the electrode against 0.2 V, 100 uA, 1.62 V (own row) | 1 % | 0.0004 % | 0.0003 % | 0.0009 % | extracted |
 | Current after Vin was held at the rail for 40 us (own row) | 1 % | 0 % | 0 % | 0 % | extracted |
 | Analog clock edges less the edges the sequencer took (own row) | 0 | 0 | 0 | 0 | extracted |
 | Current from 5 us after a 1 us rail step between 1.62 and 1.98 V, 50 uA (own row) | 1 % | 0.18 % | 0.19 % | 0.17 % | extracted |
-| Fitted model gain against 5/25k (own row) | 5 % at tt | 1.13 % | | | model |
-| One sigma of the gain error, 20 mismatch samples at tt (own stretch row) | 1 % | 0.76 % | | | extracted |
+| Fitted model gain against 5/25k (own row) | 5 % at tt | 1.11 % | | | model |
+| One sigma of the gain error, 20 mismatch samples at tt (own stretch row) | 1 % | 0.69 % | | | extracted |
+| Mean current over the first 20 us of a 10 uA phase 30 us after wake, against always awake (own row) | 0.1 % | 0.0008 % | 0.0006 % | 0.03 % | extracted |
+| Supply current asleep, the 1 uA reference included (own row) | 1.5 uA | 1.05 uA | | | extracted |
+| Supply power less the delivered current over a 2 ms period at 500 Hz, sleep on (own row) | 20 uW | 13.3 uW | | | extracted |
+| Net charge per pulse with sleep_en low (own row) | 1 % | 0.0015 % | | | extracted |
 
-The core's layout has zero DRC errors in the kit's KLayout deck and Magic's full rules, and its LVS matches (142 devices). Its area is 27,985 um2.
+GAIN ['+0.31', '-10.24', '+13.58'] MM -1.12 +1.40 20
 
-Gain error against 5 Vin/25k is reported and not bound. It is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over the 20 mismatch samples at tt it spans -0.95 to +1.84 %. The small-Cdl net charge adds an estimate of the charge that substrate PNPs would carry, the charge through forward-biased bridge junctions times a current gain of 16.6, which ngspice does not model. It is at most 0.016 % of the phase. The electrode node itself reaches 2.78 V at ff_hot with that load. The rise bench's current peaks at 143 to 177 uA for a few nanoseconds at the phase edge, and beyond the compliance row the current at 1.4 V across the electrode is 5.9 to 10.0 % below its value at 0.2 V (within 0.005 % at 1.2 V). The one unmet row, stress_1v8 at ff_hot, is listed in `signoff/pending`, which `make test` prints. Its overshoot above the 1.98 V rail comes from the kit's logic cells and the well comparator's mirror node at the phase edges, and a run of the kit's own inverters showed the same overshoot (`doc/failures.rst`). Through the supply step the current moves by up to 1.1 to 1.4 % within the 1 us edges. The sequencer's cells cover 5,147 um2 in a 120 x 120 um die, and the flow estimates its power at 12.3 uW at the slow corner with its default switching activity, apart from the transistor power above. The short benches were also run once at five crossings of the specification's ranges, outside CI (`doc/crossings.rst`).
+The core's layout has zero DRC errors in the kit's KLayout deck and Magic's full rules, and its LVS matches (185 devices). Its area is 28,580 um2.
+
+Between pulses the channel sleeps. Asleep it draws 1.05 uA with the 1 uA reference, and over a whole 2 ms period at 500 Hz it averages 13.3 uW of supply power less the delivered current, against 51.4 uW in a phase. The split of the supply current by block, awake and asleep, is in the datasheet's power section (`make block-current`, on the schematics at tt). The well selector draws 0.53 uA awake and 42 nA asleep there, where the previous selector drew 16.5 uA in a phase and 19.8 uA between pulses in the review's split by block.
+
+Gain error against 5 Vin/25k is reported and not bound. It is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over the 20 mismatch samples at tt it spans -1.12 to +1.40 %. The small-Cdl net charge adds an estimate of the charge that substrate PNPs would carry, the charge through forward-biased bridge junctions times a current gain of 16.6, which ngspice does not model. It is at most 0.038 % of the phase. The electrode node itself reaches 2.73 V at ff_hot with that load. Each phase start carries 3.6 to 5.3 pC beyond the settled current with the nominal electrode, and 3.9 to 7.2 pC with the small Cdl, where the second start carries up to 1.9 pC more than the first. The rise bench's current peaks at 142 to 176 uA for a few nanoseconds at the phase edge, and beyond the compliance row the current at 1.4 V across the electrode is 5.9 to 10.0 % below its value at 0.2 V (within 0.005 % at 1.2 V). Through the supply step the current moves by up to 1.1 to 1.4 % within the 1 us edges.
+
+The one unmet row, stress_1v8 at ff_hot, carries `out_of_reach` with its three attempts (`signoff/out_of_reach/`) and is listed in `signoff/pending`, which `make test` prints. It is tens of millivolts past the 1.98 V rail at the phase edges, now highest across an input device of rgc's A2 from its gate on X, which the anodic edge kicks about 55 mV below VSS, to its body on VDD. A run of the kit's own inverters showed the same kind of overshoot from the kit's logic (`doc/failures.rst`).
+
+Signoff noted that the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback, after gmin and source stepping failed. The linearity bench at tt on the design before sleep (commit 13033c1) needed no fallback. The cause was not isolated. Their figures lie within 0.01 % FS (linearity), 0.0001 % (compliance) and 0.1 degree (rgc_loop) of the previous design's CI figures.
+
+The sequencer's cells cover 6,812 um2 in a 120 x 120 um die, and the flow estimates its power at 15.4 uW at the slow corner with its default switching activity, apart from the transistor power above. The short benches were also run once at five crossings of the specification's ranges before sleep was added, outside CI (`doc/crossings.rst`), and were not run there again.
 
 ![core layout](doc/img/core_layout.png)
 
@@ -88,9 +102,9 @@ The leaves are xschem schematics in `xschem/`, netlisted by the Makefile into `b
 
 The sequencer (`rtl/prastim_sequencer.sv`) has the ports clk, rst_n, enable, cathodic_width[9:0], anodic_width[9:0], gap[7:0], period[15:0], phase_c and phase_a, then sleep_en, wake_lead[7:0] and wake, with widths in clock periods. It latches the widths, gap, period, sleep_en and wake_lead when a pulse starts. With sleep_en high, wake rises wake_lead clocks before the first phase and falls one clock after the second. With sleep_en low, wake stays high while rst_n is high. After every rise of wake the first phase waits wake_lead clocks. The gap is at least one clock, and a period not longer than wake_lead (with sleep_en) + cathodic_width + max(gap, 1) + anodic_width + 1 is stretched to that sum plus one clock. Dropping enable finishes the running pulse, and rst_n clears phase_c, phase_a and wake at once. A zero width gives no pulse. The datasheet's "Sequencer timing" section gives the intervals and what sleep_en does in the middle of a pulse.
 
-The electrode node on the sink side rises above VDD at the start of the second phase with a small Cdl (2.78 V at ff_hot with Rs 1k, Cdl 10 nF and 40 uA). Every device with a terminal on ELA, ELB, SINK, VWELL or a level-shifted gate is therefore a g5v0d10v5 device, and MK holds MC's drain below VDD. The stress rows check the voltage across every pair of terminals of every transistor of the core over that pulse, from the simulated netlist, against 1.98 V for the 1.8 V devices and 5.5 V for the 5 V devices.
+The electrode node on the sink side rises above VDD at the start of the second phase with a small Cdl (2.73 V at ff_hot with Rs 1k, Cdl 10 nF and 40 uA). Every device with a terminal on ELA, ELB, SINK, VWELL or a level-shifted gate is therefore a g5v0d10v5 device, and MK holds MC's drain below VDD. The stress rows check the voltage across every pair of terminals of every transistor of the core over that pulse, from the simulated netlist, against 1.98 V for the 1.8 V devices and 5.5 V for the 5 V devices.
 
-The well selector (well_select) compares ELA, ELB and VDD in a current-steering comparator whose tail runs at nanoamperes, and closes one of three 5 V PMOS switches onto VWELL through level shifters. Its bias comes from a chain of ten long 5 V PMOS devices across the rail, and WAKE adds a single long device to the same bias diode. A 0.4 pF capacitor on the comparator's tail turns an electrode node's step above VDD into a current burst through that node's input, so the selector follows the second phase's start with the small Cdl in about 10 ns without any standing current for it. Its current, with every other block's, is in the datasheet's power section (`make block-current`).
+The well selector (well_select) compares ELA, ELB and VDD in a current-steering comparator whose tail runs at nanoamperes, and closes one of three 5 V PMOS switches onto VWELL through level shifters. Its bias comes from a chain of ten long 5 V PMOS devices across the rail, and WAKE adds a single long device to the same bias diode. A 0.4 pF capacitor on the comparator's tail turns an electrode node's step above VDD into a current burst through that node's input, so the selector follows a 0.76 V step above VDD in 15 to 20 ns (a block-level deck outside CI) without any standing current for it. Each mirror node has a keeper and each comparator output a 2 x 2 um MIM capacitor, so no analog node of the selector floats. Its current, with every other block's, is in the datasheet's power section (`make block-current`).
 
 WAKE puts the channel to sleep between pulses. Low, it opens bias's VBP and VCP branches, takes VBP and VCP to VDD and VCN to VSS while the IREF diode keeps its 1 uA, cuts A1's and A2's tails, and pulls MF's gate and the MC gate to VSS and mirror_p's gate to VDD. mirror_n needs no switch, because nothing feeds it asleep. Each block that needs the inverse of WAKE makes it from a kit inverter of its own. The well selector keeps running on its trickle bias, because a floating electrode can sit above VDD for up to 100 ms after a pulse. Every pulse bench of the specification runs in sleep mode with a 30-clock wake lead.
 

@@ -157,3 +157,9 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - Under the planted R1 length slip the model bench stopped: its compliance fit missed the electrode sweep by 5.2 % of the plateau (first full run with the nanoampere well selector).
      - One point of the dc sweep, at 1.16 V across the electrode, read 97.3 uA against 92.4 uA at its neighbours. ngspice had accepted a barely converged solution at the default reltol, with the selector's nanoampere nodes and its level shifters a few millivolts off. The same deck without the slip, and the same point with more nodes saved, did not show it.
      - Every dc sweep (the model bench's gain and compliance sweeps, and the compliance and linearity benches) runs at reltol 1e-4. The slip then moves the fitted g by 7.4 % at tt and model_gain_tt fails as it should.
+   * - The first signoff run with stress_1v8 out of reach refused the row's records.
+     - The three records were written as sentences in the configuration, where signoff takes the paths of record files.
+     - Each attempt has a record file in ``signoff/out_of_reach/``.
+   * - With the nanoampere well selector, the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback after gmin and source stepping failed. The design before sleep needed no fallback in linearity at tt.
+     - Not isolated. The selector's comparator holds nanoampere nodes, and with ELB on VDD through a closed gate its VDD and ELB inputs sit at its threshold, where its hysteresis allows two states.
+     - None yet. The figures of those benches lie within 0.01 % FS, 0.0001 % and 0.1 degree of the previous design's.

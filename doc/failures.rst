@@ -161,5 +161,5 @@ Each entry is a failure met while the design was brought up, with its cause and 
      - The three records were written as sentences in the configuration, where signoff takes the paths of record files.
      - Each attempt has a record file in ``signoff/out_of_reach/``.
    * - With the nanoampere well selector, the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback after gmin and source stepping failed. The design before sleep needed no fallback in linearity at tt.
-     - Not isolated. The selector's comparator holds nanoampere nodes, and with ELB on VDD through a closed gate its VDD and ELB inputs sit at its threshold, where its hysteresis allows two states.
+     - Not isolated. A likely part, not shown by a run, is the selector's comparator: its nodes carry nanoamperes, and with ELB on VDD through a closed gate its VDD and ELB inputs sit at its threshold, where its hysteresis allows two states.
      - None yet. The figures of those benches lie within 0.01 % FS, 0.0001 % and 0.1 degree of the previous design's.

@@ -144,7 +144,7 @@ Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are
 | sequencer | command: the Verilator testbench against a reference model and the Icarus reset test | failures, unknown_outputs | 8 s |
 | flow | command: the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast Liberty, 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw | 2 to 3 minutes |
 
-The run times are single runs of `signoff sim -j 1` at tt on this machine with the extracted core, on commit 3e8104a for the first twelve benches and on the commits that added the others; pulse and period_power were timed at commit 0eaa366, wake at commit 427ea3f and pulse_awake on the schematics at commit 99a829a, each while other runs shared the machine. `make block-current` runs `benches/block_current.sp` outside CI, on the schematics at tt, with every block, the bridge's drivers, level shifters and well selector, and the current delivered through the VDD-side gates on 0 V meters of their own (`benches/characterisation.toml` registers it). Its table is in the datasheet's power section. The flow took 185 s on 2 cores in the signoff run at a9fd902. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the stretch bound, not when it is equal, and the sequencer testbench must count failures. `tests/faults/vcp_switch_on_sleep.patch` drives bias's VCP branch switch from the inverse of WAKE, so the branch is open whenever the channel is awake, and the row wake_settle must fail at every corner. `benches/sequencer.spice` co-simulates the sequencer with sleep on and wake_lead 30 (`build/seq_pulse.vvp`), and `benches/sequencer_awake.spice` the same wrapper with sleep_en low (`build/seq_awake.vvp`). Both hold only the d_cosim card and include `benches/sequencer_cosim.spice`, which has the sources, bridges and output buffers, so a bench picks either by its include line. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
+The run times are single runs of `signoff sim -j 1` at tt on this machine with the extracted core, on commit 3e8104a for the first twelve benches and on the commits that added the others; pulse and period_power were timed at commit 0eaa366, wake at commit d944528 and pulse_awake on the schematics at commit 4730b19, each while other runs shared the machine. `make block-current` runs `benches/block_current.sp` outside CI, on the schematics at tt, with every block, the bridge's drivers, level shifters and well selector, and the current delivered through the VDD-side gates on 0 V meters of their own (`benches/characterisation.toml` registers it). Its table is in the datasheet's power section. The flow took 185 s on 2 cores in the signoff run at a9fd902. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the stretch bound, not when it is equal, and the sequencer testbench must count failures. `tests/faults/vcp_switch_on_sleep.patch` drives bias's VCP branch switch from the inverse of WAKE, so the branch is open whenever the channel is awake, and the row wake_settle must fail at every corner. `benches/sequencer.spice` co-simulates the sequencer with sleep on and wake_lead 30 (`build/seq_pulse.vvp`), and `benches/sequencer_awake.spice` the same wrapper with sleep_en low (`build/seq_awake.vvp`). Both hold only the d_cosim card and include `benches/sequencer_cosim.spice`, which has the sources, bridges and output buffers, so a bench picks either by its include line. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
 
 ## Documents
 

@@ -87,10 +87,10 @@ The sequencer has the pins below. Widths, gap, period, wake_lead and sleep_en ar
      - Phase controls for PHC and PHA, through kit buffers on VDD
    * - sleep_en
      - input
-     - High lets wake fall between pulses. Low keeps wake high while rst_n is high
+     - High lets wake fall between pulses, the default in the benches' wrapper. Low keeps wake high while rst_n is high
    * - wake_lead[7:0]
      - input
-     - Clocks from a rise of wake to the first phase, 0 to 255
+     - Clocks from a rise of wake to the first phase, 0 to 255. The default, which the benches' wrapper sets, is 30
    * - wake
      - output
      - WAKE for the channel's blocks, through a kit buffer on VDD. Low in reset

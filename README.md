@@ -17,7 +17,7 @@ The plot is the pulse bench at tt with the extracted core, made by `make` (its r
 
 ## Results
 
-Every figure below is from `signoff run` on the two configurations in `signoff/`, run by `.ci/run` on a fresh clone at commit 9f92eaf (MINUTES_PRASTIM minutes for `prastim` and under a minute for `core`, on 8 cores), which ended SIGNOFF OPEN for `prastim` and SIGNOFF PASS for `core`. The source column marks each figure. "Extracted" is the output core (mirror_n, rgc and hbridge) simulated from its Magic extraction with wiring capacitance, with bias, vtoi and mirror_p from their schematics and the estimated wire loads of `channel.spice`. "Model" is the Verilog-A model fitted from block runs of the extracted channel at the same corner, "RTL" the sequencer's RTL in Verilator and Icarus, and "flow" the sequencer through the stock OpenROAD flow on sky130hd. The mismatch figures are over 20 fixed-seed samples at tt. Every pulse bench runs with sleep on, as the sequencer does by default, except pulse_awake. The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max.
+Every figure below is from `signoff run` on the two configurations in `signoff/`, run by `.ci/run` on a fresh clone at commit 9f92eaf (20.5 minutes for `prastim` and under a minute for `core`, on 8 cores, 21 minutes for the whole of `.ci/run`), which ended SIGNOFF OPEN for `prastim` and SIGNOFF PASS for `core`. The source column marks each figure. "Extracted" is the output core (mirror_n, rgc and hbridge) simulated from its Magic extraction with wiring capacitance, with bias, vtoi and mirror_p from their schematics and the estimated wire loads of `channel.spice`. "Model" is the Verilog-A model fitted from block runs of the extracted channel at the same corner, "RTL" the sequencer's RTL in Verilator and Icarus, and "flow" the sequencer through the stock OpenROAD flow on sky130hd. The mismatch figures are over 20 fixed-seed samples at tt. Every pulse bench runs with sleep on, as the sequencer does by default, except pulse_awake. The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|

@@ -530,7 +530,7 @@ Each phase start carries a spike of 70 to 100 ns above the settled current, from
 
 .. image:: img/pulse_tt.png
 
-Made by ``make`` with the extracted core, at commit 3e8104a.
+Made by ``make`` with the extracted core, at commit 4eac940, with sleep on: the cathodic phase starts 30 us after wake rises at the first clock after reset.
 
 Behavioural model
 -----------------

@@ -13,7 +13,7 @@ The design follows the current driver of "Ultra-Miniaturised CMOS Current Driver
 
 ![pulse at tt](doc/img/pulse_tt.png)
 
-The plot is the pulse bench at tt with the extracted core, made by `make` (its record is `build/pulse_tt/spec/pulse/tt/pulse.dat`).
+The plot is the pulse bench at tt with the extracted core and sleep on, made by `make` at commit 4eac940 (its record is `build/pulse_tt/spec/pulse/tt/pulse.dat`).
 
 ## Results
 

@@ -8,9 +8,9 @@ block_current: supply current of each block, asleep after 100 us of sleep and aw
 * gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
 .option method=gear
 
-* the channel with every block on a 0 V meter of its own; the bridge is taken apart as hbridge joins it,
-* so that its drivers, gate level shifters and well selector are metered apart and the current delivered
-* through the VDD-side gates is metered alone
+* the channel with every block on a 0 V meter of its own. The bridge is taken apart as hbridge joins it,
+* so that its drivers, gate level shifters and well selector, and the current delivered through the
+* VDD-side gates, each have a meter
 .subckt channel_metered VDD VSS VIN IREF PHC PHA ELA ELB WAKE
 viref VDD VDD_IREF 0
 vbias VDD VDD_BIAS 0

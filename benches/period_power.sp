@@ -4,7 +4,7 @@ period_power: one whole 2 ms period at 500 Hz with the nominal pulse and sleep o
 * gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
 .option klu method=gear
 
-* supply ramps from zero; the channel and its reference draw through vmeter, the sequencer's buffers do not
+* supply ramps from zero, and only the channel and its reference draw through vmeter
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vmeter vdd supply 0
 
@@ -23,7 +23,7 @@ rseries ela_s edl 10k
 rdl edl elb 1meg
 cdl edl elb 100n
 
-* a whole period from one rise of wake to the next, after power-up; asleep from 100 us after wake falls
+* a whole period from one rise of wake to the next after power-up, and the sleep from 100 us after wake falls
 .control
 save i(vmeter) i(vsense) v(vdd) v(wake)
 tran 50n 2060u 0 200n

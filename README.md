@@ -52,7 +52,6 @@ Every figure below is from `signoff run` on the two configurations in `signoff/`
 | Supply power less the delivered current over a 2 ms period at 500 Hz, sleep on (own row) | 20 uW | 13.3 uW | | | extracted |
 | Net charge per pulse with sleep_en low (own row) | 1 % | 0.0015 % | | | extracted |
 
-GAIN ['+0.31', '-10.24', '+13.58'] MM -1.12 +1.40 20
 
 The core's layout has zero DRC errors in the kit's KLayout deck and Magic's full rules, and its LVS matches (185 devices). Its area is 28,580 um2.
 

@@ -161,5 +161,5 @@ Each entry is a failure met while the design was brought up, with its cause and 
      - The three records were written as sentences in the configuration, where signoff takes the paths of record files.
      - Each attempt has a record file in ``signoff/out_of_reach/``.
    * - With the nanoampere well selector, the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback after gmin and source stepping failed. The design before sleep needed no fallback in linearity at tt.
-     - Not isolated. A likely part, not shown by a run, is the selector's comparator: its nodes carry nanoamperes, and with ELB on VDD through a closed gate its VDD and ELB inputs sit at its threshold, where its hysteresis allows two states.
-     - None yet. The figures of those benches lie within 0.01 % FS, 0.0001 % and 0.1 degree of the previous design's.
+     - Newton's iteration limit, not a second state. The selector's nanoampere nodes move by tiny steps, so a sweep point ran out of ngspice's default 50 iterations (100 for the first point). gmin stepping stalled between 1 uS and 1 nS, about the conductance of those nodes, and source stepping stopped at 35 % of the supply (0.64 V at tt). The comparator was in one state at every point, and an operating point of the linearity bench at tt started from the other state (VDD not selected) returned to VDD selected. The fallback points were the ones off the line, by 0.01 % (65.355 against 65.362 uA at tt).
+     - The prastim configuration raises the dc iteration limits to 500 (``itl1``, ``itl2``) for every bench. A ``.nodeset`` would have served only the first point of a sweep, which starts every later point from the one before. linearity at tt and ss_cold and rgc_loop at ff_hot then run without a fallback.

@@ -12,7 +12,7 @@ from . import MeasurementError
 from .linearity import inl_pct
 from .loop import phase_margin, read_points, worst
 from .netlist import read_deck, transistors
-from .pulse import biphasic, crossings, function_error_pct, net_charge_pct
+from .pulse import biphasic, crossings, function_error_pct, integral, net_charge_pct, phase_window, recovery_window
 from .settling import edge_charge, edge_time, rise_figures
 from .stress import SUBSTRATE_PNP_GAIN, junction_charge, node_voltages, peak_stress
 from .waveform import read_raw, read_wrdata
@@ -25,7 +25,7 @@ def record(folder, name, columns):
     return read_wrdata(Path(folder) / name, columns)
 
 
-PULSE_COLUMNS = ["current", "ela", "elb", "phc", "pha", "vin", "clock"]
+PULSE_COLUMNS = ["current", "ela", "elb", "phc", "pha", "vin", "clock", "short"]
 
 
 def logic_clock_edges(log):
@@ -53,10 +53,12 @@ def pulse(arguments):
     current = wave["current"]
     nominal = MIRROR_GAIN * float(np.median(wave["vin"])) / R1_NOMINAL
     expected = arguments.expected or nominal
-    cathodic, anodic = biphasic(time, current, expected)
-    figures = {"net_charge_pct": net_charge_pct(time, current, cathodic, start=arguments.settled)}
+    cathodic, anodic = biphasic(time, current, expected, arguments.anodic_first)
+    window = phase_window(time, wave["phc"], wave["pha"], arguments.margin, arguments.settled)
+    figures = {"net_charge_pct": net_charge_pct(time, current, cathodic, *window)}
     if not arguments.expected:
-        figures["function_error_pct"] = function_error_pct(cathodic, anodic, nominal, arguments.widths)
+        figures["function_error_pct"] = function_error_pct(cathodic, anodic, nominal, arguments.widths,
+                                                           arguments.anodic_first)
         figures["gain_error_pct"] = 100 * (-cathodic.amplitude / nominal - 1)
     figures["peak_node_v"] = float(max(wave["ela"].max(), wave["elb"].max()))
     figures["cathodic_ua"] = -cathodic.amplitude * 1e6
@@ -64,6 +66,13 @@ def pulse(arguments):
     for name, phase, control in (("cathodic", cathodic, "phc"), ("anodic", anodic, "pha")):
         charge = edge_charge(time, current, wave[control], phase, arguments.edge_window)
         figures[f"edge_charge_{name}_pc"] = charge * 1e12
+    recovery = recovery_window(time, wave["short"], max(wave["phc"].max(), wave["pha"].max()) / 2, window,
+                               arguments.margin)
+    if recovery:
+        charge = integral(time, current, *recovery)
+        figures["recovery_charge_pc"] = charge * 1e12
+        figures["recovery_pct"] = 100 * abs(charge) / abs(cathodic.charge)
+        figures["recovery_delay_us"] = (recovery[0] - window[1] + arguments.margin) * 1e6
     logic = logic_clock_edges(Path(arguments.folder) / "run.log")
     figures["clock_edges_missed"] = clock_edges_missed(time, wave["clock"], logic, arguments.settled)
     if arguments.stress:
@@ -139,7 +148,10 @@ def main(argv=None):
                         help="cathodic width, gap and anodic width in seconds")
     parser.add_argument("--expected", type=float, default=0.0,
                         help="amplitude set by the bench in amperes; only net charge is then reported")
-    parser.add_argument("--settled", type=float, default=15e-6, help="start of the charge integral in seconds")
+    parser.add_argument("--settled", type=float, default=15e-6, help="time after power-up from which phase controls and clock edges count, in seconds")
+    parser.add_argument("--anodic-first", action="store_true", help="the anodic phase comes first")
+    parser.add_argument("--margin", type=float, default=0.5e-6,
+                        help="time kept before the first phase control rises and after the last falls, in seconds")
     parser.add_argument("--edge-window", type=float, default=2e-6,
                         help="window after each phase's control edge for its edge charge, in seconds")
     parser.add_argument("--full-scale", type=float, default=100e-6)

@@ -7,7 +7,7 @@ from measure import MeasurementError
 from measure.linearity import inl_pct, line_deviation_pct
 from measure.loop import phase_margin, worst
 from measure.post import main
-from measure.pulse import biphasic, function_error_pct, net_charge_pct
+from measure.pulse import biphasic, function_error_pct, net_charge_pct, phase_window, recovery_window
 from measure.netlist import evaluate, read_deck, transistors
 from measure.post import clock_edges_missed, logic_clock_edges
 from measure.pulse import crossings
@@ -30,11 +30,15 @@ def as_wrdata(table, path):
 
 
 def pulse_folder(name, tmp_path):
-    """A pulse record from a case, with the electrode nodes at 0 V and a clock whose every edge was seen."""
+    """A pulse record from a case, with the electrode nodes at 0 V and a clock whose every edge was seen.
+
+    A case without a sixth column has its recovery switch open throughout.
+    """
     table = load(name)
     ela_elb = np.zeros((len(table), 2))
     clock = 1.8 * (np.arange(len(table)) % 2)
-    as_wrdata(np.column_stack([table[:, :2], ela_elb, table[:, 2:], clock]), tmp_path / "pulse.dat")
+    short = table[:, 5] if table.shape[1] > 5 else np.zeros(len(table))
+    as_wrdata(np.column_stack([table[:, :2], ela_elb, table[:, 2:5], clock, short]), tmp_path / "pulse.dat")
     edges = crossings(table[:, 0], clock, 0.9, 1)
     (tmp_path / "run.log").write_text("".join(f"sequencer_clock_edge {edge * 1e9:.3f}\n" for edge in edges))
     return tmp_path
@@ -139,6 +143,73 @@ def test_anodic_first_is_refused():
     table = load("pulse_anodic_first.csv")
     with pytest.raises(MeasurementError, match="does not follow"):
         biphasic(table[:, 0], table[:, 1], 50e-6)
+
+
+def test_anodic_first_is_taken_when_asked():
+    table = load("pulse_anodic_first.csv")
+    cathodic, anodic = biphasic(table[:, 0], table[:, 1], 50e-6, anodic_first=True)
+    assert anodic.start < cathodic.start
+    assert function_error_pct(cathodic, anodic, 50e-6, (200e-6, 30e-6, 200e-6), True) == pytest.approx(0, abs=1e-6)
+
+
+def test_cathodic_first_is_refused_when_anodic_first_is_asked():
+    table = load("pulse_balanced.csv")
+    with pytest.raises(MeasurementError, match="cathodic phase does not follow the anodic"):
+        biphasic(table[:, 0], table[:, 1], 50e-6, anodic_first=True)
+
+
+def test_anodic_first_gap_is_measured_between_its_own_phases():
+    table = load("pulse_anodic_first.csv")
+    cathodic, anodic = biphasic(table[:, 0], table[:, 1], 50e-6, anodic_first=True)
+    # read in the wrong order, the gap would be negative and the error far above 100 %
+    assert function_error_pct(cathodic, anodic, 50e-6, (200e-6, 30e-6, 200e-6), False) > 100
+
+
+def test_phase_window_spans_both_controls():
+    table = load("pulse_recovery.csv")
+    start, end = phase_window(table[:, 0], table[:, 2], table[:, 3], 0.5e-6)
+    assert start == pytest.approx(20.05e-6 - 0.5e-6, rel=1e-9)
+    assert end == pytest.approx(450.05e-6 + 0.5e-6, rel=1e-9)
+
+
+def test_phase_window_of_two_pulses_is_refused():
+    table = load("pulse_two_pulses.csv")
+    with pytest.raises(MeasurementError, match="rises 2 and falls 2 times"):
+        phase_window(table[:, 0], table[:, 2], table[:, 3], 0.5e-6)
+
+
+def test_phase_window_past_the_record_is_refused():
+    table = load("pulse_balanced.csv")
+    with pytest.raises(MeasurementError, match="outside the record"):
+        phase_window(table[:, 0], table[:, 2], table[:, 3], 200e-6)
+
+
+def test_recovery_charge_is_apart_from_the_net_charge(tmp_path, capsys):
+    folder = pulse_folder("pulse_recovery.csv", tmp_path)
+    assert main(["pulse", "--folder", str(folder), "--settled", "0"]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["net_charge_pct"] == pytest.approx(0, abs=1e-9)
+    # 10 uA for 100 us, from the switch's edge at 451.05 us to its fall at 551.05 us
+    assert printed["recovery_charge_pc"] == pytest.approx(-1000, rel=1e-3)
+    assert printed["recovery_pct"] == pytest.approx(100 * 1e-9 / (50e-6 * CATHODIC_SPAN), rel=1e-3)
+    assert printed["recovery_delay_us"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_record_without_recovery_prints_no_recovery_figure(tmp_path, capsys):
+    assert main(["pulse", "--folder", str(pulse_folder("pulse_balanced.csv", tmp_path)), "--settled", "0"]) == 0
+    assert "recovery" not in capsys.readouterr().out
+
+
+def test_recovery_within_the_pulse_is_refused(tmp_path, capsys):
+    assert main(["pulse", "--folder", str(pulse_folder("pulse_short_in_gap.csv", tmp_path)), "--settled", "0"]) == 2
+    assert "closed within the pulse" in capsys.readouterr().err
+
+
+def test_recovery_closed_from_the_start_is_refused():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(MeasurementError, match="closed at the start"):
+        recovery_window(time, np.full_like(time, 1.8), 0.9, (1e-4, 5e-4), 0.5e-6)
 
 
 def test_flat_record_is_refused():

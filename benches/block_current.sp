@@ -11,7 +11,7 @@ block_current: supply current of each block, asleep after 100 us of sleep and aw
 * the channel with every block on a 0 V meter of its own. The bridge is taken apart as hbridge joins it,
 * so that its drivers, gate level shifters and well selector, and the current delivered through the
 * VDD-side gates, each have a meter
-.subckt channel_metered VDD VSS VIN IREF PHC PHA ELA ELB WAKE
+.subckt channel_metered VDD VSS VIN IREF PHC PHA ELA ELB WAKE SHORT
 viref VDD VDD_IREF 0
 vbias VDD VDD_BIAS 0
 vvtoi VDD VDD_VTOI 0
@@ -28,13 +28,19 @@ xfold VDD_FOLD I1 VCP IFOLD WAKE mirror_p
 xmirror VSS IFOLD VCN X Y mirror_n
 xcascode VDD_RGC VSS VBP X Y SENSE SINK WAKE rgc
 vloop X SENSE 0
-xcathodic PHC VDD_DRIVERS VSS SINK_ON_C SINK_OFF_C VDD_ON_C VDD_OFF_C bridge_driver
-xanodic PHA VDD_DRIVERS VSS SINK_ON_A SINK_OFF_A VDD_ON_A VDD_OFF_A bridge_driver
+xcathodic PHC VDD_DRIVERS VSS SINK_ON_C SINK_OFF_C VDD_ON_C VDD_OFF_C SINK_FREE SHORT_ON bridge_driver
+xanodic PHA VDD_DRIVERS VSS SINK_ON_A SINK_OFF_A VDD_ON_A VDD_OFF_A SINK_FREE SHORT_ON bridge_driver
 xela_vdd VDD_ON_A VDD_OFF_A VWELL VSS VDD_DELIVERED ELA VDD_SHIFTERS bridge_gate
 xela_sink SINK_ON_C SINK_OFF_C VWELL VSS ELA SINK VDD_SHIFTERS bridge_gate
 xelb_vdd VDD_ON_C VDD_OFF_C VWELL VSS VDD_DELIVERED ELB VDD_SHIFTERS bridge_gate
 xelb_sink SINK_ON_A SINK_OFF_A VWELL VSS ELB SINK VDD_SHIFTERS bridge_gate
 xwell VDD_WELL VSS VWELL ELA ELB WAKE well_select
+xshort_in SHORT VSS VSS VDD_DRIVERS VDD_DRIVERS SHORT_FAST sky130_fd_sc_hd__buf_1
+xrshort SHORT_RC SHORT_FAST VSS sky130_fd_pr__res_high_po W=0.35 L=107 mult=1 m=1
+xcshort SHORT_RC VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
+xshort_late SHORT_RC VSS VSS VDD_DRIVERS VDD_DRIVERS SHORT_LATE sky130_fd_sc_hd__buf_1
+xsink_free SHORT_FAST SHORT_LATE VSS VSS VDD_DRIVERS VDD_DRIVERS SINK_FREE sky130_fd_sc_hd__nor2_1
+xshort_on SHORT_FAST SHORT_LATE VSS VSS VDD_DRIVERS VDD_DRIVERS SHORT_ON sky130_fd_sc_hd__and2_1
 .ends
 
 * vin that makes five times I1 the named current at this corner
@@ -53,8 +59,10 @@ rwake wake_src wake_in 1k
 xbphc phc_in 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
 xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
 xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
+rshort 0 short_in 1k
+xbshort short_in 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb wake channel_metered
+xchannel vdd 0 vin iref phc pha ela elb wake short channel_metered
 
 * electrode
 vsense ela ela_s 0

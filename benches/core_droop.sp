@@ -25,8 +25,10 @@ xbphc phc_in 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
 xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
 rwake vdd wake_in 1k
 xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
+rshort 0 short_in 1k
+xbshort short_in 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
 
-xcore vdd 0 iin vcn vbp phc pha ela elb x sense vwell wake core
+xcore vdd 0 iin vcn vbp phc pha ela elb x sense vwell wake short core
 vloop x sense 0
 
 * electrode

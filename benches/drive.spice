@@ -12,4 +12,8 @@ xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
 rwake vdd wake_in 1k
 xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb wake channel
+* charge recovery off
+rshort 0 short_in 1k
+xbshort short_in 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
+
+xchannel vdd 0 vin iref phc pha ela elb wake short channel

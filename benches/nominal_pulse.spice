@@ -9,7 +9,7 @@ iref vdd iref 1u
 vinput vin_src 0 {vin_set}
 rinput vin_src vin 10k
 
-xchannel vdd 0 vin iref phc pha ela elb wake channel
+xchannel vdd 0 vin iref phc pha ela elb wake short channel
 
 * electrode, current sensed from ELA into the electrode
 vsense ela ela_s 0

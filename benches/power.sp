@@ -24,8 +24,10 @@ xbphc phc_in 0 0 logic logic phc sky130_fd_sc_hd__buf_2
 xbpha pha_in 0 0 logic logic pha sky130_fd_sc_hd__buf_2
 rwake logic wake_in 1k
 xbwake wake_in 0 0 logic logic wake sky130_fd_sc_hd__buf_2
+rshort 0 short_in 1k
+xbshort short_in 0 0 logic logic short sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb wake channel
+xchannel vdd 0 vin iref phc pha ela elb wake short channel
 
 * electrode
 vsense ela ela_s 0

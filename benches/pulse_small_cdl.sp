@@ -16,7 +16,7 @@ rinput vin_src vin 10k
 
 .include sequencer.spice
 
-xchannel vdd 0 vin iref phc pha ela elb wake channel
+xchannel vdd 0 vin iref phc pha ela elb wake short channel
 
 * electrode, current sensed from ELA into the electrode
 vsense ela ela_s 0

@@ -19,3 +19,7 @@ adrive [phc_d pha_d wake_d] [phc_raw pha_raw wake_raw] to_analog
 xbphc phc_raw 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
 xbpha pha_raw 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
 xbwake wake_raw 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
+
+* charge recovery off
+rshort 0 short_in 1k
+xbshort short_in 0 0 vdd vdd short sky130_fd_sc_hd__buf_2

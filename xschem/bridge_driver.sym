@@ -29,5 +29,11 @@ T {VDD_ON} 75 13 0 1 0.2 0.2 {}
 L 7 100 60 80 60 {}
 B 5 97.5 57.5 102.5 62.5 {name=VDD_OFF dir=inout}
 T {VDD_OFF} 75 53 0 1 0.2 0.2 {}
+L 7 -100 -80 -80 -80 {}
+B 5 -102.5 -82.5 -97.5 -77.5 {name=SINK_FREE dir=inout}
+T {SINK_FREE} -75 -87 0 0 0.2 0.2 {}
+L 7 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=SHORT_ON dir=inout}
+T {SHORT_ON} -75 73 0 0 0.2 0.2 {}
 T {@symname} -75 -110 0 0 0.3 0.3 {}
 T {@name} 75 95 0 1 0.25 0.25 {}

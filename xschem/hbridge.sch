@@ -74,6 +74,18 @@ N 1600 0 1680 0 {lab=VWELL}
 N 200 720 260 720 {lab=VSS}
 N 1500 80 1500 120 {lab=WAKE}
 N 1500 120 1680 120 {lab=WAKE}
+N -340 840 -280 840 {lab=SHORT}
+N -200 840 -100 840 {lab=short_fast}
+N -100 840 -100 870 {lab=short_fast}
+N -120 900 -140 900 {lab=VSS}
+N -100 930 -100 980 {lab=short_rc}
+N -100 980 -20 980 {lab=short_rc}
+N -20 980 40 980 {lab=short_rc}
+N -20 1040 -20 1060 {lab=VSS}
+N -100 -280 -120 -280 {lab=sink_free}
+N -100 -120 -120 -120 {lab=short_on}
+N -100 220 -120 220 {lab=sink_free}
+N -100 380 -120 380 {lab=short_on}
 C {iopin.sym} 200 -480 0 1 {name=p_vdd lab=VDD}
 C {iopin.sym} 200 720 0 1 {name=p_vss lab=VSS}
 C {iopin.sym} -200 -240 0 1 {name=p_phc lab=PHC}
@@ -83,6 +95,7 @@ C {iopin.sym} 460 0 0 1 {name=p_ela lab=ELA}
 C {iopin.sym} 1220 0 0 0 {name=p_elb lab=ELB}
 C {iopin.sym} 1680 0 0 0 {name=p_vwell lab=VWELL}
 C {iopin.sym} 1680 120 0 0 {name=p_wake lab=WAKE}
+C {iopin.sym} -340 840 0 1 {name=p_short lab=SHORT}
 C {xschem/bridge_driver.sym} 0 -200 0 0 {name=xcathodic}
 C {xschem/bridge_driver.sym} 0 300 0 0 {name=xanodic}
 C {lab_pin.sym} 560 -330 0 0 {name=l_vdd_1 sig_type=std_logic lab=VDD}
@@ -115,3 +128,27 @@ T {cathodic: PHC closes ELB to VDD, then ELA to SINK} -200 -720 0 0 0.3 0.3 {}
 T {anodic: PHA closes ELA to VDD, then ELB to SINK} -200 -680 0 0 0.3 0.3 {}
 T {four equal gates, no capacitor on VWELL: the
 electrode charges VWELL at the second phase} 1340 200 0 0 0.25 0.25 {}
+C {sky130_stdcells/buf_1.sym} -240 840 0 0 {name=xshort_in VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_fd_pr/res_high_po.sym} -100 900 0 0 {name=R W=0.35 L=107 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -20 1010 0 0 {name=C model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_stdcells/buf_1.sym} 80 980 0 0 {name=xshort_late VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/nor2_1.sym} 320 900 0 0 {name=xsink_free VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {sky130_stdcells/and2_1.sym} 320 1060 0 0 {name=xshort_on VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} -200 840 0 1 {name=l_32 sig_type=std_logic lab=short_fast}
+C {lab_pin.sym} -140 900 0 0 {name=l_33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1060 0 0 {name=l_34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 980 0 1 {name=l_35 sig_type=std_logic lab=short_late}
+C {lab_pin.sym} 260 880 0 0 {name=l_36 sig_type=std_logic lab=short_fast}
+C {lab_pin.sym} 260 920 0 0 {name=l_37 sig_type=std_logic lab=short_late}
+C {lab_pin.sym} 260 1040 0 0 {name=l_38 sig_type=std_logic lab=short_fast}
+C {lab_pin.sym} 260 1080 0 0 {name=l_39 sig_type=std_logic lab=short_late}
+C {lab_pin.sym} 380 900 0 1 {name=l_40 sig_type=std_logic lab=sink_free}
+C {lab_pin.sym} 380 1060 0 1 {name=l_41 sig_type=std_logic lab=short_on}
+C {lab_pin.sym} -120 -280 0 0 {name=l_42 sig_type=std_logic lab=sink_free}
+C {lab_pin.sym} -120 -120 0 0 {name=l_43 sig_type=std_logic lab=short_on}
+C {lab_pin.sym} -120 220 0 0 {name=l_44 sig_type=std_logic lab=sink_free}
+C {lab_pin.sym} -120 380 0 0 {name=l_45 sig_type=std_logic lab=short_on}
+T {SHORT: one gate input, then a late copy through
+100 kOhm and 0.2 pF (about 15 ns). The sink side opens
+on SHORT and stays open until the late copy falls. The
+VDD side closes only once both are high} -340 700 0 0 0.25 0.25 {}

@@ -96,7 +96,7 @@ clean:
 
 # layout of the output core: a Magic script per block, and layout/core.tcl that places and wires them
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := core mirror_n rgc level_shifter bridge_gate bridge_driver well_select hbridge
+LAYOUT_CELLS := core mirror_n rgc level_shifter bridge_gate bridge_driver short_delay well_select hbridge
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .PHONY: layout lvs-netlist layout-png

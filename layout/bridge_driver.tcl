@@ -6,7 +6,7 @@ proc draw_bridge_driver {} {
 
     # logic row with taps, one between buf_1 and nand2_1 to part their pin drops
     set x_end [cell_row 0 0 {
-        {tapvpwrvgnd_1 tap_left} {buf_1 xlate} {tapvpwrvgnd_1 tap_mid} {nand2_1 xsink} {nor2_1 xvdd}
+        {tapvpwrvgnd_1 tap_left} {buf_1 xlate} {tapvpwrvgnd_1 tap_mid} {nand3_1 xsink} {nor3_1 xvdd}
         {inv_4 xsink_on} {inv_4 xvdd_on} {tapvpwrvgnd_1 tap_right}
     }]
 
@@ -17,6 +17,8 @@ proc draw_bridge_driver {} {
     set y_late -0.9
     set y_ph -1.6
     set y_rc -2.3
+    set y_free -3.0
+    set y_short -3.7
 
     set x1 [cell_drop xsink Y $y_sink_off]
     set x2 [cell_drop xsink_on A $y_sink_off]
@@ -33,13 +35,14 @@ proc draw_bridge_driver {} {
     }
 
     set x1 [cell_drop xlate X $y_late]
-    set x3 [cell_drop xsink A $y_late]
+    cell_drop xsink A $y_late
     set x2 [cell_drop xvdd B $y_late]
-    hwire metal2 $y_late $x3 $x2 0.37
     hwire metal3 $y_late [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.4
     set x_ph [cell_drop xsink B $y_ph]
     set x2 [cell_drop xvdd A $y_ph]
     set x_rc [cell_drop xlate A $y_rc]
+    cell_drop xsink C $y_free
+    cell_drop xvdd C $y_short
 
     # filter resistor folded to the left of the row, both ends at its foot
     set res_nx 8
@@ -59,10 +62,10 @@ proc draw_bridge_driver {} {
     }
     hwire metal3 $y_ph [expr {$x_term_ph - 0.2}] [expr {$x2 + 0.2}] 0.4
 
-    # filter capacitor under the row, top plate up on metal4
+    # filter capacitor under the row and SHORT's lines, top plate up on metal4
     device sky130_fd_pr__cap_mim_m3_1 XC 0 0 w 10 l 10
     lassign [cellname property [instance list celldef XC] FIXED_BBOX] fx1 fy1 fx2 fy2
-    shift_device XC [expr {0.5 - $dev(XC,x) - $fx1 / 200.0}] [expr {$y_rc - 2.5 - $dev(XC,y) - $fy2 / 200.0}]
+    shift_device XC [expr {0.5 - $dev(XC,x) - $fx1 / 200.0}] [expr {$y_short - 2.0 - $dev(XC,y) - $fy2 / 200.0}]
     set x_cap $dev(XC,x)
     set cap_right [expr {$dev(XC,x) + $fx2 / 200.0}]
     hwire metal3 $y_rc [expr {$x_term_rc - 0.2}] [expr {$x_cap + 0.2}] 0.4
@@ -78,6 +81,15 @@ proc draw_bridge_driver {} {
     hwire metal1 0 [expr {$x_end - 0.2}] [expr {$x_vss + 0.16}] 0.48
     set mark(bridge_driver,vss) [list $x_vss 0]
 
+    # SHORT's two lines run the whole width, so that either driver takes them from its own side
+    set x_line_left [expr {[left XR] + 0.2}]
+    set x_line_right [expr {$x_vss + 0.8}]
+    foreach y [list $y_free $y_short] {
+        hwire metal3 $y $x_line_left $x_line_right 0.4
+    }
+    set mark(bridge_driver,free_left) [list [expr {$x_line_left + 0.2}] $y_free]
+    set mark(bridge_driver,short_left) [list [expr {$x_line_left + 0.2}] $y_short]
+
     hwire metal1 2.72 [expr {$x_end - 0.2}] [expr {$x_end + 0.6}] 0.48
     pin VSS metal1 [expr {$x_end + 0.3}] 0
     pin VDD metal1 [expr {$x_end + 0.3}] 2.72
@@ -86,4 +98,6 @@ proc draw_bridge_driver {} {
     pin VDD_OFF metal3 $x_vdd_off $y_vdd_off
     pin SINK_ON metal2 $x_on(xsink_on) $y_out
     pin VDD_ON metal2 $x_on(xvdd_on) $y_out
+    pin SINK_FREE metal3 [expr {$x_line_right - 0.2}] $y_free
+    pin SHORT_ON metal3 [expr {$x_line_right - 0.2}] $y_short
 }

@@ -1,5 +1,5 @@
 # the output core: each block's script draws its leaf, this one places and wires them
-foreach script {paint mirror_n rgc level_shifter bridge_gate bridge_driver well_select hbridge} {
+foreach script {paint mirror_n rgc level_shifter bridge_gate bridge_driver short_delay well_select hbridge} {
     source layout/$script.tcl
 }
 
@@ -129,7 +129,7 @@ proc draw_core {} {
     foreach name {IIN VCN} {
         top_pin mirror_n $name
     }
-    foreach name {PHC PHA ELA ELB VWELL} {
+    foreach name {PHC PHA ELA ELB VWELL SHORT} {
         top_pin hbridge $name
     }
     pin WAKE metal3 [expr {$x_wake_end - 0.2}] $y_wake
@@ -137,7 +137,7 @@ proc draw_core {} {
 
 file mkdir build/layout
 addpath $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
-foreach cell {mirror_n rgc level_shifter bridge_gate bridge_driver well_select hbridge core} {
+foreach cell {mirror_n rgc level_shifter bridge_gate bridge_driver short_delay well_select hbridge core} {
     array unset dev
     draw_$cell
     select top cell

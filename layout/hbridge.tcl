@@ -107,6 +107,12 @@ proc draw_hbridge {} {
     put bridge_driver xcathodic -29.0 $y_driver
     put bridge_driver xanodic 18.0 $y_driver
 
+    # SHORT's delay on the drivers' row, midway between them
+    lassign $bbox(bridge_driver) dx1 - dx2
+    lassign $bbox(short_delay) sx1 - sx2
+    set x_gap_mid [expr {(-29.0 + $dx2 / 200.0 + 18.0 + $dx1 / 200.0) / 2.0}]
+    put short_delay xshort [expr {$x_gap_mid - ($sx1 + $sx2) / 400.0}] $y_driver
+
     # driver outputs and VDD taken up on metal2
     set track_index 0
     foreach spec {
@@ -136,7 +142,7 @@ proc draw_hbridge {} {
         vwire metal2 $x $y $y_vdd_low
         via2 $x $y
     }
-    foreach driver {xcathodic xanodic} {
+    foreach driver {xcathodic xanodic xshort} {
         lassign [port_at $driver VDD] - x yd
         via1 $x $yd
         vwire metal2 $x $yd $y
@@ -147,9 +153,33 @@ proc draw_hbridge {} {
     hwire metal3 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}] 0.4
 
     # driver grounds up to the rail, clear of the VDD rail's end
-    foreach driver {xcathodic xanodic} {
-        lassign [inst_point $driver {*}$mark(bridge_driver,vss)] x yd
+    foreach driver {xcathodic xanodic xshort} {
+        set cell [lindex $offset($driver) 0]
+        lassign [inst_point $driver {*}$mark($cell,vss)] x yd
         vwire metal1 $x $yd $y_vss_rail
+    }
+
+    # SHORT's lines: down beside the delay, then along each driver's own pair
+    lassign [port_at xshort SINK_FREE] - x_free_left y_free_top
+    lassign [port_at xshort SHORT_ON] - x_on_left y_on_top
+    lassign [inst_point xshort {*}$mark(short_delay,free_right)] x_free_right
+    lassign [inst_point xshort {*}$mark(short_delay,on_right)] x_on_right
+    lassign [port_at xcathodic SINK_FREE] - x_cathodic_free y_free
+    lassign [port_at xcathodic SHORT_ON] - x_cathodic_on y_on
+    lassign [inst_point xanodic {*}$mark(bridge_driver,free_left)] x_anodic_free
+    lassign [inst_point xanodic {*}$mark(bridge_driver,short_left)] x_anodic_on
+    foreach spec [list \
+        [list $x_free_left -0.6 $y_free_top $y_free $x_cathodic_free] \
+        [list $x_on_left -1.4 $y_on_top $y_on $x_cathodic_on] \
+        [list $x_free_right 0.6 $y_free_top $y_free $x_anodic_free] \
+        [list $x_on_right 1.4 $y_on_top $y_on $x_anodic_on]] {
+        lassign $spec x_from step y_top y_low x_to
+        set x [expr {$x_from + $step}]
+        hwire metal3 $y_top [expr {min($x, $x_from) - 0.2}] [expr {max($x, $x_from) + 0.2}] 0.4
+        via2 $x $y_top
+        vwire metal2 $x $y_low $y_top
+        via2 $x $y_low
+        hwire metal3 $y_low [expr {min($x, $x_to) - 0.2}] [expr {max($x, $x_to) + 0.2}] 0.4
     }
 
     # well selector below the drivers, its tracks carried out past its right side
@@ -189,6 +219,8 @@ proc draw_hbridge {} {
     pin ELA metal2 [expr {$x_down(ELA) - 1.0}] $y_ela
     pin ELB metal2 [expr {$x_down(ELB) - 1.0}] $y_elb
     pin WAKE metal3 $x_wake [expr {$y_wake - 0.2}]
+    lassign [port_at xshort SHORT] - x y
+    pin SHORT metal3 $x $y
     foreach spec {{xcathodic PHC} {xanodic PHA}} {
         lassign $spec driver name
         lassign [port_at $driver PH] - x y

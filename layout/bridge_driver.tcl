@@ -18,7 +18,7 @@ proc draw_bridge_driver {} {
     set y_ph -1.6
     set y_rc -2.3
     set y_free -3.0
-    set y_short -3.7
+    set y_short -4.4
 
     set x1 [cell_drop xsink Y $y_sink_off]
     set x2 [cell_drop xsink_on A $y_sink_off]
@@ -35,13 +35,13 @@ proc draw_bridge_driver {} {
     }
 
     set x1 [cell_drop xlate X $y_late]
-    cell_drop xsink A $y_late
+    cell_drop xsink B $y_late
     set x2 [cell_drop xvdd B $y_late]
     hwire metal3 $y_late [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.4
-    set x_ph [cell_drop xsink B $y_ph]
+    cell_drop xsink C $y_ph
     set x2 [cell_drop xvdd A $y_ph]
     set x_rc [cell_drop xlate A $y_rc]
-    cell_drop xsink C $y_free
+    cell_drop xsink A $y_free
     cell_drop xvdd C $y_short
 
     # filter resistor folded to the left of the row, both ends at its foot
@@ -82,11 +82,16 @@ proc draw_bridge_driver {} {
     set mark(bridge_driver,vss) [list $x_vss 0]
 
     # SHORT's two lines run the whole width, so that either driver takes them from its own side
+    # a ground line between them keeps either from kicking the other past VSS when it falls
     set x_line_left [expr {[left XR] + 0.2}]
     set x_line_right [expr {$x_vss + 0.8}]
-    foreach y [list $y_free $y_short] {
+    set y_shield [expr {($y_free + $y_short) / 2.0}]
+    foreach y [list $y_free $y_shield $y_short] {
         hwire metal3 $y $x_line_left $x_line_right 0.4
     }
+    via2 $x_vss $y_shield
+    set mark(bridge_driver,shield_left) [list [expr {$x_line_left + 0.2}] $y_shield]
+    set mark(bridge_driver,shield_right) [list [expr {$x_line_right - 0.2}] $y_shield]
     set mark(bridge_driver,free_left) [list [expr {$x_line_left + 0.2}] $y_free]
     set mark(bridge_driver,short_left) [list [expr {$x_line_left + 0.2}] $y_short]
 

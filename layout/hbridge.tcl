@@ -170,9 +170,9 @@ proc draw_hbridge {} {
     lassign [inst_point xanodic {*}$mark(bridge_driver,short_left)] x_anodic_on
     foreach spec [list \
         [list $x_free_left -0.6 $y_free_top $y_free $x_cathodic_free] \
-        [list $x_on_left -1.4 $y_on_top $y_on $x_cathodic_on] \
+        [list $x_on_left -2.0 $y_on_top $y_on $x_cathodic_on] \
         [list $x_free_right 0.6 $y_free_top $y_free $x_anodic_free] \
-        [list $x_on_right 1.4 $y_on_top $y_on $x_anodic_on]] {
+        [list $x_on_right 2.0 $y_on_top $y_on $x_anodic_on]] {
         lassign $spec x_from step y_top y_low x_to
         set x [expr {$x_from + $step}]
         hwire metal3 $y_top [expr {min($x, $x_from) - 0.2}] [expr {max($x, $x_from) + 0.2}] 0.4
@@ -181,6 +181,12 @@ proc draw_hbridge {} {
         via2 $x $y_low
         hwire metal3 $y_low [expr {min($x, $x_to) - 0.2}] [expr {max($x, $x_to) + 0.2}] 0.4
     }
+
+    # the drivers' ground lines carried under SINK_FREE to the delay
+    lassign [inst_point xcathodic {*}$mark(bridge_driver,shield_right)] x_from y_shield
+    hwire metal3 $y_shield [expr {$x_from - 0.2}] [expr {$x_free_left - 0.6}] 0.4
+    lassign [inst_point xanodic {*}$mark(bridge_driver,shield_left)] x_to
+    hwire metal3 $y_shield [expr {$x_free_right + 0.6}] [expr {$x_to + 0.2}] 0.4
 
     # well selector below the drivers, its tracks carried out past its right side
     lassign $bbox(well_select) - - wx2 wy2

@@ -12,7 +12,7 @@ proc draw_short_delay {} {
 
     # outputs above the row, inputs below
     set y_free 3.6
-    set y_on 4.3
+    set y_on 5.0
     set y_fast -0.9
     set y_late -1.6
     set y_rc -2.3
@@ -73,11 +73,16 @@ proc draw_short_delay {} {
     hwire metal1 0 [expr {$x_end - 0.2}] [expr {$x_vss + 0.16}] 0.48
     set mark(short_delay,vss) [list $x_vss 0]
 
-    # output tracks across the cell, so the bridge takes them from either side
+    # output tracks across the cell, so the bridge takes them from either side, a ground line between them
     set x_left [expr {[left XR] + 0.2}]
     set x_right [expr {$x_vss + 0.8}]
-    hwire metal3 $y_free $x_left $x_right 0.4
-    hwire metal3 $y_on $x_left $x_right 0.4
+    set y_shield [expr {($y_free + $y_on) / 2.0}]
+    foreach y [list $y_free $y_shield $y_on] {
+        hwire metal3 $y $x_left $x_right 0.4
+    }
+    vwire metal1 $x_vss 0 $y_shield
+    via1 $x_vss $y_shield
+    via2 $x_vss $y_shield
 
     hwire metal1 2.72 [expr {$x_end - 0.2}] [expr {$x_end + 0.6}] 0.48
     pin VSS metal1 [expr {$x_end + 0.3}] 0

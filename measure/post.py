@@ -14,7 +14,7 @@ from .loop import phase_margin, read_points, worst
 from .netlist import read_deck, transistors
 from .pulse import biphasic, crossings, function_error_pct, net_charge_pct
 from .settling import edge_charge, edge_time, rise_figures
-from .stress import SUBSTRATE_PNP_GAIN, junction_charge, node_voltages, peak_stress
+from .stress import SUBSTRATE_PNP_GAIN, junction_charge, node_voltages, peak_stress, voltage
 from .waveform import read_raw, read_wrdata
 
 R1_NOMINAL = 25e3
@@ -95,6 +95,47 @@ def stress(arguments, phase_charge):
     return figures
 
 
+def terminal_current(waves, device, terminal):
+    """Current into one terminal of a kit transistor, from the vectors that savecurrents records."""
+    prefix = f"i(@m.{device.name}.m"
+    suffix = f"[i{terminal}])"
+    found = [wave for name, wave in waves.items() if name.startswith(prefix) and name.endswith(suffix)]
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} records of the {terminal} current of {device.name}; "
+                               "the deck needs .option savecurrents")
+    return found[0]
+
+
+def recovery(arguments):
+    """Current into SINK through the sink-side gates while SHORT is high, and the stress of the core's devices."""
+    folder = Path(arguments.folder)
+    devices = transistors(read_deck(folder / "run.sp"), arguments.stress)
+    time, waves = read_raw(folder / "recovery.raw")
+    nets = node_voltages(waves)
+    short = voltage(nets, "short", "the SHORT input")
+    rises = crossings(time, short, short.max() / 2, 1)
+    if not rises.size:
+        raise MeasurementError("SHORT never rises in the record")
+    during = time >= rises[0]
+    sink = f"{arguments.stress}.sink"
+    into_sink = np.zeros_like(time)
+    gates = 0
+    for device in devices:
+        for terminal, other in (("d", device.source), ("s", device.drain)):
+            if device.terminals[terminal] == sink and other in arguments.electrode:
+                into_sink -= terminal_current(waves, device, terminal)
+                gates += 1
+    if not gates:
+        raise MeasurementError(f"no transistor joins {sink} to {' or '.join(arguments.electrode)}")
+    figures = {"sink_current_na": float(np.max(np.abs(into_sink[during]))) * 1e9}
+    worst = peak_stress(devices, {net: wave[during] for net, wave in nets.items()})
+    for rating in ("1v8", "5v"):
+        if rating in worst:
+            figures[f"stress_{rating}_v"] = worst[rating][0]
+            print(f"stress_{rating}: {worst[rating][1]} {worst[rating][2]}", file=sys.stderr)
+    return figures
+
+
 def linearity(arguments):
     _, wave = record(arguments.folder, "linearity.dat", ["vin", "current"])
     current = np.abs(wave["current"])
@@ -133,7 +174,7 @@ def loop(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post")
-    parser.add_argument("bench", choices=["pulse", "linearity", "rise", "loop"])
+    parser.add_argument("bench", choices=["pulse", "recovery", "linearity", "rise", "loop"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--widths", type=float, nargs=3, default=[200e-6, 30e-6, 200e-6],
                         help="cathodic width, gap and anodic width in seconds")
@@ -146,11 +187,13 @@ def main(argv=None):
     parser.add_argument("--level", type=float, default=90e-6, help="current that ends the rise, in amperes")
     parser.add_argument("--stress", default="", help="instance whose transistors get stress figures, from stress.raw")
     parser.add_argument("--well", default="xchannel.vwell", help="net of the bridge's n-well")
+    parser.add_argument("--electrode", nargs=2, default=["ela", "elb"], help="the bench's nets on ELA and ELB")
     parser.add_argument("--temperature", type=float, default=os.environ.get("SIGNOFF_TEMP"),
                         help="junction temperature in C for the substrate estimate; the run's own by default")
     arguments = parser.parse_args(argv)
     try:
-        figures = {"pulse": pulse, "linearity": linearity, "rise": rise, "loop": loop}[arguments.bench](arguments)
+        figures = {"pulse": pulse, "recovery": recovery, "linearity": linearity, "rise": rise,
+                   "loop": loop}[arguments.bench](arguments)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2

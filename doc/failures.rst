@@ -163,3 +163,12 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - With the nanoampere well selector, the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback after gmin and source stepping failed. The design before sleep needed no fallback in linearity at tt.
      - Not isolated. A likely part, not shown by a run, is the selector's comparator: its nodes carry nanoamperes, and with ELB on VDD through a closed gate its VDD and ELB inputs sit at its threshold, where its hysteresis allows two states.
      - None yet. The figures of those benches lie within 0.01 % FS, 0.0001 % and 0.1 degree of the previous design's.
+   * - With SHORT added, the recovery bench read 1.90 V across a 1.8 V device of a bridge driver at tt, on the schematic.
+     - SINK_FREE drove the nand3 input next to VSS. When it fell with the phase and its late copy already low, it kicked the floating stack node 0.1 V below VSS, which leaked back over tens of microseconds.
+     - SINK_FREE drives the input next to the output and SHORT_ON the PMOS next to the output of the nor3, so the node they leave floating starts near the output. The phase and its late copy keep their former order. The 1.8 V figure fell to 1.89 V.
+   * - SHORT_ON dipped 91 mV below VSS as SHORT rose, with the extracted core at tt.
+     - SINK_FREE and SHORT_ON ran side by side at 0.3 um spacing along both drivers and the delay, and 5.9 fF of the 15 fF on SHORT_ON coupled it to SINK_FREE, which falls as SHORT rises.
+     - The lines were moved apart with a ground line between them, in the drivers, in the delay and between them. The dip is now 20 mV and the recovery bench reads 1.826 V at tt. At ff_hot the worst is 2.008 V, at the inner node of the and2_1 that drives SHORT_ON, as with the other kit cells on a 1.98 V rail.
+   * - The first drawn SHORT lines gave Magic DRC errors in the bridge driver: MIM capacitor to metal3 spacing and via2 width.
+     - The lower line ran 1.1 um from the filter capacitor's top plate where 1.34 um is needed, and a nor3_1 pin point at 0.2575 um fell off the 5 nm grid and left a sliver of via2. The delay's SHORT pad was below the metal3 minimum area.
+     - The capacitor sits 2 um below the lower line, the pin point is on the grid, and the pad is drawn 0.7 um long.

@@ -466,3 +466,42 @@ def test_substrate_estimate_needs_a_temperature(tmp_path, capsys, monkeypatch):
 def test_unknown_subcircuit_below_the_scope_fails():
     with pytest.raises(MeasurementError, match="instance xcore.xlost names the unknown subcircuit lost_cell"):
         transistors(read_deck(CASES / "stress_deck_unknown.sp"), "xcore")
+
+
+def write_raw(path, time, waves):
+    names = ["time"] + list(waves)
+    header = f"Title: x\nFlags: real\nNo. Variables: {len(names)}\nNo. Points: {len(time)}\nVariables:\n"
+    header += "".join(f"\t{index}\t{name}\tx\n" for index, name in enumerate(names)) + "Binary:\n"
+    table = np.column_stack([time] + list(waves.values()))
+    path.write_bytes(header.encode() + table.astype("<f8").tobytes())
+
+
+def recovery_folder(tmp_path, currents=True):
+    (tmp_path / "run.sp").write_text((CASES / "recovery_deck.sp").read_text())
+    time = np.linspace(0, 10e-6, 11)
+    short = np.where(time >= 4e-6, 1.8, 0.0)
+    flat = np.full_like(time, 1.8)
+    waves = {"v(vdd)": flat, "v(ela)": flat, "v(elb)": flat, "v(short)": short,
+             "v(xchannel.xcore.sink)": np.zeros_like(time)}
+    if currents:
+        device = "i(@m.xchannel.xcore.{}.msky130_fd_pr__{}fet_g5v0d10v5[i{}])"
+        # a switch drain current that is large only before SHORT rises
+        waves[device.format("xsa", "n", "d")] = np.where(time < 3e-6, 5e-6, 2e-9)
+        waves[device.format("xsb", "p", "s")] = np.full_like(time, -1e-9)
+        waves[device.format("xmc", "n", "d")] = np.full_like(time, 1e-3)
+    write_raw(tmp_path / "recovery.raw", time, waves)
+    return tmp_path
+
+
+def test_recovery_sums_the_sink_side_switches_while_short_is_high(tmp_path, capsys):
+    folder = recovery_folder(tmp_path)
+    assert main(["recovery", "--folder", str(folder), "--stress", "xchannel.xcore"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["sink_current_na"]) == pytest.approx(1.0)
+    assert float(figures["stress_5v_v"]) == pytest.approx(1.8)
+
+
+def test_recovery_needs_the_device_currents(tmp_path, capsys):
+    folder = recovery_folder(tmp_path, currents=False)
+    assert main(["recovery", "--folder", str(folder), "--stress", "xchannel.xcore"]) == 2
+    assert "savecurrents" in capsys.readouterr().err

@@ -40,7 +40,7 @@ xrshort SHORT_RC SHORT_FAST VSS sky130_fd_pr__res_high_po W=0.35 L=107 mult=1 m=
 xcshort SHORT_RC VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1
 xshort_late SHORT_RC VSS VSS VDD_DRIVERS VDD_DRIVERS SHORT_LATE sky130_fd_sc_hd__buf_1
 xsink_free SHORT_FAST SHORT_LATE VSS VSS VDD_DRIVERS VDD_DRIVERS SINK_FREE sky130_fd_sc_hd__nor2_1
-xshort_on SHORT_FAST SHORT_LATE VSS VSS VDD_DRIVERS VDD_DRIVERS SHORT_ON sky130_fd_sc_hd__and2_1
+xshort_on SHORT_LATE SHORT_FAST VSS VSS VDD_DRIVERS VDD_DRIVERS SHORT_ON sky130_fd_sc_hd__and2_1
 .ends
 
 * vin that makes five times I1 the named current at this corner

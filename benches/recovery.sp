@@ -19,8 +19,8 @@ xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
 xbphc phc_in 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
 xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
 
-* SHORT from 20 us to the end
-vshort short_src 0 pwl(0 0 20u 0 20.002u {vdd})
+* SHORT from 20 to 960 us, so that both of its edges are seen
+vshort short_src 0 pwl(0 0 20u 0 20.002u {vdd} 960u {vdd} 960.002u 0)
 rshort short_src short_in 1k
 xbshort short_in 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
 

@@ -172,3 +172,6 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - The first drawn SHORT lines gave Magic DRC errors in the bridge driver: MIM capacitor to metal3 spacing and via2 width.
      - The lower line ran 1.1 um from the filter capacitor's top plate where 1.34 um is needed, and a nor3_1 pin point at 0.2575 um fell off the 5 nm grid and left a sliver of via2. The delay's SHORT pad was below the metal3 minimum area.
      - The capacitor sits 2 um below the lower line, the pin point is on the grid, and the pad is drawn 0.7 um long.
+   * - A trial of the small-Cdl pulse with SHORT held for 300 us after the second phase read 1.96 V across a 1.8 V device at tt when SHORT fell.
+     - The and2_1 that drives SHORT_ON took SHORT on its upper input and the late copy on the one next to VSS. SHORT fell first, so the stack node between them was left at VSS and the late copy's falling gate kicked it 0.16 V below. The recovery bench held SHORT to its end and never saw the fall.
+     - The late copy drives the upper input. The recovery bench now drops SHORT at 960 us, and its stress figures cover both edges: 1.830 V at tt and 2.011 V at ff_hot, tens of millivolts of coupling between the two lines as in the rest of the bridge's logic.

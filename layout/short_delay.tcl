@@ -27,10 +27,10 @@ proc draw_short_delay {} {
 
     set x1 [cell_drop xshort_in X $y_fast]
     cell_drop xsink_free A $y_fast
-    set x_fast_end [cell_drop xshort_on A $y_fast]
+    set x_fast_end [cell_drop xshort_on B $y_fast]
     set x1 [cell_drop xshort_late X $y_late]
     cell_drop xsink_free B $y_late
-    set x2 [cell_drop xshort_on B $y_late]
+    set x2 [cell_drop xshort_on A $y_late]
     hwire metal3 $y_late [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] 0.4
     set x_rc [cell_drop xshort_late A $y_rc]
     set x_short [cell_drop xshort_in A $y_short]

@@ -107,7 +107,7 @@ def terminal_current(waves, device, terminal):
 
 
 def recovery(arguments):
-    """Current into SINK through the sink-side gates while SHORT is high, and the stress of the core's devices."""
+    """Current into SINK through the sink-side gates while SHORT is high, and the stress of the core's devices over the record."""
     folder = Path(arguments.folder)
     devices = transistors(read_deck(folder / "run.sp"), arguments.stress)
     time, waves = read_raw(folder / "recovery.raw")
@@ -116,7 +116,9 @@ def recovery(arguments):
     rises = crossings(time, short, short.max() / 2, 1)
     if not rises.size:
         raise MeasurementError("SHORT never rises in the record")
-    during = time >= rises[0]
+    falls = crossings(time, short, short.max() / 2, -1)
+    falls = falls[falls > rises[0]]
+    during = (time >= rises[0]) & (time < (falls[0] if falls.size else np.inf))
     sink = f"{arguments.stress}.sink"
     into_sink = np.zeros_like(time)
     gates = 0
@@ -128,7 +130,7 @@ def recovery(arguments):
     if not gates:
         raise MeasurementError(f"no transistor joins {sink} to {' or '.join(arguments.electrode)}")
     figures = {"sink_current_na": float(np.max(np.abs(into_sink[during]))) * 1e9}
-    worst = peak_stress(devices, {net: wave[during] for net, wave in nets.items()})
+    worst = peak_stress(devices, nets)
     for rating in ("1v8", "5v"):
         if rating in worst:
             figures[f"stress_{rating}_v"] = worst[rating][0]

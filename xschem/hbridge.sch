@@ -140,8 +140,8 @@ C {lab_pin.sym} -20 1060 0 0 {name=l_34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 980 0 1 {name=l_35 sig_type=std_logic lab=short_late}
 C {lab_pin.sym} 260 880 0 0 {name=l_36 sig_type=std_logic lab=short_fast}
 C {lab_pin.sym} 260 920 0 0 {name=l_37 sig_type=std_logic lab=short_late}
-C {lab_pin.sym} 260 1040 0 0 {name=l_38 sig_type=std_logic lab=short_fast}
-C {lab_pin.sym} 260 1080 0 0 {name=l_39 sig_type=std_logic lab=short_late}
+C {lab_pin.sym} 260 1040 0 0 {name=l_38 sig_type=std_logic lab=short_late}
+C {lab_pin.sym} 260 1080 0 0 {name=l_39 sig_type=std_logic lab=short_fast}
 C {lab_pin.sym} 380 900 0 1 {name=l_40 sig_type=std_logic lab=sink_free}
 C {lab_pin.sym} 380 1060 0 1 {name=l_41 sig_type=std_logic lab=short_on}
 C {lab_pin.sym} -120 -280 0 0 {name=l_42 sig_type=std_logic lab=sink_free}
@@ -152,3 +152,7 @@ T {SHORT: one gate input, then a late copy through
 100 kOhm and 0.2 pF (about 15 ns). The sink side opens
 on SHORT and stays open until the late copy falls. The
 VDD side closes only once both are high} -340 700 0 0 0.25 0.25 {}
+T {late copy on the inputs next to the
+outputs: the stack node between them is
+then never left floating at VSS when
+the late copy falls} 420 980 0 0 0.22 0.22 {}

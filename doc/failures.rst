@@ -163,3 +163,15 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - With the nanoampere well selector, the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback after gmin and source stepping failed. The design before sleep needed no fallback in linearity at tt.
      - Newton's iteration limit, not a second state. The selector's nanoampere nodes move by tiny steps, so a sweep point ran out of ngspice's default 50 iterations (100 for the first point). gmin stepping stalled between 1 uS and 1 nS, about the conductance of those nodes, and source stepping stopped at 35 % of the supply (0.64 V at tt). The comparator was in one state at every point, and an operating point of the linearity bench at tt started from the other state (VDD not selected) returned to VDD selected. The fallback points were the ones off the line, by 0.01 % (65.355 against 65.362 uA at tt).
      - The prastim configuration raises the dc iteration limits to 500 (``itl1``, ``itl2``) for every bench. A ``.nodeset`` would have served only the first point of a sweep, which starts every later point from the one before. linearity at tt and ss_cold and rgc_loop at ff_hot then run without a fallback.
+   * - With SHORT added, the recovery bench read 1.90 V across a 1.8 V device of a bridge driver at tt, on the schematic.
+     - SINK_FREE drove the nand3 input next to VSS. When it fell with the phase and its late copy already low, it kicked the floating stack node 0.1 V below VSS, which leaked back over tens of microseconds.
+     - SINK_FREE drives the input next to the output and SHORT_ON the PMOS next to the output of the nor3, so the node they leave floating starts near the output. The phase and its late copy keep their former order. The 1.8 V figure fell to 1.89 V.
+   * - SHORT_ON dipped 91 mV below VSS as SHORT rose, with the extracted core at tt.
+     - SINK_FREE and SHORT_ON ran side by side at 0.3 um spacing along both drivers and the delay, and 5.9 fF of the 15 fF on SHORT_ON coupled it to SINK_FREE, which falls as SHORT rises.
+     - The lines were moved apart with a ground line between them, in the drivers, in the delay and between them. The dip is now 20 mV and the recovery bench reads 1.826 V at tt. At ff_hot the worst is 2.008 V, at the inner node of the and2_1 that drives SHORT_ON, as with the other kit cells on a 1.98 V rail.
+   * - The first drawn SHORT lines gave Magic DRC errors in the bridge driver: MIM capacitor to metal3 spacing and via2 width.
+     - The lower line ran 1.1 um from the filter capacitor's top plate where 1.34 um is needed, and a nor3_1 pin point at 0.2575 um fell off the 5 nm grid and left a sliver of via2. The delay's SHORT pad was below the metal3 minimum area.
+     - The capacitor sits 2 um below the lower line, the pin point is on the grid, and the pad is drawn 0.7 um long.
+   * - A trial of the small-Cdl pulse with SHORT held for 300 us after the second phase read 1.96 V across a 1.8 V device at tt when SHORT fell.
+     - The and2_1 that drives SHORT_ON took SHORT on its upper input and the late copy on the one next to VSS. SHORT fell first, so the stack node between them was left at VSS and the late copy's falling gate kicked it 0.16 V below. The recovery bench held SHORT to its end and never saw the fall.
+     - The late copy drives the upper input. The recovery bench now drops SHORT at 960 us, and its stress figures cover both edges: 1.830 V at tt and 2.011 V at ff_hot, tens of millivolts of coupling between the two lines as in the rest of the bridge's logic.

@@ -10,40 +10,56 @@ module prastim_sequencer (
     input  logic [15:0] period,
     output logic        phase_c,
     output logic        phase_a,
+    input  logic        anodic_first,
     input  logic        sleep_en,
     input  logic [7:0]  wake_lead,
-    output logic        wake
+    input  logic [10:0] short_width,
+    input  logic        compl,
+    output logic        wake,
+    output logic        short,
+    output logic        compliance_lost
 );
 
-    typedef enum logic [2:0] {IDLE, LEAD, CATHODIC, GAP, ANODIC, REST} state_t;
+    // a shorter lead would start the first phase before the mirrors settle, so wake_lead below it is raised to it
+    localparam logic [7:0] LEAD_MIN = 8'd20;
+
+    typedef enum logic [2:0] {IDLE, LEAD, FIRST, GAP, SECOND, REST} state_t;
 
     state_t      state, state_next;
     logic [15:0] count, count_next;
-    logic [9:0]  cathodic_held;
-    logic [9:0]  anodic_held;
+    logic [9:0]  first_held;
+    logic [9:0]  second_held;
     logic [7:0]  gap_held;
     logic [15:0] rest_held;
+    logic [10:0] short_held;
+    logic        reversed, reversed_next;
+    logic [10:0] recovery;
     logic [7:0]  awake, awake_next;
     logic        wake_next;
 
-    // timing pins, sleep_en and wake_lead are sampled once, at the start of each pulse
+    // timing pins, polarity, sleep_en, wake_lead and short_width are sampled once, at the start of each pulse
     logic        start, settled, go, launch;
+    logic [9:0]  first_width, second_width;
     logic [7:0]  gap_min;
+    logic [7:0]  lead_min;
     logic [7:0]  lead;
-    logic [11:0] active;
-    logic [11:0] busy;
+    logic [12:0] active;
+    logic [12:0] busy;
     logic [15:0] rest;
 
-    assign gap_min = (gap == 8'd0) ? 8'd1 : gap;
-    assign lead    = sleep_en ? wake_lead : 8'd0;
-    assign active  = 12'(lead) + 12'(cathodic_width) + 12'(gap_min) + 12'(anodic_width);
-    assign busy    = active + 12'd1;
-    assign rest    = (period > 16'(busy)) ? period - 16'(active) : 16'd2;
-    assign start   = enable && cathodic_width != 10'd0 && anodic_width != 10'd0;
+    assign first_width  = anodic_first ? anodic_width : cathodic_width;
+    assign second_width = anodic_first ? cathodic_width : anodic_width;
+    assign gap_min  = (gap == 8'd0) ? 8'd1 : gap;
+    assign lead_min = (wake_lead < LEAD_MIN) ? LEAD_MIN : wake_lead;
+    assign lead     = sleep_en ? lead_min : 8'd0;
+    assign active   = 13'(lead) + 13'(cathodic_width) + 13'(gap_min) + 13'(anodic_width);
+    assign busy     = active + 13'd1 + 13'(short_width);
+    assign rest     = (period > 16'(busy)) ? period - 16'(active) : 16'(busy) + 16'd1 - 16'(active);
+    assign start    = enable && cathodic_width != 10'd0 && anodic_width != 10'd0;
 
-    // without sleep a pulse opens on its cathodic phase, so it waits here until wake has
-    // been high for wake_lead clocks; with sleep the pulse carries its own lead
-    assign settled = wake_lead == 8'd0 || (wake && 9'(awake) + 9'd1 >= 9'(wake_lead));
+    // without sleep a pulse opens on its first phase, so it waits here until wake has
+    // been high for lead_min clocks; with sleep the pulse carries its own lead
+    assign settled = wake && 9'(awake) + 9'd1 >= 9'(lead_min);
     assign go      = start && (sleep_en || settled);
     assign launch  = go && (state == IDLE || (state == REST && count == 16'd1));
 
@@ -53,42 +69,42 @@ module prastim_sequencer (
         case (state)
             IDLE: begin
                 count_next = count;
-                if (go && lead != 8'd0) begin
+                if (go && sleep_en) begin
                     state_next = LEAD;
                     count_next = 16'(lead);
                 end else if (go) begin
-                    state_next = CATHODIC;
-                    count_next = 16'(cathodic_width);
+                    state_next = FIRST;
+                    count_next = 16'(first_width);
                 end
             end
             LEAD:
                 if (count == 16'd1) begin
-                    state_next = CATHODIC;
-                    count_next = 16'(cathodic_held);
+                    state_next = FIRST;
+                    count_next = 16'(first_held);
                 end
-            CATHODIC:
+            FIRST:
                 if (count == 16'd1) begin
                     state_next = GAP;
                     count_next = 16'(gap_held);
                 end
             GAP:
                 if (count == 16'd1) begin
-                    state_next = ANODIC;
-                    count_next = 16'(anodic_held);
+                    state_next = SECOND;
+                    count_next = 16'(second_held);
                 end
-            ANODIC:
+            SECOND:
                 if (count == 16'd1) begin
                     state_next = REST;
                     count_next = rest_held;
                 end
             REST:
                 if (count == 16'd1) begin
-                    if (go && lead != 8'd0) begin
+                    if (go && sleep_en) begin
                         state_next = LEAD;
                         count_next = 16'(lead);
                     end else if (go) begin
-                        state_next = CATHODIC;
-                        count_next = 16'(cathodic_width);
+                        state_next = FIRST;
+                        count_next = 16'(first_width);
                     end else begin
                         state_next = IDLE;
                         count_next = 16'd0;
@@ -101,38 +117,78 @@ module prastim_sequencer (
         endcase
     end
 
+    assign reversed_next = launch ? anodic_first : reversed;
+
     // a pulse holds wake from its start to one clock after its second phase. Outside that span the
     // live sleep_en decides at the next edge, even mid-pulse, so sleep_en low always keeps wake high
-    assign wake_next = !sleep_en || state == ANODIC ||
-                       state_next == LEAD || state_next == CATHODIC ||
-                       state_next == GAP || state_next == ANODIC;
+    assign wake_next = !sleep_en || state == SECOND ||
+                       state_next == LEAD || state_next == FIRST ||
+                       state_next == GAP || state_next == SECOND;
     assign awake_next = (!wake_next || !wake) ? 8'd0 : (awake == 8'hff) ? awake : awake + 8'd1;
+
+    // short rises one clock after the second phase and lasts short_held clocks. The stretched
+    // period leaves one more clock after it, so it never meets the next lead or phase
+    logic second_last;
+    assign second_last = state == SECOND && count == 16'd1;
+
+    // compl crosses into the clock domain through two flops. Each phase's value is kept two clocks
+    // after the edge that ends the phase, which is what compl was at that edge, so a phase of one
+    // or two clocks never reads compl from between the phases
+    logic [1:0] compl_sync;
+    logic [1:0] first_done;
+    logic [1:0] second_done;
+    logic       first_kept;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state         <= IDLE;
-            count         <= 16'd0;
-            cathodic_held <= 10'd0;
-            anodic_held   <= 10'd0;
-            gap_held      <= 8'd0;
-            rest_held     <= 16'd0;
-            awake         <= 8'd0;
-            phase_c       <= 1'b0;
-            phase_a       <= 1'b0;
-            wake          <= 1'b0;
+            state           <= IDLE;
+            count           <= 16'd0;
+            first_held      <= 10'd0;
+            second_held     <= 10'd0;
+            gap_held        <= 8'd0;
+            rest_held       <= 16'd0;
+            short_held      <= 11'd0;
+            reversed        <= 1'b0;
+            recovery        <= 11'd0;
+            awake           <= 8'd0;
+            compl_sync      <= 2'b00;
+            first_done      <= 2'b00;
+            second_done     <= 2'b00;
+            first_kept      <= 1'b0;
+            compliance_lost <= 1'b0;
+            phase_c         <= 1'b0;
+            phase_a         <= 1'b0;
+            wake            <= 1'b0;
+            short           <= 1'b0;
         end else begin
-            state   <= state_next;
-            count   <= count_next;
-            awake   <= awake_next;
-            phase_c <= state_next == CATHODIC;
-            phase_a <= state_next == ANODIC;
-            wake    <= wake_next;
+            state    <= state_next;
+            count    <= count_next;
+            awake    <= awake_next;
+            reversed <= reversed_next;
+            phase_c  <= reversed_next ? state_next == SECOND : state_next == FIRST;
+            phase_a  <= reversed_next ? state_next == FIRST : state_next == SECOND;
+            wake     <= wake_next;
             if (launch) begin
-                cathodic_held <= cathodic_width;
-                anodic_held   <= anodic_width;
-                gap_held      <= gap_min;
-                rest_held     <= rest;
+                first_held  <= first_width;
+                second_held <= second_width;
+                gap_held    <= gap_min;
+                rest_held   <= rest;
+                short_held  <= short_width;
             end
+
+            short <= recovery != 11'd0;
+            if (second_last)
+                recovery <= short_held;
+            else if (recovery != 11'd0)
+                recovery <= recovery - 11'd1;
+
+            compl_sync  <= {compl_sync[0], compl};
+            first_done  <= {first_done[0], state == FIRST && count == 16'd1};
+            second_done <= {second_done[0], second_last};
+            if (first_done[1])
+                first_kept <= compl_sync[1];
+            if (second_done[1])
+                compliance_lost <= first_kept || compl_sync[1];
         end
     end
 

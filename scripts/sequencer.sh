@@ -11,8 +11,9 @@ fail() {
 }
 
 # the C++ flags are pinned so that no -march option reaches gcc, which miscompiles under
-# -march=native on some hosts
-verilator --cc --exe --build -j 1 -Wall --top-module prastim_sequencer \
+# -march=native on some hosts. The ports short and compl are C++ keywords, which Verilator
+# renames to __SYM__short and __SYM__compl with a warning
+verilator --cc --exe --build -j 1 -Wall -Wno-SYMRSVDWORD --top-module prastim_sequencer \
     -Mdir "$work/verilator" -o sequencer_bench \
     -CFLAGS "-O1 -I$root/verification" -MAKEFLAGS "OPT_FAST=-O1 OPT_SLOW=-O1 OPT_GLOBAL=-O1" \
     "$root/rtl/prastim_sequencer.sv" "$root/verification/sequencer_bench.cpp" \

@@ -14,8 +14,11 @@ namespace {
 constexpr unsigned max_width = 1023;
 constexpr unsigned max_gap = 255;
 constexpr unsigned max_lead = 255;
+constexpr unsigned max_short = 2047;
 constexpr unsigned max_period = 65535;
+constexpr unsigned base_period = 45;
 constexpr long random_cycles = 4000000;
+constexpr long compl_pulses = 4000;
 constexpr unsigned random_seed = 1;
 
 struct Check {
@@ -35,6 +38,7 @@ struct Checks {
     Check gap_dead_time{"gap_dead_time"};
     Check anodic_width{"anodic_width"};
     Check no_overlap{"no_overlap"};
+    Check polarity{"polarity"};
     Check period{"period"};
     Check period_stretch{"period_stretch"};
     Check pin_latching{"pin_latching"};
@@ -47,14 +51,31 @@ struct Checks {
     Check wake_awake{"wake_awake"};
     Check wake_reset{"wake_reset"};
     Check wake_settle{"wake_settle"};
+    Check lead_minimum{"lead_minimum"};
+    Check short_apart{"short_apart"};
+    Check short_window{"short_window"};
+    Check short_enable_stop{"short_enable_stop"};
+    Check compliance_report{"compliance_report"};
+    Check compliance_hold{"compliance_hold"};
+    Check short_lost_reset{"short_lost_reset"};
     Check model{"model"};
     Check coverage{"coverage"};
 
-    std::array<Check *, 18> all() {
-        return {&cathodic_width, &gap_dead_time, &anodic_width, &no_overlap, &period, &period_stretch,
-                &pin_latching, &zero_width, &enable_stop, &reset, &wake_rise, &wake_hold,
-                &wake_fall, &wake_awake, &wake_reset, &wake_settle, &model, &coverage};
+    std::array<Check *, 26> all() {
+        return {&cathodic_width, &gap_dead_time, &anodic_width, &no_overlap, &polarity, &period,
+                &period_stretch, &pin_latching, &zero_width, &enable_stop, &reset, &wake_rise,
+                &wake_hold, &wake_fall, &wake_awake, &wake_reset, &wake_settle, &lead_minimum,
+                &short_apart, &short_window, &short_enable_stop, &compliance_report, &compliance_hold,
+                &short_lost_reset, &model, &coverage};
     }
+};
+
+struct Outputs {
+    bool phase_c = false;
+    bool phase_a = false;
+    bool wake = false;
+    bool short_on = false;
+    bool lost = false;
 };
 
 // rules judged on the outputs alone, against the pins seen at each pulse's start edge
@@ -62,66 +83,80 @@ class RuleMonitor {
 public:
     explicit RuleMonitor(Checks &checks) : checks_(checks) {}
 
+    // reports of a phase of one or two clocks whose compl at its end differed from the one before it
+    std::array<std::array<bool, 2>, 2> narrow_report{};
+    std::array<bool, 4> report_values{};
+
     void reset() {
         tracked_.active = false;
         closing_.valid = false;
-        previous_c_ = false;
-        previous_a_ = false;
-        previous_w_ = false;
+        previous_ = Outputs();
         wake_rise_ = -1;
         first_edge_ = -1;
+        report_due_ = -1;
     }
 
-    void edge(long index, const Pins &pins, bool phase_c, bool phase_a, bool wake) {
+    void edge(long index, const Pins &pins, const Outputs &out) {
         if (first_edge_ < 0) {
             first_edge_ = index;
             idle_from_ = index;
         }
-        history_[index % history_size] = {pins, wake};
+        history_[index % history_size] = {pins, out.wake};
 
-        checks_.no_overlap.judge(!(phase_c && phase_a) && !(previous_c_ && phase_a) &&
-                                 !(previous_a_ && phase_c));
-        bool rise_c = phase_c && !previous_c_;
-        bool rise_w = wake && !previous_w_;
+        checks_.no_overlap.judge(!(out.phase_c && out.phase_a) && !(previous_.phase_c && out.phase_a) &&
+                                 !(previous_.phase_a && out.phase_c));
+        bool phase_now = out.phase_c || out.phase_a;
+        bool phase_before = previous_.phase_c || previous_.phase_a;
+        checks_.short_apart.judge(!(out.short_on && (phase_now || phase_before)) &&
+                                  !(previous_.short_on && phase_now));
+        report(index, out.lost);
+
+        bool rise_c = out.phase_c && !previous_.phase_c;
+        bool rise_a = out.phase_a && !previous_.phase_a;
+        bool rise_w = out.wake && !previous_.wake;
         if (rise_w)
             wake_rise_ = index;
         if (!pins.sleep_en)
-            checks_.wake_awake.judge(wake);
+            checks_.wake_awake.judge(out.wake);
 
         if (tracked_.active) {
             long elapsed = index - tracked_.start;
             if (elapsed < tracked_.pulse.length && !pins.same_timing(tracked_.pins))
                 tracked_.pins_changed = true;
+            if (elapsed > 0 && elapsed < tracked_.pulse.length && !pins.enable)
+                tracked_.enable_dropped = true;
+            bool early = tracked_.phase == Phase::done ? (rise_c || rise_a)
+                                                       : tracked_.phase != Phase::lead && rise_first(rise_c, rise_a);
             if (elapsed == tracked_.pulse.length) {
                 close();
-                expect_next(index, pins, rise_c, rise_w);
+                expect_next(index, pins, rise_c, rise_a, rise_w);
                 if (tracked_.active)
-                    follow(index, pins, rise_c, phase_c, phase_a, wake);
-            } else if (rise_c && tracked_.phase != Phase::lead) {
+                    follow(index, pins, rise_c, rise_a, out);
+            } else if (early) {
                 close();
                 judge_period(false);
                 idle_from_ = tracked_.start + 1;
             } else {
-                follow(index, pins, rise_c, phase_c, phase_a, wake);
+                follow(index, pins, rise_c, rise_a, out);
             }
         }
 
         if (!tracked_.active)
-            idle(index, pins, rise_c, rise_w, phase_c, phase_a, wake);
+            idle(index, pins, rise_c, rise_a, rise_w, out);
 
-        previous_c_ = phase_c;
-        previous_a_ = phase_a;
-        previous_w_ = wake;
+        previous_ = out;
     }
 
     // a pulse still open at the end was never judged
     void finish() {
         if (tracked_.active || closing_.valid)
             checks_.enable_stop.judge(false);
+        if (report_due_ >= 0)
+            checks_.compliance_report.judge(false);
     }
 
 private:
-    enum class Phase { lead, cathodic, gap, anodic, done };
+    enum class Phase { lead, first, gap, second, done };
 
     struct Tracked {
         bool active = false;
@@ -129,11 +164,14 @@ private:
         Pins pins;
         Pulse pulse;
         Phase phase = Phase::lead;
-        unsigned cathodic = 0;
+        unsigned first = 0;
         unsigned gap = 0;
-        unsigned anodic = 0;
+        unsigned second = 0;
         unsigned after = 0;
+        unsigned short_clocks = 0;
+        bool first_compl = false;
         bool pins_changed = false;
+        bool enable_dropped = false;
         bool faulty = false;
     };
 
@@ -160,6 +198,38 @@ private:
             tracked_.faulty = true;
     }
 
+    bool reversed() const { return tracked_.pins.anodic_first; }
+    bool rise_first(bool rise_c, bool rise_a) const { return reversed() ? rise_a : rise_c; }
+    bool first_of(const Outputs &out) const { return reversed() ? out.phase_a : out.phase_c; }
+    bool second_of(const Outputs &out) const { return reversed() ? out.phase_c : out.phase_a; }
+    Check &first_width_check() { return reversed() ? checks_.anodic_width : checks_.cathodic_width; }
+    Check &second_width_check() { return reversed() ? checks_.cathodic_width : checks_.anodic_width; }
+
+    // compliance_lost changes only two clocks after a second phase ends
+    void report(long index, bool lost) {
+        if (index == report_due_) {
+            checks_.compliance_report.judge(lost == report_value_);
+            report_due_ = -1;
+        } else {
+            checks_.compliance_hold.judge(lost == previous_.lost);
+        }
+    }
+
+    // a phase of one or two clocks whose compl at its end differs from compl as it rose
+    void note_narrow(int phase, long end, unsigned width) {
+        long rise = end - static_cast<long>(width);
+        if (width <= 2 && rise >= first_edge_ && at(rise).pins.compl_level != at(end).pins.compl_level)
+            narrow_report[width - 1][phase] = true;
+    }
+
+    void schedule_report(long second_end) {
+        bool second_value = at(second_end).pins.compl_level;
+        report_due_ = second_end + 2;
+        report_value_ = tracked_.first_compl || second_value;
+        report_values[2 * tracked_.first_compl + second_value] = true;
+        note_narrow(1, second_end, tracked_.pins.second_width());
+    }
+
     void track(long start, const Pins &pins, Phase phase) {
         tracked_ = Tracked();
         tracked_.active = true;
@@ -171,6 +241,8 @@ private:
 
     void close() {
         judge(checks_.enable_stop, tracked_.phase == Phase::done);
+        if (tracked_.enable_dropped && tracked_.phase == Phase::done)
+            judge(checks_.short_enable_stop, tracked_.short_clocks == tracked_.pins.short_width);
         closing_.valid = true;
         closing_.stretched = tracked_.pulse.stretched;
         closing_.pins_changed = tracked_.pins_changed;
@@ -188,33 +260,32 @@ private:
     }
 
     // at a period's end: the next pulse starts here if the pins ask for one and, without sleep,
-    // wake has been high for wake_lead clocks
-    void expect_next(long index, const Pins &pins, bool rise_c, bool rise_w) {
-        bool settled = pins.wake_lead == 0 ||
-                       (previous_w_ && wake_rise_ >= 0 && index - wake_rise_ >= static_cast<long>(pins.wake_lead));
+    // wake has been high for the lead
+    void expect_next(long index, const Pins &pins, bool rise_c, bool rise_a, bool rise_w) {
+        bool settled = previous_.wake && wake_rise_ >= 0 && index - wake_rise_ >= static_cast<long>(pins.lead());
         if (pins.starts_pulse() && (pins.sleep_en || settled)) {
             track(index, pins, Phase::lead);
         } else {
-            judge_period(!rise_c && !(rise_w && pins.sleep_en));
+            judge_period(!rise_c && !rise_a && !(rise_w && pins.sleep_en));
             idle_from_ = index + 1;
         }
     }
 
-    // earliest edge whose pins explain a cathodic phase starting at index
-    long find_start(long index) const {
+    // earliest edge whose pins explain a first phase of this polarity starting at index
+    long find_start(long index, bool anodic) const {
         long low = std::max(idle_from_, index - static_cast<long>(max_lead));
         for (long start = low; start <= index; ++start) {
             const Pins &pins = at(start).pins;
-            if (!pins.starts_pulse())
+            if (!pins.starts_pulse() || pins.anodic_first != anodic)
                 continue;
-            if (pins.sleep_en ? start + static_cast<long>(pins.wake_lead) == index : start == index)
+            if (pins.sleep_en ? start + static_cast<long>(pins.lead()) == index : start == index)
                 return start;
         }
         return -1;
     }
 
     // wake over the lead and at the first phase's start
-    void begin_phase(long index, bool wake) {
+    void begin_phase(long index, bool rise_c, bool rise_a, const Outputs &out) {
         long start = tracked_.start;
         bool held = true;
         for (long edge = start; edge <= index; ++edge)
@@ -224,84 +295,101 @@ private:
         if (tracked_.pulse.sleep && low_before)
             judge(checks_.wake_rise, wake_rise_ == start);
         judge(checks_.wake_settle,
-              wake && wake_rise_ >= 0 && index - wake_rise_ >= static_cast<long>(tracked_.pins.wake_lead));
-        tracked_.phase = Phase::cathodic;
-        tracked_.cathodic = 1;
+              out.wake && wake_rise_ >= 0 && index - wake_rise_ >= static_cast<long>(tracked_.pins.lead()));
+        judge(checks_.polarity, reversed() ? rise_a && !rise_c : rise_c && !rise_a);
+        tracked_.phase = Phase::first;
+        tracked_.first = 1;
     }
 
-    void idle(long index, const Pins &pins, bool rise_c, bool rise_w, bool phase_c, bool phase_a, bool wake) {
-        if (rise_c) {
-            long start = find_start(index);
+    void idle(long index, const Pins &pins, bool rise_c, bool rise_a, bool rise_w, const Outputs &out) {
+        if (rise_c || rise_a) {
+            long start = find_start(index, rise_a && !rise_c);
             checks_.enable_stop.judge(start >= 0);
             if (start >= 0) {
-                track(start, at(start).pins, Phase::cathodic);
+                track(start, at(start).pins, Phase::first);
                 for (long edge = start; edge <= index; ++edge)
                     if (!at(edge).pins.same_timing(tracked_.pins))
                         tracked_.pins_changed = true;
-                begin_phase(index, wake);
+                begin_phase(index, rise_c, rise_a, out);
                 return;
             }
         }
 
+        checks_.short_window.judge(!out.short_on);
         bool zero = pins.cathodic_width == 0 || pins.anodic_width == 0;
         if (pins.enable && zero)
-            checks_.zero_width.judge(!phase_c && !phase_a && !(rise_w && pins.sleep_en));
-        else if (phase_a)
+            checks_.zero_width.judge(!out.phase_c && !out.phase_a && !(rise_w && pins.sleep_en));
+        else if (out.phase_c && !rise_c)
+            checks_.cathodic_width.judge(false);
+        else if (out.phase_a && !rise_a)
             checks_.anodic_width.judge(false);
     }
 
-    void follow(long index, const Pins &pins, bool rise_c, bool phase_c, bool phase_a, bool wake) {
+    void follow(long index, const Pins &pins, bool rise_c, bool rise_a, const Outputs &out) {
+        if (tracked_.phase != Phase::done)
+            judge(checks_.short_apart, !out.short_on);
+
         switch (tracked_.phase) {
         case Phase::lead: {
             long elapsed = index - tracked_.start;
-            long due = tracked_.pulse.cathodic_start;
-            if (!rise_c && elapsed < due) {
-                if (phase_a)
-                    judge(checks_.anodic_width, false);
+            long due = tracked_.pulse.first_start;
+            bool rise = rise_first(rise_c, rise_a);
+            if (!rise && elapsed < due) {
+                if (second_of(out))
+                    judge(second_width_check(), false);
                 break;
             }
-            bool on_time = rise_c && elapsed == due;
+            bool on_time = rise && elapsed == due;
             judge_period(on_time);
             if (!on_time) {
                 tracked_.active = false;
                 idle_from_ = tracked_.start + 1;
                 break;
             }
-            begin_phase(index, wake);
+            begin_phase(index, rise_c, rise_a, out);
             break;
         }
-        case Phase::cathodic:
-            if (phase_c) {
-                ++tracked_.cathodic;
-                judge(checks_.wake_hold, wake);
+        case Phase::first:
+            if (first_of(out)) {
+                ++tracked_.first;
+                judge(checks_.wake_hold, out.wake);
                 break;
             }
-            judge(checks_.cathodic_width, tracked_.cathodic == tracked_.pins.cathodic_width);
+            judge(first_width_check(), tracked_.first == tracked_.pins.first_width());
+            tracked_.first_compl = at(index).pins.compl_level;
+            note_narrow(0, index, tracked_.pins.first_width());
             tracked_.phase = Phase::gap;
             [[fallthrough]];
         case Phase::gap:
-            if (!phase_a) {
+            if (!second_of(out)) {
                 ++tracked_.gap;
-                judge(checks_.wake_hold, wake);
+                judge(checks_.wake_hold, out.wake);
                 break;
             }
             judge(checks_.gap_dead_time, tracked_.gap == std::max(tracked_.pins.gap, 1u));
-            tracked_.phase = Phase::anodic;
+            judge(checks_.polarity, !first_of(out));
+            tracked_.phase = Phase::second;
             [[fallthrough]];
-        case Phase::anodic:
-            judge(checks_.wake_hold, wake);
-            if (phase_a) {
-                ++tracked_.anodic;
+        case Phase::second:
+            judge(checks_.wake_hold, out.wake);
+            if (second_of(out)) {
+                ++tracked_.second;
                 break;
             }
-            judge(checks_.anodic_width, tracked_.anodic == tracked_.pins.anodic_width);
+            judge(second_width_check(), tracked_.second == tracked_.pins.second_width());
+            schedule_report(index);
             tracked_.phase = Phase::done;
             break;
         case Phase::done:
-            if (phase_a)
+            if (out.phase_c)
+                judge(checks_.cathodic_width, false);
+            if (out.phase_a)
                 judge(checks_.anodic_width, false);
             if (++tracked_.after == 1)
-                judge(checks_.wake_fall, wake == !pins.sleep_en);
+                judge(checks_.wake_fall, out.wake == !pins.sleep_en);
+            judge(checks_.short_window, out.short_on == (tracked_.after <= tracked_.pins.short_width));
+            if (out.short_on)
+                ++tracked_.short_clocks;
             break;
         }
     }
@@ -310,24 +398,29 @@ private:
     Tracked tracked_;
     Closing closing_;
     std::array<Sample, history_size> history_{};
-    bool previous_c_ = false;
-    bool previous_a_ = false;
-    bool previous_w_ = false;
+    Outputs previous_;
     long wake_rise_ = -1;
     long first_edge_ = -1;
     long idle_from_ = 0;
+    long report_due_ = -1;
+    bool report_value_ = false;
 };
 
 // what the stimulus reached, each bin a coverage failure until hit
 struct Coverage {
-    static constexpr int pin_count = 6;
+    static constexpr int pin_count = 8;
+    static constexpr unsigned floor_leads[] = {0, 1, lead_floor - 1, lead_floor};
 
     std::array<std::array<bool, stage_count>, pin_count> pin_change{};
     std::array<bool, stage_count> enable_drop{};
     std::array<bool, stage_count> sleep_drop{};
     std::array<bool, stage_count> reset{};
     std::array<std::array<bool, 2>, 3> period_at_bound{};
+    std::array<bool, 3> period_at_bound_short{};
     std::array<bool, 3> lead_ends{};
+    std::array<std::array<bool, 2>, 4> floor_lead{};
+    std::array<std::array<bool, 2>, 2> narrow_report{};
+    std::array<bool, 4> report_values{};
     bool deferred_start = false;
     bool cathodic_zero = false;
     bool anodic_zero = false;
@@ -335,6 +428,12 @@ struct Coverage {
     bool anodic_max = false;
     bool gap_max = false;
     bool period_max = false;
+    bool short_max = false;
+    bool short_one = false;
+    bool reversed_short = false;
+    bool reversed_plain = false;
+    bool reset_short = false;
+    bool reset_lost = false;
     bool restart = false;
     int unreached = 0;
 
@@ -346,18 +445,25 @@ struct Coverage {
         for (auto *stages : {&enable_drop, &sleep_drop, &reset})
             for (bool hit : *stages)
                 count += !hit;
-        for (auto &offset : period_at_bound)
-            for (bool hit : offset)
+        for (auto *pairs : {&period_at_bound[0], &period_at_bound[1], &period_at_bound[2], &floor_lead[0],
+                            &floor_lead[1], &floor_lead[2], &floor_lead[3], &narrow_report[0],
+                            &narrow_report[1]})
+            for (bool hit : *pairs)
                 count += !hit;
+        for (bool hit : period_at_bound_short)
+            count += !hit;
         for (bool hit : lead_ends)
             count += !hit;
+        for (bool hit : report_values)
+            count += !hit;
         for (bool hit : {deferred_start, cathodic_zero, anodic_zero, cathodic_max, anodic_max, gap_max,
-                         period_max, restart})
+                         period_max, short_max, short_one, reversed_short, reversed_plain, reset_short,
+                         reset_lost, restart})
             count += !hit;
         return count;
     }
 
-    static constexpr int bins = pin_count * stage_count + 3 * stage_count + 3 * 2 + 3 + 8;
+    static constexpr int bins = pin_count * stage_count + 3 * stage_count + 9 * 2 + 3 + 3 + 4 + 14;
 };
 
 class Bench {
@@ -374,6 +480,13 @@ public:
     Pins pins;
     bool recording = true;
 
+    // compl for the coming cycle: a pulse against the other level between two edges, and a flip
+    // just after the edge, neither of which the edge may take
+    bool compl_glitch = false;
+    bool compl_flip_after = false;
+
+    Outputs out;
+
     // one clock: pins and reset release in the low half, then the rising edge
     void cycle() {
         pins = pins.fitted();
@@ -386,25 +499,36 @@ public:
         }
         apply_pins();
         dut_->eval();
+        if (compl_glitch) {
+            dut_->__SYM__compl = !pins.compl_level;
+            dut_->eval();
+            dut_->__SYM__compl = pins.compl_level;
+            dut_->eval();
+        }
 
         dut_->clk = 1;
         dut_->eval();
+        if (compl_flip_after) {
+            dut_->__SYM__compl = !pins.compl_level;
+            dut_->eval();
+        }
+        compl_glitch = false;
+        compl_flip_after = false;
         ++edges_;
         sampled_ = pins;
 
-        bool phase_c = dut_->phase_c;
-        bool phase_a = dut_->phase_a;
-        bool wake = dut_->wake;
+        read_outputs();
         if (in_reset_) {
-            checks_.reset.judge(!phase_c && !phase_a);
-            checks_.wake_reset.judge(!wake);
+            judge_reset();
             return;
         }
 
         bool was_running = model_.running();
         model_.clock(pins);
-        checks_.model.judge(phase_c == model_.phase_c() && phase_a == model_.phase_a() && wake == model_.wake());
-        rules_.edge(edges_, pins, phase_c, phase_a, wake);
+        checks_.model.judge(out.phase_c == model_.phase_c() && out.phase_a == model_.phase_a() &&
+                            out.wake == model_.wake() && out.short_on == model_.short_on() &&
+                            out.lost == model_.compliance_lost());
+        rules_.edge(edges_, pins, out);
         note_start(was_running);
         waiting_ = !model_.running() && pins.starts_pulse() && !pins.sleep_en;
         track_stage();
@@ -417,8 +541,11 @@ public:
 
     // asserted between edges: the outputs must fall before the next edge
     void assert_reset(bool low_half) {
-        if (recording)
+        if (recording) {
             coverage_.reset[static_cast<int>(model_.stage())] = true;
+            coverage_.reset_short = coverage_.reset_short || out.short_on;
+            coverage_.reset_lost = coverage_.reset_lost || out.lost;
+        }
         if (low_half) {
             dut_->clk = 0;
             apply_pins();
@@ -426,8 +553,8 @@ public:
         }
         dut_->rst_n = 0;
         dut_->eval();
-        checks_.reset.judge(!dut_->phase_c && !dut_->phase_a);
-        checks_.wake_reset.judge(!dut_->wake);
+        read_outputs();
+        judge_reset();
         in_reset_ = true;
         release_pending_ = false;
         waiting_ = false;
@@ -454,6 +581,29 @@ public:
         ++coverage_.unreached;
     }
 
+    // clocks from the next rise of wake to the next first phase, or -1 if either is missing
+    long lead_after_wake(long limit) {
+        long rise = -1;
+        for (long count = 0; count < limit; ++count) {
+            bool wake_before = out.wake;
+            bool phase_before = out.phase_c || out.phase_a;
+            cycle();
+            if (out.wake && !wake_before)
+                rise = edges_;
+            if (rise >= 0 && (out.phase_c || out.phase_a) && !phase_before)
+                return edges_ - rise;
+        }
+        return -1;
+    }
+
+    void judge_lead(bool good) { checks_.lead_minimum.judge(good); }
+
+    void note_floor_lead(unsigned lead, bool sleep) {
+        for (int index = 0; index < 4; ++index)
+            if (Coverage::floor_leads[index] == lead)
+                coverage_.floor_lead[index][sleep] = true;
+    }
+
     // finishes what runs with enable low, so every pulse is judged
     void drain() {
         pins.enable = false;
@@ -462,11 +612,13 @@ public:
         run(2);
         for (long count = 0; count <= max_period + 2 && model_.running(); ++count)
             cycle();
-        run(2);
+        run(3);
     }
 
     int report() {
         rules_.finish();
+        coverage_.narrow_report = rules_.narrow_report;
+        coverage_.report_values = rules_.report_values;
         checks_.coverage.checked = Coverage::bins;
         checks_.coverage.failures = coverage_.missed();
         long total = 0;
@@ -474,11 +626,11 @@ public:
             // a check that judged nothing is undecided, never a pass
             if (check->checked == 0)
                 check->failures = 1;
-            std::printf("check %-16s failures %ld of %ld\n", check->name, check->failures, check->checked);
+            std::printf("check %-18s failures %ld of %ld\n", check->name, check->failures, check->checked);
             total += check->failures;
         }
-        std::printf("cycles %ld, pulses %ld, stretched %ld, with sleep %ld\n", edges_, pulses_, stretched_,
-                    sleeping_);
+        std::printf("cycles %ld, pulses %ld, stretched %ld, with sleep %ld, anodic first %ld, with recovery %ld\n",
+                    edges_, pulses_, stretched_, sleeping_, reversed_, recovering_);
         std::printf("failures = %ld\n", total);
         return 0;
     }
@@ -490,8 +642,25 @@ private:
         dut_->anodic_width = pins.anodic_width;
         dut_->gap = pins.gap;
         dut_->period = pins.period;
+        dut_->anodic_first = pins.anodic_first;
         dut_->sleep_en = pins.sleep_en;
         dut_->wake_lead = pins.wake_lead;
+        dut_->short_width = pins.short_width;
+        dut_->__SYM__compl = pins.compl_level;
+    }
+
+    void read_outputs() {
+        out.phase_c = dut_->phase_c;
+        out.phase_a = dut_->phase_a;
+        out.wake = dut_->wake;
+        out.short_on = dut_->__SYM__short;
+        out.lost = dut_->compliance_lost;
+    }
+
+    void judge_reset() {
+        checks_.reset.judge(!out.phase_c && !out.phase_a);
+        checks_.wake_reset.judge(!out.wake);
+        checks_.short_lost_reset.judge(!out.short_on && !out.lost);
     }
 
     void record_changes() {
@@ -501,7 +670,8 @@ private:
         const bool changed[Coverage::pin_count] = {
             pins.cathodic_width != sampled_.cathodic_width, pins.anodic_width != sampled_.anodic_width,
             pins.gap != sampled_.gap, pins.period != sampled_.period, pins.sleep_en != sampled_.sleep_en,
-            pins.wake_lead != sampled_.wake_lead};
+            pins.wake_lead != sampled_.wake_lead, pins.anodic_first != sampled_.anodic_first,
+            pins.short_width != sampled_.short_width};
         for (int pin = 0; pin < Coverage::pin_count; ++pin)
             if (changed[pin])
                 coverage_.pin_change[pin][stage] = true;
@@ -524,13 +694,20 @@ private:
             ++stretched_;
         if (pulse.sleep)
             ++sleeping_;
+        if (pulse.reversed)
+            ++reversed_;
+        if (pins.short_width != 0)
+            ++recovering_;
         if (!recording)
             return;
         if (was_running)
             coverage_.restart = true;
         long offset = static_cast<long>(pins.period) - static_cast<long>(pulse.bound);
-        if (offset >= -1 && offset <= 1)
+        if (offset >= -1 && offset <= 1) {
             coverage_.period_at_bound[offset + 1][pulse.sleep] = true;
+            if (pins.short_width != 0)
+                coverage_.period_at_bound_short[offset + 1] = true;
+        }
         if (pulse.sleep && pins.wake_lead == 0)
             coverage_.lead_ends[0] = true;
         if (pulse.sleep && pins.wake_lead == 1)
@@ -547,6 +724,14 @@ private:
             coverage_.gap_max = true;
         if (pins.period == max_period)
             coverage_.period_max = true;
+        if (pins.short_width == max_short)
+            coverage_.short_max = true;
+        if (pins.short_width == 1)
+            coverage_.short_one = true;
+        if (pulse.reversed && pins.short_width != 0)
+            coverage_.reversed_short = true;
+        if (pulse.reversed && pins.short_width == 0)
+            coverage_.reversed_plain = true;
     }
 
     void track_stage() {
@@ -573,19 +758,23 @@ private:
     long pulses_ = 0;
     long stretched_ = 0;
     long sleeping_ = 0;
+    long reversed_ = 0;
+    long recovering_ = 0;
     Stage last_stage_ = Stage::idle;
     unsigned stage_cycles_ = 0;
 };
 
-Pins base_pins(bool enable, bool sleep = true, unsigned lead = 3) {
+// lead 22 with sleep, so that wake_lead sets it rather than the floor of 20
+Pins base_pins(bool enable, bool sleep = true, unsigned lead = 22) {
     Pins pins;
     pins.enable = enable;
     pins.cathodic_width = 5;
     pins.anodic_width = 4;
     pins.gap = 3;
-    pins.period = 20;
+    pins.period = base_period;
     pins.sleep_en = sleep;
     pins.wake_lead = lead;
+    pins.short_width = 3;
     return pins;
 }
 
@@ -597,23 +786,26 @@ std::vector<unsigned> offsets_in(Stage stage) {
     case Stage::idle:
         return {0, 1, 2};
     case Stage::lead:
-        return {0, 1, 2};
-    case Stage::cathodic:
+        return {0, 1, 21};
+    case Stage::first:
         return {0, 1, 4};
     case Stage::gap:
         return {0, 1, 2};
-    case Stage::anodic:
+    case Stage::second:
         return {0, 1, 3};
+    case Stage::recovery:
+        return {0, 1, 2};
     case Stage::rest:
         return {0, 1, 4};
     }
     return {};
 }
 
-const Stage every_stage[] = {Stage::idle, Stage::lead, Stage::cathodic, Stage::gap, Stage::anodic, Stage::rest};
+const Stage every_stage[] = {Stage::idle,   Stage::lead,     Stage::first, Stage::gap,
+                             Stage::second, Stage::recovery, Stage::rest};
 
 // a clean start of the base pulse, without touching the coverage
-void start_clean(Bench &bench, bool enable, bool sleep = true, unsigned lead = 3) {
+void start_clean(Bench &bench, bool enable, bool sleep = true, unsigned lead = 22) {
     bench.recording = false;
     bench.pins = base_pins(false, sleep, lead);
     bench.reset_for(2);
@@ -626,7 +818,7 @@ void start_clean(Bench &bench, bool enable, bool sleep = true, unsigned lead = 3
 // into the second pulse, or the idle spell after it (with enable kept high through a zero width)
 void enter(Bench &bench, Stage stage, unsigned offset, bool keep_enable, bool sleep = true) {
     start_clean(bench, true, sleep);
-    bench.run(21);
+    bench.run(base_period + 1);
     if (stage == Stage::idle) {
         if (keep_enable)
             bench.pins.anodic_width = 0;
@@ -660,16 +852,22 @@ void change_pins_in_every_stage(Bench &bench) {
                 case 5:
                     bench.pins.wake_lead = 7;
                     break;
+                case 6:
+                    bench.pins.anodic_first = true;
+                    break;
+                case 7:
+                    bench.pins.short_width = 9;
+                    break;
                 }
                 if (stage == Stage::idle) {
                     bench.run(1);
                     bench.pins.enable = true;
                 }
-                bench.run(60);
+                bench.run(3 * base_period);
 
                 // and back, so the pulse after the change starts from the new values
                 bench.pins = base_pins(true);
-                bench.run(60);
+                bench.run(3 * base_period);
             }
         }
     }
@@ -684,21 +882,25 @@ void drop_enable_in_every_stage(Bench &bench) {
                 bench.pins.anodic_width = 4;
                 bench.run(low_for);
                 bench.pins.enable = true;
-                bench.run(50);
+                bench.run(2 * base_period);
             }
         }
     }
 }
 
+// compl high, so that compliance_lost is set when reset comes
 void reset_in_every_stage(Bench &bench) {
     for (Stage stage : every_stage) {
         for (unsigned offset : offsets_in(stage)) {
             for (bool low_half : {true, false}) {
                 for (long held : {1L, 3L}) {
                     enter(bench, stage, offset, false);
+                    bench.pins.compl_level = true;
+                    bench.run_to(stage, offset, 2 * base_period);
                     bench.reset_for(held, low_half);
                     bench.pins.enable = true;
-                    bench.run(50);
+                    bench.pins.compl_level = false;
+                    bench.run(2 * base_period);
                 }
             }
         }
@@ -719,7 +921,7 @@ void toggle_sleep_in_every_stage(Bench &bench) {
                         bench.pins.enable = true;
                     bench.run(held);
                     bench.pins.sleep_en = sleep;
-                    bench.run(60);
+                    bench.run(3 * base_period);
                 }
             }
         }
@@ -728,7 +930,7 @@ void toggle_sleep_in_every_stage(Bench &bench) {
 
 // wake_lead at its ends, with sleep and without, and a rise of wake shortly before a period's end
 void wake_leads(Bench &bench) {
-    for (unsigned lead : {0u, 1u, 2u, 30u, max_lead - 1, max_lead}) {
+    for (unsigned lead : {0u, 1u, 2u, 19u, 20u, 21u, 30u, max_lead - 1, max_lead}) {
         for (bool sleep : {true, false}) {
             start_clean(bench, true, sleep, lead);
             long span = bound_of(bench.pins) + 2;
@@ -753,21 +955,59 @@ void wake_leads(Bench &bench) {
     }
 }
 
+// the lead measured from each rise of wake to the first phase: at reset release and after a fall of
+// sleep_en without sleep, and before every pulse with it
+void minimum_leads(Bench &bench) {
+    for (unsigned lead : Coverage::floor_leads) {
+        for (bool sleep : {true, false}) {
+            for (bool reversed : {false, true}) {
+                unsigned expected = std::max(lead, lead_floor);
+                bench.pins = base_pins(true, sleep, lead);
+                bench.pins.anodic_first = reversed;
+                bench.pins.period = bound_of(bench.pins) + 6;
+                bench.reset_for(2);
+                for (int pulse = 0; pulse < (sleep ? 3 : 1); ++pulse)
+                    bench.judge_lead(bench.lead_after_wake(400) == expected);
+                bench.note_floor_lead(lead, sleep);
+
+                if (!sleep) {
+                    bench.pins.enable = false;
+                    bench.pins.sleep_en = true;
+                    bench.run(2 * base_period);
+                    bench.pins.sleep_en = false;
+                    bench.pins.enable = true;
+                    bench.judge_lead(bench.lead_after_wake(400) == expected);
+                }
+                bench.run(2 * base_period);
+            }
+        }
+    }
+}
+
 // period one short of the stretch bound, equal to it and longer, with gap 0, 1 and 2
 void period_around_pulse(Bench &bench) {
     const unsigned widths[][2] = {{1, 1}, {2, 3}, {5, 4}, {1, max_width}, {max_width, 1}, {max_width, max_width}};
     const std::pair<bool, unsigned> modes[] = {{false, 0}, {false, 30}, {true, 0}, {true, 1}, {true, 30}};
     for (auto &mode : modes) {
         for (auto &width : widths) {
+            bool narrow = width[0] < max_width && width[1] < max_width;
             for (unsigned gap : {0u, 1u, 2u}) {
-                for (int offset : {-1, 0, 1, 2}) {
-                    start_clean(bench, true, mode.first, mode.second);
-                    bench.pins.cathodic_width = width[0];
-                    bench.pins.anodic_width = width[1];
-                    bench.pins.gap = gap;
-                    unsigned bound = bound_of(bench.pins);
-                    bench.pins.period = bound + offset;
-                    bench.run(3 * (bound + 2) + 5);
+                for (unsigned recovery : {0u, 1u, 7u}) {
+                    for (bool reversed : {false, true}) {
+                        if (!narrow && (recovery == 1 || reversed))
+                            continue;
+                        for (int offset : {-1, 0, 1, 2}) {
+                            start_clean(bench, true, mode.first, mode.second);
+                            bench.pins.cathodic_width = width[0];
+                            bench.pins.anodic_width = width[1];
+                            bench.pins.gap = gap;
+                            bench.pins.short_width = recovery;
+                            bench.pins.anodic_first = reversed;
+                            unsigned bound = bound_of(bench.pins);
+                            bench.pins.period = bound + offset;
+                            bench.run(3 * (bound + 2) + 5);
+                        }
+                    }
                 }
             }
         }
@@ -775,8 +1015,65 @@ void period_around_pulse(Bench &bench) {
     for (unsigned period : {0u, 1u, 2u}) {
         start_clean(bench, true);
         bench.pins.period = period;
-        bench.run(60);
+        bench.run(3 * base_period);
     }
+}
+
+// recovery windows of every length class in both polarities, and enable dropped before and inside
+// a window, which must still run to its end
+void recovery_windows(Bench &bench) {
+    for (bool reversed : {false, true}) {
+        for (bool sleep : {true, false}) {
+            for (unsigned recovery : {0u, 1u, 2u, 40u, 300u, max_short - 1, max_short}) {
+                start_clean(bench, true, sleep);
+                bench.pins.anodic_first = reversed;
+                bench.pins.short_width = recovery;
+                unsigned bound = bound_of(bench.pins);
+                bench.pins.period = bound + 3;
+                bench.run(3L * (bound + 2));
+
+                for (Stage stage : {Stage::second, Stage::rest, Stage::recovery}) {
+                    if (stage == Stage::recovery && recovery == 0)
+                        continue;
+                    bench.pins.enable = true;
+                    bench.run_to(stage, 0, 3L * (bound + 2));
+                    if (stage == Stage::recovery)
+                        bench.run(recovery / 2);
+                    bench.pins.enable = false;
+                    bench.run(bound + 5);
+                }
+            }
+        }
+    }
+}
+
+// short phases in both polarities with compl drawn at random for every clock, pulsed between edges
+// and flipped just after them
+void compliance_reports(Bench &bench) {
+    std::mt19937 random(random_seed + 1);
+    auto coin = [&random](unsigned percent) { return std::uniform_int_distribution<unsigned>(0, 99)(random) < percent; };
+    start_clean(bench, true);
+    for (long pulse = 0; pulse < compl_pulses; ++pulse) {
+        Pins &pins = bench.pins;
+        pins.cathodic_width = 1 + pulse % 3;
+        pins.anodic_width = 1 + (pulse / 3) % 3;
+        pins.gap = (pulse / 9) % 3;
+        pins.anodic_first = (pulse / 27) % 2;
+        pins.sleep_en = (pulse / 54) % 4 != 0;
+        pins.short_width = (pulse / 216) % 2 ? 2 : 0;
+        pins.wake_lead = 0;
+        pins.period = 0;
+        long span = Pulse::from(pins).length;
+        for (long clock = 0; clock < span; ++clock) {
+            pins.compl_level = coin(50);
+            bench.compl_glitch = coin(30);
+            bench.compl_flip_after = coin(30);
+            bench.cycle();
+        }
+    }
+    bench.pins.compl_level = false;
+    bench.pins.enable = false;
+    bench.run(3 * base_period);
 }
 
 void zero_widths(Bench &bench) {
@@ -786,16 +1083,16 @@ void zero_widths(Bench &bench) {
         start_clean(bench, true);
         bench.pins.cathodic_width = width[0];
         bench.pins.anodic_width = width[1];
-        bench.run(80);
+        bench.run(4 * base_period);
         bench.pins = base_pins(true);
-        bench.run(60);
+        bench.run(3 * base_period);
 
         // set while a pulse runs, so no pulse follows it
         start_clean(bench, true);
-        bench.run(25);
+        bench.run(base_period + 5);
         bench.pins.cathodic_width = width[0];
         bench.pins.anodic_width = width[1];
-        bench.run(80);
+        bench.run(4 * base_period);
     }
 }
 
@@ -805,6 +1102,7 @@ void largest_values(Bench &bench) {
         bench.pins.cathodic_width = max_width;
         bench.pins.anodic_width = max_width;
         bench.pins.gap = max_gap;
+        bench.pins.short_width = max_short;
         bench.pins.period = max_period;
         bench.run(2L * max_period + 10);
 
@@ -846,9 +1144,22 @@ unsigned random_lead(std::mt19937 &random) {
         return pick(random, 0, 1);
     if (choice < 20)
         return max_lead - pick(random, 0, 1);
+    if (choice < 35)
+        return pick(random, lead_floor - 2, lead_floor + 2);
     if (choice < 70)
         return pick(random, 0, 8);
     return pick(random, 0, 40);
+}
+
+unsigned random_short(std::mt19937 &random) {
+    unsigned choice = pick(random, 0, 99);
+    if (choice < 40)
+        return 0;
+    if (choice < 70)
+        return pick(random, 1, 4);
+    if (choice < 97)
+        return pick(random, 1, 60);
+    return max_short - pick(random, 0, 300);
 }
 
 unsigned random_period(std::mt19937 &random, const Pins &pins) {
@@ -886,6 +1197,16 @@ void random_sequences(Bench &bench) {
         } else if (choice < 342) {
             bench.reset_for(pick(random, 1, 3), choice == 340);
             continue;
+        } else if (choice < 362) {
+            pins.anodic_first = !pins.anodic_first;
+        } else if (choice < 392) {
+            pins.short_width = random_short(random);
+        } else if (choice < 1000) {
+            pins.compl_level = !pins.compl_level;
+        } else if (choice < 1200) {
+            bench.compl_glitch = true;
+        } else if (choice < 1400) {
+            bench.compl_flip_after = true;
         }
         bench.cycle();
     }
@@ -907,7 +1228,10 @@ int main(int argc, char **argv) {
     reset_in_every_stage(bench);
     toggle_sleep_in_every_stage(bench);
     wake_leads(bench);
+    minimum_leads(bench);
     period_around_pulse(bench);
+    recovery_windows(bench);
+    compliance_reports(bench);
     zero_widths(bench);
     largest_values(bench);
     random_sequences(bench);

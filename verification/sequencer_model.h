@@ -2,14 +2,21 @@
 
 #include <algorithm>
 
+constexpr unsigned lead_floor = 20;
+
 struct Pins {
     bool enable = false;
     unsigned cathodic_width = 0;
     unsigned anodic_width = 0;
     unsigned gap = 0;
     unsigned period = 0;
+    bool anodic_first = false;
     bool sleep_en = false;
     unsigned wake_lead = 0;
+    unsigned short_width = 0;
+
+    // the level of compl at the rising edge
+    bool compl_level = false;
 
     // cut to the port widths, as the sequencer sees them
     Pins fitted() const {
@@ -19,44 +26,54 @@ struct Pins {
         pins.gap &= 0xff;
         pins.period &= 0xffff;
         pins.wake_lead &= 0xff;
+        pins.short_width &= 0x7ff;
         return pins;
     }
 
     bool starts_pulse() const { return enable && cathodic_width != 0 && anodic_width != 0; }
     bool same_timing(const Pins &other) const {
         return cathodic_width == other.cathodic_width && anodic_width == other.anodic_width &&
-               gap == other.gap && period == other.period && sleep_en == other.sleep_en &&
-               wake_lead == other.wake_lead;
+               gap == other.gap && period == other.period && anodic_first == other.anodic_first &&
+               sleep_en == other.sleep_en && wake_lead == other.wake_lead && short_width == other.short_width;
     }
+    unsigned lead() const { return std::max(wake_lead, lead_floor); }
+    unsigned first_width() const { return anodic_first ? anodic_width : cathodic_width; }
+    unsigned second_width() const { return anodic_first ? cathodic_width : anodic_width; }
 };
 
-enum class Stage { idle, lead, cathodic, gap, anodic, rest };
-constexpr int stage_count = 6;
+enum class Stage { idle, lead, first, gap, second, recovery, rest };
+constexpr int stage_count = 7;
 inline const char *stage_name(Stage stage) {
-    static const char *names[] = {"idle", "lead", "cathodic", "gap", "anodic", "rest"};
+    static const char *names[] = {"idle", "lead", "first", "gap", "second", "recovery", "rest"};
     return names[static_cast<int>(stage)];
 }
 
 // pulse timing fixed at its start, in clock periods
 struct Pulse {
-    unsigned cathodic_start = 0;
-    unsigned cathodic_end = 0;
-    unsigned anodic_start = 0;
-    unsigned anodic_end = 0;
+    unsigned first_start = 0;
+    unsigned first_end = 0;
+    unsigned second_start = 0;
+    unsigned second_end = 0;
+    unsigned short_start = 0;
+    unsigned short_end = 0;
     unsigned bound = 0;
     unsigned length = 0;
+    bool reversed = false;
     bool sleep = false;
     bool stretched = false;
 
     static Pulse from(const Pins &pins) {
         Pulse pulse;
         unsigned dead_time = std::max(pins.gap, 1u);
+        pulse.reversed = pins.anodic_first;
         pulse.sleep = pins.sleep_en;
-        pulse.cathodic_start = pins.sleep_en ? pins.wake_lead : 0;
-        pulse.cathodic_end = pulse.cathodic_start + pins.cathodic_width;
-        pulse.anodic_start = pulse.cathodic_end + dead_time;
-        pulse.anodic_end = pulse.anodic_start + pins.anodic_width;
-        pulse.bound = pulse.anodic_end + 1;
+        pulse.first_start = pins.sleep_en ? pins.lead() : 0;
+        pulse.first_end = pulse.first_start + pins.first_width();
+        pulse.second_start = pulse.first_end + dead_time;
+        pulse.second_end = pulse.second_start + pins.second_width();
+        pulse.short_start = pulse.second_end + 1;
+        pulse.short_end = pulse.short_start + pins.short_width;
+        pulse.bound = pulse.short_end;
         pulse.stretched = pins.period <= pulse.bound;
         pulse.length = pulse.stretched ? pulse.bound + 1 : pins.period;
         return pulse;
@@ -73,45 +90,69 @@ public:
         position_ = 0;
         wake_ = false;
         awake_ = 0;
+        sampled_[0] = sampled_[1] = false;
+        first_kept_ = false;
+        lost_ = false;
     }
 
     void clock(const Pins &pins) {
-        if (running_)
+        // compl as sampled two edges ago, the synchroniser's output before this edge
+        bool synchronised = sampled_[1];
+        sampled_[1] = sampled_[0];
+        sampled_[0] = pins.compl_level;
+
+        if (running_) {
             ++position_;
+
+            // each phase's compl is the one sampled at the edge that ended it
+            if (position_ == pulse_.first_end + 2)
+                first_kept_ = synchronised;
+            if (position_ == pulse_.second_end + 2)
+                lost_ = first_kept_ || synchronised;
+        }
+
         if (!running_ || position_ == pulse_.length) {
             // a pulse without sleep has no lead, so it waits for wake to settle first
-            bool settled = pins.wake_lead == 0 || (wake_ && awake_ + 1 >= pins.wake_lead);
+            bool settled = wake_ && awake_ + 1 >= pins.lead();
             running_ = pins.starts_pulse() && (pins.sleep_en || settled);
             position_ = 0;
             if (running_)
                 pulse_ = Pulse::from(pins);
         }
 
-        bool held = running_ && position_ <= pulse_.anodic_end;
+        bool held = running_ && position_ <= pulse_.second_end;
         bool wake = !pins.sleep_en || held;
         awake_ = (wake && wake_) ? std::min(awake_ + 1, awake_limit) : 0;
         wake_ = wake;
     }
 
-    bool phase_c() const {
-        return running_ && position_ >= pulse_.cathodic_start && position_ < pulse_.cathodic_end;
+    bool first() const {
+        return running_ && position_ >= pulse_.first_start && position_ < pulse_.first_end;
     }
-    bool phase_a() const {
-        return running_ && position_ >= pulse_.anodic_start && position_ < pulse_.anodic_end;
+    bool second() const {
+        return running_ && position_ >= pulse_.second_start && position_ < pulse_.second_end;
     }
+    bool phase_c() const { return pulse_.reversed ? second() : first(); }
+    bool phase_a() const { return pulse_.reversed ? first() : second(); }
     bool wake() const { return wake_; }
+    bool short_on() const {
+        return running_ && position_ >= pulse_.short_start && position_ < pulse_.short_end;
+    }
+    bool compliance_lost() const { return lost_; }
 
     Stage stage() const {
         if (!running_)
             return Stage::idle;
-        if (position_ < pulse_.cathodic_start)
+        if (position_ < pulse_.first_start)
             return Stage::lead;
-        if (position_ < pulse_.cathodic_end)
-            return Stage::cathodic;
-        if (position_ < pulse_.anodic_start)
+        if (position_ < pulse_.first_end)
+            return Stage::first;
+        if (position_ < pulse_.second_start)
             return Stage::gap;
-        if (position_ < pulse_.anodic_end)
-            return Stage::anodic;
+        if (position_ < pulse_.second_end)
+            return Stage::second;
+        if (position_ >= pulse_.short_start && position_ < pulse_.short_end)
+            return Stage::recovery;
         return Stage::rest;
     }
 
@@ -125,4 +166,7 @@ private:
     Pulse pulse_;
     bool wake_ = false;
     unsigned awake_ = 0;
+    bool sampled_[2] = {false, false};
+    bool first_kept_ = false;
+    bool lost_ = false;
 };

@@ -13,11 +13,16 @@ module sequencer_reset;
     logic [9:0]  anodic_width = 'x;
     logic [7:0]  gap = 'x;
     logic [15:0] period = 'x;
+    logic        anodic_first = 1'bx;
     logic        sleep_en = 1'bx;
     logic [7:0]  wake_lead = 'x;
+    logic [10:0] short_width = 'x;
+    logic        compl = 1'bx;
     wire         phase_c;
     wire         phase_a;
     wire         wake;
+    wire         short;
+    wire         compliance_lost;
 
     int unknown_outputs = 0;
     int high_in_reset = 0;
@@ -39,9 +44,11 @@ module sequencer_reset;
         #(CLOCK_PERIOD / 4);
         if (counting) begin
             samples++;
-            unknown_outputs += $isunknown(phase_c) + $isunknown(phase_a) + $isunknown(wake);
+            unknown_outputs += $isunknown(phase_c) + $isunknown(phase_a) + $isunknown(wake) +
+                               $isunknown(short) + $isunknown(compliance_lost);
             if (rst_n !== 1'b1)
-                high_in_reset += (phase_c !== 1'b0) + (phase_a !== 1'b0) + (wake !== 1'b0);
+                high_in_reset += (phase_c !== 1'b0) + (phase_a !== 1'b0) + (wake !== 1'b0) +
+                                 (short !== 1'b0) + (compliance_lost !== 1'b0);
         end
     end
 
@@ -52,8 +59,11 @@ module sequencer_reset;
         anodic_width = {10{level}};
         gap = {8{level}};
         period = {16{level}};
+        anodic_first = level;
         sleep_en = level;
         wake_lead = {8{level}};
+        short_width = {11{level}};
+        compl = level;
     endtask
 
     task automatic drive_random();
@@ -61,9 +71,12 @@ module sequencer_reset;
         cathodic_width = 10'($urandom(random_state) % 12);
         anodic_width = 10'($urandom(random_state) % 12);
         gap = 8'($urandom(random_state) % 4);
-        period = 16'($urandom(random_state) % 40);
+        period = 16'($urandom(random_state) % 60);
+        anodic_first = $urandom(random_state) % 2 != 0;
         sleep_en = $urandom(random_state) % 3 != 0;
-        wake_lead = 8'($urandom(random_state) % 6);
+        wake_lead = 8'($urandom(random_state) % 24);
+        short_width = 11'($urandom(random_state) % 5);
+        compl = $urandom(random_state) % 2 != 0;
     endtask
 
     task automatic drive_pulses();
@@ -71,9 +84,12 @@ module sequencer_reset;
         cathodic_width = 10'd5;
         anodic_width = 10'd4;
         gap = 8'd0;
-        period = 16'd20;
+        period = 16'd45;
+        anodic_first = 1'b0;
         sleep_en = 1'b1;
         wake_lead = 8'd3;
+        short_width = 11'd3;
+        compl = 1'b1;
     endtask
 
     task automatic assert_reset();

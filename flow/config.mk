@@ -15,8 +15,8 @@ export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # a margin of 10 um keeps the edge pins off the power grid's met3 landings
-export DIE_AREA  = 0 0 120 120
-export CORE_AREA = 10 10 110 110
+export DIE_AREA  = 0 0 140 140
+export CORE_AREA = 10 10 130 130
 export PLACE_DENSITY = 0.6
 
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/figures.tcl

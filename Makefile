@@ -1,7 +1,7 @@
 CELLS := bias vtoi mirror_p mirror_n rgc hbridge
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SEQUENCERS := build/seq_pulse.vvp build/seq_awake.vvp
+SEQUENCERS := $(addprefix build/seq_,$(addsuffix .vvp,pulse awake small_cdl anodic period))
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
@@ -30,14 +30,15 @@ build/prastim.osdi: model/prastim.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
-# the co-simulated sequencer, with sleep (wake_lead 30) and always awake
-build/seq_pulse.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s seq_bench -o $@ $^
+# the co-simulated sequencer with its timing pins tied, one image for each setting the benches use
+build/seq_awake.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SLEEP=0
+build/seq_small_cdl.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SHORT_WIDTH=300
+build/seq_anodic.vvp: SEQUENCER_PARAMETERS := -P seq_bench.ANODIC_FIRST=1 -P seq_bench.SHORT_WIDTH=100
+build/seq_period.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SHORT_WIDTH=1500
 
-build/seq_awake.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
+build/seq_%.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s seq_bench -P seq_bench.SLEEP=0 -o $@ $^
+	iverilog -g2012 -Wall -s seq_bench $(SEQUENCER_PARAMETERS) -o $@ $^
 
 pulse: build
 	signoff sim -j $(JOBS) --samples 0 --out build/pulse_tt signoff/prastim.toml pulse --corner tt

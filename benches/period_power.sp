@@ -17,6 +17,9 @@ rinput vin_src vin 10k
 
 xchannel supply 0 vin iref phc pha ela elb wake channel
 
+* compl held low through 1 kOhm until the channel drives it
+rcompl compl 0 1k
+
 * electrode, current sensed from ELA into the electrode
 vsense ela ela_s 0
 rseries ela_s edl 10k

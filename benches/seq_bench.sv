@@ -2,19 +2,24 @@
 
 // sequencer with its timing pins tied, for co-simulation in the transistor benches
 module seq_bench #(
-    parameter int CATHODIC  = 200,
-    parameter int ANODIC    = 200,
-    parameter int GAP       = 30,
-    parameter int PERIOD    = 2000,
-    parameter bit SLEEP     = 1'b1,
-    parameter int WAKE_LEAD = 30
+    parameter int CATHODIC     = 200,
+    parameter int ANODIC       = 200,
+    parameter int GAP          = 30,
+    parameter int PERIOD       = 2000,
+    parameter bit ANODIC_FIRST = 1'b0,
+    parameter bit SLEEP        = 1'b1,
+    parameter int WAKE_LEAD    = 30,
+    parameter int SHORT_WIDTH  = 0
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic enable,
+    input  logic compl,
     output logic phase_c,
     output logic phase_a,
-    output logic wake
+    output logic wake,
+    output logic short,
+    output logic compliance_lost
 );
 
     // one line for every rising edge that the co-simulation delivers, so the bench can count them; an
@@ -22,18 +27,23 @@ module seq_bench #(
     always @(posedge clk) $display("sequencer_clock_edge %0.3f", $realtime);
 
     prastim_sequencer sequencer (
-        .clk            (clk),
-        .rst_n          (rst_n),
-        .enable         (enable),
-        .cathodic_width (10'(CATHODIC)),
-        .anodic_width   (10'(ANODIC)),
-        .gap            (8'(GAP)),
-        .period         (16'(PERIOD)),
-        .phase_c        (phase_c),
-        .phase_a        (phase_a),
-        .sleep_en       (SLEEP),
-        .wake_lead      (8'(WAKE_LEAD)),
-        .wake           (wake)
+        .clk             (clk),
+        .rst_n           (rst_n),
+        .enable          (enable),
+        .cathodic_width  (10'(CATHODIC)),
+        .anodic_width    (10'(ANODIC)),
+        .gap             (8'(GAP)),
+        .period          (16'(PERIOD)),
+        .phase_c         (phase_c),
+        .phase_a         (phase_a),
+        .anodic_first    (ANODIC_FIRST),
+        .sleep_en        (SLEEP),
+        .wake_lead       (8'(WAKE_LEAD)),
+        .short_width     (11'(SHORT_WIDTH)),
+        .compl           (compl),
+        .wake            (wake),
+        .short           (short),
+        .compliance_lost (compliance_lost)
     );
 
 endmodule

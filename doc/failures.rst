@@ -163,3 +163,12 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - With the nanoampere well selector, the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback after gmin and source stepping failed. The design before sleep needed no fallback in linearity at tt.
      - Not isolated. A likely part, not shown by a run, is the selector's comparator: its nodes carry nanoamperes, and with ELB on VDD through a closed gate its VDD and ELB inputs sit at its threshold, where its hysteresis allows two states.
      - None yet. The figures of those benches lie within 0.01 % FS, 0.0001 % and 0.1 degree of the previous design's.
+   * - Verilator stopped the sequencer's testbench build on the ports short and compl.
+     - Both names are C++ keywords, which Verilator reports as SYMRSVDWORD, and the build runs with every warning fatal.
+     - The testbench build turns that warning off, and the testbench reaches the two ports as ``__SYM__short`` and ``__SYM__compl``, the names Verilator gives them.
+   * - The first run of the extended sequencer testbench counted 57 compliance_report failures, while the reference model agreed with the RTL at every clock.
+     - The rule monitor read the first phase's compl from a history of 512 clocks when the second phase ended, so a first phase longer than that read a value from the wrong clock.
+     - The monitor keeps the first phase's compl when that phase ends.
+   * - The sequencer with the recovery window, polarity and compliance report did not route in its 120 x 120 um die. Detailed routing still had hundreds of violations after four passes.
+     - Its cells grew from 6,812 to about 9,000 um2, 93 % of the 100 x 100 um core.
+     - A 140 x 140 um die with a 120 x 120 um core, 65 % used. The flow routes it with no violation.

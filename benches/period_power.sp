@@ -15,7 +15,7 @@ rinput vin_src vin 10k
 
 .include sequencer.spice
 
-xchannel supply 0 vin iref phc pha ela elb wake channel
+xchannel supply 0 vin iref phc pha ela elb wake short channel
 
 * compl held low through 1 kOhm until the channel drives it
 rcompl compl 0 1k

@@ -175,3 +175,12 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - A trial of the small-Cdl pulse with SHORT held for 300 us after the second phase read 1.96 V across a 1.8 V device at tt when SHORT fell.
      - The and2_1 that drives SHORT_ON took SHORT on its upper input and the late copy on the one next to VSS. SHORT fell first, so the stack node between them was left at VSS and the late copy's falling gate kicked it 0.16 V below. The recovery bench held SHORT to its end and never saw the fall.
      - The late copy drives the upper input. The recovery bench now drops SHORT at 960 us, and its stress figures cover both edges: 1.830 V at tt and 2.011 V at ff_hot, tens of millivolts of coupling between the two lines as in the rest of the bridge's logic.
+   * - Verilator stopped the sequencer's testbench build on the ports short and compl.
+     - Both names are C++ keywords, which Verilator reports as SYMRSVDWORD, and the build runs with every warning fatal.
+     - The testbench build turns that warning off, and the testbench reaches the two ports as ``__SYM__short`` and ``__SYM__compl``, the names Verilator gives them.
+   * - The first run of the extended sequencer testbench counted 57 compliance_report failures, while the reference model agreed with the RTL at every clock.
+     - The rule monitor read the first phase's compl from a history of 512 clocks when the second phase ended, so a first phase longer than that read a value from the wrong clock.
+     - The monitor keeps the first phase's compl when that phase ends.
+   * - The sequencer with the recovery window, polarity and compliance report did not route in its 120 x 120 um die. Detailed routing still had hundreds of violations after four passes.
+     - Its cells grew from 6,812 to about 9,000 um2, 93 % of the 100 x 100 um core.
+     - A 140 x 140 um die with a 120 x 120 um core, 65 % used. The flow routes it with no violation.

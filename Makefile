@@ -1,7 +1,7 @@
 CELLS := bias vtoi mirror_p mirror_n rgc hbridge
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SEQUENCERS := $(addprefix build/seq_,$(addsuffix .vvp,pulse awake small_cdl anodic period))
+SEQUENCERS := $(addprefix build/seq_,$(addsuffix .vvp,pulse awake small_cdl anodic period report))
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
@@ -39,6 +39,11 @@ build/seq_period.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SHORT_WIDTH=1500
 build/seq_%.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s seq_bench $(SEQUENCER_PARAMETERS) -o $@ $^
+
+# two sequencers on one clock for the compliance report, one for each channel's flag
+build/seq_report.vvp: rtl/prastim_sequencer.sv benches/seq_report.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s seq_report_bench -o $@ $^
 
 pulse: build
 	signoff sim -j $(JOBS) --samples 0 --out build/pulse_tt signoff/prastim.toml pulse --corner tt

@@ -7,8 +7,8 @@ pulse_awake: the nominal pulse with sleep_en low, so the channel stays awake fro
 .include sequencer_awake.spice
 
 .control
-save i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf)
+save i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf) v(short)
 tran 20n 500u 0 200n
-wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf)
+wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf) v(short)
 .endc
 .end

@@ -1,4 +1,4 @@
-pulse_small_cdl: one pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, sequencer co-simulated
+pulse_small_cdl: one pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, then 300 us of charge recovery, sequencer co-simulated
 .include ../spice/channel.spice
 .include replica.spice
 .param named=40e-6
@@ -14,7 +14,7 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 iref vdd iref 1u
 rinput vin_src vin 10k
 
-.include sequencer.spice
+.include sequencer_small_cdl.spice
 
 xchannel vdd 0 vin iref phc pha ela elb wake short channel
 
@@ -30,8 +30,8 @@ cdl edl elb 10n
 .control
 * every node, for the terminal voltages of the core's devices
 save all
-tran 20n 500u 0 200n
-wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf)
+tran 20n 800u 0 200n
+wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf) v(short)
 write stress.raw
 .endc
 .end

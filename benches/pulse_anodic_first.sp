@@ -1,0 +1,14 @@
+pulse_anodic_first: the nominal pulse, anodic phase first, then 100 us of charge recovery
+.include ../spice/channel.spice
+* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option klu method=gear
+
+.include nominal_pulse.spice
+.include sequencer_anodic.spice
+
+.control
+save i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf) v(short)
+tran 20n 600u 0 200n
+wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf) v(short)
+.endc
+.end

@@ -1,13 +1,13 @@
 CELLS := bias vtoi mirror_p mirror_n rgc hbridge
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SEQUENCERS := $(addprefix build/seq_,$(addsuffix .vvp,pulse awake small_cdl anodic period report))
+SEQUENCERS := $(addprefix build/seq_,$(addsuffix .vvp,pulse awake small_cdl anodic period report lead0))
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := opamp_loop rgc_loop linearity droop supply rise compliance overdrive pulse_small_cdl
 
-.PHONY: all build netlist rtl osdi pulse plots residual block-current test pytest signoff crossings clean sequencer flow
+.PHONY: all build netlist rtl osdi pulse pulse-lead0 plots residual block-current test pytest signoff crossings clean sequencer flow
 
 all: pulse
 
@@ -35,6 +35,7 @@ build/seq_awake.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SLEEP=0
 build/seq_small_cdl.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SHORT_WIDTH=300
 build/seq_anodic.vvp: SEQUENCER_PARAMETERS := -P seq_bench.ANODIC_FIRST=1 -P seq_bench.SHORT_WIDTH=100
 build/seq_period.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SHORT_WIDTH=1500
+build/seq_lead0.vvp: SEQUENCER_PARAMETERS := -P seq_bench.WAKE_LEAD=0
 
 build/seq_%.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
 	@mkdir -p $(@D)
@@ -63,6 +64,10 @@ plots: build
 residual: build
 	signoff sim -j 1 --samples 0 --out build/model_tt signoff/prastim.toml model --corner tt
 	PYTHONPATH=. $(PYTHON) -m model.residual build/model_tt/spec/model/tt doc/img/residual.png
+
+# the pulse with wake_lead 0, whose lead the sequencer stretches to its 20-clock minimum, at tt, outside CI
+pulse-lead0: build
+	signoff sim -j 1 --out build/pulse_lead0 benches/characterisation.toml pulse_lead0 --corner tt
 
 # supply current of each block asleep and in a 50 uA phase, on the schematics at tt, outside CI
 block-current: build

@@ -54,7 +54,7 @@ plots: build
 	    PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $$plot build/plots/spec doc/img/$$plot.png || exit 1; \
 	done
 
-# a thousand pulses of the model fitted at tt, plotted into doc/img/residual.png
+# a thousand pulses of the model fitted at tt, without and with a recovery window, plotted into doc/img/residual.png
 residual: build
 	signoff sim -j 1 --samples 0 --out build/model_tt signoff/prastim.toml model --corner tt
 	PYTHONPATH=. $(PYTHON) -m model.residual build/model_tt/spec/model/tt doc/img/residual.png

@@ -1,4 +1,5 @@
-"""Model bench: block runs of the channel, the fit, and the model against the transistors' 50 uA phase.
+"""Model bench: block runs of the channel, the fit, the model against the transistors' 50 uA phase, and the residual
+electrode voltage of a thousand pulses of the fitted model.
 
 Run by signoff as a command bench at each corner, in the project's root.
 """
@@ -19,6 +20,9 @@ R1_NOMINAL = 25e3
 MIRROR_GAIN = 5
 NAMED = 50e-6
 SUPPLIES = (1.62, 1.8, 1.98)
+WAKE_AT = 20e-6
+WAKE_STOP = 60e-6
+SHORT_SPAN = 0.2
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -60,13 +64,14 @@ cdl edl elb 100n
 """
 
 
-def transistor_deck(title, header, netlist, body, control):
+def transistor_deck(title, header, netlist, body, control, drive=None):
+    drive = drive or f".include {ROOT}/benches/drive.spice"
     return f"""{title}
 .include {header}
 .include {netlist}
 {channel(netlist)}
 .include {ROOT}/benches/replica.spice
-.include {ROOT}/benches/drive.spice
+{drive}
 
 {body}
 .control
@@ -134,8 +139,70 @@ wrdata phase.dat i(vsense) v(phc) v(vdd) v(vin_src)"""
     return transistor_deck(f"phase: the transistors' {NAMED * 1e6:g} uA phase", header, netlist, body, control)
 
 
+def drive(wake, short):
+    """The channel driven as in drive.spice, with WAKE and SHORT buffered from the given nodes."""
+    return f"""iref vdd iref 1u
+rinput vin_src vin 10k
+rphc phc_src phc_in 1k
+rpha pha_src pha_in 1k
+rwake {wake} wake_in 1k
+rshort {short} short_in 1k
+xbphc phc_in 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
+xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
+xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
+xbshort short_in 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
+xchannel vdd 0 vin iref phc pha ela elb wake short channel
+"""
+
+
+def wake_deck(header, netlist, vdd):
+    body = f"""* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option method=gear
+bvinput vin_src 0 v = {NAMED} / {MIRROR_GAIN} * 0.5 / abs(i(vreplica))
+
+* a cathodic phase held on while the channel sleeps, then woken at {1e6 * WAKE_AT:g} us
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vwake wake_src 0 pwl(0 0 {WAKE_AT} 0 {WAKE_AT + 2e-9} {vdd})
+vphc phc_src 0 {vdd}
+vpha pha_src 0 0
+
+* electrode
+vsense ela ela_s 0
+rseries ela_s edl 10k
+rdl edl elb 1meg
+cdl edl elb 100n
+"""
+    control = f"""save i(vsense) v(wake) v(vdd)
+tran 20n {WAKE_STOP} 0 100n
+wrdata wake.dat i(vsense) v(wake) v(vdd)"""
+    return transistor_deck("wake: a held cathodic phase as the channel wakes", header, netlist, body, control,
+                           drive("wake_src", "0"))
+
+
+def short_deck(header, netlist, vdd):
+    body = f"""{DC_TOLERANCE}
+vinput vin_src 0 0
+
+* asleep, both phases off and SHORT on
+vsupply vdd 0 {vdd}
+vphc phc_src 0 0
+vpha pha_src 0 0
+
+* both electrode terminals forced together, each through a meter of its own
+vsense_a ela electrode 0
+vsense_b elb electrode 0
+velectrode electrode 0 {vdd}
+"""
+    control = f"""save i(vsense_a) i(vsense_b) v(vdd)
+dc velectrode {vdd - SHORT_SPAN:.6g} {vdd:.6g} 0.005
+wrdata short.dat i(vsense_a) i(vsense_b) v(vdd)"""
+    return transistor_deck("short: SHORT closing both VDD-side gates of a sleeping channel", header, netlist, body,
+                           control, drive("0", "vdd"))
+
+
 def model_card(parameters):
-    values = " ".join(f"{name}={parameters[name]:.8g}" for name in ("g", "vos", "a", "vknee", "vsoft", "tau"))
+    names = ("g", "vos", "a", "vknee", "vsoft", "tau", "tau_wake", "rshort")
+    values = " ".join(f"{name}={parameters[name]:.8g}" for name in names)
     return f".model stimulator prastim {values}"
 
 
@@ -148,7 +215,7 @@ def model_deck(parameters, vdd, temp, vin):
 vinput vin_src 0 {vin:.9g}
 rinput vin_src vin 10k
 {phase_stimulus(vdd)}
-nstimulator ela elb vin vdd 0 phc_src pha_src stimulator
+nstimulator ela elb vin vdd 0 phc_src pha_src vdd 0 stimulator
 
 .control
 set num_threads=1
@@ -189,6 +256,8 @@ def run():
     simulate(folder, "gain", gain_deck(header, netlist), gain_outputs)
     simulate(folder, "compliance", compliance_deck(header, netlist, vdd), ["compliance.dat"])
     simulate(folder, "phase", phase_deck(header, netlist, vdd), ["phase.dat"])
+    simulate(folder, "wake", wake_deck(header, netlist, vdd), ["wake.dat"])
+    simulate(folder, "short", short_deck(header, netlist, vdd), ["short.dat"])
 
     # fit
     parameters = fit.fit_folder(folder, fit.HELD, fit.WINDOW)
@@ -203,6 +272,12 @@ def run():
     time, columns = fit.read_table(folder / "model.dat", fit.PHASE_COLUMNS)
     model = fit.window_mean(time, columns["current"], *fit.WINDOW)
 
+    # a thousand pulses of the fitted model, without and with recovery; residual builds its deck from this module,
+    # so it is imported here rather than at the top
+    from . import residual
+    values, _ = residual.record(folder / "residual", parameters, vdd, temp, vin)
+    recorded = residual.figures(values)
+
     return {
         "agreement_pct": 100 * abs(model / transistor - 1),
         "transistor_ua": -1e6 * transistor,
@@ -215,6 +290,10 @@ def run():
         "vknee_v": parameters["vknee"],
         "vsoft_mv": 1e3 * parameters["vsoft"],
         "tau_ns": 1e9 * parameters["tau"],
+        "tau_wake_us": 1e6 * parameters["tau_wake"],
+        "rshort_ohm": parameters["rshort"],
+        "residual_mv": recorded["residual_mv"],
+        "residual_recovery_mv": recorded["residual_recovery_mv"],
     }
 
 

@@ -22,9 +22,17 @@ COMPLIANCE_TOLERANCE = 0.05
 EDGE_LEVEL = 1 - np.exp(-1)
 NAMED_CURRENT = 50e-6
 
+WAKE_SETTLED = 5e-6
+WAKE_GUARD = 100e-9
+SHORT_DROP = 0.1
+SHORT_LINEARITY = 0.05
+SHORT_MATCH = 0.2
+
 GAIN_COLUMNS = ["vin", "current", "vdd"]
 COMPLIANCE_COLUMNS = ["current", "vdd"]
 PHASE_COLUMNS = ["current", "phc", "vdd", "vin"]
+WAKE_COLUMNS = ["current", "wake", "vdd"]
+SHORT_COLUMNS = ["current_a", "current_b", "vdd"]
 
 
 class FitError(Exception):
@@ -156,6 +164,56 @@ def edge_lag(time, current, control, supply, settled):
     return lag
 
 
+def wake_lag(time, current, wake, supply, settled_for=WAKE_SETTLED):
+    """Time constant of the first-order wake with the same lost charge: the area between the settled current and
+    the current from the rise of wake through half the supply, over the settled current. The current is settled
+    over the last settled_for of the record."""
+    rising = crossings(time, wake, supply / 2, 1)
+    if rising.size == 0:
+        raise FitError("wake never rises through half the supply")
+    edge = rising[0]
+    if time[-1] - edge <= 2 * settled_for:
+        raise FitError("the wake record ends too soon after wake rises")
+    magnitude = np.abs(current)
+    settled = window_mean(time, magnitude, time[-1] - settled_for, time[-1])
+    if settled <= 0:
+        raise FitError("the current never settles after wake")
+    if np.median(current[time >= time[-1] - settled_for]) > 0:
+        raise FitError("the woken current flows from ELA into the channel, the wrong way for a cathodic phase")
+    # the edge of wake itself couples a few microamperes into the electrode for a few nanoseconds
+    before = magnitude[(time >= edge - settled_for) & (time < edge - WAKE_GUARD)]
+    if before.size and np.max(before) > 0.01 * settled:
+        raise FitError(f"{1e6 * np.max(before):.3g} uA flow before wake rises")
+    lag = window_mean(time, 1 - magnitude / settled, edge, time[-1]) * (time[-1] - edge)
+    if lag <= 0:
+        raise FitError("the current is ahead of a first-order wake, so no wake lag can be taken")
+    return lag
+
+
+def short_resistance(electrode, current_a, current_b, supply, drop=SHORT_DROP):
+    """On-resistance of the SHORT switch from each electrode terminal to VDD, from a sweep of both terminals
+    together below the supply: the inverse slope of the current that VDD drives into each terminal, over the
+    last drop volts below VDD. Returns the mean of the two."""
+    electrode = np.asarray(electrode, float)
+    below = supply - electrode
+    near = (below >= 0) & (below <= drop + 1e-9)
+    if np.count_nonzero(near) < LEAST_POINTS:
+        raise FitError(f"the SHORT sweep has fewer than {LEAST_POINTS} points within {drop:g} V below VDD")
+    values = []
+    for name, current in (("ELA", current_a), ("ELB", current_b)):
+        current = np.asarray(current, float)[near]
+        slope, offset = np.polyfit(below[near], current, 1)
+        if slope <= 0:
+            raise FitError(f"the SHORT current at {name} does not flow from VDD into the terminal")
+        error = np.max(np.abs(slope * below[near] + offset - current)) / np.max(np.abs(current))
+        if error > SHORT_LINEARITY:
+            raise FitError(f"the SHORT switch at {name} is {100 * error:.1f} % off a resistor")
+        values.append(1 / slope)
+    if abs(values[0] / values[1] - 1) > SHORT_MATCH:
+        raise FitError(f"the SHORT switches differ: {values[0]:.4g} Ohm at ELA, {values[1]:.4g} Ohm at ELB")
+    return float(np.mean(values))
+
+
 def window_mean(time, signal, start, end):
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 2:
@@ -164,7 +222,8 @@ def window_mean(time, signal, start, end):
 
 
 def fit_folder(folder, held, window):
-    """Every model parameter from the block runs in a folder: gain_*.dat, compliance.dat and phase.dat."""
+    """Every model parameter from the block runs in a folder: gain_*.dat, compliance.dat, phase.dat, wake.dat and
+    short.dat."""
     folder = Path(folder)
     paths = sorted(folder.glob("gain_*.dat"))
     if not paths:
@@ -184,6 +243,13 @@ def fit_folder(folder, held, window):
     supply = float(np.max(columns["vdd"]))
     settled = abs(window_mean(time, columns["current"], *window))
     parameters["tau"] = edge_lag(time, columns["current"], columns["phc"], supply, settled)
+
+    time, columns = read_table(folder / "wake.dat", WAKE_COLUMNS)
+    parameters["tau_wake"] = wake_lag(time, columns["current"], columns["wake"], float(np.max(columns["vdd"])))
+
+    electrode, columns = read_table(folder / "short.dat", SHORT_COLUMNS)
+    parameters["rshort"] = short_resistance(electrode, columns["current_a"], columns["current_b"],
+                                            single_supply(folder / "short.dat", columns["vdd"]))
     return parameters
 
 

@@ -1,13 +1,13 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module prastim(ela, elb, vin, vdd, vss, phc, pha);
+module prastim(ela, elb, vin, vdd, vss, phc, pha, wake, short);
     inout ela, elb;
-    input vin, vdd, vss, phc, pha;
-    electrical ela, elb, vin, vdd, vss, phc, pha;
+    input vin, vdd, vss, phc, pha, wake, short;
+    electrical ela, elb, vin, vdd, vss, phc, pha, wake, short;
 
-    // lagged phase states, 1 V while a phase is on
-    electrical cathodic, anodic;
+    // lagged phase and wake states, 1 V while on
+    electrical cathodic, anodic, awake;
 
     parameter real g = 2e-4 from (0:inf);
     parameter real vos = 0.0;
@@ -15,11 +15,13 @@ module prastim(ela, elb, vin, vdd, vss, phc, pha);
     parameter real vknee = 0.15 from (0:inf);
     parameter real vsoft = 0.04 from (0:inf);
     parameter real tau = 20e-9 from (0:inf);
+    parameter real tau_wake = 3e-6 from (0:inf);
+    parameter real rshort = 1e3 from (0:inf);
     parameter real vlogic = 0.02 from (0:inf);
     parameter real ron = 1e3 from (0:inf);
     parameter real roff = 1e9 from (0:inf);
 
-    real supply, amplitude, headroom_c, headroom_a, knee_c, knee_a;
+    real supply, amplitude, headroom_c, headroom_a, knee_c, knee_a, shorted;
 
     analog function real logistic;
         input x;
@@ -39,7 +41,11 @@ module prastim(ela, elb, vin, vdd, vss, phc, pha);
 
     analog begin
         supply = V(vdd, vss);
-        amplitude = g * (V(vin, vss) - vos) * (1.0 + a * (supply - 1.8));
+
+        // asleep the channel carries nothing, and it wakes as a first-order lag
+        I(awake) <+ V(awake) - logistic((V(wake, vss) - 0.5 * supply) / vlogic);
+        I(awake) <+ ddt(tau_wake * V(awake));
+        amplitude = g * (V(vin, vss) - vos) * (1.0 + a * (supply - 1.8)) * V(awake);
 
         // phase switches with a first-order edge
         I(cathodic) <+ V(cathodic) - logistic((V(phc, vss) - 0.5 * supply) / vlogic);
@@ -56,8 +62,9 @@ module prastim(ela, elb, vin, vdd, vss, phc, pha);
         // cathodic: from ELB through the electrode into ELA
         I(ela, elb) <+ amplitude * (V(cathodic) * knee_c - V(anodic) * knee_a);
 
-        // the VDD-side switch of each phase holds the electrode's common mode
-        I(elb, vdd) <+ V(elb, vdd) * (V(cathodic) / ron + 1.0 / roff);
-        I(ela, vdd) <+ V(ela, vdd) * (V(anodic) / ron + 1.0 / roff);
+        // the VDD-side switch of each phase holds the electrode's common mode, and SHORT closes both
+        shorted = logistic((V(short, vss) - 0.5 * supply) / vlogic) / rshort;
+        I(elb, vdd) <+ V(elb, vdd) * (V(cathodic) / ron + shorted + 1.0 / roff);
+        I(ela, vdd) <+ V(ela, vdd) * (V(anodic) / ron + shorted + 1.0 / roff);
     end
 endmodule

@@ -3,10 +3,12 @@ import pytest
 
 from model import fit
 
-KNOWN = {"g": 2.1e-4, "vos": 3e-3, "a": 0.02, "vknee": 0.16, "vsoft": 0.03, "tau": 40e-9}
+KNOWN = {"g": 2.1e-4, "vos": 3e-3, "a": 0.02, "vknee": 0.16, "vsoft": 0.03, "tau": 40e-9, "tau_wake": 3e-6,
+         "rshort": 1.2e3}
 HELD = 0.55
 WINDOW = (40e-6, 210e-6)
 EDGE = 20e-6
+WAKE = 20e-6
 
 
 def write_wrdata(path, scale, *columns):
@@ -43,7 +45,26 @@ def block_runs(folder, parameters, supplies=(1.62, 1.8, 1.98), corner_supply=1.8
     current -= spike * np.exp(-after / 2e-9) * (time > EDGE)
     vin = np.full(time.size, 0.25)
     write_wrdata(folder / "phase.dat", time, current, control, np.full(time.size, corner_supply), vin)
+
+    wake_run(folder / "wake.dat", p["tau_wake"], corner_supply)
+    short_run(folder / "short.dat", p["rshort"], p["rshort"], corner_supply)
     return folder
+
+
+def wake_run(path, tau_wake, supply, settled=50e-6, sign=-1.0, delay=0.0):
+    """A cathodic phase held on while the channel wakes at WAKE, its current a first-order rise after delay."""
+    time = np.unique(np.concatenate([np.linspace(0, 60e-6, 3000), WAKE + np.linspace(0, 5e-6, 1000)]))
+    wake = np.interp(time, [0, WAKE - 1e-9, WAKE + 1e-9, 1], [0, 0, supply, supply])
+    after = np.clip(time - WAKE - delay, 0, None)
+    current = sign * settled * (1 - np.exp(-after / tau_wake)) * (time > WAKE + delay)
+    write_wrdata(path, time, current, wake, np.full(time.size, supply))
+
+
+def short_run(path, rshort_a, rshort_b, supply, sign=1.0):
+    """Both electrode terminals swept together below VDD with the SHORT switches closed."""
+    electrode = np.arange(supply - 0.2, supply + 1e-9, 0.01)
+    below = supply - electrode
+    write_wrdata(path, electrode, sign * below / rshort_a, sign * below / rshort_b, np.full(electrode.size, supply))
 
 
 def check_known(found, known):
@@ -53,6 +74,8 @@ def check_known(found, known):
     assert found["vknee"] == pytest.approx(known["vknee"], rel=0.02)
     assert found["vsoft"] == pytest.approx(known["vsoft"], rel=0.05)
     assert found["tau"] == pytest.approx(known["tau"], rel=0.02)
+    assert found["tau_wake"] == pytest.approx(known["tau_wake"], rel=0.02)
+    assert found["rshort"] == pytest.approx(known["rshort"], rel=1e-3)
 
 
 # known parameters
@@ -111,7 +134,120 @@ def test_command_prints_the_parameters(tmp_path, capsys):
     assert float(printed["g"]) == pytest.approx(KNOWN["g"], rel=1e-3)
 
 
+def test_wake_lag_of_a_first_order_rise(tmp_path):
+    for tau_wake in (1e-6, 3e-6, 6e-6):
+        wake_run(tmp_path / "wake.dat", tau_wake, 1.8)
+        time, columns = fit.read_table(tmp_path / "wake.dat", fit.WAKE_COLUMNS)
+        assert fit.wake_lag(time, columns["current"], columns["wake"], 1.8) == pytest.approx(tau_wake, rel=0.02)
+
+
+def test_wake_lag_counts_a_dead_time(tmp_path):
+    # a first-order rise 2 us late loses the charge of a lag 2 us longer
+    wake_run(tmp_path / "wake.dat", 3e-6, 1.8, delay=2e-6)
+    time, columns = fit.read_table(tmp_path / "wake.dat", fit.WAKE_COLUMNS)
+    assert fit.wake_lag(time, columns["current"], columns["wake"], 1.8) == pytest.approx(5e-6, rel=0.02)
+
+
+def test_double_wake_lag_is_found(tmp_path):
+    known = KNOWN | {"tau_wake": 2 * KNOWN["tau_wake"]}
+    found = fit.fit_folder(block_runs(tmp_path, known), HELD, WINDOW)
+    assert found["tau_wake"] == pytest.approx(2 * KNOWN["tau_wake"], rel=0.02)
+
+
+def test_short_resistance_of_known_switches():
+    electrode = np.arange(1.6, 1.8 + 1e-9, 0.01)
+    below = 1.8 - electrode
+    found = fit.short_resistance(electrode, below / 1.1e3, below / 1.3e3, 1.8)
+    assert found == pytest.approx(1.2e3, rel=1e-6)
+
+
+def test_double_short_resistance_is_found(tmp_path):
+    known = KNOWN | {"rshort": 2 * KNOWN["rshort"]}
+    found = fit.fit_folder(block_runs(tmp_path, known), HELD, WINDOW)
+    assert found["rshort"] == pytest.approx(2 * KNOWN["rshort"], rel=1e-3)
+
+
+def test_short_resistance_ignores_leakage_offset():
+    electrode = np.arange(1.6, 1.8 + 1e-9, 0.01)
+    below = 1.8 - electrode
+    found = fit.short_resistance(electrode, below / 1.2e3 + 1e-9, below / 1.2e3 - 1e-9, 1.8)
+    assert found == pytest.approx(1.2e3, rel=1e-6)
+
+
 # input that must fail
+
+def test_short_current_of_the_wrong_sign_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    short_run(tmp_path / "short.dat", KNOWN["rshort"], KNOWN["rshort"], 1.8, sign=-1.0)
+    with pytest.raises(fit.FitError, match="does not flow from VDD"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_wake_current_of_the_wrong_sign_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    wake_run(tmp_path / "wake.dat", KNOWN["tau_wake"], 1.8, sign=1.0)
+    with pytest.raises(fit.FitError, match="wrong way"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_mismatched_short_switches_fail():
+    electrode = np.arange(1.6, 1.8 + 1e-9, 0.01)
+    below = 1.8 - electrode
+    with pytest.raises(fit.FitError, match="switches differ"):
+        fit.short_resistance(electrode, below / 1.2e3, below / 2.4e3, 1.8)
+
+
+def test_short_sweep_far_from_the_supply_fails():
+    electrode = np.arange(0.0, 1.0, 0.01)
+    with pytest.raises(fit.FitError, match="below VDD"):
+        fit.short_resistance(electrode, 1.8 - electrode, 1.8 - electrode, 1.8)
+
+
+def test_wake_that_never_rises_fails():
+    time = np.linspace(0, 60e-6, 500)
+    with pytest.raises(fit.FitError, match="never rises"):
+        fit.wake_lag(time, np.full(500, -50e-6), np.zeros(500), 1.8)
+
+
+def test_current_before_wake_fails(tmp_path):
+    wake_run(tmp_path / "wake.dat", 3e-6, 1.8)
+    time, columns = fit.read_table(tmp_path / "wake.dat", fit.WAKE_COLUMNS)
+    current = columns["current"] - 5e-6
+    with pytest.raises(fit.FitError, match="before wake rises"):
+        fit.wake_lag(time, current, columns["wake"], 1.8)
+
+
+def test_missing_wake_record_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    (tmp_path / "wake.dat").unlink()
+    with pytest.raises(fit.FitError, match="no such file"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_missing_short_record_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    (tmp_path / "short.dat").unlink()
+    with pytest.raises(fit.FitError, match="no such file"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_garbled_short_record_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    lines = (tmp_path / "short.dat").read_text().splitlines()
+    lines[3] = "1.63e+00 1.4e-04 nan 1.8e+00"
+    (tmp_path / "short.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(fit.FitError):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_garbled_wake_record_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    lines = (tmp_path / "wake.dat").read_text().splitlines()
+    lines[7] = "2.0e-05 -1.0e-05 timestep too small"
+    (tmp_path / "wake.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(fit.FitError):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
 
 def test_missing_record_fails(tmp_path):
     block_runs(tmp_path, KNOWN)

@@ -180,10 +180,11 @@ def wake_lag(time, current, wake, supply, settled_for=WAKE_SETTLED):
         raise FitError("the current never settles after wake")
     if np.median(current[time >= time[-1] - settled_for]) > 0:
         raise FitError("the woken current flows from ELA into the channel, the wrong way for a cathodic phase")
-    # the edge of wake itself couples a few microamperes into the electrode for a few nanoseconds
-    before = magnitude[(time >= edge - settled_for) & (time < edge - WAKE_GUARD)]
-    if before.size and np.max(before) > 0.01 * settled:
-        raise FitError(f"{1e6 * np.max(before):.3g} uA flow before wake rises")
+    # the edge of wake itself couples a few microamperes into the electrode for a few nanoseconds, and the sleeping
+    # well selector can move a fraction of a picocoulomb, so the check takes the mean current
+    asleep = window_mean(time, magnitude, edge - settled_for, edge - WAKE_GUARD)
+    if asleep > 0.01 * settled:
+        raise FitError(f"{1e6 * asleep:.3g} uA flow before wake rises")
     lag = window_mean(time, 1 - magnitude / settled, edge, time[-1]) * (time[-1] - edge)
     if lag <= 0:
         raise FitError("the current is ahead of a first-order wake, so no wake lag can be taken")

@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := opamp_loop rgc_loop linearity droop supply rise compliance overdrive pulse_small_cdl
 
-.PHONY: all build netlist rtl osdi pulse pulse-lead0 plots residual block-current test pytest signoff crossings clean sequencer flow
+.PHONY: all build netlist rtl osdi pulse pulse-lead0 period-power-plain plots residual block-current test pytest signoff crossings clean sequencer flow
 
 all: pulse
 
@@ -68,6 +68,10 @@ residual: build
 # the pulse with wake_lead 0, whose lead the sequencer stretches to its 20-clock minimum, at tt, outside CI
 pulse-lead0: build
 	signoff sim -j 1 --out build/pulse_lead0 benches/characterisation.toml pulse_lead0 --corner tt
+
+# the period's power without a recovery window, at tt, outside CI
+period-power-plain: build
+	signoff sim -j 1 --out build/period_power_plain benches/characterisation.toml period_power_plain --corner tt
 
 # supply current of each block asleep and in a 50 uA phase, on the schematics at tt, outside CI
 block-current: build

@@ -11,7 +11,7 @@ block_current: supply current of each block, asleep after 100 us of sleep and aw
 * the channel with every block on a 0 V meter of its own. The bridge is taken apart as hbridge joins it,
 * so that its drivers, gate level shifters and well selector, and the current delivered through the
 * VDD-side gates, each have a meter
-.subckt channel_metered VDD VSS VIN IREF PHC PHA ELA ELB WAKE
+.subckt channel_metered VDD VSS VIN IREF PHC PHA ELA ELB WAKE COMPL
 viref VDD VDD_IREF 0
 vbias VDD VDD_BIAS 0
 vvtoi VDD VDD_VTOI 0
@@ -26,7 +26,7 @@ xbias VDD_BIAS VSS IREF VBP VCP VCN WAKE bias
 xvtoi VDD_VTOI VSS VIN VBP I1 WAKE vtoi
 xfold VDD_FOLD I1 VCP IFOLD WAKE mirror_p
 xmirror VSS IFOLD VCN X Y mirror_n
-xcascode VDD_RGC VSS VBP X Y SENSE SINK WAKE rgc
+xcascode VDD_RGC VSS VBP X Y SENSE SINK WAKE COMPL rgc
 vloop X SENSE 0
 xcathodic PHC VDD_DRIVERS VSS SINK_ON_C SINK_OFF_C VDD_ON_C VDD_OFF_C bridge_driver
 xanodic PHA VDD_DRIVERS VSS SINK_ON_A SINK_OFF_A VDD_ON_A VDD_OFF_A bridge_driver
@@ -54,7 +54,10 @@ xbphc phc_in 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
 xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
 xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb wake channel_metered
+xchannel vdd 0 vin iref phc pha ela elb wake compl channel_metered
+
+* compliance flag into one logic input
+xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 
 * electrode
 vsense ela ela_s 0

@@ -18,7 +18,13 @@ vsense ela ela_s 0
 velectrode elb ela_s 0
 
 .control
-save i(vsense)
+set num_threads=1
+save i(vsense) v(ela) v(elb) v(compl) v(vdd)
+* kept in the const plot, which outlives the analyses
+let reference = 0
+let knee = 0
+let start = 0
+let stop = 0
 dc velectrode 0 1.6 0.02
 meas dc current_0v2 find i(vsense) at=0.2
 meas dc current_1v0 find i(vsense) at=1.0
@@ -32,5 +38,81 @@ let current_1v2_ua = -1e6 * current_1v2
 let current_1v4_ua = -1e6 * current_1v4
 print compliance_error_pct error_1v2_pct error_1v4_pct current_1v0_ua current_1v2_ua current_1v4_ua
 wrdata compliance.dat i(vsense)
+
+* the knee again in 2 mV steps, from 60 mV before the first 20 mV point 0.05 % low to 100 mV after it
+* a 2 mV sweep of the whole range runs past the bench's time, because most points fall back to gmin stepping
+let const.reference = current_0v2
+let coarse = 100 * (1 - i(vsense) / current_0v2)
+let coarse_electrode = v(elb) - v(ela)
+let const.knee = 1.5
+let k = length(coarse) - 1
+while k >= 0
+  if coarse[k] >= 0.05
+    let const.knee = coarse_electrode[k]
+  end
+  let k = k - 1
+end
+let const.start = const.knee - 0.06
+let const.stop = const.knee + 0.1
+if const.stop > 1.6
+  let const.stop = 1.6
+end
+set start = "$&const.start"
+set stop = "$&const.stop"
+dc velectrode $start $stop 0.002
+
+* crossings are found point by point, not by meas, because a meas that finds nothing keeps an old value
+let electrode = v(elb) - v(ela)
+let shortfall = 100 * (1 - i(vsense) / const.reference)
+let flag = v(compl) - 0.5 * v(vdd)
+let points = length(electrode)
+let last = points - 1
+
+* a crossing beyond the sweep is reported at its end
+let compl_rise_v = electrode[last]
+let compl_error_pct = shortfall[last]
+let loss_1pct_v = electrode[last]
+let loss_01pct_v = electrode[last]
+let rise_found = 0
+let loss_1pct_found = 0
+let loss_01pct_found = 0
+
+* a flag already high at the first point rises there
+if flag[0] >= 0
+  let compl_rise_v = electrode[0]
+  let compl_error_pct = shortfall[0]
+  let rise_found = 1
+end
+
+let k = 1
+while k < points
+  let before = k - 1
+  if rise_found = 0
+    if flag[k] >= 0
+      let share = flag[before] / (flag[before] - flag[k])
+      let compl_rise_v = electrode[before] + share * (electrode[k] - electrode[before])
+      let compl_error_pct = shortfall[before] + share * (shortfall[k] - shortfall[before])
+      let rise_found = 1
+    end
+  end
+  if loss_1pct_found = 0
+    if shortfall[k] >= 1
+      let share = (1 - shortfall[before]) / (shortfall[k] - shortfall[before])
+      let loss_1pct_v = electrode[before] + share * (electrode[k] - electrode[before])
+      let loss_1pct_found = 1
+    end
+  end
+  if loss_01pct_found = 0
+    if shortfall[k] >= 0.1
+      let share = (0.1 - shortfall[before]) / (shortfall[k] - shortfall[before])
+      let loss_01pct_v = electrode[before] + share * (electrode[k] - electrode[before])
+      let loss_01pct_found = 1
+    end
+  end
+  let k = k + 1
+end
+let compl_margin_v = loss_1pct_v - compl_rise_v
+print compl_rise_v loss_1pct_v loss_01pct_v compl_margin_v compl_error_pct
+wrdata compliance_flag.dat i(vsense) v(compl)
 .endc
 .end

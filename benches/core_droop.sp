@@ -26,8 +26,11 @@ xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
 rwake vdd wake_in 1k
 xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
 
-xcore vdd 0 iin vcn vbp phc pha ela elb x sense vwell wake core
+xcore vdd 0 iin vcn vbp phc pha ela elb x sense vwell wake compl core
 vloop x sense 0
+
+* compliance flag into one logic input
+xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 
 * electrode
 vsense ela ela_s 0

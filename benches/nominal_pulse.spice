@@ -9,7 +9,10 @@ iref vdd iref 1u
 vinput vin_src 0 {vin_set}
 rinput vin_src vin 10k
 
-xchannel vdd 0 vin iref phc pha ela elb wake channel
+xchannel vdd 0 vin iref phc pha ela elb wake compl channel
+
+* compliance flag into one logic input
+xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 
 * electrode, current sensed from ELA into the electrode
 vsense ela ela_s 0

@@ -25,7 +25,10 @@ xbpha pha_in 0 0 logic logic pha sky130_fd_sc_hd__buf_2
 rwake logic wake_in 1k
 xbwake wake_in 0 0 logic logic wake sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb wake channel
+xchannel vdd 0 vin iref phc pha ela elb wake compl channel
+
+* compliance flag into one logic input
+xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 
 * electrode
 vsense ela ela_s 0

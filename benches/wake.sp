@@ -24,7 +24,8 @@ rwake_woken wake_src wake_in_woken 1k
 xbphc_woken phc_in_woken 0 0 vdd vdd phc_woken sky130_fd_sc_hd__buf_2
 xbpha_woken pha_in_woken 0 0 vdd vdd pha_woken sky130_fd_sc_hd__buf_2
 xbwake_woken wake_in_woken 0 0 vdd vdd wake_woken sky130_fd_sc_hd__buf_2
-xwoken vdd 0 vin_woken iref_woken phc_woken pha_woken ela_woken elb_woken wake_woken channel
+xwoken vdd 0 vin_woken iref_woken phc_woken pha_woken ela_woken elb_woken wake_woken compl_woken channel
+xbcompl_woken compl_woken 0 0 vdd vdd compl_buf_woken sky130_fd_sc_hd__buf_1
 vsense_woken ela_woken ela_s_woken 0
 rseries_woken ela_s_woken edl_woken 10k
 rdl_woken edl_woken elb_woken 1meg
@@ -39,7 +40,8 @@ rwake_awake vdd wake_in_awake 1k
 xbphc_awake phc_in_awake 0 0 vdd vdd phc_awake sky130_fd_sc_hd__buf_2
 xbpha_awake pha_in_awake 0 0 vdd vdd pha_awake sky130_fd_sc_hd__buf_2
 xbwake_awake wake_in_awake 0 0 vdd vdd wake_awake sky130_fd_sc_hd__buf_2
-xawake vdd 0 vin_awake iref_awake phc_awake pha_awake ela_awake elb_awake wake_awake channel
+xawake vdd 0 vin_awake iref_awake phc_awake pha_awake ela_awake elb_awake wake_awake compl_awake channel
+xbcompl_awake compl_awake 0 0 vdd vdd compl_buf_awake sky130_fd_sc_hd__buf_1
 vsense_awake ela_awake ela_s_awake 0
 rseries_awake ela_s_awake edl_awake 10k
 rdl_awake edl_awake elb_awake 1meg

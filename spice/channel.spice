@@ -1,11 +1,11 @@
 * stimulator channel
 .include core.spice
 
-.subckt channel VDD VSS VIN IREF PHC PHA ELA ELB WAKE
+.subckt channel VDD VSS VIN IREF PHC PHA ELA ELB WAKE COMPL
 xbias VDD VSS IREF VBP VCP VCN WAKE bias
 xvtoi VDD VSS VIN VBP I1 WAKE vtoi
 xfold VDD I1 VCP IFOLD WAKE mirror_p
-xcore VDD VSS IFOLD VCN VBP PHC PHA ELA ELB X SENSE VWELL WAKE core
+xcore VDD VSS IFOLD VCN VBP PHC PHA ELA ELB X SENSE VWELL WAKE COMPL core
 
 * loop probe of the regulated cascode, outside the drawn core
 vloop X SENSE 0

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-N 40 0 1580 0 {}
-N 40 560 1580 560 {}
+N 40 0 2480 0 {}
+N 40 560 2480 560 {}
 N 320 100 350 100 {}
 N 40 100 280 100 {}
 N 320 70 320 0 {}
@@ -48,6 +48,38 @@ N 1500 420 1530 420 {}
 N 1440 420 1460 420 {}
 N 1500 390 1500 360 {}
 N 1500 450 1500 560 {}
+N 1800 70 1800 0 {}
+N 1800 130 1800 170 {}
+N 1740 170 1880 170 {}
+N 1740 170 1740 210 {}
+N 1880 170 1880 210 {}
+N 1740 270 1740 390 {}
+N 1880 270 1880 390 {}
+N 1700 420 1700 340 {}
+N 1700 340 1740 340 {}
+N 1740 340 1840 340 {}
+N 1840 340 1840 420 {}
+N 1740 450 1740 560 {}
+N 1880 450 1880 560 {}
+N 1880 310 1980 310 {}
+N 1980 310 1980 420 {}
+N 1980 420 2020 420 {}
+N 2060 70 2060 0 {}
+N 2060 130 2060 390 {}
+N 2060 450 2060 560 {}
+N 2060 240 2200 240 {}
+N 2200 240 2200 390 {}
+N 2200 450 2200 560 {}
+N 2200 240 2300 240 {}
+N 2380 240 2440 240 {}
+N 1800 100 1830 100 {}
+N 1740 240 1770 240 {}
+N 1880 240 1850 240 {}
+N 1740 420 1770 420 {}
+N 1880 420 1910 420 {}
+N 2060 100 2090 100 {}
+N 2060 420 2090 420 {}
+N 2200 420 2230 420 {}
 C {iopin.sym} 40 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 560 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 40 100 0 0 {name=p3 lab=VBP}
@@ -119,3 +151,64 @@ T {moves the compliance edge by only 10 mV} 900 324 0 0 0.2 0.2 {}
 T {0.2 pF, crossover near 2.5 MHz} 450 520 0 0 0.2 0.2 {}
 T {takes the MC gate to VSS asleep,} 1320 480 0 0 0.2 0.2 {}
 T {L 1 for low leakage awake} 1320 496 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 100 0 0 {name=MFT L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1760 100 0 0 {name=s106 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1830 100 0 1 {name=s107 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 240 0 0 {name=MFY L=4 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1700 240 0 0 {name=s108 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1770 240 0 1 {name=s109 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 240 0 1 {name=MFX L=4 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 240 0 1 {name=s110 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1850 240 0 0 {name=s111 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 420 0 0 {name=MFD L=20 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1770 420 0 1 {name=s112 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1860 420 0 0 {name=MFM L=20 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1910 420 0 1 {name=s113 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2040 100 0 0 {name=MFS L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2020 100 0 0 {name=s114 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2090 100 0 1 {name=s115 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2040 420 0 0 {name=MFG L=8 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2090 420 0 1 {name=s116 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2180 420 0 0 {name=MFZ L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2160 420 0 0 {name=s117 sig_type=std_logic lab=sleep}
+C {lab_pin.sym} 2230 420 0 1 {name=s118 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/inv_1.sym} 2340 240 0 0 {name=xflag VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {iopin.sym} 2440 240 0 1 {name=p9 lab=COMPL}
+C {lab_wire.sym} 1840 170 0 0 {name=s119 sig_type=std_logic lab=flag_tail}
+C {lab_wire.sym} 1790 340 0 0 {name=s120 sig_type=std_logic lab=flag_diode}
+C {lab_wire.sym} 1940 310 0 0 {name=s121 sig_type=std_logic lab=flag_first}
+C {lab_wire.sym} 2130 240 0 0 {name=s122 sig_type=std_logic lab=flag_second}
+T {compliance flag} 1700 -60 0 0 0.3 0.3 {}
+T {tail about 0.25 uA, a quarter of the VBP unit} 1840 60 0 0 0.2 0.2 {}
+T {draws only while the flag is high} 2100 60 0 0 0.2 0.2 {}
+T {X side 10 against 12 of Y, so the pair balances with X} 1600 600 0 0 0.2 0.2 {}
+T {9 to 11 mV below Y, where the current is 0.1 to 1 % low} 1600 616 0 0 0.2 0.2 {}
+T {one sigma of the trip about 1.6 mV in the kit's mismatch model} 1600 632 0 0 0.2 0.2 {}
+T {long loads, L 20 is the longest the kit's models take} 1600 660 0 0 0.2 0.2 {}
+T {asleep VBP is at VDD, MFZ takes the second stage low} 2140 600 0 0 0.2 0.2 {}
+T {and COMPL high, the level it has between phases, so} 2140 616 0 0 0.2 0.2 {}
+T {COMPL keeps one level from a phase's end to the next phase} 2140 632 0 0 0.2 0.2 {}

@@ -151,13 +151,13 @@ T {moves the compliance edge by only 10 mV} 900 324 0 0 0.2 0.2 {}
 T {0.2 pF, crossover near 2.5 MHz} 450 520 0 0 0.2 0.2 {}
 T {takes the MC gate to VSS asleep,} 1320 480 0 0 0.2 0.2 {}
 T {L 1 for low leakage awake} 1320 496 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 100 0 0 {name=MFT L=2 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1780 100 0 0 {name=MFT L=5 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1760 100 0 0 {name=s106 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 1830 100 0 1 {name=s107 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 240 0 0 {name=MFY L=4 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1720 240 0 0 {name=MFY L=4 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -174,12 +174,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1770 420 0 1 {name=s112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 420 0 0 {name=MFM L=20 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1860 420 0 0 {name=MFM L=20 W=4.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1910 420 0 1 {name=s113 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 100 0 0 {name=MFS L=4 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2040 100 0 0 {name=MFS L=10 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -205,7 +205,7 @@ C {lab_wire.sym} 2130 240 0 0 {name=s122 sig_type=std_logic lab=flag_second}
 T {compliance flag} 1700 -60 0 0 0.3 0.3 {}
 T {tail about 0.25 uA, a quarter of the VBP unit} 1840 60 0 0 0.2 0.2 {}
 T {draws only while the flag is high} 2100 60 0 0 0.2 0.2 {}
-T {X side 10 against 12 of Y, so the pair balances with X} 1600 600 0 0 0.2 0.2 {}
+T {MFM 1.15 times MFD, so the pair balances with X} 1600 600 0 0 0.2 0.2 {}
 T {9 to 11 mV below Y, where the current is 0.1 to 1 % low} 1600 616 0 0 0.2 0.2 {}
 T {one sigma of the trip about 1.6 mV in the kit's mismatch model} 1600 632 0 0 0.2 0.2 {}
 T {long loads, L 20 is the longest the kit's models take} 1600 660 0 0 0.2 0.2 {}

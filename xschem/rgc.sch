@@ -174,7 +174,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1770 420 0 1 {name=s112 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1860 420 0 0 {name=MFM L=20 W=4.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1860 420 0 0 {name=MFM L=16.8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -205,7 +205,7 @@ C {lab_wire.sym} 2130 240 0 0 {name=s122 sig_type=std_logic lab=flag_second}
 T {compliance flag} 1700 -60 0 0 0.3 0.3 {}
 T {tail about 0.25 uA, a quarter of the VBP unit} 1840 60 0 0 0.2 0.2 {}
 T {draws only while the flag is high} 2100 60 0 0 0.2 0.2 {}
-T {MFM 1.15 times MFD, so the pair balances with X} 1600 600 0 0 0.2 0.2 {}
+T {MFM 1.19 times MFD by length, so the pair balances with X} 1600 600 0 0 0.2 0.2 {}
 T {9 to 11 mV below Y, where the current is 0.1 to 1 % low} 1600 616 0 0 0.2 0.2 {}
 T {one sigma of the trip about 1.6 mV in the kit's mismatch model} 1600 632 0 0 0.2 0.2 {}
 T {long loads, L 20 is the longest the kit's models take} 1600 660 0 0 0.2 0.2 {}

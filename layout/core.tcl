@@ -91,7 +91,8 @@ proc draw_core {} {
     # VDD from rgc's ring along its own metal1, down between the leaves
     lassign [at rgc VDD] - x_ring y_ring
     lassign [at hbridge VDD] - x_hb_vdd y_hb_vdd
-    set rgc_right [expr {[lindex $bbox(rgc) 2] / 200.0 + [lindex $offset(rgc) 0]}]
+    # the flag reaches past rgc's right edge above the bridge, so the drop keeps to MK's side
+    set rgc_right [expr {$mark(rgc,right) + [lindex $offset(rgc) 0]}]
     set x_drop [expr {($rgc_right + $x_mark) / 2.0}]
     hwire metal1 $y_ring $x_ring [expr {$x_drop + 0.16}] 0.23
     via1 $x_drop $y_ring
@@ -123,7 +124,7 @@ proc draw_core {} {
     pin X metal2 $x_probe $y_x
     pin SENSE metal4 $x_probe $y_probe
     pin VSS metal2 [expr {$x_vss - 0.5}] $y_vss
-    foreach name {VDD VBP} {
+    foreach name {VDD VBP COMPL} {
         top_pin rgc $name
     }
     foreach name {IIN VCN} {

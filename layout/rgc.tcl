@@ -17,11 +17,22 @@ set cc_w 10
 set cc_l 10
 set ms_w 1
 set ms_l 1
+set flag_pair_w 5
+set flag_pair_l 4
+set flag_tail_l 5
+set flag_source_l 10
+set flag_load_w 4
+set flag_diode_l 20
+set flag_mirror_l 16.8
+set flag_gain_w 1
+set flag_gain_l 8
 
 proc draw_rgc {} {
     global tail_w tail_l tail_units pair_w pair_l pair_pattern load_w load_l
     global mc_w mc_l mc_nf mk_w mk_l mk_nf cc_w cc_l ms_w ms_l row_gap hv_gap dev port_index
     global current mark
+    global flag_pair_w flag_pair_l flag_tail_l flag_source_l flag_load_w flag_diode_l flag_mirror_l
+    global flag_gain_w flag_gain_l
     set port_index 0
     set current rgc
     load rgc -silent
@@ -188,6 +199,7 @@ proc draw_rgc {} {
     vwire metal3 $x_vss [expr {$cc_top - 0.5}] $y_vss 0.4
 
     set mark(rgc,vss_join) [list $x_vss [expr {$dev(MC,y) + 2.0}]]
+    set mark(rgc,right) [expr {$x4 + 1.0}]
 
     # sleep switch and its inverter right of the capacitor
     # the row sits 4 um further down for its own height and the marker's overhang, so it keeps hv_gap from MK
@@ -229,6 +241,168 @@ proc draw_rgc {} {
     vwire metal2 $x_out $y_out $y_sleep
     hwire metal2 $y_sleep [finger_x MS1 0] [expr {$x_out + 0.15}]
 
+    # compliance flag right of the pair, over the bridge: its pair row level with A2's
+    set x_flag [expr {$x4 + 4.5}]
+    set prow [abut_row $x_flag 0 [list \
+        [list $pfet MFT w $flag_pair_w l $flag_tail_l nf 1 guard 1 viagt 60] \
+        [list $pfet MFX_1 w $flag_pair_w l $flag_pair_l nf 1 guard 1 viagt 60] \
+        [list $pfet MFY_1 w $flag_pair_w l $flag_pair_l nf 1 guard 1 viagt 60] \
+        [list $pfet MFY_2 w $flag_pair_w l $flag_pair_l nf 1 guard 1 viagt 60] \
+        [list $pfet MFX_2 w $flag_pair_w l $flag_pair_l nf 1 guard 1 viagt 60] \
+        [list $pfet MFS w $flag_pair_w l $flag_source_l nf 1 guard 1 viagt 60]]]
+    set y_top [ring_metal $prow 1]
+    ring_tie MFT
+    ring_tie MFS
+
+    # tail, X-side and Y-side drains inside the row
+    set y_ftail -1.3
+    set y_ffirst 0.0
+    set y_fdiode 1.3
+    hwire metal2 $y_ftail [stripe_x MFT 1] [stripe_x MFX_2 0]
+    hwire metal2 $y_ffirst [stripe_x MFX_1 1] [stripe_x MFX_2 1]
+    hwire metal2 $y_fdiode [stripe_x MFY_1 1] [stripe_x MFY_2 1]
+    stripe_via MFT 1 $y_ftail
+    foreach name {MFX_1 MFY_1 MFY_2 MFX_2} {
+        stripe_via $name 0 $y_ftail
+    }
+    foreach name {MFX_1 MFX_2} {
+        stripe_via $name 1 $y_ffirst
+    }
+    foreach name {MFY_1 MFY_2} {
+        stripe_via $name 1 $y_fdiode
+    }
+
+    # VDD from A2's ring over to the flag's ring
+    hwire metal1 $y_vdd [expr {$x2 - 0.2}] [expr {$x_flag + 0.23}] 0.23
+    vwire metal1 [expr {$x_flag + 0.12}] [expr {$y_vdd - 0.115}] [expr {$y_top + 0.115}] 0.23
+
+    # gate buses VBP, X, Y above the row, joined to A2's buses past their ends
+    set y_fvbp [expr {$y_top + 0.9}]
+    set y_fx [expr {$y_top + 1.7}]
+    set y_fy [expr {$y_top + 2.5}]
+    set x_join_y [expr {$x4 + 1.4}]
+    set x_join_vbp [expr {$x4 + 2.4}]
+    set x_join_x [expr {$x4 + 3.4}]
+    hwire metal3 $y_vbp [expr {$x_bus_end - 0.2}] [expr {$x_join_vbp + 0.2}] 0.4
+    vwire metal3 $x_join_vbp $y_vbp $y_fvbp 0.4
+    hwire metal3 $y_y [expr {$x_bus_end - 0.2}] [expr {$x_join_y + 0.2}] 0.4
+    vwire metal3 $x_join_y $y_y $y_fy 0.4
+    set stubs [list [list MFT $y_fvbp] [list MFS $y_fvbp] [list MFX_1 $y_fx] [list MFX_2 $y_fx] \
+        [list MFY_1 $y_fy] [list MFY_2 $y_fy]]
+    foreach stub $stubs {
+        lassign $stub name y_bus
+        set x [finger_x $name 0]
+        set y0 [gate_via $name 0 1]
+        vwire metal2 $x $y0 $y_bus
+        via2 $x $y_bus
+    }
+    hwire metal3 $y_fvbp [expr {$x_join_vbp - 0.2}] [expr {[finger_x MFS 0] + 0.2}] 0.4
+    hwire metal3 $y_fx [expr {$x_join_x - 0.2}] [expr {[finger_x MFX_2 0] + 0.2}] 0.4
+    hwire metal3 $y_fy [expr {$x_join_y - 0.2}] [expr {[finger_x MFY_2 0] + 0.2}] 0.4
+
+    # X from its track in MC up on metal4 and across to the flag's X bus
+    set x_xup [expr {$x_vss + 0.9}]
+    via2 $x_xup $y_x
+    via3 $x_xup $y_x
+    pad metal3 $x_xup $y_x 0.5
+    vwire metal4 $x_xup $y_x $y_fx 0.4
+    hwire metal4 $y_fx [expr {$x_xup - 0.2}] [expr {$x_join_x + 0.2}] 0.4
+    via3 $x_join_x $y_fx
+
+    # mirror load above the buses, the diode at the left
+    set y_band [expr {$y_fy + 0.8}]
+    set nrow [abut_row $x_flag 0 [list \
+        [list $nfet MFD w $flag_load_w l $flag_diode_l nf 1 guard 1 viagb 60] \
+        [list $nfet MFM w $flag_load_w l $flag_mirror_l nf 1 guard 1 viagb 60]]]
+    shift_all $nrow 0 [expr {$y_band - [bottom MFD]}]
+    set y_fvss [ring_metal $nrow -1]
+    ring_tie MFD
+    ring_tie MFM
+    dummy_gate MFD 1 1
+    gate_strip $nrow 1
+    set y_load_gate [expr {[gate_y MFD 1] + 0.05}]
+    set x_fdiode [stripe_x MFY_2 1]
+    vwire metal2 $x_fdiode $y_fdiode $y_load_gate
+    via1 $x_fdiode $y_load_gate
+    set y_fmirror $dev(MFM,y)
+    set x_ffirst [stripe_x MFX_2 1]
+    vwire metal2 $x_ffirst $y_ffirst $y_fmirror
+    stripe_via MFM 1 $y_fmirror
+
+    # second stage and the output inverter right of the pair
+    set x_frow [expr {[right MFS] + 2.0}]
+    set y_frow [expr {$y_top - 2.72}]
+    set x_frow_end [cell_row $x_frow $y_frow {{tapvpwrvgnd_1 flag_tap_left} {inv_1 xflag} {tapvpwrvgnd_1 flag_tap_right}}]
+    hwire metal1 $y_top [expr {[right MFS] - 0.2}] [expr {$x_frow + 0.2}] 0.23
+    set grow [abut_row [expr {$x_frow_end + 1.2}] 0 [list \
+        [list $nfet MFG w $flag_gain_w l $flag_gain_l nf 1 guard 1 viagb 60] \
+        [list $nfet MFZ w $ms_w l $ms_l nf 1 guard 1 viagb 60]]]
+    shift_all $grow 0 [expr {$y_frow - [bottom MFG]}]
+    set y_gring [ring_metal $grow -1]
+    ring_tie MFG
+    ring_tie MFZ 1 1
+    hwire metal1 $y_frow [expr {$x_frow_end - 0.2}] [expr {[left MFG] + 0.2}] 0.23
+    set y_gx [expr {[right MFZ] + 1.0}]
+    hwire metal1 $y_gring [expr {[right MFZ] - 0.2}] $y_gx 0.23
+
+    # second-stage node: MFS, the inverter input, MFG and MFZ on one metal2 line clear of the gate vias
+    set y_fsecond [expr {[gate_y MFG 1] + 0.6}]
+    set y_sdrain [expr {$y_top - 1.1}]
+    stripe_via MFS 1 $y_sdrain
+    vwire metal2 [stripe_x MFS 1] $y_sdrain $y_fsecond
+    lassign [cell_via xflag A] x_fin y_fin
+    vwire metal2 $x_fin $y_fin $y_fsecond
+    foreach drain {{MFG 1} {MFZ 0}} {
+        lassign $drain name k
+        stripe_via $name $k $dev($name,y)
+        vwire metal2 [stripe_x $name $k] $dev($name,y) $y_fsecond
+    }
+    hwire metal2 $y_fsecond [expr {[stripe_x MFS 1] - 0.15}] [expr {[stripe_x MFZ 0] + 0.15}]
+    # output stub to the right, so a pad on the port keeps clear of the input's drop
+    lassign [cell_via xflag Y] x_out_flag y_compl
+    set x_compl [expr {$x_out_flag + 0.5}]
+    hwire metal2 $y_compl [expr {$x_out_flag - 0.15}] [expr {$x_compl + 0.15}]
+
+    # MFG gate from the X-side drain line, on metal3 down past the second-stage line
+    gate_strip MFG 1
+    set y_ggate [gate_via MFG 0 1]
+    set x_ggate [finger_x MFG 0]
+    hwire metal2 $y_fmirror [expr {$x_ffirst - 0.15}] [expr {$x_ggate + 0.15}]
+    via2 $x_ggate $y_fmirror
+    via2 $x_ggate $y_ggate
+    vwire metal3 $x_ggate $y_ggate $y_fmirror 0.4
+
+    # sleep from the switch's inverter up on metal4 to MFZ
+    set x_sleep_up [expr {$x4 + 1.4}]
+    set y_sleep_flag [expr {$y_top + 0.5}]
+    hwire metal2 $y_sleep [expr {$x_out - 0.15}] $x_sleep_up
+    via2 $x_sleep_up $y_sleep
+    via3 $x_sleep_up $y_sleep
+    pad metal3 $x_sleep_up $y_sleep 0.5
+    vwire metal4 $x_sleep_up $y_sleep $y_sleep_flag 0.4
+    gate_strip MFZ 1
+    set y_zgate [gate_via MFZ 0 1]
+    set x_zgate [finger_x MFZ 0]
+    hwire metal4 $y_sleep_flag [expr {$x_sleep_up - 0.2}] [expr {$x_zgate + 0.2}] 0.4
+    via3 $x_zgate $y_sleep_flag
+    via2 $x_zgate $y_zgate
+    vwire metal3 $x_zgate $y_zgate $y_sleep_flag 0.4
+
+    # VSS up the left edge on metal4, over the load and down to the second stage's ring
+    set y_fvss_top [expr {[top MFD] + 1.0}]
+    via3 $x_vss $y_vss
+    vwire metal4 $x_vss $y_vss $y_fvss_top 0.4
+    hwire metal4 $y_fvss_top [expr {$x_vss - 0.2}] [expr {$y_gx + 0.2}] 0.4
+    set x_load_vss [expr {[left MFD] + 0.4}]
+    foreach point [list [list $x_load_vss $y_fvss] [list $y_gx $y_gring]] {
+        lassign $point x y
+        via1 $x $y
+        via2 $x $y
+        via3 $x $y
+        pad metal3 $x $y 0.5
+        vwire metal4 $x $y $y_fvss_top 0.4
+    }
+
     # WAKE down to the cell's bottom edge, onto metal3 below the row to clear the output's drop
     lassign [cell_via xsleep A] x_wake y_wake
     set y_bottom [expr {$dev(CC,y) + $fy1 / 200.0}]
@@ -246,4 +420,5 @@ proc draw_rgc {} {
     pin X metal2 [expr {$x3 - 0.7}] $y_x
     pin SINK metal2 [expr {$x4 + 0.7}] $y_x
     pin WAKE metal3 $x_wake [expr {$y_bottom + 0.3}]
+    pin COMPL metal2 $x_compl $y_compl
 }

@@ -298,7 +298,7 @@ proc draw_rgc {} {
     }
     hwire metal3 $y_fvbp [expr {$x_join_vbp - 0.2}] [expr {[finger_x MFS 0] + 0.2}] 0.4
     hwire metal3 $y_fx [expr {$x_join_x - 0.2}] [expr {[finger_x MFX_2 0] + 0.2}] 0.4
-    hwire metal3 $y_fy [expr {$x_join_y - 0.2}] [expr {[finger_x MFY_2 0] + 0.2}] 0.4
+    hwire metal3 $y_fy [expr {$x_join_y - 0.2}] [expr {[finger_x MFX_2 0] + 0.2}] 0.4
 
     # X from its track in MC up on metal4 and across to the flag's X bus
     set x_xup [expr {$x_vss + 0.9}]

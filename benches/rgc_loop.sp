@@ -16,6 +16,10 @@ cdl edl elb {cdl_value}
 lchoke edl held 1e9
 vheld held elb {held}
 
+* the flag low, as the regulated sink holds it, because without this start the operating point
+* of the low-current points fails in gmin and source stepping and in the transient fallback
+.nodeset v(compl)=0
+
 * current injection beside the loop probe of the cascode
 iinject 0 xchannel.sense dc 0 ac 0
 

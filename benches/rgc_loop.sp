@@ -16,9 +16,11 @@ cdl edl elb {cdl_value}
 lchoke edl held 1e9
 vheld held elb {held}
 
-* the flag low, as the regulated sink holds it, because without this start the operating point
-* of the low-current points fails in gmin and source stepping and in the transient fallback
+* the flag starts low, as the regulated sink holds it, and every node has a 1 TOhm shunt, because
+* without both the operating point at 10 uA into Rs 20k fails in gmin and source stepping and in the
+* transient fallback. The shunt carries 2 pA at the rail, against nanoamperes in the well selector.
 .nodeset v(compl)=0
+.option rshunt=1e12
 
 * current injection beside the loop probe of the cascode
 iinject 0 xchannel.sense dc 0 ac 0

@@ -163,3 +163,15 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - With the nanoampere well selector, the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback after gmin and source stepping failed. The design before sleep needed no fallback in linearity at tt.
      - Not isolated. A likely part, not shown by a run, is the selector's comparator: its nodes carry nanoamperes, and with ELB on VDD through a closed gate its VDD and ELB inputs sit at its threshold, where its hysteresis allows two states.
      - None yet. The figures of those benches lie within 0.01 % FS, 0.0001 % and 0.1 degree of the previous design's.
+   * - The first compliance flag, tripping with X 22 to 27 mV below Y, rose only when the current at 100 uA was already 1.5 % low (tt, 20 mV steps).
+     - In the channel the current is 0.1 % low with X about 3 mV below Y and 1 % low at 16 mV (ff_hot) to 21 mV (tt). A single W 30 L 6 mirror unit, where the first estimate came from, puts both points much lower.
+     - The trip is X 9 to 11 mV below Y, set by a 1.19 length ratio of the comparator's mirror load with equal pair units.
+   * - The first comparator loads, nfet_01v8 at L 24, stopped every bench with "could not find a valid modelname".
+     - The kit's continuous models that the benches load end at L 20 for nfet_01v8.
+     - The loads are L 20 and L 16.8.
+   * - A compliance sweep in 2 mV steps from 0 to 1.6 V ran past the bench's 5 minutes, and with the extracted flag even the 20 mV sweep did at ss_cold.
+     - Most points fell back to gmin stepping.
+     - The bench puts a 1 TOhm shunt on every node (``rshunt``), which brings the ss_cold run to 7 s with the same compliance figure, sweeps the whole range in 20 mV steps, and then sweeps in 2 mV steps only from 60 mV before to 100 mV after the first point 0.05 % low.
+   * - With the flag, the operating point of rgc_loop failed at tt and ss_cold (10 uA, Rs 20k, Cdl 10n, Rdl 100k), the transient fallback included.
+     - Not isolated. Without the flag the same point converged through the transient fallback, which the well selector's hysteresis already needed at ff_hot.
+     - The bench sets COMPL low with a ``.nodeset``, the state that the regulated sink holds, and puts a 1 TOhm shunt on every node (``rshunt``). The nodeset alone still failed at tt on the extracted core.

@@ -5,9 +5,6 @@ compliance: dc sweep of the electrode voltage at 100 uA
 .param named=100e-6
 * the well selector's nanoampere nodes let a dc sweep at the default reltol accept a point 5 % off the current
 .option reltol=1e-4
-* a 1 TOhm shunt on every node, because without it most points of the extracted core fall back to
-* gmin stepping and the sweep at ss_cold runs past the bench's time
-.option rshunt=1e12
 
 * vin that makes five times I1 the named current at this corner
 bvinput vin_src 0 v = {named} / 5 * 0.5 / abs(i(vreplica))

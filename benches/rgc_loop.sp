@@ -26,6 +26,7 @@ vheld held elb {held}
 iinject 0 xchannel.sense dc 0 ac 0
 
 .control
+set num_threads=1
 * kept in the const plot, which outlives the analyses
 let resistance = 0
 let rail = 0

@@ -169,9 +169,12 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - The first comparator loads, nfet_01v8 at L 24, stopped every bench with "could not find a valid modelname".
      - The kit's continuous models that the benches load end at L 20 for nfet_01v8.
      - The loads are L 20 and L 16.8.
-   * - A compliance sweep in 2 mV steps from 0 to 1.6 V ran past the bench's 5 minutes, and with the extracted flag even the 20 mV sweep did at ss_cold.
-     - Most points fell back to gmin stepping.
-     - The bench puts a 1 TOhm shunt on every node (``rshunt``), which brings the ss_cold run to 7 s with the same compliance figure, sweeps the whole range in 20 mV steps, and then sweeps in 2 mV steps only from 60 mV before to 100 mV after the first point 0.05 % low.
+   * - A compliance sweep in 2 mV steps from 0 to 1.6 V ran past the bench's 5 minutes, and with the extracted flag even the 20 mV sweep did once at ss_cold.
+     - Most points fall back to gmin stepping. The extracted core needs about 3 minutes for the 20 mV sweep at tt and ss_cold, where the schematic needs seconds.
+     - The bench sweeps the whole range in 20 mV steps, then in 2 mV steps only from 60 mV before to 100 mV after the first point 0.05 % low, and has 15 minutes.
+   * - With a 1 TOhm shunt on every node (``rshunt``), tried to speed up the compliance sweep, single points of the sweep came out with COMPL at 1.8 V on a 1.62 V rail and the current 5 to 9 % off (10 uA at tt, and the planted flag fault at ff_hot, where one such point at 1.0 V moved compliance_error_pct to 0.45 %).
+     - ngspice accepted points that had not converged. The shunt did not make the tt sweep faster either.
+     - The compliance bench has no shunt. The rgc loop bench keeps it, because its operating points are single and its figures are the loop's.
    * - With the flag, the operating point of rgc_loop failed at tt and ss_cold (10 uA, Rs 20k, Cdl 10n, Rdl 100k), the transient fallback included.
      - Not isolated. Without the flag the same point converged through the transient fallback, which the well selector's hysteresis already needed at ff_hot.
      - The bench sets COMPL low with a ``.nodeset``, the state that the regulated sink holds, and puts a 1 TOhm shunt on every node (``rshunt``). The nodeset alone still failed at tt on the extracted core.

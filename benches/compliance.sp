@@ -39,16 +39,22 @@ let current_1v4_ua = -1e6 * current_1v4
 print compliance_error_pct error_1v2_pct error_1v4_pct current_1v0_ua current_1v2_ua current_1v4_ua
 wrdata compliance.dat i(vsense)
 
-* the knee again in 2 mV steps, from 60 mV before the first 20 mV point 0.05 % low to 100 mV after it
+* the knee again in 2 mV steps, from 60 mV before the first 20 mV point 0.05 % low for good to 100 mV after it
 * a 2 mV sweep of the whole range runs past the bench's time, because most points fall back to gmin stepping
 let const.reference = current_0v2
 let coarse = 100 * (1 - i(vsense) / current_0v2)
 let coarse_electrode = v(elb) - v(ela)
-let const.knee = 1.5
-let k = length(coarse) - 1
+let last = length(coarse) - 1
+let const.knee = coarse_electrode[last]
+let k = last
+let searching = 1
 while k >= 0
-  if coarse[k] >= 0.05
-    let const.knee = coarse_electrode[k]
+  if searching = 1
+    if coarse[k] < 0.05
+      let searching = 0
+    else
+      let const.knee = coarse_electrode[k]
+    end
   end
   let k = k - 1
 end
@@ -61,55 +67,65 @@ set start = "$&const.start"
 set stop = "$&const.stop"
 dc velectrode $start $stop 0.002
 
+* each crossing is the last one, after which the flag stays high or the current stays low, because
+* single points that ngspice accepts unconverged can dip by up to 1 % well before the knee
 * crossings are found point by point, not by meas, because a meas that finds nothing keeps an old value
 let electrode = v(elb) - v(ela)
 let shortfall = 100 * (1 - i(vsense) / const.reference)
 let flag = v(compl) - 0.5 * v(vdd)
-let points = length(electrode)
-let last = points - 1
+let last = length(electrode) - 1
 
-* a crossing beyond the sweep is reported at its end
-let compl_rise_v = electrode[last]
-let compl_error_pct = shortfall[last]
-let loss_1pct_v = electrode[last]
-let loss_01pct_v = electrode[last]
+* a crossing beyond the sweep is reported at its end, one before it at its start
+let compl_rise_v = electrode[0]
+let compl_error_pct = shortfall[0]
+let loss_1pct_v = electrode[0]
+let loss_01pct_v = electrode[0]
+if flag[last] < 0
+  let compl_rise_v = electrode[last]
+  let compl_error_pct = shortfall[last]
+end
+if shortfall[last] < 1
+  let loss_1pct_v = electrode[last]
+end
+if shortfall[last] < 0.1
+  let loss_01pct_v = electrode[last]
+end
 let rise_found = 0
 let loss_1pct_found = 0
 let loss_01pct_found = 0
 
-* a flag already high at the first point rises there
-if flag[0] >= 0
-  let compl_rise_v = electrode[0]
-  let compl_error_pct = shortfall[0]
-  let rise_found = 1
-end
-
-let k = 1
-while k < points
+let k = last
+while k > 0
   let before = k - 1
   if rise_found = 0
-    if flag[k] >= 0
-      let share = flag[before] / (flag[before] - flag[k])
-      let compl_rise_v = electrode[before] + share * (electrode[k] - electrode[before])
-      let compl_error_pct = shortfall[before] + share * (shortfall[k] - shortfall[before])
+    if flag[before] < 0
+      if flag[k] >= 0
+        let share = flag[before] / (flag[before] - flag[k])
+        let compl_rise_v = electrode[before] + share * (electrode[k] - electrode[before])
+        let compl_error_pct = shortfall[before] + share * (shortfall[k] - shortfall[before])
+      end
       let rise_found = 1
     end
   end
   if loss_1pct_found = 0
-    if shortfall[k] >= 1
-      let share = (1 - shortfall[before]) / (shortfall[k] - shortfall[before])
-      let loss_1pct_v = electrode[before] + share * (electrode[k] - electrode[before])
+    if shortfall[before] < 1
+      if shortfall[k] >= 1
+        let share = (1 - shortfall[before]) / (shortfall[k] - shortfall[before])
+        let loss_1pct_v = electrode[before] + share * (electrode[k] - electrode[before])
+      end
       let loss_1pct_found = 1
     end
   end
   if loss_01pct_found = 0
-    if shortfall[k] >= 0.1
-      let share = (0.1 - shortfall[before]) / (shortfall[k] - shortfall[before])
-      let loss_01pct_v = electrode[before] + share * (electrode[k] - electrode[before])
+    if shortfall[before] < 0.1
+      if shortfall[k] >= 0.1
+        let share = (0.1 - shortfall[before]) / (shortfall[k] - shortfall[before])
+        let loss_01pct_v = electrode[before] + share * (electrode[k] - electrode[before])
+      end
       let loss_01pct_found = 1
     end
   end
-  let k = k + 1
+  let k = k - 1
 end
 let compl_margin_v = loss_1pct_v - compl_rise_v
 print compl_rise_v loss_1pct_v loss_01pct_v compl_margin_v compl_error_pct

@@ -171,10 +171,10 @@ Each entry is a failure met while the design was brought up, with its cause and 
      - The loads are L 20 and L 16.8.
    * - A compliance sweep in 2 mV steps from 0 to 1.6 V ran past the bench's 5 minutes, and with the extracted flag even the 20 mV sweep did once at ss_cold.
      - Most points fall back to gmin stepping. The extracted core needs about 3 minutes for the 20 mV sweep at tt and ss_cold, where the schematic needs seconds.
-     - The bench sweeps the whole range in 20 mV steps, then in 2 mV steps only from 60 mV before to 100 mV after the first point 0.05 % low, and has 15 minutes.
-   * - With a 1 TOhm shunt on every node (``rshunt``), tried to speed up the compliance sweep, single points of the sweep came out with COMPL at 1.8 V on a 1.62 V rail and the current 5 to 9 % off (10 uA at tt, and the planted flag fault at ff_hot, where one such point at 1.0 V moved compliance_error_pct to 0.45 %).
-     - ngspice accepted points that had not converged. The shunt did not make the tt sweep faster either.
-     - The compliance bench has no shunt. The rgc loop bench keeps it, because its operating points are single and its figures are the loop's.
-   * - With the flag, the operating point of rgc_loop failed at tt and ss_cold (10 uA, Rs 20k, Cdl 10n, Rdl 100k), the transient fallback included.
-     - Not isolated. Without the flag the same point converged through the transient fallback, which the well selector's hysteresis already needed at ff_hot.
-     - The bench sets COMPL low with a ``.nodeset``, the state that the regulated sink holds, and puts a 1 TOhm shunt on every node (``rshunt``). The nodeset alone still failed at tt on the extracted core.
+     - The bench sweeps the whole range in 20 mV steps, then in 2 mV steps only from 60 mV before to 100 mV after the knee, and has 15 minutes.
+   * - Single points of the compliance sweep came out 0.4 to 0.8 % low, or with COMPL at 1.8 V on a 1.62 V rail, well before the knee (ss_cold at 0.34, 0.40 and 0.66 V, and 1.0 V at ff_hot under the planted flag fault). The bench took the first of them as the knee and the flag's crossings came out at the ends of its fine sweep.
+     - ngspice accepts points that have not converged, with and without a shunt on every node, as the well selector's nanoampere nodes already did at the default reltol.
+     - The fine sweep starts from the last 20 mV point below 0.05 % of loss, and each crossing is the last one, after which the flag stays high or the current stays low. The compliance bench has no shunt, because the shunt did not make the sweep faster.
+   * - With the flag, the operating point of rgc_loop failed at one point (10 uA, Rs 20k, Cdl 10n, Rdl 100k) at tt, and at ss_cold until the bench set COMPL low, the transient fallback included. The row then reads no value at tt.
+     - Not isolated. Every point of the bench needs gmin stepping. The same deck run by hand, without the sign-off command's start-up file, converges at that point (75.9 degrees), and without the flag the point converged through the transient fallback.
+     - Not fixed. The bench sets COMPL low with a ``.nodeset``, puts a 1 TOhm shunt on every node (``rshunt``) and runs on one thread, which brought ss_cold and ff_hot through (76.6 and 75.4 degrees) but not tt.

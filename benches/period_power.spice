@@ -13,10 +13,10 @@ iref supply iref 1u
 vinput vin_src 0 {vin_set}
 rinput vin_src vin 10k
 
-xchannel supply 0 vin iref phc pha ela elb wake short channel
+xchannel supply 0 vin iref phc pha ela elb wake short compl channel
 
-* compl held low through 1 kOhm until the channel drives it
-rcompl compl 0 1k
+* compliance flag into one logic input
+xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 
 * electrode, current sensed from ELA into the electrode
 vsense ela ela_s 0

@@ -27,7 +27,10 @@ xbwake wake_in 0 0 logic logic wake sky130_fd_sc_hd__buf_2
 rshort 0 short_in 1k
 xbshort short_in 0 0 logic logic short sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb wake short channel
+xchannel vdd 0 vin iref phc pha ela elb wake short compl channel
+
+* compliance flag into one logic input
+xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 
 * electrode
 vsense ela ela_s 0

@@ -16,10 +16,10 @@ rinput vin_src vin 10k
 
 .include sequencer_small_cdl.spice
 
-xchannel vdd 0 vin iref phc pha ela elb wake short channel
+xchannel vdd 0 vin iref phc pha ela elb wake short compl channel
 
-* compl held low through 1 kOhm until the channel drives it
-rcompl compl 0 1k
+* compliance flag into one logic input
+xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 
 * electrode, current sensed from ELA into the electrode
 vsense ela ela_s 0

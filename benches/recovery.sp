@@ -24,7 +24,8 @@ vshort short_src 0 pwl(0 0 20u 0 20.002u {vdd} 960u {vdd} 960.002u 0)
 rshort short_src short_in 1k
 xbshort short_in 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb wake short channel
+xchannel vdd 0 vin iref phc pha ela elb wake short compl channel
+xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 
 * electrode, current sensed from ELA into the electrode
 vsense ela ela_s 0

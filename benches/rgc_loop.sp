@@ -16,10 +16,17 @@ cdl edl elb {cdl_value}
 lchoke edl held 1e9
 vheld held elb {held}
 
+* the flag starts low, as the regulated sink holds it, and every node has a 1 TOhm shunt, because
+* without both the operating point at 10 uA into Rs 20k fails in gmin and source stepping and in the
+* transient fallback. The shunt carries 2 pA at the rail, against nanoamperes in the well selector.
+.nodeset v(compl)=0
+.option rshunt=1e12
+
 * current injection beside the loop probe of the cascode
 iinject 0 xchannel.sense dc 0 ac 0
 
 .control
+set num_threads=1
 * kept in the const plot, which outlives the analyses
 let resistance = 0
 let rail = 0

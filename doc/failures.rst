@@ -190,3 +190,20 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - The model bench ran past its limit of 5 minutes at tt with the wake, SHORT and residual runs added.
      - The machine was shared, and the gain and compliance sweeps alone took 4.5 minutes, against about a minute on an idle machine.
      - The bench's limit is 10 minutes. The same run took 4.2 minutes.
+     - Not isolated. A likely part, not shown by a run, is the selector's comparator: its nodes carry nanoamperes, and with ELB on VDD through a closed gate its VDD and ELB inputs sit at its threshold, where its hysteresis allows two states.
+     - None yet. The figures of those benches lie within 0.01 % FS, 0.0001 % and 0.1 degree of the previous design's.
+   * - The first compliance flag, tripping with X 22 to 27 mV below Y, rose only when the current at 100 uA was already 1.5 % low (tt, 20 mV steps).
+     - In the channel the current is 0.1 % low with X about 3 mV below Y and 1 % low at 16 mV (ff_hot) to 21 mV (tt). A single W 30 L 6 mirror unit, where the first estimate came from, puts both points much lower.
+     - The trip is X 9 to 11 mV below Y, set by a 1.19 length ratio of the comparator's mirror load with equal pair units.
+   * - The first comparator loads, nfet_01v8 at L 24, stopped every bench with "could not find a valid modelname".
+     - The kit's continuous models that the benches load end at L 20 for nfet_01v8.
+     - The loads are L 20 and L 16.8.
+   * - A compliance sweep in 2 mV steps from 0 to 1.6 V ran past the bench's 5 minutes, and with the extracted flag even the 20 mV sweep did once at ss_cold.
+     - Most points fall back to gmin stepping. The extracted core needs about 3 minutes for the 20 mV sweep at tt and ss_cold, where the schematic needs seconds.
+     - The bench sweeps the whole range in 20 mV steps, then in 2 mV steps only from 60 mV before to 100 mV after the knee, and has 15 minutes.
+   * - Single points of the compliance sweep came out 0.4 to 0.8 % low, or with COMPL at 1.8 V on a 1.62 V rail, well before the knee (ss_cold at 0.34, 0.40 and 0.66 V, and 1.0 V at ff_hot under the planted flag fault). The bench took the first of them as the knee and the flag's crossings came out at the ends of its fine sweep.
+     - ngspice accepts points that have not converged, with and without a shunt on every node, as the well selector's nanoampere nodes already did at the default reltol.
+     - The fine sweep starts from the last 20 mV point below 0.05 % of loss, and each crossing is the last one, after which the flag stays high or the current stays low. The compliance bench has no shunt, because the shunt did not make the sweep faster.
+   * - With the flag, the operating point of rgc_loop failed at one point (10 uA, Rs 20k, Cdl 10n, Rdl 100k) at tt, and at ss_cold until the bench set COMPL low, the transient fallback included. The row then reads no value at tt.
+     - Not isolated. Every point of the bench needs gmin stepping. The same deck run by hand, without the sign-off command's start-up file, converges at that point (75.9 degrees), and without the flag the point converged through the transient fallback.
+     - Not fixed. The bench sets COMPL low with a ``.nodeset``, puts a 1 TOhm shunt on every node (``rshunt``) and runs on one thread, which brought ss_cold and ff_hot through (76.6 and 75.4 degrees) but not tt.

@@ -200,3 +200,38 @@ The drawn core, the model, the sequencer and the datasheet were read as netlists
      - medium
      - rgc's inverter and MC gate pull-down and the new selector are drawn in their blocks' scripts, and WAKE is a port of the core that joins rgc and hbridge.
      - ``signoff/core.toml``: DRC, LVS, core_droop and the planted layout fault. Every row of ``signoff/prastim.toml`` simulates the new extraction.
+   * - 33
+     - With anodic_first, a recovery window placed after the anodic phase would fall in the gap and, when longer than the gap, over the second phase: tens of percent of net charge, or 1.7 % for a 20-clock window in a 30-clock gap.
+     - high
+     - short rises one clock after the second phase, whatever the polarity, and lasts short_width clocks.
+     - The sequencer testbench's checks short_apart, short_window and polarity, and row net_charge_anodic_first on pulse_anodic_first at tt, whose post refuses a recovery window inside the pulse.
+   * - 34
+     - Keeping wake high through a 1.5 ms recovery window would keep the channel awake for most of a 2 ms period, about 53 to 78 uW against the 20 uW average row, and 10 bits of short_width cannot set 1.5 ms.
+     - medium
+     - wake falls on the clock where short rises, SHORT needs only the bridge's drivers, level shifters and well selector, which all work asleep, and short_width has 11 bits.
+     - Row average_power on period_power with a 1.5 ms window at tt, row recovery_tau on the recovery bench asleep at every corner, and period_power_plain without a window outside CI.
+   * - 35
+     - A COMPL sample taken in a phase's last clock through a two-flop synchroniser reads COMPL from about 2 us before the phase ends, and a phase of 1 or 2 clocks would read it from between phases, where COMPL is high.
+     - low
+     - The synchroniser's output is kept two clocks after each phase's last edge, which is COMPL as sampled at that edge.
+     - The sequencer testbench's compliance_report check with phases of 1 to 3 clocks and compl toggled between edges, and row compliance_report at tt.
+   * - 36
+     - compliance_lost was not in the co-simulation's output vector, and its hold and clear rules contradicted each other.
+     - low
+     - compliance_lost is in the output vector. It changes only when a pulse's second value is kept, to the OR of both kept values, and holds until the next pulse's values are kept.
+     - The sequencer testbench's compliance_hold and short_lost_reset checks, and row compliance_report.
+   * - 37
+     - wake_lead is a free pin. With sleep on and wake_lead 0, wake rose on the same edge as phase_c and the first phase started with the mirrors unsettled (0.76 % of net charge at tt against 0.0014 % with a 30-clock lead).
+     - high
+     - Every lead after a rise of wake lasts max(wake_lead, 20) clocks.
+     - The sequencer testbench's lead_minimum check at wake_lead 0, 1, 19 and 20 with sleep_en high and low, and ``make pulse-lead0`` outside CI (0.0015 % at tt).
+   * - 38
+     - The operating points of linearity, compliance and rgc_loop converged only through ngspice's transient fallback, which can leave a latch midway.
+     - medium
+     - The cause was the dc iteration limit at the well selector's nanoampere nodes, not a second state (failure log). The prastim configuration raises ``itl1`` and ``itl2`` to 500.
+     - linearity at tt and ss_cold and rgc_loop at ff_hot ran without a fallback.
+   * - 39
+     - The compliance flag's trip window planned from a single mirror unit (13 to 41 mV of X below Y) did not hold in the channel, where the current is 0.1 % low at about 3 mV and 1 % low at 16 to 21 mV at 100 uA.
+     - high
+     - The trip is set by a 1.19 load ratio to 8.9 to 10.9 mV over the corners, with 1.7 mV one sigma of random offset over 30 samples at tt.
+     - Rows compliance_flag_late and compliance_flag_early at every corner, and the planted fault ``tests/faults/compl_inputs_swapped.patch``, which must fail compliance_flag_late.

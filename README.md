@@ -90,12 +90,12 @@ The project needs `signoff`, the sign-off command that is installed on the machi
 | vtoi | VDD VSS VIN VBP IOUT WAKE | two-stage Miller op-amp A1 (lvt PMOS pair W 48 L 12 with its n-well on VDD), lvt NMOS follower MF, R1 of 25 kOhm res_high_po, 1.8 pF MIM with a 51 kOhm nulling resistor, and a pull-down on MF's gate asleep | schematic |
 | mirror_p | VDD IIN VCP IOUT WAKE | lvt PMOS low-voltage cascode mirror, 1:1, W 120 L 12, its gate pulled to VDD asleep | schematic |
 | mirror_n | VSS IIN VCN X Y | NMOS low-voltage cascode mirror, two input and ten output units of W 30 L 6 | extracted, in core |
-| rgc | VDD VSS VBP X Y SENSE SINK WAKE | auxiliary amplifier A2 (standard PMOS pair) sensing SENSE against Y and driving the lvt cascode MC, 0.2 pF MIM on the MC gate, the 5 V cascode MK (gate on VDD) from MC's drain KD to SINK, and a pull-down on the MC gate asleep | extracted, in core |
-| hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL WAKE | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic) and well_select (a nanoampere comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB, biased higher while WAKE is high) | extracted, in core |
-| core | VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL WAKE | mirror_n, rgc and hbridge, drawn as one cell | extracted |
-| channel | VDD VSS VIN IREF PHC PHA ELA ELB WAKE | bias, vtoi, mirror_p and core, with the loop probe and estimated wire loads (`spice/channel.spice`) | as its blocks |
-| prastim_sequencer | clk rst_n enable cathodic_width[9:0] anodic_width[9:0] gap[7:0] period[15:0] phase_c phase_a sleep_en wake_lead[7:0] wake | SystemVerilog pulse sequencer on a 1 MHz clock | RTL (co-simulated with Icarus in the transistor benches) |
-| prastim (model) | ELA ELB VIN VDD VSS PHC PHA | Verilog-A current source between ELA and ELB, fitted from block runs at each corner | model |
+| rgc | VDD VSS VBP X Y SENSE SINK WAKE COMPL | auxiliary amplifier A2 (standard PMOS pair) sensing SENSE against Y and driving the lvt cascode MC, 0.2 pF MIM on the MC gate, the 5 V cascode MK (gate on VDD) from MC's drain KD to SINK, a pull-down on the MC gate asleep, and the compliance comparator (PMOS pair X against Y with a 1.19 load ratio, gain stage and kit inverter) that drives COMPL | extracted, in core |
+| hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL WAKE SHORT | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic, with SHORT's interlock), the short_delay logic that makes SINK_FREE and SHORT_ON from SHORT and its delayed copy, and well_select (a nanoampere comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB, biased higher while WAKE is high) | extracted, in core |
+| core | VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL WAKE SHORT COMPL | mirror_n, rgc and hbridge, drawn as one cell | extracted |
+| channel | VDD VSS VIN IREF PHC PHA ELA ELB WAKE SHORT COMPL | bias, vtoi, mirror_p and core, with the loop probe and estimated wire loads (`spice/channel.spice`) | as its blocks |
+| prastim_sequencer | clk rst_n enable cathodic_width[9:0] anodic_width[9:0] gap[7:0] period[15:0] phase_c phase_a anodic_first sleep_en wake_lead[7:0] short_width[10:0] compl wake short compliance_lost | SystemVerilog pulse sequencer on a 1 MHz clock | RTL (co-simulated with Icarus in the transistor benches) |
+| prastim (model) | ELA ELB VIN VDD VSS PHC PHA WAKE SHORT | Verilog-A current source between ELA and ELB with a first-order wake and a recovery switch to VDD from each electrode terminal, fitted from block runs at each corner | model |
 
 The leaves are xschem schematics in `xschem/`, netlisted by the Makefile into `build/xschem/`. The bridge's repeated groups (bridge_gate, level_shifter, bridge_driver, well_select) are schematics with symbols of their own, netlisted into hbridge's netlist. `spice/core.spice` joins mirror_n, rgc and hbridge, and `spice/channel.spice` joins bias, vtoi, mirror_p and core with the estimated wire loads of the blocks that are not drawn. The loop probe of the regulated cascode (`vloop`, between X and SENSE) sits in `channel.spice`, outside the drawn core, and vtoi holds its own probe in its feedback wire. Both serve Tian's method in the loop benches.
 
@@ -106,6 +106,18 @@ The electrode node on the sink side rises above VDD at the start of the second p
 The well selector (well_select) compares ELA, ELB and VDD in a current-steering comparator whose tail runs at nanoamperes, and closes one of three 5 V PMOS switches onto VWELL through level shifters. Its bias comes from a chain of ten long 5 V PMOS devices across the rail, and WAKE adds a single long device to the same bias diode. A 0.4 pF capacitor on the comparator's tail turns an electrode node's step above VDD into a current burst through that node's input, so the selector follows a 0.76 V step above VDD in 15 to 20 ns (a block-level deck outside CI) without any standing current for it. Each mirror node has a keeper and each comparator output a 2 x 2 um MIM capacitor, so no analog node of the selector floats. Its current, with every other block's, is in the datasheet's power section (`make block-current`).
 
 WAKE puts the channel to sleep between pulses. Low, it opens bias's VBP and VCP branches, takes VBP and VCP to VDD and VCN to VSS while the IREF diode keeps its 1 uA, cuts A1's and A2's tails, and pulls MF's gate and the MC gate to VSS and mirror_p's gate to VDD. mirror_n needs no switch, because nothing feeds it asleep. Each block that needs the inverse of WAKE makes it from a kit inverter of its own. The well selector keeps running on its trickle bias, because a floating electrode can sit above VDD for up to 100 ms after a pulse. Every pulse bench of the specification runs in sleep mode with a 30-clock wake lead.
+
+## Modes
+
+Besides sleep, the channel has three modes that stimulator chips for implants offer. Each keeps charge balance by construction, because one sink still serves both phases.
+
+- Charge recovery. SHORT high closes the two VDD-side gates and leaves the sink-side gates open, so Cdl discharges through Rs and two gates. The bridge drivers keep break-before-make between SHORT and either phase in both directions: a sink-side gate opens within a nanosecond of SHORT's rise and the VDD-side gates close about 15 ns later, and on SHORT's fall the order is reversed. SHORT needs only the drivers, level shifters and well selector, so it runs while the channel sleeps. The sequencer raises short for short_width clocks (0 to 2047, 0 gives none) from the clock that follows the second phase, the clock on which wake falls.
+- Polarity. anodic_first high, latched with the other timing pins, runs the anodic phase first with the same widths and gap. The recovery window still follows the second phase.
+- Compliance flag. COMPL is high while X sits below Y by more than the comparator's trip of 8.9 to 10.9 mV, which is where the current has left regulation by 0.1 to 1 %. It is high between phases and asleep. The sequencer takes compl through two flops and keeps the synchroniser's output two clocks after each phase's last clock edge, which is COMPL as sampled at that edge. compliance_lost changes only when the second phase's value is kept, to the OR of both kept values, and holds until the next pulse's values are kept.
+
+Every lead after a rise of wake lasts max(wake_lead, 20) clocks, because a lead of 0 would start the first phase with the mirrors unsettled. The pulse bench with wake_lead 0 (`make pulse-lead0`, outside CI, one run at tt with the extracted core before the compliance flag was added) gives 0.0015 % net charge, where the sequencer without the minimum lead gave 0.76 % in an earlier run outside CI.
+
+The pulse benches take a pulse's net charge over its two phases only, from 0.5 us before the first phase control rises to 0.5 us after the last one falls, and print the charge that flows in a recovery window apart (recovery_charge_pc). The post refuses a record in which SHORT is high inside that window.
 
 ## Layout
 
@@ -125,20 +137,23 @@ Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are
 |---|---|---|---|
 | pulse | channel and co-simulated sequencer with sleep on (wake 30 clocks before the first phase), 200/30/200 us at 500 Hz, VIN 0.25 V, Rs 10k, Rdl 1M, Cdl 100n, rail ramped from 0 V, reset held 20 us | net_charge_pct, function_error_pct, gain_error_pct, clock_edges_missed, edge_charge_cathodic_pc, edge_charge_anodic_pc | 87 s |
 | pulse_awake | as pulse with sleep_en low, so wake rises at reset release and stays high | as pulse | 80 s |
-| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v, edge charges | 77 s |
+| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, with a 300 us recovery window, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v, edge charges | 77 s |
 | supply | 50 uA phase at 1.62 V and at 1.98 V with the same VIN | amplitude_change_pct | 6 s |
 | droop | 80 uA phase at 1.62 V | droop_pct (200 us against 20 us) | 5 s |
 | core_droop | the core alone, 80 uA phase at 1.62 V, input from a 20 MOhm source, bench bias diodes | droop_pct | 5 s |
 | linearity | dc sweep, 10 to 100 uA in 5 uA steps, into Rs 1k and 0.4 V | inl_pct | 10 s |
 | rise | 100 uA phase from a collapsed sink | t90_us (after which the current stays at or above 90 uA), peak_ua | 7 s |
-| compliance | dc sweep of the electrode voltage, 100 uA at 1.62 V | compliance_error_pct (1.0 V against 0.2 V), the current at 1.2 and 1.4 V | 29 s |
+| compliance | dc sweep of the electrode voltage, 100 uA at 1.62 V, in 2 mV steps around the knee | compliance_error_pct (1.0 V against 0.2 V), the current at 1.2 and 1.4 V, compl_rise_v, loss_1pct_v, loss_01pct_v, compl_margin_v, compl_error_pct | 29 s |
 | overdrive | 50 uA phase, VIN taken to the rail for 40 us | overdrive_ua, recovery_error_pct | 4 s |
 | opamp_loop | Tian's method at 10, 50 and 100 uA and at VIN 0.05 and 0.5 V | pm_deg | 7 s |
 | rgc_loop | Tian's method at 10, 50 and 100 uA over Rs 1k and 20k, Cdl 10n and 1u, Rdl 0.1M and 10M, within compliance | pm_deg | 20 s |
 | power | 50 uA phase, phase buffers on a rail of their own | overhead_uw | 4 s |
 | supply_step | 50 uA phase while the rail steps from 1.62 to 1.98 V and back with 1 us edges | settled_deviation_pct (from 5 us after each edge), peak_deviation_pct | 7 s |
 | wake | two channels, one asleep for 100 us and woken 30 us before a 10 uA phase, one awake throughout, each with its own electrode and buffers | settle_error_pct (mean over the first 20 us of the phase), end_error_pct | 16 s |
-| period_power | the pulse bench's channel and sequencer with sleep on, run for one whole 2 ms period after power-up, the channel and IREF on a meter of their own | average_power_uw (supply power less VDD times the delivered current, over the period), sleep_current_ua (100 to 400 us after wake fell) | 7.5 minutes |
+| period_power | the pulse bench's channel and sequencer with sleep on and a 1.5 ms recovery window, run for one whole 2 ms period after power-up, the channel and IREF on a meter of their own | average_power_uw (supply power less VDD times the current delivered while wake is high, over the period), sleep_current_ua (100 to 400 us after wake fell), recovery_us | 18 minutes |
+| recovery | the channel asleep, nominal electrode with Cdl starting at 0.1 V, SHORT from a kit buffer from 20 to 960 us, no clock | tau_ms (from the Cdl voltage at 120 and 920 us), sink_current_na, stress of the core's devices | 1 to 2 minutes |
+| pulse_anodic_first | as pulse with anodic_first high and a 100 us recovery window | as pulse, with recovery_charge_pc and recovery_delay_us | 5 minutes |
+| compliance_report | two channels on one clock, one driving 100 uA into Rs 20k, Rdl 1M, Cdl 100n, the other the nominal pulse, each with its own co-simulated sequencer | wrong_reports (compliance_lost before and after each pulse), the currents at the end of the pulse | 10 minutes |
 | model | command: Vin sweeps at three supplies, an electrode sweep and a 50 uA phase of the channel, the fit, and the Verilog-A model in the same phase | agreement_pct, gain_deviation_pct and the fitted parameters | 60 to 85 s |
 | sequencer | command: the Verilator testbench against a reference model and the Icarus reset test | failures, unknown_outputs | 8 s |
 | flow | command: the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast Liberty, 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw | 2 to 3 minutes |

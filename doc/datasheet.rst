@@ -51,6 +51,12 @@ Pins
    * - WAKE
      - logic input
      - High wakes the channel. Low puts every block but the well selector to sleep, which needs PHC and PHA low
+   * - SHORT
+     - logic input
+     - Charge recovery. High closes both VDD-side gates with the sink-side gates open, also asleep
+   * - COMPL
+     - logic output
+     - Compliance flag, high while the sink is out of regulation, between phases and asleep
 
 The sequencer has the pins below. Widths, gap, period, wake_lead and sleep_en are counted in clock periods where they are lengths, and are latched when a pulse starts.
 
@@ -94,6 +100,21 @@ The sequencer has the pins below. Widths, gap, period, wake_lead and sleep_en ar
    * - wake
      - output
      - WAKE for the channel's blocks, through a kit buffer on VDD. Low in reset
+   * - anodic_first
+     - input
+     - High runs the anodic phase first. Default 0, cathodic first
+   * - short_width[10:0]
+     - input
+     - Recovery window after the second phase, 0 to 2047 clocks. Default 0, no window
+   * - compl
+     - input
+     - COMPL from the channel, asynchronous
+   * - short
+     - output
+     - SHORT for the bridge, through a kit buffer on VDD. Low in reset
+   * - compliance_lost
+     - output
+     - High when the last pulse ended either phase with compl high. Low in reset
 
 Operating conditions
 --------------------
@@ -569,11 +590,40 @@ The Verilog-A model ``model/prastim.va`` is one current source between ELA and E
      - 0.013
      - 0.49
 
-These are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 9f92eaf. The model bench holds WAKE high, and the model has no sleep state. A thousand pulses of the model fitted at tt, from ``make residual`` at commit 4cb15b3, 50 uA at 500 Hz into the nominal electrode, leave 0.23 mV on Cdl after the first pulse and settle at 11.7 mV. The model's two phases carry equal charge, so this residual is the charge that Rdl takes from Cdl during each pulse, settled against its decay through Rdl between pulses. The transistors' net charge of 0.0014 % would add less than 0.1 mV.
+These are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 9f92eaf. The model now also carries WAKE, through a first-order wake of fitted time constant, and SHORT, as a switch of fitted on-resistance from each electrode terminal to VDD (charge recovery, under Modes). A thousand pulses of the model fitted at tt, from ``make residual`` at commit 4cb15b3, 50 uA at 500 Hz into the nominal electrode, leave 0.23 mV on Cdl after the first pulse and settle at 11.7 mV. The model's two phases carry equal charge, so this residual is the charge that Rdl takes from Cdl during each pulse, settled against its decay through Rdl between pulses. The transistors' net charge of 0.0014 % would add less than 0.1 mV.
 
 .. image:: img/residual.png
 
 Made by ``make residual`` at commit 4cb15b3.
+
+Modes
+-----
+
+Charge recovery
+~~~~~~~~~~~~~~~
+
+SHORT high closes the two VDD-side gates (ELA to VDD and ELB to VDD) and leaves the sink-side gates open, so the voltage left on Cdl decays through Rs and two gates. The bridge drivers keep break-before-make between SHORT and either phase: when SHORT rises the sink-side gates open within 0.3 ns and the VDD-side gates close about 16 ns later, and when SHORT falls the VDD-side gates open within 0.6 ns and a sink-side gate may close about 20 ns later. SHORT uses only the drivers, level shifters and well selector, so it works while the channel sleeps and costs no bias current. The sequencer raises short for short_width clocks from the clock that follows the second phase, the clock on which wake falls, whatever the polarity::
+
+    clock     |   |   |   |   |   |   |   |   |   |   |   |   |   |
+    wake      __/^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^\_________________
+    phase_c   ________/^^^^^^^^^^^\_______________________________________
+    phase_a   ________________________/^^^^^^^^^^^\_______________________
+    short     ____________________________________/^^^^^^^^^^^^^^^^\____
+               lead    first phase  gap  second     short_width
+                                         phase
+
+With anodic_first high the two phase lines swap and every other line stays as drawn. The period is stretched when it is not longer than lead + first width + max(gap, 1) + second width + 1 + short_width, to that sum plus one clock.
+
+With the nominal electrode, Cdl starting at 0.1 V and the channel asleep, the recovery bench gives a time constant of 1.059 ms (tt), 1.082 ms (ss_cold) and 1.051 ms (ff_hot), against (Rs + 2 Ron) Cdl, with each VDD-side gate at about 0.31 to 0.47 kOhm. These are single ``signoff sim`` runs of the bench with the extracted core before the compliance flag was added. The model fitted at tt leaves 11.5 mV on Cdl after 1000 nominal pulses at 500 Hz without recovery and 0.075 mV with a 1.5 ms window after each pulse (``make residual``, the residual just before the next pulse).
+
+Compliance flag
+~~~~~~~~~~~~~~~
+
+COMPL is a comparator in rgc that compares X with Y. Its PMOS pair has equal units and its load is unbalanced by 1.19, which sets a trip of X below Y by 8.9 mV (ss, 0 C), 9.7 mV (tt) and 10.9 mV (ff, 85 C). Over 30 fixed-seed mismatch samples at tt its random offset is 1.7 mV one sigma. It draws about 0.14 uA in regulation and 0.21 uA while high, and nothing asleep, where its output is held high. In the channel the current is 0.1 % low when X is about 3 mV below Y and 1 % low at 16 to 21 mV, at 100 uA.
+
+On the compliance sweep at 100 uA and 1.62 V (single ``signoff sim`` runs of the compliance bench with the extracted core) COMPL rises at 1.329 V (tt), 1.311 V (ss_cold) and 1.319 V (ff_hot) across the electrode, 14.8, 26.8 and 7.6 mV before the current is 1 % low, where the current is already 0.40, 0.24 and 0.60 % low.
+
+Between phases SINK collapses and COMPL is high, so the sequencer keeps the output of its two-flop synchroniser two clocks after each phase's last clock edge, which is compl as sampled at that edge. compliance_lost changes only when the second phase's value is kept, to the OR of both kept values, and holds until the next pulse's values are kept.
 
 Sequencer timing
 ----------------

@@ -134,3 +134,13 @@ Residual electrode voltage
 .. image:: img/residual.png
 
 In the run of ``make residual`` at commit 4cb15b3 the record took 2.6 s of ngspice, and the whole target, with the model bench at tt before it, about 75 s. The residual is 0.231 mV after the first pulse and settles at 11.66 mV. Both phases of the model carry the same charge, so the residual is the charge that Rdl takes from Cdl during the pulse. It decays through Rdl Cdl (0.1 s) between pulses and settles where that decay over 2 ms equals the step of one pulse, 0.231 mV x 0.1 s / 2 ms, about 11.5 mV.
+
+Sleep and charge recovery
+-------------------------
+
+The model has the pins WAKE and SHORT. Its amplitude is scaled by a wake state w, a first-order lag of time constant tau_wake on a logistic of the WAKE voltage, so no current flows while WAKE is low. While SHORT is high a conductance of 1/rshort, scaled by a logistic of the SHORT voltage, joins each electrode terminal to VDD. Neither uses an event function.
+
+The model bench fits tau_wake from a 60 us run of the channel with a phase held on while WAKE rises at 20 us, as the lag of a first-order rise that loses the same charge, and rshort from a dc sweep of both electrode terminals from 0.2 V below VDD to VDD with the channel asleep and SHORT high. In single ``signoff sim`` runs of the model bench on the extracted core they were 1.428, 1.621 and 1.227 us and 382.6, 527.9 and 329.7 Ohm at tt, ss_cold and ff_hot, with the agreement at 50 uA unchanged (0.24, 0.013 and 0.49 %).
+
+The bench also runs 1000 nominal pulses at 500 Hz with and without a 1.5 ms recovery window after each pulse and prints the Cdl voltage just before the next pulse (residual_recovery_mv and the residual without recovery). In the same runs it was 0.075, 0.078 and 0.074 mV with recovery and 11.5 mV without. ``make residual`` plots both records into ``doc/img/residual.png``.
+

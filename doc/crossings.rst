@@ -127,3 +127,5 @@ Beyond the compliance row, the current falls off above 1.2 V across the electrod
 With Vin taken to the rail for 40 us, the output saturates at 136 to 176 uA and returns to within 0.001 % of its earlier value (overdrive_recovery), so A1 does not latch.
 
 The first run of the crossings (commit 1abcea0) read a droop of 2.36 % at ff_hot_low. That was trapezoidal ringing of the integration, recorded in the failure log, and every transient bench now integrates with gear.
+
+The crossings were not run again after charge recovery, polarity and the compliance flag were added, so this table is of the sleeping channel before the modes.

@@ -53,6 +53,8 @@ Every figure below is from `signoff run` on the two configurations in `signoff/`
 | Net charge per pulse with sleep_en low (own row) | 1 % | 0.0015 % | | | extracted |
 
 
+The table is the record of the CI run at 9f92eaf, before the modes. The rows added with the modes (recovery_tau, net_charge_anodic_first, compliance_flag_late, compliance_flag_early, compliance_report, net_charge_small_cdl_mismatch and residual_recovery) and the benches changed for them (pulse_small_cdl and period_power with recovery windows, compliance with the flag) have no whole CI run recorded here yet. Their single-run figures are in the Modes section below and in the datasheet.
+
 The core's layout has zero DRC errors in the kit's KLayout deck and Magic's full rules, and its LVS matches (185 devices). Its area is 28,580 um2.
 
 Between pulses the channel sleeps. Asleep it draws 1.05 uA with the 1 uA reference, and over a whole 2 ms period at 500 Hz it averages 13.3 uW of supply power less the delivered current, against 51.4 uW in a phase. The split of the supply current by block, awake and asleep, is in the datasheet's power section (`make block-current`, on the schematics at tt). The well selector draws 0.53 uA awake and 42 nA asleep there, where the previous selector drew 16.5 uA in a phase and 19.8 uA between pulses in the review's split by block.

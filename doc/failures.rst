@@ -209,4 +209,4 @@ Each entry is a failure met while the design was brought up, with its cause and 
      - Not fixed. The bench sets COMPL low with a ``.nodeset``, puts a 1 TOhm shunt on every node (``rshunt``) and runs on one thread, which brought ss_cold and ff_hot through (76.6 and 75.4 degrees) but not tt.
    * - With the compliance flag merged, stress_1v8 on pulse_small_cdl read 2.013 V at tt (the CI run of the modes), where it read 1.863 V with SHORT alone.
      - The flag's second-stage node dips 0.21 V below VSS at 21 us, when WAKE rises and the stage's sleep pull-down lets go, so a 1.8 V device on that node sees the rail plus 0.21 V.
-     - Not mended yet. The row stays in the pending list with its reason.
+     - Not mended yet. The same device gives the worst figure at every corner in that run (1.928 V at ss_cold, 2.201 V at ff_hot). The row stays in the pending list with its reason.

@@ -207,6 +207,6 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - With the flag, the operating point of rgc_loop failed at one point (10 uA, Rs 20k, Cdl 10n, Rdl 100k) at tt, and at ss_cold until the bench set COMPL low, the transient fallback included. The row then reads no value at tt.
      - Not isolated. Every point of the bench needs gmin stepping. The same deck run by hand, without the sign-off command's start-up file, converges at that point (75.9 degrees), and without the flag the point converged through the transient fallback.
      - Not fixed. The bench sets COMPL low with a ``.nodeset``, puts a 1 TOhm shunt on every node (``rshunt``) and runs on one thread, which brought ss_cold and ff_hot through (76.6 and 75.4 degrees) but not tt.
-   * - With the compliance flag merged, stress_1v8 on pulse_small_cdl read 2.013 V at tt (the CI run of the modes), where it read 1.863 V with SHORT alone.
+   * - With the compliance flag merged, stress_1v8 on pulse_small_cdl read 2.013 V at tt (a run of .ci/run at d3cfe97, stopped before it finished), where it read 1.863 V with SHORT alone.
      - The flag's second-stage node dips 0.21 V below VSS at 21 us, when WAKE rises and the stage's sleep pull-down lets go, so a 1.8 V device on that node sees the rail plus 0.21 V.
      - Not mended yet. The same device gives the worst figure at every corner in that run (1.928 V at ss_cold, 2.201 V at ff_hot). The row stays in the pending list with its reason.

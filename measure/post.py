@@ -83,6 +83,17 @@ def pulse(arguments):
     return figures
 
 
+def stress_figures(devices, nets):
+    """The highest voltage across any two terminals of the devices of each rating, the worst device named on stderr."""
+    worst = peak_stress(devices, nets)
+    figures = {}
+    for rating in ("1v8", "5v"):
+        if rating in worst:
+            figures[f"stress_{rating}_v"] = worst[rating][0]
+            print(f"stress_{rating}: {worst[rating][1]} {worst[rating][2]}", file=sys.stderr)
+    return figures
+
+
 def stress(arguments, phase_charge):
     """Terminal voltages of the core's devices, and the substrate charge estimate added to the net charge."""
     if arguments.temperature is None:
@@ -91,12 +102,7 @@ def stress(arguments, phase_charge):
     devices = transistors(read_deck(folder / "run.sp"), arguments.stress)
     time, waves = read_raw(folder / "stress.raw")
     nets = node_voltages(waves)
-    worst = peak_stress(devices, nets)
-    figures = {}
-    for rating in ("1v8", "5v"):
-        if rating in worst:
-            figures[f"stress_{rating}_v"] = worst[rating][0]
-            print(f"stress_{rating}: {worst[rating][1]} {worst[rating][2]}", file=sys.stderr)
+    figures = stress_figures(devices, nets)
     junction = junction_charge(devices, time, nets, arguments.well, float(arguments.temperature))
     substrate_pct = 100 * SUBSTRATE_PNP_GAIN * junction / abs(phase_charge)
     figures["junction_pc"] = junction * 1e12
@@ -139,11 +145,7 @@ def recovery(arguments):
     if not gates:
         raise MeasurementError(f"no transistor joins {sink} to {' or '.join(arguments.electrode)}")
     figures = {"sink_current_na": float(np.max(np.abs(into_sink[during]))) * 1e9}
-    worst = peak_stress(devices, nets)
-    for rating in ("1v8", "5v"):
-        if rating in worst:
-            figures[f"stress_{rating}_v"] = worst[rating][0]
-            print(f"stress_{rating}: {worst[rating][1]} {worst[rating][2]}", file=sys.stderr)
+    figures |= stress_figures(devices, nets)
     return figures
 
 

@@ -1,9 +1,9 @@
-compliance: dc sweep of the electrode voltage at 100 uA
+compliance: slow ramp of the electrode voltage at 100 uA
 .include ../spice/channel.spice
 .include replica.spice
 .include drive.spice
 .param named=100e-6
-* the well selector's nanoampere nodes let a dc sweep at the default reltol accept a point 5 % off the current
+* the current is compared at the 0.01 % level
 .option reltol=1e-4
 
 * vin that makes five times I1 the named current at this corner
@@ -13,23 +13,19 @@ vsupply vdd 0 {vdd}
 vphc phc_src 0 {vdd}
 vpha pha_src 0 0
 
-* electrode as a swept voltage from ELB down to ELA, cathodic phase
+* electrode voltage from ELB down to ELA, cathodic phase: held at 0.2 and 1.0 V, then a ramp of 0.05 mV/us
+* through the knee. A dc sweep needed gmin stepping at almost every point and took minutes at each corner
 vsense ela ela_s 0
-velectrode elb ela_s 0
+velectrode elb ela_s pwl 0 0 10u 0.2 20u 0.2 40u 1.0 60u 1.0 160u 1.1 8160u 1.5 8180u 1.6
 
 .control
 set num_threads=1
 save i(vsense) v(ela) v(elb) v(compl) v(vdd)
-* kept in the const plot, which outlives the analyses
-let reference = 0
-let knee = 0
-let start = 0
-let stop = 0
-dc velectrode 0 1.6 0.02
-meas dc current_0v2 find i(vsense) at=0.2
-meas dc current_1v0 find i(vsense) at=1.0
-meas dc current_1v2 find i(vsense) at=1.2
-meas dc current_1v4 find i(vsense) at=1.4
+tran 0.1u 8180u 0 4u
+meas tran current_0v2 find i(vsense) at=19u
+meas tran current_1v0 find i(vsense) at=59u
+meas tran current_1v2 find i(vsense) at=2160u
+meas tran current_1v4 find i(vsense) at=6160u
 let compliance_error_pct = 100 * abs(current_1v0 / current_0v2 - 1)
 let error_1v2_pct = 100 * abs(current_1v2 / current_0v2 - 1)
 let error_1v4_pct = 100 * abs(current_1v4 / current_0v2 - 1)
@@ -37,45 +33,19 @@ let current_1v0_ua = -1e6 * current_1v0
 let current_1v2_ua = -1e6 * current_1v2
 let current_1v4_ua = -1e6 * current_1v4
 print compliance_error_pct error_1v2_pct error_1v4_pct current_1v0_ua current_1v2_ua current_1v4_ua
+
+* records against the electrode voltage, which rises throughout
+let electrode = v(elb) - v(ela)
+setscale electrode
 wrdata compliance.dat i(vsense)
 
-* the knee again in 2 mV steps, from 60 mV before the first 20 mV point 0.05 % low for good to 100 mV after it
-* a 2 mV sweep of the whole range runs past the bench's time, because most points fall back to gmin stepping
-let const.reference = current_0v2
-let coarse = 100 * (1 - i(vsense) / current_0v2)
-let coarse_electrode = v(elb) - v(ela)
-let last = length(coarse) - 1
-let const.knee = coarse_electrode[last]
-let k = last
-let searching = 1
-while k >= 0
-  if searching = 1
-    if coarse[k] < 0.05
-      let searching = 0
-    else
-      let const.knee = coarse_electrode[k]
-    end
-  end
-  let k = k - 1
-end
-let const.start = const.knee - 0.06
-let const.stop = const.knee + 0.1
-if const.stop > 1.6
-  let const.stop = 1.6
-end
-set start = "$&const.start"
-set stop = "$&const.stop"
-dc velectrode $start $stop 0.002
-
-* each crossing is the last one, after which the flag stays high or the current stays low, because
-* single points that ngspice accepts unconverged can dip by up to 1 % well before the knee
+* each crossing is the last one, after which the flag stays high or the current stays low
 * crossings are found point by point, not by meas, because a meas that finds nothing keeps an old value
-let electrode = v(elb) - v(ela)
-let shortfall = 100 * (1 - i(vsense) / const.reference)
+let shortfall = 100 * (1 - i(vsense) / current_0v2)
 let flag = v(compl) - 0.5 * v(vdd)
 let last = length(electrode) - 1
 
-* a crossing beyond the sweep is reported at its end, one before it at its start
+* a crossing beyond the ramp is reported at its end, one before it at its start
 let compl_rise_v = electrode[0]
 let compl_error_pct = shortfall[0]
 let loss_1pct_v = electrode[0]

@@ -82,19 +82,38 @@ set num_threads=1
 """
 
 
-# the well selector's nanoampere nodes let a dc sweep at the default reltol accept a point 5 % off the current
-DC_TOLERANCE = ".option reltol=1e-4"
+# the current is compared at the 0.01 % level
+TOLERANCE = ".option reltol=1e-4"
+
+# Staircases of held levels in a transient stand in for dc sweeps, which needed gmin stepping at almost every point
+# with the kit's models and took minutes at each corner. Each level is read 5 us after its step.
+HOLD = 10e-6
+
+
+def staircase(levels):
+    """PWL points of levels held HOLD apart, stepping halfway between reads, and the time of the last read."""
+    points = [f"0 {levels[0]:.9g}"]
+    for number, level in enumerate(levels[1:], 1):
+        step = (number - 0.5) * HOLD
+        points += [f"{step:.9g} {levels[number - 1]:.9g}", f"{step + 100e-9:.9g} {level:.9g}"]
+    return "pwl " + " ".join(points), (len(levels) - 1) * HOLD
+
+
+def read_levels(stop):
+    """Transient to the last read, then the record at the reads alone."""
+    return f"tran {HOLD:g} {stop:.9g} 0 0.5u\nlinearize"
 
 
 def gain_deck(header, netlist):
+    named, stop = staircase([10e-6 + 5e-6 * number for number in range(19)])
     control = []
     for number, supply in enumerate(SUPPLIES, 1):
-        control += [f"alter vsupply dc = {supply}", "dc vnamed 10e-6 100.1e-6 5e-6",
+        control += [f"alter vsupply dc = {supply}", read_levels(stop),
                     f"wrdata gain_{number}.dat v(vin_src) i(vsense) v(vdd)"]
-    body = f"""{DC_TOLERANCE}
+    body = f"""{TOLERANCE}
 
-* named output current, swept, with vin following it through the replica
-vnamed named_current 0 0
+* named output current in 5 uA steps from 10 to 100 uA, with vin following it through the replica
+vnamed named_current 0 {named}
 bvlinear vin_src 0 v = v(named_current) / {MIRROR_GAIN} * 0.5 / abs(i(vreplica))
 
 vsupply vdd 0 {SUPPLIES[0]}
@@ -105,26 +124,31 @@ vpha pha_src 0 0
 vsense ela ela_s 0
 velectrode elb ela_s {fit.HELD}
 """
-    return transistor_deck("gain: dc sweeps of vin at a held electrode voltage and three supplies", header, netlist,
+    return transistor_deck("gain: vin in held steps at a held electrode voltage and three supplies", header, netlist,
                            body, "save i(vsense) v(vin_src) v(vdd)\n" + "\n".join(control))
 
 
 def compliance_deck(header, netlist, vdd):
-    body = f"""{DC_TOLERANCE}
+    electrode, stop = staircase([0.02 * number for number in range(int(vdd / 0.02) + 1)])
+    body = f"""{TOLERANCE}
 bvinput vin_src 0 v = 100e-6 / {MIRROR_GAIN} * 0.5 / abs(i(vreplica))
 
 vsupply vdd 0 {vdd}
 vphc phc_src 0 {vdd}
 vpha pha_src 0 0
 
-* electrode as a swept voltage from ELB down to ELA, cathodic phase
+* electrode voltage from ELB down to ELA in 20 mV steps, cathodic phase
 vsense ela ela_s 0
-velectrode elb ela_s 0
+velectrode elb ela_s {electrode}
 """
-    control = f"""save i(vsense) v(vdd)
-dc velectrode 0 {vdd} 0.02
+    control = f"""save i(vsense) v(vdd) v(ela) v(elb)
+{read_levels(stop)}
+
+* records against the electrode voltage
+let electrode = v(elb) - v(ela)
+setscale electrode
 wrdata compliance.dat i(vsense) v(vdd)"""
-    return transistor_deck("compliance: dc sweep of the electrode voltage at 100 uA", header, netlist, body, control)
+    return transistor_deck("compliance: electrode voltage in held steps at 100 uA", header, netlist, body, control)
 
 
 def phase_deck(header, netlist, vdd):
@@ -181,7 +205,7 @@ wrdata wake.dat i(vsense) v(wake) v(vdd)"""
 
 
 def short_deck(header, netlist, vdd):
-    body = f"""{DC_TOLERANCE}
+    body = f"""{TOLERANCE}
 vinput vin_src 0 0
 
 * asleep, both phases off and SHORT on

@@ -20,19 +20,25 @@ set ms_l 1
 set flag_pair_w 5
 set flag_pair_l 4
 set flag_tail_l 5
-set flag_source_l 10
+# a small MFS, a short MFZ and the hold capacitor MFC keep the second stage within millivolts of VSS at wake
+set flag_source_w 1
+set flag_source_l 6
 set flag_load_w 4
 set flag_diode_l 20
 set flag_mirror_l 16.8
 set flag_gain_w 1
 set flag_gain_l 8
+set flag_sleep_w 0.42
+set flag_sleep_l 0.5
+set flag_hold_w 5
+set flag_hold_l 3.2
 
 proc draw_rgc {} {
     global tail_w tail_l tail_units pair_w pair_l pair_pattern load_w load_l
     global mc_w mc_l mc_nf mk_w mk_l mk_nf cc_w cc_l ms_w ms_l row_gap hv_gap dev port_index
     global current mark
     global flag_pair_w flag_pair_l flag_tail_l flag_source_l flag_load_w flag_diode_l flag_mirror_l
-    global flag_gain_w flag_gain_l
+    global flag_gain_w flag_gain_l flag_source_w flag_sleep_w flag_sleep_l flag_hold_w flag_hold_l
     set port_index 0
     set current rgc
     load rgc -silent
@@ -242,6 +248,8 @@ proc draw_rgc {} {
     hwire metal2 $y_sleep [finger_x MS1 0] [expr {$x_out + 0.15}]
 
     # compliance flag right of the pair, over the bridge: its pair row level with A2's
+    # MFS's shorter ring sits in the row with its top on the row's, between MFX_2 and the second stage's
+    # hold capacitor MFC, and its sides carry no contacts, which would partly overlap its neighbours'
     set x_flag [expr {$x4 + 4.5}]
     set prow [abut_row $x_flag 0 [list \
         [list $pfet MFT w $flag_pair_w l $flag_tail_l nf 1 guard 1 viagt 60] \
@@ -249,10 +257,14 @@ proc draw_rgc {} {
         [list $pfet MFY_1 w $flag_pair_w l $flag_pair_l nf 1 guard 1 viagt 60] \
         [list $pfet MFY_2 w $flag_pair_w l $flag_pair_l nf 1 guard 1 viagt 60] \
         [list $pfet MFX_2 w $flag_pair_w l $flag_pair_l nf 1 guard 1 viagt 60] \
-        [list $pfet MFS w $flag_pair_w l $flag_source_l nf 1 guard 1 viagt 60]]]
+        [list $pfet MFS w $flag_source_w l $flag_source_l nf 1 guard 1 viagt 60 glc 0 grc 0] \
+        [list $pfet MFC w $flag_hold_w l $flag_hold_l nf 1 guard 1 viagt 60]]]
+    shift_device MFS 0 [expr {[top MFT] - [top MFS]}]
     set y_top [ring_metal $prow 1]
     ring_tie MFT
     ring_tie MFS
+    ring_tie MFC
+    ring_tie MFC 1 1
 
     # tail, X-side and Y-side drains inside the row
     set y_ftail -1.3
@@ -330,14 +342,16 @@ proc draw_rgc {} {
     stripe_via MFM 1 $y_fmirror
 
     # second stage and the output inverter right of the pair
-    set x_frow [expr {[right MFS] + 2.0}]
+    set x_frow [expr {[right MFC] + 2.0}]
     set y_frow [expr {$y_top - 2.72}]
     set x_frow_end [cell_row $x_frow $y_frow {{tapvpwrvgnd_1 flag_tap_left} {inv_1 xflag} {tapvpwrvgnd_1 flag_tap_right}}]
-    hwire metal1 $y_top [expr {[right MFS] - 0.2}] [expr {$x_frow + 0.2}] 0.23
+    hwire metal1 $y_top [expr {[right MFC] - 0.2}] [expr {$x_frow + 0.2}] 0.23
     set grow [abut_row [expr {$x_frow_end + 1.2}] 0 [list \
         [list $nfet MFG w $flag_gain_w l $flag_gain_l nf 1 guard 1 viagb 60] \
-        [list $nfet MFZ w $ms_w l $ms_l nf 1 guard 1 viagb 60]]]
+        [list $nfet MFZ w $flag_sleep_w l $flag_sleep_l nf 1 guard 1 viagb 60 glc 0]]]
     shift_all $grow 0 [expr {$y_frow - [bottom MFG]}]
+    # MFZ's shorter ring with its bottom on MFG's, so the row's ground metal covers both
+    shift_device MFZ 0 [expr {[bottom MFG] - [bottom MFZ]}]
     set y_gring [ring_metal $grow -1]
     ring_tie MFG
     ring_tie MFZ 1 1
@@ -345,11 +359,14 @@ proc draw_rgc {} {
     set y_gx [expr {[right MFZ] + 1.0}]
     hwire metal1 $y_gring [expr {[right MFZ] - 0.2}] $y_gx 0.23
 
-    # second-stage node: MFS, the inverter input, MFG and MFZ on one metal2 line clear of the gate vias
+    # second-stage node: MFS, MFC's gate, the inverter input, MFG and MFZ on one metal2 line clear of the gate vias
     set y_fsecond [expr {[gate_y MFG 1] + 0.6}]
-    set y_sdrain [expr {$y_top - 1.1}]
+    set y_sdrain $dev(MFS,y)
     stripe_via MFS 1 $y_sdrain
     vwire metal2 [stripe_x MFS 1] $y_sdrain $y_fsecond
+    gate_strip MFC 1
+    set y_cgate [gate_via MFC 0 1]
+    vwire metal2 [finger_x MFC 0] $y_cgate $y_fsecond 0.32
     lassign [cell_via xflag A] x_fin y_fin
     vwire metal2 $x_fin $y_fin $y_fsecond
     foreach drain {{MFG 1} {MFZ 0}} {
@@ -373,6 +390,7 @@ proc draw_rgc {} {
     vwire metal3 $x_ggate $y_ggate $y_fmirror 0.4
 
     # sleep from the switch's inverter up on metal4 to MFZ
+    # MFZ's gate is taken from below, since at L 0.5 a gate via above would crowd its drain's metal2
     set x_sleep_up [expr {$x4 + 1.4}]
     set y_sleep_flag [expr {$y_top + 0.5}]
     hwire metal2 $y_sleep [expr {$x_out - 0.15}] $x_sleep_up
@@ -380,8 +398,8 @@ proc draw_rgc {} {
     via3 $x_sleep_up $y_sleep
     pad metal3 $x_sleep_up $y_sleep 0.5
     vwire metal4 $x_sleep_up $y_sleep $y_sleep_flag 0.4
-    gate_strip MFZ 1
-    set y_zgate [gate_via MFZ 0 1]
+    gate_strip MFZ -1
+    set y_zgate [gate_via MFZ 0 -1]
     set x_zgate [finger_x MFZ 0]
     hwire metal4 $y_sleep_flag [expr {$x_sleep_up - 0.2}] [expr {$x_zgate + 0.2}] 0.4
     via3 $x_zgate $y_sleep_flag

@@ -70,7 +70,12 @@ N 2060 450 2060 560 {}
 N 2060 240 2200 240 {}
 N 2200 240 2200 390 {}
 N 2200 450 2200 560 {}
-N 2200 240 2300 240 {}
+N 2200 240 2220 240 {}
+N 2220 240 2300 240 {}
+N 2220 170 2220 240 {}
+N 2260 140 2260 170 {}
+N 2260 170 2260 200 {}
+N 2260 170 2290 170 {}
 N 2380 240 2440 240 {}
 N 1800 100 1830 100 {}
 N 1740 240 1770 240 {}
@@ -179,7 +184,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1910 420 0 1 {name=s113 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 100 0 0 {name=MFS L=10 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2040 100 0 0 {name=MFS L=6 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -190,7 +195,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2090 420 0 1 {name=s116 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 420 0 0 {name=MFZ L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2180 420 0 0 {name=MFZ L=0.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -212,3 +217,16 @@ T {pair drawn X Y Y X in units of W 5; long loads, L 20 is the longest the kit's
 T {asleep VBP is at VDD, MFZ takes the second stage low} 2140 600 0 0 0.2 0.2 {}
 T {and COMPL high, the level it has between phases, so} 2140 616 0 0 0.2 0.2 {}
 T {COMPL keeps one level from a phase's end to the next phase} 2140 632 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 170 0 0 {name=MFC L=3.2 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2290 170 0 1 {name=s123 sig_type=std_logic lab=VDD}
+T {W 1 L 6, half the tail current on a small gate,} 2100 12 0 0 0.2 0.2 {}
+T {a narrow device being stronger than its W/L,} 2100 28 0 0 0.2 0.2 {}
+T {so VBP falling at wake pulls little charge off flag_second} 2100 44 0 0 0.2 0.2 {}
+T {hold capacitor to VDD, W 5 L 3.2,} 2240 280 0 0 0.2 0.2 {}
+T {0.12 pF while flag_second is low, so the charge} 2240 296 0 0 0.2 0.2 {}
+T {at wake takes it only millivolts below VSS} 2240 312 0 0 0.2 0.2 {}
+T {W 0.42 L 0.5, little channel charge} 2240 470 0 0 0.2 0.2 {}
+T {to let go onto flag_second when WAKE rises} 2240 486 0 0 0.2 0.2 {}

@@ -53,7 +53,7 @@ Every figure below is from `signoff run` on the two configurations in `signoff/`
 | Net charge per pulse with sleep_en low (own row) | 1 % | 0.0015 % | | | extracted |
 
 
-The table is the record of the CI run at 9f92eaf, before the modes. The rows added with the modes (recovery_tau, net_charge_anodic_first, compliance_flag_late, compliance_flag_early, compliance_report, net_charge_small_cdl_mismatch and residual_recovery) and the benches changed for them (pulse_small_cdl and period_power with recovery windows, compliance with the flag) have no whole CI run recorded here yet. Their single-run figures are in the Modes section below and in the datasheet. A run of `.ci/run` on a fresh clone at commit d3cfe97, stopped before it finished, read 2.013 V on stress_1v8 at tt, where the row was met before, and 2.201 V at ff_hot against the 2.03 V of the last attempt. The compliance flag's second-stage node dips 0.21 V below VSS when WAKE rises, and this is not mended yet (failure log, pending list).
+The table is the record of the CI run at 9f92eaf, before the modes. The rows added with the modes (recovery_tau, net_charge_anodic_first, compliance_flag_late, compliance_flag_early, compliance_report, net_charge_small_cdl_mismatch and residual_recovery) and the benches changed for them (pulse_small_cdl and period_power with recovery windows, compliance with the flag) have no whole CI run recorded here yet. Their single-run figures are in the Modes section below and in the datasheet. A run of `.ci/run` on a fresh clone at commit d3cfe97, stopped before it finished, read 2.013 V on stress_1v8 at tt, where the row was met before, and 2.201 V at ff_hot against the 2.03 V of the last attempt, because the compliance flag's second-stage node dipped 0.21 V below VSS when WAKE rose. With that node now held at wake, single `signoff sim` runs of pulse_small_cdl with the extracted core read 1.863 V at tt, 1.749 V at ss_cold and 2.054 V at ff_hot, none of them on the flag (failure log, pending list).
 
 The core's layout has zero DRC errors in the kit's KLayout deck and Magic's full rules, and its LVS matches (185 devices). Its area is 28,580 um2.
 

@@ -61,7 +61,7 @@ Between pulses the channel sleeps. Asleep it draws 1.05 uA with the 1 uA referen
 
 Gain error against 5 Vin/25k is reported and not bound. It is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over the 20 mismatch samples at tt it spans -1.12 to +1.40 %. The small-Cdl net charge adds an estimate of the charge that substrate PNPs would carry, the charge through forward-biased bridge junctions times a current gain of 16.6, which ngspice does not model. It is at most 0.038 % of the phase. The electrode node itself reaches 2.73 V at ff_hot with that load. Each phase start carries 3.6 to 5.3 pC beyond the settled current with the nominal electrode, and 3.9 to 7.2 pC with the small Cdl, where the second start carries up to 1.9 pC more than the first. The rise bench's current peaks at 142 to 176 uA for a few nanoseconds at the phase edge, and beyond the compliance row the current at 1.4 V across the electrode is 5.9 to 10.0 % below its value at 0.2 V (within 0.005 % at 1.2 V). Through the supply step the current moves by up to 1.1 to 1.4 % within the 1 us edges.
 
-The one unmet row, stress_1v8 at ff_hot, carries `out_of_reach` with its three attempts (`signoff/out_of_reach/`) and is listed in `signoff/pending`, which `make test` prints. It is tens of millivolts past the 1.98 V rail at the phase edges, now highest across an input device of rgc's A2 from its gate on X, which the anodic edge kicks about 55 mV below VSS, to its body on VDD. A run of the kit's own inverters showed the same kind of overshoot from the kit's logic (`doc/failures.rst`).
+The one unmet row, stress_1v8 at ff_hot, carries `out_of_reach` with its three attempts (`signoff/out_of_reach/`) and is listed in `signoff/pending`, which `make test` prints. It is tens of millivolts past the 1.98 V rail at the edges. In the last attempt it was highest across an input device of rgc's A2 from its gate on X, which the anodic edge kicks about 55 mV below VSS, to its body on VDD, and in the single runs with the held flag node it is highest inside the kit buffer that takes SHORT into the bridge, at SHORT's edge. A run of the kit's own inverters showed the same kind of overshoot from the kit's logic (`doc/failures.rst`).
 
 Signoff noted that the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback, after gmin and source stepping failed. The linearity bench at tt on the design before sleep (commit 13033c1) needed no fallback. The cause was not isolated. Their figures lie within 0.01 % FS (linearity), 0.0001 % (compliance) and 0.1 degree (rgc_loop) of the previous design's CI figures.
 

@@ -204,6 +204,9 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - Single points of the compliance sweep came out 0.4 to 0.8 % low, or with COMPL at 1.8 V on a 1.62 V rail, well before the knee (ss_cold at 0.34, 0.40 and 0.66 V, and 1.0 V at ff_hot under the planted flag fault). The bench took the first of them as the knee and the flag's crossings came out at the ends of its fine sweep.
      - ngspice accepts points that have not converged, with and without a shunt on every node, as the well selector's nanoampere nodes already did at the default reltol.
      - The fine sweep starts from the last 20 mV point below 0.05 % of loss, and each crossing is the last one, after which the flag stays high or the current stays low. The compliance bench has no shunt, because the shunt did not make the sweep faster.
+   * - A whole CI run took 81 minutes. The compliance bench took about 6 minutes and the model bench about 6 at each corner, and under load the model bench ran past its 10 minutes, so model_gain_tt read no value and the planted R1 length slip could catch nothing.
+     - With the kit's models in ngspice's HSPICE mode, which signoff sets, every dc sweep point of the channel needs gmin stepping. The same deck without that mode sweeps in seconds, and a transient of the same circuit needs none.
+     - The compliance bench holds 0.2 and 1.0 V and ramps the electrode at 0.05 mV/us through the knee, where COMPL rises within 1.5 mV of the dc sweep (about 6 s at each corner). The model bench reads held steps 5 us after each step in a transient, and its fit matches the dc sweeps' to four digits at tt (about 16 s at each corner). The slip reads 7.49 % at tt (single signoff sim run).
    * - With the flag, the operating point of rgc_loop failed at one point (10 uA, Rs 20k, Cdl 10n, Rdl 100k) at tt, and at ss_cold until the bench set COMPL low, the transient fallback included. The row then reads no value at tt.
      - Not isolated. Every point of the bench needs gmin stepping. The same deck run by hand, without the sign-off command's start-up file, converges at that point (75.9 degrees), and without the flag the point converged through the transient fallback.
      - Not fixed. The bench sets COMPL low with a ``.nodeset``, puts a 1 TOhm shunt on every node (``rshunt``) and runs on one thread, which brought ss_cold and ff_hot through (76.6 and 75.4 degrees) but not tt.

@@ -213,3 +213,6 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - With the compliance flag merged, stress_1v8 on pulse_small_cdl read 2.013 V at tt (a run of .ci/run at d3cfe97, stopped before it finished), where it read 1.863 V with SHORT alone.
      - The flag's second-stage node dips 0.21 V below VSS at 21 us, when WAKE rises, so the inverter's input device sees the rail plus 0.21 V. The channel charge of the sleep pull-down MFZ as it turns off, and the charge drawn through MFS (W 5 L 10) as VBP comes down from VDD, land on a node of a few fF that nothing holds at that moment. The same device gives the worst figure at every corner in that run (1.928 V at ss_cold, 2.201 V at ff_hot).
      - MFZ is W 0.42 L 0.5 instead of W 1 L 1, MFS W 1 L 6, which draws the same current on an eighth of the gate (W 1 L 2, at the old W/L, drew 3.3 times as much in the kit's models and cut compl_margin at ff_hot to 5.6 mV), and a PMOS gate capacitor MFC, W 5 L 3.2 with source, drain and body on VDD, adds 0.12 pF on the node. In single ``signoff sim`` runs of pulse_small_cdl with the extracted core the node dips 21 mV (tt), 21 mV (ss_cold) and 17 mV (ff_hot) below VSS, the flag's devices see at most 1.821, 1.641 and 1.997 V, and stress_1v8 reads 1.863 V at tt, 1.749 V at ss_cold and 2.054 V at ff_hot, on a device of the SHORT input buffer at tt and ff_hot and of the well selector at ss_cold. The ff_hot figure is an overshoot of that buffer's internal node at the SHORT edge (481.5 us), which read 2.026 V in an otherwise equal run with MFS at W 1 L 2, so its peak moves by tens of millivolts with the time steps. The compliance bench's figures are unchanged (single runs at tt, ss_cold and ff_hot, extracted core). stress_1v8 stays pending for ff_hot.
+   * - A whole CI run on a fresh clone at c52543a took 1814 s, over its 30 minutes on 8 cores, with 23 runs of the pulse bench at 200 to 300 s each and period_power at 770 s.
+     - A clocked bench re-solves the whole channel, extracted core included, at about 53 time points in each 1 us clock period, and ngspice evaluates every transistor at every Newton iteration: 72 % of a 100 us pulse run at tt was the loading of the devices. The linearity bench still swept in dc, where every point needed gmin stepping (54 to 113 s).
+     - The clocked benches (pulse, pulse_awake, pulse_anodic_first, pulse_small_cdl, period_power, compliance_report, pulse_lead0) set ngspice's device bypass, which skips a transistor whose terminals moved less than the tolerances. A 100 us pulse run at tt took 16.3 s instead of 22.9 s alone, and the whole pulse bench about 90 s instead of 200 to 300 s with eight runs at once. In single runs at tt the figures moved from 0.0015 to 0.0085 % for net_charge, 0.312 to 0.315 % for function_error and 0.028 to 0.027 % for the small-Cdl net charge; stress_1v8 on pulse_small_cdl read 1.887 V at tt (1.863 V without), 1.759 V at ss_cold and 2.054 V at ff_hot, the peak of a 20 mV overshoot at the SHORT edge that the time steps resolve. The linearity bench holds 19 levels of the named current for 10 us each in a transient and reads each 5 us after its step (about 10 s), with INL 0.179, 0.055 and 0.366 % FS at tt, ss_cold and ff_hot against 0.179, 0.055 and 0.37 from the dc sweep.

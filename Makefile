@@ -5,7 +5,7 @@ SEQUENCERS := $(addprefix build/seq_,$(addsuffix .vvp,pulse awake small_cdl anod
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
-CROSSING_BENCHES := opamp_loop rgc_loop linearity droop supply rise compliance overdrive pulse_small_cdl
+CROSSING_BENCHES := pulse_small_cdl rgc_loop opamp_loop linearity droop supply rise compliance overdrive recovery
 
 .PHONY: all build netlist rtl osdi pulse pulse-lead0 period-power-plain plots residual block-current test pytest signoff crossings clean sequencer flow
 

@@ -102,7 +102,7 @@ test: build pytest signoff
 crossings: build
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do echo $$bench $$corner; done; done | \
-	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim -j 1 --out build/crossings/$$0/$$1 benches/crossings.toml $$0 \
+	    xargs -P $(JOBS) -n 2 sh -c 'signoff sim -j 1 --samples 0 --out build/crossings/$$0/$$1 benches/crossings.toml $$0 \
 	        --corner $$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1: exit $$?"'
 	@grep -h '^row ' build/crossings/*.log | sort
 

@@ -20,11 +20,11 @@ FULL_SCALE = 100e-6
 COMPLIANCE_LIMIT = 1.0
 
 
-def records(runs, bench, columns, suffix=""):
+def records(runs, bench, columns, suffix="", name=None):
     """The record of each corner from the run folder that signoff sim leaves, in the order of CORNERS."""
     found = {}
     for corner in CORNERS:
-        path = Path(runs) / bench / f"{corner}{suffix}" / f"{bench}.dat"
+        path = Path(runs) / bench / f"{corner}{suffix}" / f"{name or bench}.dat"
         found[corner] = read_wrdata(path, columns)
     return found
 
@@ -43,15 +43,34 @@ def save(figure, picture):
 
 
 def compliance(runs, picture):
-    figure, (axis,) = new_figure()
-    for corner, (electrode, wave) in records(runs, "compliance", ["current"], "_vdd_1.62").items():
-        axis.plot(electrode, -wave["current"] * 1e6, color=CORNERS[corner], linestyle=STYLES[corner], linewidth=2,
-                  label=corner)
-    axis.axvline(COMPLIANCE_LIMIT, color="black", linestyle="-.", linewidth=1, label="compliance limit")
-    axis.set_xlabel("voltage across the electrode (V)")
-    axis.set_ylabel("current (uA)")
-    axis.set_title("compliance, 100 uA, VDD 1.62 V, extracted core")
-    axis.legend(loc="lower left")
+    """The current against the electrode voltage, and below it the current's shortfall from its value at 0.2 V
+    near the knee, with the electrode voltage at which COMPL rises marked at each corner."""
+    figure, (top, bottom) = new_figure(2)
+    for corner, (electrode, wave) in records(runs, "compliance", ["current", "compl"], "_vdd_1.62",
+                                             name="compliance_flag").items():
+        current = -wave["current"]
+        held = np.abs(electrode - 0.2) < 1e-3
+        if not np.any(held):
+            raise MeasurementError(f"compliance at {corner}: the record does not hold the electrode at 0.2 V")
+        shortfall = 100 * (1 - current / np.median(current[held]))
+        flag = wave["compl"] > 0.5 * wave["compl"].max()
+        low = np.flatnonzero(~flag)
+        if low.size == 0 or low[-1] + 1 >= flag.size:
+            raise MeasurementError(f"compliance at {corner}: COMPL does not rise and stay high on the ramp")
+        rise = electrode[low[-1] + 1]
+        top.plot(electrode, current * 1e6, color=CORNERS[corner], linestyle=STYLES[corner], linewidth=2, label=corner)
+        knee = (electrode >= 1.2) & (electrode <= 1.45)
+        bottom.plot(electrode[knee], shortfall[knee], color=CORNERS[corner], linestyle=STYLES[corner], linewidth=2)
+        bottom.axvline(rise, color=CORNERS[corner], linestyle=STYLES[corner], linewidth=1)
+    top.axvline(COMPLIANCE_LIMIT, color="black", linestyle="-.", linewidth=1, label="compliance limit")
+    top.set_ylabel("current (uA)")
+    top.set_title("compliance, 100 uA, VDD 1.62 V, extracted core")
+    top.legend(loc="lower left")
+    for share in (0.1, 1.0):
+        bottom.axhline(share, color="black", linestyle="-.", linewidth=1)
+    bottom.set_ylim(-0.5, 3.0)
+    bottom.set_ylabel("below 0.2 V value (%)")
+    bottom.set_xlabel("voltage across the electrode (V); thin lines: COMPL rises")
     save(figure, picture)
 
 

@@ -163,6 +163,9 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - With the nanoampere well selector, the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback after gmin and source stepping failed. The design before sleep needed no fallback in linearity at tt.
      - Newton's iteration limit, not a second state. The selector's nanoampere nodes move by tiny steps, so a sweep point ran out of ngspice's default 50 iterations (100 for the first point). gmin stepping stalled between 1 uS and 1 nS, about the conductance of those nodes, and source stepping stopped at 35 % of the supply (0.64 V at tt). The comparator was in one state at every point, and an operating point of the linearity bench at tt started from the other state (VDD not selected) returned to VDD selected. The fallback points were the ones off the line, by 0.01 % (65.355 against 65.362 uA at tt).
      - The prastim configuration raises the dc iteration limits to 500 (``itl1``, ``itl2``) for every bench. A ``.nodeset`` would have served only the first point of a sweep, which starts every later point from the one before. linearity at tt and ss_cold and rgc_loop at ff_hot then run without a fallback.
+   * - After the iteration limits were raised, every operating point of the channel still began with gmin stepping under the sign-off's HSPICE mode, and the dc sweeps of linearity, compliance and the model took minutes. The question remained whether a latch behind it could power up in two states.
+     - Numerical, not a second state. In the linearity set-up at ss_cold and 100 uA (scratch decks run by hand, not kept), direct Newton converged only with a ``.nodeset`` of all 123 channel nodes at the solution, and a search that dropped nodes from it left three that it needs: rgc's amplifier node KD, mirror_n's Y and mirror_p's cascode node, the high-gain loops of the sink. The same three rounded to 1 mV did not help. Starts with KD at 0 V or at VDD, Y or X at a rail, mirror_p's node at 0 V, or the well selector's comparator B forced to either state all ended at the same solution (100.091 uA, the comparator low, VWELL on VDD), and the selector's level shifters needed no start of their own.
+     - No ``.nodeset``, which would have to hold each corner's solution to nanovolts. linearity and compliance read held levels in transients, whose one operating point at the start converges through gmin stepping, and rgc_loop keeps its ``.nodeset`` of COMPL. In the single ``signoff sim`` runs and the crossings run after the change no log has a transient fallback.
    * - With SHORT added, the recovery bench read 1.90 V across a 1.8 V device of a bridge driver at tt, on the schematic.
      - SINK_FREE drove the nand3 input next to VSS. When it fell with the phase and its late copy already low, it kicked the floating stack node 0.1 V below VSS, which leaked back over tens of microseconds.
      - SINK_FREE drives the input next to the output and SHORT_ON the PMOS next to the output of the nor3, so the node they leave floating starts near the output. The phase and its late copy keep their former order. The 1.8 V figure fell to 1.89 V.

@@ -17,55 +17,61 @@ The plot is the pulse bench at tt with the extracted core and sleep on, made by 
 
 ## Results
 
-Every figure below is from `signoff run` on the two configurations in `signoff/`, run by `.ci/run` on a fresh clone at commit 9f92eaf (20.5 minutes for `prastim` and under a minute for `core`, on 8 cores, 21 minutes for the whole of `.ci/run`), which ended SIGNOFF OPEN for `prastim` and SIGNOFF PASS for `core`. The source column marks each figure. "Extracted" is the output core (mirror_n, rgc and hbridge) simulated from its Magic extraction with wiring capacitance, with bias, vtoi and mirror_p from their schematics and the estimated wire loads of `channel.spice`. "Model" is the Verilog-A model fitted from block runs of the extracted channel at the same corner, "RTL" the sequencer's RTL in Verilator and Icarus, and "flow" the sequencer through the stock OpenROAD flow on sky130hd. The mismatch figures are over 20 fixed-seed samples at tt. Every pulse bench runs with sleep on, as the sequencer does by default, except pulse_awake. The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max.
+Every figure below is from `signoff run` on the two configurations in `signoff/`, run by `.ci/run` on a fresh clone at commit af65aa2 (631 s for the benches of `prastim`, 46 s for its faults, under a minute for `core`, and 704 s for the whole of `.ci/run` on 8 cores), which ended SIGNOFF OPEN for `prastim` with stress_1v8 the one open row, and SIGNOFF PASS for `core`. The source column marks each figure. "Extracted" is the output core (mirror_n, rgc and hbridge) simulated from its Magic extraction with wiring capacitance, with bias, vtoi and mirror_p from their schematics and the estimated wire loads of `channel.spice`. "Model" is the Verilog-A model fitted from block runs of the extracted channel at the same corner, "RTL" the sequencer's RTL in Verilator and Icarus, and "flow" the sequencer through the stock OpenROAD flow on sky130hd. The mismatch figures are over fixed-seed samples at tt. Every pulse bench runs with sleep on, as the sequencer does by default, except pulse_awake. The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| Net charge per pulse, sleep on | 1 % (stretch 0.2 %) | 0.0014 % | 0.00072 % | 0.0014 % | extracted |
-| Net charge, 20 mismatch samples at tt | 1 % | worst 0.0026 % | | | extracted |
-| Function error, amplitude, widths and gap | 5 % at tt, 25 % at every corner | 0.312 % | 10.2 % | 13.6 % | extracted |
+| Net charge per pulse, sleep on | 1 % (stretch 0.2 %) | 0.0085 % | 0.0016 % | 0.0086 % | extracted |
+| Net charge, 20 mismatch samples at tt | 1 % | worst 0.012 % | | | extracted |
+| Function error, amplitude, widths and gap | 5 % at tt, 25 % at every corner | 0.315 % | 10.2 % | 13.6 % | extracted |
 | Amplitude change, 1.62 to 1.98 V at 50 uA | 1 % | 0.18 % | 0.19 % | 0.17 % | extracted |
 | Droop at 80 uA, 1.62 V | 3 % | 0.00010 % | 0.00005 % | 0.0002 % | extracted |
 | Droop of the core alone at 80 uA, 1.62 V (`signoff/core.toml`) | 3 % | 0.00009 % | 0.00009 % | 0.0002 % | extracted |
-| Deviation from best-fit line, 10 to 100 uA | 1 % FS | 0.18 % | 0.056 % | 0.37 % | extracted |
-| Rise to 90 uA of a 100 uA phase | 5 us | 0.015 us | 0.021 us | 0.012 us | extracted |
+| Deviation from best-fit line, 10 to 100 uA | 1 % FS | 0.18 % | 0.055 % | 0.37 % | extracted |
+| Rise to 90 uA of a 100 uA phase | 5 us | 0.015 us | 0.022 us | 0.013 us | extracted |
 | Op-amp loop phase margin | 55 deg | 67.4 deg | 73.5 deg | 59.8 deg | extracted |
-| Regulated cascode phase margin | 55 deg | 75.5 deg | 76.4 deg | 75.2 deg | extracted |
-| Supply power less the delivered current, 50 uA phase, awake | 120 uW | 51.4 uW | | | extracted |
-| Model against transistors, 50 uA amplitude | 2 % | 0.23 % | 0.013 % | 0.49 % | model |
+| Regulated cascode phase margin | 55 deg | 75.8 deg | 76.8 deg | 75.5 deg | extracted |
+| Supply power less the delivered current, 50 uA phase, awake | 120 uW | 51.6 uW | | | extracted |
+| Model against transistors, 50 uA amplitude | 2 % | 0.24 % | 0.013 % | 0.49 % | model |
 | Sequencer testbench failures | 0 | 0 | | | RTL |
 | Unknown sequencer outputs after reset | 0 | 0 | | | RTL |
 | Sequencer routing violations | 0 | 0 | | | flow |
-| Sequencer worst setup slack, slow and fast, 5 % derate | 0 ns | 787.3 ns | | | flow |
-| Sequencer worst hold slack, slow and fast, 5 % derate | 0 ns | 0.283 ns | | | flow |
-| Net charge, Rs 1k, Cdl 10 nF, Rdl 10 MOhm, 40 uA, with the substrate estimate (own row) | 1 % (stretch 0.2 %) | 0.028 % | 0.029 % | 0.070 % | extracted |
-| Highest voltage across a 1.8 V device of the core, same load (own row, out of reach) | 1.98 V | 1.86 V | 1.75 V | 2.03 V, unmet | extracted |
-| Highest voltage across a 5 V device of the core, same load (own row) | 5.5 V | 2.59 V | 2.43 V | 2.73 V | extracted |
-| Current at 1.0 V across the electrode against 0.2 V, 100 uA, 1.62 V (own row) | 1 % | 0.0004 % | 0.0003 % | 0.0009 % | extracted |
+| Sequencer worst setup slack, slow and fast, 5 % derate | 0 ns | 784.4 ns | | | flow |
+| Sequencer worst hold slack, slow and fast, 5 % derate | 0 ns | 0.211 ns | | | flow |
+| Net charge, Rs 1k, Cdl 10 nF, Rdl 10 MOhm, 40 uA, with the substrate estimate (own row) | 1 % (stretch 0.2 %) | 0.027 % | 0.039 % | 0.054 % | extracted |
+| Same pulse, 10 mismatch samples at tt (own row) | 1 % | worst 0.041 % | | | extracted |
+| Highest voltage across a 1.8 V device of the core, same load (own row, out of reach) | 1.98 V | 1.89 V | 1.76 V | 2.05 V, unmet | extracted |
+| Highest voltage across a 5 V device of the core, same load (own row) | 5.5 V | 2.58 V | 2.42 V | 2.73 V | extracted |
+| Current at 1.0 V across the electrode against 0.2 V, 100 uA, 1.62 V (own row) | 1 % | 0.0006 % | 0.0003 % | 0.0009 % | extracted |
+| Electrode voltage at which the current is 1 % low, less that at which COMPL rises, 100 uA, 1.62 V (own row) | at least 0 V | 14.8 mV | 26.6 mV | 5.8 mV | extracted |
+| The current's shortfall where COMPL rises, same sweep (own row) | at least 0.1 % | 0.40 % | 0.24 % | 0.69 % | extracted |
+| Wrong compliance_lost reports, a 100 uA pulse that cannot be held and the nominal pulse (own row) | 0 | 0 | | | extracted |
 | Current after Vin was held at the rail for 40 us (own row) | 1 % | 0 % | 0 % | 0 % | extracted |
 | Analog clock edges less the edges the sequencer took (own row) | 0 | 0 | 0 | 0 | extracted |
 | Current from 5 us after a 1 us rail step between 1.62 and 1.98 V, 50 uA (own row) | 1 % | 0.18 % | 0.19 % | 0.17 % | extracted |
-| Fitted model gain against 5/25k (own row) | 5 % at tt | 1.11 % | | | model |
-| One sigma of the gain error, 20 mismatch samples at tt (own stretch row) | 1 % | 0.69 % | | | extracted |
-| Mean current over the first 20 us of a 10 uA phase 30 us after wake, against always awake (own row) | 0.1 % | 0.0008 % | 0.0006 % | 0.03 % | extracted |
+| Fitted model gain against 5/25k (own row) | 5 % at tt | 1.13 % | | | model |
+| One sigma of the gain error, 20 mismatch samples at tt (own stretch row) | 1 % | 0.55 % | | | extracted |
+| Mean current over the first 20 us of a 10 uA phase 30 us after wake, against always awake (own row) | 0.1 % | 0.0007 % | 0.0005 % | 0.03 % | extracted |
 | Supply current asleep, the 1 uA reference included (own row) | 1.5 uA | 1.05 uA | | | extracted |
-| Supply power less the delivered current over a 2 ms period at 500 Hz, sleep on (own row) | 20 uW | 13.3 uW | | | extracted |
-| Net charge per pulse with sleep_en low (own row) | 1 % | 0.0015 % | | | extracted |
+| Supply power less the delivered current over a 2 ms period at 500 Hz, sleep on, 1.5 ms recovery window (own row) | 20 uW | 13.3 uW | | | extracted |
+| Net charge per pulse with sleep_en low (own row) | 1 % | 0.0085 % | | | extracted |
+| Net charge per pulse, anodic phase first, 100 us recovery window (own row) | 1 % | 0.00098 % | | | extracted |
+| Time constant of Cdl's decay through SHORT, nominal electrode, asleep (own row) | 1.25 ms | 1.059 ms | 1.082 ms | 1.051 ms | extracted |
+| Residual on Cdl after 1000 pulses at 500 Hz with a 1.5 ms recovery window (own row) | 1 mV | 0.075 mV | 0.078 mV | 0.074 mV | model |
 
+The clocked benches run with ngspice's device bypass, which moved the nominal pulse's net charge from 0.0015 to 0.0085 % at tt and stress_1v8 on the small-Cdl pulse from 1.863 to 1.887 V (single runs, failure log). On stress_1v8 the highest figure lies at each corner on a device of the kit buffer that takes SHORT into the bridge, at SHORT's edge.
 
-The table is the record of the CI run at 9f92eaf, before the modes. The rows added with the modes (recovery_tau, net_charge_anodic_first, compliance_flag_late, compliance_flag_early, compliance_report, net_charge_small_cdl_mismatch and residual_recovery) and the benches changed for them (pulse_small_cdl and period_power with recovery windows, compliance with the flag) have no whole CI run recorded here yet. Their single-run figures are in the Modes section below and in the datasheet. A run of `.ci/run` on a fresh clone at commit d3cfe97, stopped before it finished, read 2.013 V on stress_1v8 at tt, where the row was met before, and 2.201 V at ff_hot against the 2.03 V of the last attempt, because the compliance flag's second-stage node dipped 0.21 V below VSS when WAKE rose. With that node now held at wake, single `signoff sim` runs of pulse_small_cdl with the extracted core read 1.863 V at tt, 1.749 V at ss_cold and 2.054 V at ff_hot, none of them on the flag (failure log, pending list).
+The core's layout has zero DRC errors in the kit's KLayout deck and Magic's full rules, and its LVS matches (204 devices). Its area is 28,580 um2.
 
-The core's layout has zero DRC errors in the kit's KLayout deck and Magic's full rules, and its LVS matches (185 devices). Its area is 28,580 um2.
+Between pulses the channel sleeps. Asleep it draws 1.05 uA with the 1 uA reference, and over a whole 2 ms period at 500 Hz it averages 13.3 uW of supply power less the delivered current, against 51.6 uW in a phase. The split of the supply current by block, awake and asleep, is in the datasheet's power section (`make block-current`, on the schematics at tt). The well selector draws 0.53 uA awake and 42 nA asleep there, where the previous selector drew 16.5 uA in a phase and 19.8 uA between pulses in the review's split by block.
 
-Between pulses the channel sleeps. Asleep it draws 1.05 uA with the 1 uA reference, and over a whole 2 ms period at 500 Hz it averages 13.3 uW of supply power less the delivered current, against 51.4 uW in a phase. The split of the supply current by block, awake and asleep, is in the datasheet's power section (`make block-current`, on the schematics at tt). The well selector draws 0.53 uA awake and 42 nA asleep there, where the previous selector drew 16.5 uA in a phase and 19.8 uA between pulses in the review's split by block.
+Gain error against 5 Vin/25k is reported and not bound. It is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over the 20 mismatch samples at tt it spans -0.71 to +1.31 %. The small-Cdl net charge adds an estimate of the charge that substrate PNPs would carry, the charge through forward-biased bridge junctions times a current gain of 16.6, which ngspice does not model. It is at most 0.037 % of the phase. The electrode node itself reaches 2.73 V at ff_hot with that load. Each phase start carries 3.7 to 5.4 pC beyond the settled current with the nominal electrode, and 4.1 to 7.3 pC with the small Cdl, where the second start carries up to 1.9 pC more than the first. The rise bench's current peaks at 142 to 177 uA for a few nanoseconds at the phase edge, and beyond the compliance row the current at 1.4 V across the electrode is 5.9 to 10.0 % below its value at 0.2 V (within 0.005 % at 1.2 V). Through the supply step the current moves by up to 1.1 to 1.2 % within the 1 us edges.
 
-Gain error against 5 Vin/25k is reported and not bound. It is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over the 20 mismatch samples at tt it spans -1.12 to +1.40 %. The small-Cdl net charge adds an estimate of the charge that substrate PNPs would carry, the charge through forward-biased bridge junctions times a current gain of 16.6, which ngspice does not model. It is at most 0.038 % of the phase. The electrode node itself reaches 2.73 V at ff_hot with that load. Each phase start carries 3.6 to 5.3 pC beyond the settled current with the nominal electrode, and 3.9 to 7.2 pC with the small Cdl, where the second start carries up to 1.9 pC more than the first. The rise bench's current peaks at 142 to 176 uA for a few nanoseconds at the phase edge, and beyond the compliance row the current at 1.4 V across the electrode is 5.9 to 10.0 % below its value at 0.2 V (within 0.005 % at 1.2 V). Through the supply step the current moves by up to 1.1 to 1.4 % within the 1 us edges.
+The one unmet row, stress_1v8 at ff_hot, carries `out_of_reach` with its three attempts (`signoff/out_of_reach/`) and is listed in `signoff/pending`, which `make test` prints. It is tens of millivolts past the 1.98 V rail at the edges. In the last attempt it was highest across an input device of rgc's A2 from its gate on X, which the anodic edge kicks about 55 mV below VSS, to its body on VDD, and in the CI run above it is highest inside the kit buffer that takes SHORT into the bridge, at SHORT's edge. A run of the kit's own inverters showed the same kind of overshoot from the kit's logic (`doc/failures.rst`).
 
-The one unmet row, stress_1v8 at ff_hot, carries `out_of_reach` with its three attempts (`signoff/out_of_reach/`) and is listed in `signoff/pending`, which `make test` prints. It is tens of millivolts past the 1.98 V rail at the edges. In the last attempt it was highest across an input device of rgc's A2 from its gate on X, which the anodic edge kicks about 55 mV below VSS, to its body on VDD, and in the single runs with the held flag node it is highest inside the kit buffer that takes SHORT into the bridge, at SHORT's edge. A run of the kit's own inverters showed the same kind of overshoot from the kit's logic (`doc/failures.rst`).
+Under the sign-off's HSPICE mode every operating point of the channel starts with gmin stepping, and the dc sweeps of linearity, compliance and the model took minutes and, at some corners, fell back to a transient operating point. A search for the node behind it found the high-gain loops of the sink (rgc's amplifier node KD, mirror_n's Y and mirror_p's cascode node), and every start tried, the well selector's comparator forced to either state included, ended at the same solution, so the trouble is numerical (failure log). Those benches now read held levels in transients, and the CI run above prints no fallback note.
 
-Signoff noted that the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback, after gmin and source stepping failed. The linearity bench at tt on the design before sleep (commit 13033c1) needed no fallback. The cause was not isolated. Their figures lie within 0.01 % FS (linearity), 0.0001 % (compliance) and 0.1 degree (rgc_loop) of the previous design's CI figures.
-
-The sequencer's cells cover 6,812 um2 in a 120 x 120 um die, and the flow estimates its power at 15.4 uW at the slow corner with its default switching activity, apart from the transistor power above. The short benches were also run once at five crossings of the specification's ranges before sleep was added, outside CI (`doc/crossings.rst`), and were not run there again.
+The sequencer's cells cover 9,148 um2 in a 140 x 140 um die, and the flow estimates its power at 22.8 uW at the slow corner with its default switching activity, apart from the transistor power above (CI run above). The short benches and the recovery bench were run once more at five crossings of the specification's ranges, outside CI, with the modes in (`make crossings` at commit ed0c68d, `doc/crossings.rst`). Every row holds there except stress_1v8 at ff_hot_high_rc (2.05 V).
 
 ![core layout](doc/img/core_layout.png)
 
@@ -135,32 +141,32 @@ The sequencer's testbench (`verification/sequencer_bench.cpp`) runs the RTL unde
 
 Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are the Python package `measure/`, run as `post` scripts and tested by `tests/test_measure.py` on the cases in `tests/cases/`. A bench that names a current takes VIN from a copy of R1 at its own corner, so that five times I1 is that current.
 
-| Bench | Stimulus | Figures | Run time at tt |
+| Bench | Stimulus | Figures | Run time at tt in CI |
 |---|---|---|---|
-| pulse | channel and co-simulated sequencer with sleep on (wake 30 clocks before the first phase), 200/30/200 us at 500 Hz, VIN 0.25 V, Rs 10k, Rdl 1M, Cdl 100n, rail ramped from 0 V, reset held 20 us | net_charge_pct, function_error_pct, gain_error_pct, clock_edges_missed, edge_charge_cathodic_pc, edge_charge_anodic_pc | 87 s |
-| pulse_awake | as pulse with sleep_en low, so wake rises at reset release and stays high | as pulse | 80 s |
-| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, with a 100 us recovery window, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v, edge charges | 77 s |
-| supply | 50 uA phase at 1.62 V and at 1.98 V with the same VIN | amplitude_change_pct | 6 s |
-| droop | 80 uA phase at 1.62 V | droop_pct (200 us against 20 us) | 5 s |
-| core_droop | the core alone, 80 uA phase at 1.62 V, input from a 20 MOhm source, bench bias diodes | droop_pct | 5 s |
-| linearity | dc sweep, 10 to 100 uA in 5 uA steps, into Rs 1k and 0.4 V | inl_pct | 10 s |
+| pulse | channel and co-simulated sequencer with sleep on (wake 30 clocks before the first phase), 200/30/200 us at 500 Hz, VIN 0.25 V, Rs 10k, Rdl 1M, Cdl 100n, rail ramped from 0 V, reset held 20 us | net_charge_pct, function_error_pct, gain_error_pct, clock_edges_missed, edge_charge_cathodic_pc, edge_charge_anodic_pc | 71 s |
+| pulse_awake | as pulse with sleep_en low, so wake rises at reset release and stays high | as pulse | 79 s |
+| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, with a 100 us recovery window, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v, edge charges | 107 s |
+| supply | 50 uA phase at 1.62 V and at 1.98 V with the same VIN | amplitude_change_pct | 5 s |
+| droop | 80 uA phase at 1.62 V | droop_pct (200 us against 20 us) | 4 s |
+| core_droop | the core alone, 80 uA phase at 1.62 V, input from a 20 MOhm source, bench bias diodes | droop_pct | 4 s |
+| linearity | 10 to 100 uA in 5 uA steps, each held 10 us in a transient and read 5 us after its step, into Rs 1k and 0.4 V | inl_pct | 5 s |
 | rise | 100 uA phase from a collapsed sink | t90_us (after which the current stays at or above 90 uA), peak_ua | 7 s |
-| compliance | dc sweep of the electrode voltage, 100 uA at 1.62 V, in 2 mV steps around the knee | compliance_error_pct (1.0 V against 0.2 V), the current at 1.2 and 1.4 V, compl_rise_v, loss_1pct_v, loss_01pct_v, compl_margin_v, compl_error_pct | 29 s |
-| overdrive | 50 uA phase, VIN taken to the rail for 40 us | overdrive_ua, recovery_error_pct | 4 s |
-| opamp_loop | Tian's method at 10, 50 and 100 uA and at VIN 0.05 and 0.5 V | pm_deg | 7 s |
-| rgc_loop | Tian's method at 10, 50 and 100 uA over Rs 1k and 20k, Cdl 10n and 1u, Rdl 0.1M and 10M, within compliance | pm_deg | 20 s |
-| power | 50 uA phase, phase buffers on a rail of their own | overhead_uw | 4 s |
+| compliance | 100 uA at 1.62 V, the electrode held at 0.2 and 1.0 V, then ramped at 0.05 mV/us through the knee to 1.5 V, in a transient | compliance_error_pct (1.0 V against 0.2 V), the current at 1.2 and 1.4 V, compl_rise_v, loss_1pct_v, loss_01pct_v, compl_margin_v, compl_error_pct | 6 s |
+| overdrive | 50 uA phase, VIN taken to the rail for 40 us | overdrive_ua, recovery_error_pct | 3 s |
+| opamp_loop | Tian's method at 10, 50 and 100 uA and at VIN 0.05 and 0.5 V | pm_deg | 16 s |
+| rgc_loop | Tian's method at 10, 50 and 100 uA over Rs 1k and 20k, Cdl 10n and 1u, Rdl 0.1M and 10M, within compliance | pm_deg | 87 s |
+| power | 50 uA phase, phase buffers on a rail of their own | overhead_uw | 3 s |
 | supply_step | 50 uA phase while the rail steps from 1.62 to 1.98 V and back with 1 us edges | settled_deviation_pct (from 5 us after each edge), peak_deviation_pct | 7 s |
-| wake | two channels, one asleep for 100 us and woken 30 us before a 10 uA phase, one awake throughout, each with its own electrode and buffers | settle_error_pct (mean over the first 20 us of the phase), end_error_pct | 16 s |
-| period_power | the pulse bench's channel and sequencer with sleep on and a 1.5 ms recovery window, run for one whole 2 ms period after power-up, the channel and IREF on a meter of their own | average_power_uw (supply power less VDD times the current delivered while wake is high, over the period), sleep_current_ua (100 to 400 us after wake fell), recovery_us | 18 minutes |
-| recovery | the channel asleep, nominal electrode with Cdl starting at 0.1 V, SHORT from a kit buffer from 20 to 960 us, no clock | tau_ms (from the Cdl voltage at 120 and 920 us), sink_current_na, stress of the core's devices | 1 to 2 minutes |
-| pulse_anodic_first | as pulse with anodic_first high and a 100 us recovery window | as pulse, with recovery_charge_pc and recovery_delay_us | 5 minutes |
-| compliance_report | two channels on one clock, one driving 100 uA into Rs 20k, Rdl 1M, Cdl 100n, the other the nominal pulse, each with its own co-simulated sequencer | wrong_reports (compliance_lost before and after each pulse), the currents at the end of the pulse | 10 minutes |
-| model | command: Vin sweeps at three supplies, an electrode sweep and a 50 uA phase of the channel, the fit, and the Verilog-A model in the same phase | agreement_pct, gain_deviation_pct and the fitted parameters | 60 to 85 s |
-| sequencer | command: the Verilator testbench against a reference model and the Icarus reset test | failures, unknown_outputs | 8 s |
-| flow | command: the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast Liberty, 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw | 2 to 3 minutes |
+| wake | two channels, one asleep for 100 us and woken 30 us before a 10 uA phase, one awake throughout, each with its own electrode and buffers | settle_error_pct (mean over the first 20 us of the phase), end_error_pct | 11 s |
+| period_power | the pulse bench's channel and sequencer with sleep on and a 1.5 ms recovery window, run for one whole 2 ms period after power-up, the channel and IREF on a meter of their own | average_power_uw (supply power less VDD times the current delivered while wake is high, over the period), sleep_current_ua (100 to 400 us after wake fell), recovery_us | 267 s |
+| recovery | the channel asleep, nominal electrode with Cdl starting at 0.1 V, SHORT from a kit buffer from 20 to 960 us, no clock | tau_ms (from the Cdl voltage at 120 and 920 us), sink_current_na, stress of the core's devices | 5 s |
+| pulse_anodic_first | as pulse with anodic_first high and a 100 us recovery window | as pulse, with recovery_charge_pc and recovery_delay_us | 88 s |
+| compliance_report | two channels on one clock, one driving 100 uA into Rs 20k, Rdl 1M, Cdl 100n, the other the nominal pulse, each with its own co-simulated sequencer | wrong_reports (compliance_lost before and after each pulse), the currents at the end of the pulse | 144 s |
+| model | command: Vin sweeps at three supplies, an electrode sweep and a 50 uA phase of the channel, the fit, and the Verilog-A model in the same phase | agreement_pct, gain_deviation_pct and the fitted parameters | 38 s |
+| sequencer | command: the Verilator testbench against a reference model and the Icarus reset test | failures, unknown_outputs | 10 s |
+| flow | command: the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast Liberty, 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw | 221 s |
 
-The run times are single runs of `signoff sim -j 1` at tt on this machine with the extracted core, on commit 3e8104a for the first twelve benches and on the commits that added the others; pulse and period_power were timed at commit 0eaa366, wake at commit d944528 and pulse_awake on the schematics at commit 4730b19, each while other runs shared the machine. `make block-current` runs `benches/block_current.sp` outside CI, on the schematics at tt, with every block, the bridge's drivers, level shifters and well selector, and the current delivered through the VDD-side gates on 0 V meters of their own (`benches/characterisation.toml` registers it). Its table is in the datasheet's power section. The flow took 185 s on 2 cores in the signoff run at a9fd902. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the stretch bound, not when it is equal, and the sequencer testbench must count failures. `tests/faults/vcp_switch_on_sleep.patch` drives bias's VCP branch switch from the inverse of WAKE, so the branch is open whenever the channel is awake, and the row wake_settle must fail at every corner. `benches/sequencer.spice` co-simulates the sequencer with sleep on and wake_lead 30 (`build/seq_pulse.vvp`), and `benches/sequencer_awake.spice` the same wrapper with sleep_en low (`build/seq_awake.vvp`). Both hold only the d_cosim card and include `benches/sequencer_cosim.spice`, which has the sources, bridges and output buffers, so a bench picks either by its include line. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
+The run times are the tt runs of the CI run at commit af65aa2, from the first file each run wrote to its last, with eight runs sharing the 8 cores, so an idle machine runs a bench in about half the time. The whole `prastim` configuration is about 4,400 core-seconds of runs, of which the 23 runs of pulse take 1,700 and the 13 of pulse_small_cdl 1,270. `make block-current` runs `benches/block_current.sp` outside CI, on the schematics at tt, with every block, the bridge's drivers, level shifters and well selector, and the current delivered through the VDD-side gates on 0 V meters of their own (`benches/characterisation.toml` registers it). Its table is in the datasheet's power section. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The clocked benches also set ngspice's device bypass, which skips a transistor whose terminals moved less than the tolerances and roughly halves their run time, because each clock edge re-solves the whole channel. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the stretch bound, not when it is equal, and the sequencer testbench must count failures. `tests/faults/vcp_switch_on_sleep.patch` drives bias's VCP branch switch from the inverse of WAKE, so the branch is open whenever the channel is awake, and the row wake_settle must fail at every corner. `benches/sequencer.spice` co-simulates the sequencer with sleep on and wake_lead 30 (`build/seq_pulse.vvp`), and `benches/sequencer_awake.spice` the same wrapper with sleep_en low (`build/seq_awake.vvp`). Both hold only the d_cosim card and include `benches/sequencer_cosim.spice`, which has the sources, bridges and output buffers, so a bench picks either by its include line. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
 
 ## Documents
 

@@ -29,8 +29,8 @@ def records(runs, bench, columns, suffix="", name=None):
     return found
 
 
-def new_figure(rows=1):
-    figure, axes = plt.subplots(rows, 1, sharex=True, figsize=(6.4, 4.0), dpi=100, squeeze=False)
+def new_figure(rows=1, shared=True):
+    figure, axes = plt.subplots(rows, 1, sharex=shared, figsize=(6.4, 4.0), dpi=100, squeeze=False)
     for axis in axes[:, 0]:
         axis.grid(alpha=0.3)
     return figure, axes[:, 0]
@@ -45,7 +45,7 @@ def save(figure, picture):
 def compliance(runs, picture):
     """The current against the electrode voltage, and below it the current's shortfall from its value at 0.2 V
     near the knee, with the electrode voltage at which COMPL rises marked at each corner."""
-    figure, (top, bottom) = new_figure(2)
+    figure, (top, bottom) = new_figure(2, shared=False)
     for corner, (electrode, wave) in records(runs, "compliance", ["current", "compl"], "_vdd_1.62",
                                              name="compliance_flag").items():
         current = -wave["current"]
@@ -63,11 +63,13 @@ def compliance(runs, picture):
         bottom.plot(electrode[knee], shortfall[knee], color=CORNERS[corner], linestyle=STYLES[corner], linewidth=2)
         bottom.axvline(rise, color=CORNERS[corner], linestyle=STYLES[corner], linewidth=1)
     top.axvline(COMPLIANCE_LIMIT, color="black", linestyle="-.", linewidth=1, label="compliance limit")
+    top.set_xlabel("voltage across the electrode (V)")
     top.set_ylabel("current (uA)")
     top.set_title("compliance, 100 uA, VDD 1.62 V, extracted core")
     top.legend(loc="lower left")
     for share in (0.1, 1.0):
         bottom.axhline(share, color="black", linestyle="-.", linewidth=1)
+    bottom.set_xlim(1.2, 1.45)
     bottom.set_ylim(-0.5, 3.0)
     bottom.set_ylabel("below 0.2 V value (%)")
     bottom.set_xlabel("voltage across the electrode (V); thin lines: COMPL rises")

@@ -571,7 +571,7 @@ In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2 the cur
 
 .. image:: img/compliance.png
 
-Made by ``make plots`` at commit 4b20d6e (the compliance, linearity and supply_step benches at tt, ss_cold and ff_hot).
+Made by ``make plots`` at commit feb32a0 (the compliance, linearity and supply_step benches at tt, ss_cold and ff_hot).
 
 Linearity
 ---------
@@ -580,7 +580,7 @@ The current follows Vin from 10 to 100 uA with the electrode held at 0.4 V throu
 
 .. image:: img/linearity.png
 
-Made by ``make plots`` at commit 4b20d6e.
+Made by ``make plots`` at commit feb32a0.
 
 Supply step
 -----------
@@ -589,7 +589,7 @@ A wirelessly powered rail moves with the coil coupling. In the supply_step bench
 
 .. image:: img/supply_step.png
 
-Made by ``make plots`` at commit 4b20d6e.
+Made by ``make plots`` at commit feb32a0.
 
 Pulse
 -----

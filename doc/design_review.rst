@@ -139,7 +139,7 @@ Review of the first cut and of the 5 V output stage
 Review of the drawn core, and of sleep between pulses
 ------------------------------------------------------
 
-The drawn core, the model, the sequencer and the datasheet were read as netlists, schematics, layout and CI records, with a split of the supply current by block at tt. The plan then gained sleep between pulses, and the change was read again against the specification and the design. Cases 23 to 27 are the review's findings, and cases 28 to 32 are the repairs that sleep needed.
+The drawn core, the model, the sequencer and the datasheet were read as netlists, schematics, layout and CI records, with a split of the supply current by block at tt. The plan then gained sleep between pulses, and the change was read again against the specification and the design. Cases 23 to 27 are the review's findings, and cases 28 to 32 are the repairs that sleep needed. Charge recovery, polarity and the compliance flag were then planned and read the same way. Cases 33 to 37 are that reading's findings, and cases 38 to 42 the repairs that the modes needed.
 
 .. list-table::
    :header-rows: 1
@@ -229,9 +229,24 @@ The drawn core, the model, the sequencer and the datasheet were read as netlists
      - The operating points of linearity, compliance and rgc_loop converged only through ngspice's transient fallback, which can leave a latch midway.
      - medium
      - The cause was the dc iteration limit at the well selector's nanoampere nodes, not a second state (failure log). The prastim configuration raises ``itl1`` and ``itl2`` to 500.
-     - linearity at tt and ss_cold and rgc_loop at ff_hot ran without a fallback.
+     - linearity at tt and ss_cold and rgc_loop at ff_hot ran without a fallback. linearity and compliance now read held levels in transients, a search of the operating point found one solution from every start (failure log), and the CI run at af65aa2 printed no fallback note.
    * - 39
      - The compliance flag's trip window planned from a single mirror unit (13 to 41 mV of X below Y) did not hold in the channel, where the current is 0.1 % low at about 3 mV and 1 % low at 16 to 21 mV at 100 uA.
      - high
      - The trip is set by a 1.19 load ratio to 8.9 to 10.9 mV over the corners, with 1.7 mV one sigma of random offset over 30 samples at tt.
      - Rows compliance_flag_late and compliance_flag_early at every corner, and the planted fault ``tests/faults/compl_inputs_swapped.patch``, which must fail compliance_flag_late.
+   * - 40
+     - The README carried a stray line of script output under its results table.
+     - low
+     - Every line of the README and the datasheet is prose, a table or a figure with the run that made it.
+     - The README and the datasheet as refreshed from the CI run at af65aa2.
+   * - 41
+     - The crossings had not been run since before sleep.
+     - medium
+     - ``make crossings`` runs the short benches and the recovery bench with the modes in, without mismatch samples.
+     - The run at ed0c68d in ``doc/crossings.rst``: every row holds but stress_1v8 at ff_hot_high_rc (2.05 V), and the compliance flag's rows hold at every crossing.
+   * - 42
+     - With the modes, a whole CI run took 1814 s, over its 30 minutes on 8 cores. The clocked benches re-solve the whole channel at every clock edge, and the linearity sweep needed gmin stepping at every point.
+     - high
+     - The clocked benches set ngspice's device bypass, and linearity reads held levels in a transient (failure log, with the figures moved by bypass).
+     - The CI run at af65aa2 took 704 s, with the benches of ``prastim`` in 631 s. The README's bench table gives each bench's run time in that run.

@@ -212,7 +212,7 @@ Each entry is a failure met while the design was brought up, with its cause and 
      - The compliance bench holds 0.2 and 1.0 V and ramps the electrode at 0.05 mV/us through the knee, where COMPL rises within 1.5 mV of the dc sweep (about 6 s at each corner). The model bench reads held steps 5 us after each step in a transient, and its fit matches the dc sweeps' to four digits at tt (about 16 s at each corner). The slip reads 7.49 % at tt (single signoff sim run).
    * - With the flag, the operating point of rgc_loop failed at one point (10 uA, Rs 20k, Cdl 10n, Rdl 100k) at tt, and at ss_cold until the bench set COMPL low, the transient fallback included. The row then reads no value at tt.
      - Not isolated. Every point of the bench needs gmin stepping. The same deck run by hand, without the sign-off command's start-up file, converges at that point (75.9 degrees), and without the flag the point converged through the transient fallback.
-     - Not fixed. The bench sets COMPL low with a ``.nodeset``, puts a 1 TOhm shunt on every node (``rshunt``) and runs on one thread, which brought ss_cold and ff_hot through (76.6 and 75.4 degrees) but not tt.
+     - The bench sets COMPL low with a ``.nodeset``, puts a 1 TOhm shunt on every node (``rshunt``) and runs on one thread, which brought ss_cold and ff_hot through (76.6 and 75.4 degrees) but not tt. With the flag's second stage held at wake (next entry) every point converges at every corner: the CI run at af65aa2 reads 75.8, 76.8 and 75.5 degrees at tt, ss_cold and ff_hot, with all 18 points at tt.
    * - With the compliance flag merged, stress_1v8 on pulse_small_cdl read 2.013 V at tt (a run of .ci/run at d3cfe97, stopped before it finished), where it read 1.863 V with SHORT alone.
      - The flag's second-stage node dips 0.21 V below VSS at 21 us, when WAKE rises, so the inverter's input device sees the rail plus 0.21 V. The channel charge of the sleep pull-down MFZ as it turns off, and the charge drawn through MFS (W 5 L 10) as VBP comes down from VDD, land on a node of a few fF that nothing holds at that moment. The same device gives the worst figure at every corner in that run (1.928 V at ss_cold, 2.201 V at ff_hot).
      - MFZ is W 0.42 L 0.5 instead of W 1 L 1, MFS W 1 L 6, which draws the same current on an eighth of the gate (W 1 L 2, at the old W/L, drew 3.3 times as much in the kit's models and cut compl_margin at ff_hot to 5.6 mV), and a PMOS gate capacitor MFC, W 5 L 3.2 with source, drain and body on VDD, adds 0.12 pF on the node. In single ``signoff sim`` runs of pulse_small_cdl with the extracted core the node dips 21 mV (tt), 21 mV (ss_cold) and 17 mV (ff_hot) below VSS, the flag's devices see at most 1.821, 1.641 and 1.997 V, and stress_1v8 reads 1.863 V at tt, 1.749 V at ss_cold and 2.054 V at ff_hot, on a device of the SHORT input buffer at tt and ff_hot and of the well selector at ss_cold. The ff_hot figure is an overshoot of that buffer's internal node at the SHORT edge (481.5 us), which read 2.026 V in an otherwise equal run with MFS at W 1 L 2, so its peak moves by tens of millivolts with the time steps. The compliance bench's figures are unchanged (single runs at tt, ss_cold and ff_hot, extracted core). stress_1v8 stays pending for ff_hot.

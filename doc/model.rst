@@ -62,19 +62,19 @@ Fit
 
    * - Block run
      - Parameters
-   * - DC sweep of Vin for 10 to 100 uA at 1.62, 1.8 and 1.98 V, electrode held at 0.55 V
+   * - Vin in held steps for 10 to 100 uA at 1.62, 1.8 and 1.98 V, electrode held at 0.55 V
      - g and vos from the line of the sweep at the corner's own supply, and a from the current at the vin that gives 50 uA there, across the three supplies
-   * - DC sweep of the electrode voltage from 0 V to the corner's VDD at 100 uA
+   * - The electrode voltage in held 20 mV steps from 0 V to the corner's VDD at 100 uA
      - vknee and vsoft
    * - 50 uA phase into Rs 10k and Cdl 100n at the corner's VDD, Vin from the R1 replica
      - tau, from the PHC edge at VDD/2 to the time after which the current stays above 1 - 1/e of its settled value
 
-The fit fails, and so does the bench, when a record is missing, short or unreadable, when the supply moves within a sweep, when the compliance sweep never leaves compliance, or when a fit does not converge or misses its data by more than 1 % of full scale (gain) or 5 % of the plateau (compliance). ``python3 -m model.fit FOLDER`` refits the records of a bench run folder.
+The steps are held 10 us each in one transient and read 5 us after each step, because under the sign-off's ngspice behaviour every point of a dc sweep of the channel needs gmin stepping. At tt the fit from the held steps matches the one from dc sweeps to four digits. The fit fails, and so does the bench, when a record is missing, short or unreadable, when the supply moves within a sweep, when the compliance sweep never leaves compliance, or when a fit does not converge or misses its data by more than 1 % of full scale (gain) or 5 % of the plateau (compliance). ``python3 -m model.fit FOLDER`` refits the records of a bench run folder.
 
 Agreement
 ---------
 
-The bench then runs the fitted model in the same 50 uA phase with the same Vin and compares the current averaged over 40 to 210 us. The figures below are from ``signoff sim -j 1 signoff/prastim.toml model --corner CORNER`` at commit 82ee32d, one corner at a time, each taking about a minute. The rows model_agreement (2 %, every corner) and model_gain_tt (fitted g against 5/25k, 5 % at tt) judge them.
+The bench then runs the fitted model in the same 50 uA phase with the same Vin and compares the current averaged over 40 to 210 us. The figures below are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2, where the bench took 36 to 41 s at each corner. The rows model_agreement (2 %, every corner) and model_gain_tt (fitted g against 5/25k, 5 % at tt) judge them.
 
 .. list-table::
    :header-rows: 1
@@ -84,33 +84,33 @@ The bench then runs the fitted model in the same 50 uA phase with the same Vin a
      - ss_cold
      - ff_hot
    * - Transistors, 50 uA phase (uA)
-     - 50.153
+     - 50.154
      - 50.054
-     - 50.308
+     - 50.312
    * - Model, same phase (uA)
-     - 50.275
-     - 50.060
-     - 50.555
+     - 50.276
+     - 50.061
+     - 50.560
    * - agreement_pct
      - 0.24
-     - 0.01
+     - 0.013
      - 0.49
    * - g (uS)
-     - 202.25
-     - 179.82
-     - 230.13
+     - 202.26
+     - 179.83
+     - 230.16
    * - gain_deviation_pct
      - 1.13
      - 10.09
-     - 15.07
+     - 15.08
    * - vos (mV)
      - 1.41
      - 0.14
-     - 2.43
+     - 2.45
    * - a (%/V)
      - 0.50
      - 0.52
-     - 0.46
+     - 0.47
    * - vknee (V)
      - 0.153
      - 0.163
@@ -120,9 +120,9 @@ The bench then runs the fitted model in the same 50 uA phase with the same Vin a
      - 42.9
      - 41.4
    * - tau (ns)
-     - 15.1
-     - 21.0
-     - 11.7
+     - 15.0
+     - 20.7
+     - 11.9
 
 Most of the remaining difference is the transistors' bow about the fitted line, which is largest at ff_hot. The offset of the transistors grows with the supply (from 0.68 to 2.08 mV at tt between 1.62 and 1.98 V), which one vos cannot follow. A fit of a over every current of the three sweeps put that movement into a and gave 1.6 %/V, so that the model moved by 0.6 % at 50 uA between 1.62 and 1.98 V where the transistors move by 0.18 %. a is therefore taken at the vin of 50 uA, where the supply rows are judged, and the model's supply change there equals the transistors'. At 10 uA the model's supply change is then smaller than the transistors'. The model has no edge spike, break-before-make separation or well selector, and no temperature term, since it is fitted at each corner.
 
@@ -140,7 +140,7 @@ Sleep and charge recovery
 
 The model has the pins WAKE and SHORT. Its amplitude is scaled by a wake state w, a first-order lag of time constant tau_wake on a logistic of the WAKE voltage, so no current flows while WAKE is low. While SHORT is high a conductance of 1/rshort, scaled by a logistic of the SHORT voltage, joins each electrode terminal to VDD. Neither uses an event function.
 
-The model bench fits tau_wake from a 60 us run of the channel with a phase held on while WAKE rises at 20 us, as the lag of a first-order rise that loses the same charge, and rshort from a dc sweep of both electrode terminals from 0.2 V below VDD to VDD with the channel asleep and SHORT high. In single ``signoff sim`` runs of the model bench on the extracted core they were 1.428, 1.621 and 1.227 us and 382.6, 527.9 and 329.7 Ohm at tt, ss_cold and ff_hot, with the agreement at 50 uA unchanged (0.24, 0.013 and 0.49 %).
+The model bench fits tau_wake from a 60 us run of the channel with a phase held on while WAKE rises at 20 us, as the lag of a first-order rise that loses the same charge, and rshort from a dc sweep of both electrode terminals from 0.2 V below VDD to VDD with the channel asleep and SHORT high. In the CI run at af65aa2 they were 1.553, 1.760 and 1.337 us and 382.6, 527.9 and 329.7 Ohm at tt, ss_cold and ff_hot.
 
-The bench also runs 1000 nominal pulses at 500 Hz with and without a 1.5 ms recovery window after each pulse and prints the Cdl voltage just before the next pulse (residual_recovery_mv and the residual without recovery). In the same runs it was 0.075, 0.078 and 0.074 mV with recovery and 11.5 mV without. ``make residual`` plots both records into ``doc/img/residual.png``.
+The bench also runs 1000 nominal pulses at 500 Hz with and without a 1.5 ms recovery window after each pulse and prints the Cdl voltage just before the next pulse (residual_recovery_mv and the residual without recovery). In the same run it was 0.075, 0.078 and 0.074 mV with recovery and 11.49, 11.44 and 11.55 mV without. ``make residual`` plots both records into ``doc/img/residual.png``.
 

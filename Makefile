@@ -32,7 +32,7 @@ build/prastim.osdi: model/prastim.va
 
 # the co-simulated sequencer with its timing pins tied, one image for each setting the benches use
 build/seq_awake.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SLEEP=0
-build/seq_small_cdl.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SHORT_WIDTH=100
+build/seq_small_cdl.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SHORT_WIDTH=300
 build/seq_anodic.vvp: SEQUENCER_PARAMETERS := -P seq_bench.ANODIC_FIRST=1 -P seq_bench.SHORT_WIDTH=100
 build/seq_period.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SHORT_WIDTH=1500
 build/seq_lead0.vvp: SEQUENCER_PARAMETERS := -P seq_bench.WAKE_LEAD=0

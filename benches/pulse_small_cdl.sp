@@ -1,4 +1,4 @@
-pulse_small_cdl: one pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, then 100 us of charge recovery, sequencer co-simulated
+pulse_small_cdl: one pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, then 300 us of charge recovery, sequencer co-simulated
 .include ../spice/channel.spice
 .include replica.spice
 .param named=40e-6
@@ -32,7 +32,7 @@ cdl edl elb 10n
 .control
 * every node, for the terminal voltages of the core's devices
 save all
-tran 20n 600u 0 200n
+tran 20n 800u 0 200n
 wrdata pulse.dat i(vsense) v(ela) v(elb) v(phc) v(pha) v(vin_src) v(clock_buf) v(short)
 write stress.raw
 .endc

@@ -42,7 +42,7 @@ Benches that fix their own supply (droop and compliance at 1.62 V, supply at bot
 Results
 -------
 
-The table below was printed by ``scripts/crossings_table.py`` from the run of ``make crossings`` on commit ed0c68d, with the extracted core, sleep, charge recovery, polarity and the compliance flag, and without mismatch samples. Each value is the row's figure as the sign-off command judged it, with the row's own limit from ``signoff/prastim.toml``. The recovery bench joined the crossings with the modes.
+The table below was printed by ``scripts/crossings_table.py`` from the run of ``make crossings`` on commit ed0c68d, with the extracted core, sleep, charge recovery, polarity and the compliance flag, and without mismatch samples. Each value is the row's figure as the sign-off command judged it, with the row's own limit from ``signoff/prastim.toml``. The recovery bench joined the crossings with the modes. pulse_small_cdl ran there with a 100 us recovery window, where CI now runs 300 us. A single ``signoff sim`` run at tt with the 300 us window read the same net charge (0.0267 %) and stress_1v8 (1.887 V) as the 100 us window.
 
 .. list-table::
    :header-rows: 1

@@ -145,7 +145,7 @@ Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are
 |---|---|---|---|
 | pulse | channel and co-simulated sequencer with sleep on (wake 30 clocks before the first phase), 200/30/200 us at 500 Hz, VIN 0.25 V, Rs 10k, Rdl 1M, Cdl 100n, rail ramped from 0 V, reset held 20 us | net_charge_pct, function_error_pct, gain_error_pct, clock_edges_missed, edge_charge_cathodic_pc, edge_charge_anodic_pc | 71 s |
 | pulse_awake | as pulse with sleep_en low, so wake rises at reset release and stays high | as pulse | 79 s |
-| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, with a 100 us recovery window, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v, edge charges | 107 s |
+| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, with a 300 us recovery window, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v, edge charges | 107 s |
 | supply | 50 uA phase at 1.62 V and at 1.98 V with the same VIN | amplitude_change_pct | 5 s |
 | droop | 80 uA phase at 1.62 V | droop_pct (200 us against 20 us) | 4 s |
 | core_droop | the core alone, 80 uA phase at 1.62 V, input from a 20 MOhm source, bench bias diodes | droop_pct | 4 s |

@@ -192,7 +192,7 @@ At the start of the second phase the electrode node on the sink side starts at V
 
    * - Node or device
      - Limit
-     - Highest in the pulse_small_cdl bench of ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2
+     - Highest in the pulse_small_cdl bench of ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3
    * - VDD
      - 1.98 V
      - rail of the ff_hot corner
@@ -208,7 +208,7 @@ The 1.8 V limit is missed at ff_hot by tens of millivolts for nanoseconds at the
 Electrical characteristics
 --------------------------
 
-The figures below come from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2, which ran every bench at the three corners of the table below and ended SIGNOFF OPEN with the one open row named under absolute limits, and from ``signoff run signoff/core.toml`` in the same run for the core's area. The pulse benches run with sleep on, as the sequencer does by default. Typical is tt, and min and max are taken over tt, ss_cold and ff_hot. The source column says what was simulated.
+The figures below come from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3, which ran every bench at the three corners of the table below and ended SIGNOFF OPEN with the one open row named under absolute limits, and from ``signoff run signoff/core.toml`` in the same run for the core's area. The pulse benches run with sleep on, as the sequencer does by default. Typical is tt, and min and max are taken over tt, ss_cold and ff_hot. The source column says what was simulated.
 
 .. list-table::
    :header-rows: 1
@@ -555,19 +555,19 @@ The table splits the supply current by block. It comes from ``make block-current
 
 mirror_n has no supply pin of its own, and its current is mirror_p's copy. At 1.8 V the total is 51.0 uW awake and 1.9 uW asleep.
 
-On the extracted core, in ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2, the power bench reads 51.6 uW of supply power less the delivered current in a 50 uA phase, awake, at tt. The period_power bench runs one whole 2 ms period at 500 Hz with the nominal pulse, sleep on and a 1.5 ms recovery window, from one rise of WAKE to the next. The channel is then awake for the 30 us lead and the 431 us of the pulse and asleep for the rest, and it averages 13.3 uW of supply power less VDD times the delivered current. Its supply current asleep, from 100 to 400 us after WAKE fell, is 1.05 uA with the 1 uA reference.
+On the extracted core, in ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3, the power bench reads 51.6 uW of supply power less the delivered current in a 50 uA phase, awake, at tt. The period_power bench runs one whole 2 ms period at 500 Hz with the nominal pulse, sleep on and a 1.5 ms recovery window, from one rise of WAKE to the next. The channel is then awake for the 30 us lead and the 431 us of the pulse and asleep for the rest, and it averages 13.3 uW of supply power less VDD times the delivered current. Its supply current asleep, from 100 to 400 us after WAKE fell, is 1.05 uA with the 1 uA reference.
 
 After WAKE rises, a 10 uA phase that starts 30 us later carries within 0.0008 % (tt), 0.0006 % (ss_cold) and 0.033 % (ff_hot) of the mean current of a channel that was awake throughout, over the phase's first 20 us (the wake bench, same run). In development runs on the schematics outside CI, a lead of 6 us already gave no measurable error at ss_cold and 0.02 % at ff_hot, while 3 us left 1.7 % at ss_cold.
 
 Gain error and trim
 -------------------
 
-The output is 5 Vin/R1 with R1 a res_high_po resistor of 25 kOhm nominal, so the gain follows the resistor's sheet resistance and temperature coefficient. Against 5 Vin/25k the amplitude at Vin 0.25 V is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over 20 fixed-seed mismatch samples at tt the gain error spans -0.71 to +1.31 % with a standard deviation of 0.55 %. The offset of the fitted model at tt (1.41 mV) accounts for 0.6 % of the current at Vin 0.25 V and 2.8 % at Vin 0.05 V. No trim is built, so every figure here is before trim. These figures are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2.
+The output is 5 Vin/R1 with R1 a res_high_po resistor of 25 kOhm nominal, so the gain follows the resistor's sheet resistance and temperature coefficient. Against 5 Vin/25k the amplitude at Vin 0.25 V is +0.31 % at tt, -10.2 % at ss_cold and +13.6 % at ff_hot, which is the spread of R1. Over 20 fixed-seed mismatch samples at tt the gain error spans -0.71 to +1.31 % with a standard deviation of 0.55 %. The offset of the fitted model at tt (1.41 mV) accounts for 0.6 % of the current at Vin 0.25 V and 2.8 % at Vin 0.05 V. No trim is built, so every figure here is before trim. These figures are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3.
 
 Compliance
 ----------
 
-In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2 the current held within 0.001 % up to 1.0 V across the electrode at 1.62 V, and within 0.005 % up to 1.2 V. Beyond that the sink stack leaves saturation and the current fell by 5.9 to 10.0 % at 1.4 V. The lower plot is the current's shortfall from its value at 0.2 V near the knee, with a thin line where COMPL rises at each corner and the 0.1 and 1 % levels dash-dotted.
+In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3 the current held within 0.001 % up to 1.0 V across the electrode at 1.62 V, and within 0.005 % up to 1.2 V. Beyond that the sink stack leaves saturation and the current fell by 5.9 to 10.0 % at 1.4 V. The lower plot is the current's shortfall from its value at 0.2 V near the knee, with a thin line where COMPL rises at each corner and the 0.1 and 1 % levels dash-dotted.
 
 .. image:: img/compliance.png
 
@@ -576,7 +576,7 @@ Made by ``make plots`` at commit feb32a0 (the compliance, linearity and supply_s
 Linearity
 ---------
 
-The current follows Vin from 10 to 100 uA with the electrode held at 0.4 V through 1 kOhm. The bench holds 19 levels of the current for 10 us each and reads each 5 us after its step. In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2 the worst deviation from the best-fit line was 0.18 % of full scale at tt, 0.055 % at ss_cold and 0.37 % at ff_hot.
+The current follows Vin from 10 to 100 uA with the electrode held at 0.4 V through 1 kOhm. The bench holds 19 levels of the current for 10 us each and reads each 5 us after its step. In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3 the worst deviation from the best-fit line was 0.18 % of full scale at tt, 0.055 % at ss_cold and 0.37 % at ff_hot.
 
 .. image:: img/linearity.png
 
@@ -585,7 +585,7 @@ Made by ``make plots`` at commit feb32a0.
 Supply step
 -----------
 
-A wirelessly powered rail moves with the coil coupling. In the supply_step bench a 50 uA cathodic phase runs while the rail steps from 1.62 to 1.98 V and back with 1 us edges. In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2, from 5 us after each edge the current stayed within 0.17 to 0.19 % of its value before the steps, which is the supply row's static change. During the edges it moved by up to 1.1 to 1.2 %, as the rail's edge reaches the sink node through Cdl and the node's capacitance. This cause is an estimate and was not simulated apart.
+A wirelessly powered rail moves with the coil coupling. In the supply_step bench a 50 uA cathodic phase runs while the rail steps from 1.62 to 1.98 V and back with 1 us edges. In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3, from 5 us after each edge the current stayed within 0.17 to 0.19 % of its value before the steps, which is the supply row's static change. During the edges it moved by up to 1.1 to 1.2 %, as the rail's edge reaches the sink node through Cdl and the node's capacitance. This cause is an estimate and was not simulated apart.
 
 .. image:: img/supply_step.png
 
@@ -594,7 +594,7 @@ Made by ``make plots`` at commit feb32a0.
 Pulse
 -----
 
-The pulse bench runs the channel with the co-simulated sequencer, 200 us cathodic, 30 us gap and 200 us anodic at 500 Hz, at Vin 0.25 V into the nominal electrode, after the rail has ramped from 0 V in 10 us and the sequencer has been held in reset for 20 us. With sleep on, wake rises at the first clock after reset and the cathodic phase follows 30 clocks later. In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2 the two phases carried 50.157 and 50.154 uA at tt.
+The pulse bench runs the channel with the co-simulated sequencer, 200 us cathodic, 30 us gap and 200 us anodic at 500 Hz, at Vin 0.25 V into the nominal electrode, after the rail has ramped from 0 V in 10 us and the sequencer has been held in reset for 20 us. With sleep on, wake rises at the first clock after reset and the cathodic phase follows 30 clocks later. In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3 the two phases carried 50.157 and 50.154 uA at tt.
 
 Each phase start carries a spike of 70 to 100 ns above the settled current, from the sink's recovery after the gap. The pulse benches print its charge beyond the settled amplitude over the 2 us that follow each phase's control edge. With the nominal electrode it is 3.7 to 5.4 pC at every phase start, and the two starts of one pulse differ by at most 0.23 pC (ff_hot), 0.002 % of a phase's 10 nC. With the small Cdl the second start carries 1.2 to 1.9 pC more than the first (4.1 to 7.3 pC), 0.02 % of its 8 nC, and the difference is part of the small-Cdl net charge.
 
@@ -647,7 +647,7 @@ The Verilog-A model ``model/prastim.va`` is one current source between ELA and E
      - 0.013
      - 0.49
 
-These are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2. The model also carries WAKE, through a first-order wake of time constant tau_wake, and SHORT, as a switch of on-resistance rshort from each electrode terminal to VDD (charge recovery, under Modes). A thousand pulses of the model fitted at tt, from ``make residual`` at commit 4cb15b3, 50 uA at 500 Hz into the nominal electrode, leave 0.23 mV on Cdl after the first pulse and settle at 11.7 mV. The model's two phases carry equal charge, so this residual is the charge that Rdl takes from Cdl during each pulse, settled against its decay through Rdl between pulses. The transistors' net charge of 0.0085 % at tt, 0.85 pC a pulse, would settle at about 0.4 mV on Cdl against its decay through Rdl.
+These are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3. The model also carries WAKE, through a first-order wake of time constant tau_wake, and SHORT, as a switch of on-resistance rshort from each electrode terminal to VDD (charge recovery, under Modes). A thousand pulses of the model fitted at tt, from ``make residual`` at commit 4cb15b3, 50 uA at 500 Hz into the nominal electrode, leave 0.23 mV on Cdl after the first pulse and settle at 11.7 mV. The model's two phases carry equal charge, so this residual is the charge that Rdl takes from Cdl during each pulse, settled against its decay through Rdl between pulses. The transistors' net charge of 0.0085 % at tt, 0.85 pC a pulse, would settle at about 0.4 mV on Cdl against its decay through Rdl.
 
 .. image:: img/residual.png
 
@@ -671,19 +671,19 @@ The channel's SHORT input (1.8 V logic) comes from the sequencer's short output,
 
 With anodic_first high the two phase lines swap and every other line stays as drawn. The period is stretched when it is not longer than lead + first width + max(gap, 1) + second width + 1 + short_width, to that sum plus one clock.
 
-With the nominal electrode, Cdl starting at 0.1 V and the channel asleep, the recovery bench gives a time constant of 1.059 ms (tt), 1.082 ms (ss_cold) and 1.051 ms (ff_hot), against (Rs + 2 Ron) Cdl, with each VDD-side gate at about 0.31 to 0.47 kOhm. These are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2. In the same run the model fitted at each corner leaves 11.4 to 11.5 mV on Cdl after 1000 nominal pulses at 500 Hz without recovery and 0.074 to 0.078 mV with a 1.5 ms window after each pulse (the residual just before the next pulse). The plot of the model under Behavioural model shows both records at tt.
+With the nominal electrode, Cdl starting at 0.1 V and the channel asleep, the recovery bench gives a time constant of 1.059 ms (tt), 1.082 ms (ss_cold) and 1.051 ms (ff_hot), against (Rs + 2 Ron) Cdl, with each VDD-side gate at about 0.31 to 0.47 kOhm. These are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3. In the same run the model fitted at each corner leaves 11.4 to 11.5 mV on Cdl after 1000 nominal pulses at 500 Hz without recovery and 0.074 to 0.078 mV with a 1.5 ms window after each pulse (the residual just before the next pulse). The plot of the model under Behavioural model shows both records at tt.
 
 Polarity
 ~~~~~~~~
 
-The sequencer's anodic_first input is latched with the other timing pins when a pulse starts. High, it raises phase_a for the first phase and phase_c for the second, with the same widths and gap, and the recovery window still follows the second phase. The channel needs no pin of its own, because the bridge only sees which control comes first, and one sink carries both phases. In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2 the nominal pulse with anodic_first high and a 100 us recovery window gives a net charge of 0.00098 % at tt, with 2.05 pC flowing in the recovery window, which the bench prints apart.
+The sequencer's anodic_first input is latched with the other timing pins when a pulse starts. High, it raises phase_a for the first phase and phase_c for the second, with the same widths and gap, and the recovery window still follows the second phase. The channel needs no pin of its own, because the bridge only sees which control comes first, and one sink carries both phases. In ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3 the nominal pulse with anodic_first high and a 100 us recovery window gives a net charge of 0.00098 % at tt, with 2.05 pC flowing in the recovery window, which the bench prints apart.
 
 Compliance flag
 ~~~~~~~~~~~~~~~
 
 COMPL is the channel's 1.8 V logic output, and the sequencer takes it on its compl input and reports compliance_lost. COMPL is a comparator in rgc that compares X with Y. Its PMOS pair has equal units and its load is unbalanced by 1.19, which sets a trip of X below Y by 8.9 mV (ss, 0 C), 9.7 mV (tt) and 10.9 mV (ff, 85 C). Over 30 fixed-seed mismatch samples at tt its random offset is 1.7 mV one sigma. It draws about 0.14 uA in regulation and 0.21 uA while high, and nothing asleep, where its output is held high. In the channel the current is 0.1 % low when X is about 3 mV below Y and 1 % low at 16 to 21 mV, at 100 uA.
 
-On the compliance ramp at 100 uA and 1.62 V, in ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2, COMPL rises at 1.329 V (tt), 1.311 V (ss_cold) and 1.321 V (ff_hot) across the electrode, 14.8, 26.6 and 5.8 mV before the current is 1 % low, where the current is already 0.40, 0.24 and 0.69 % low. In the same run the sequencer reported compliance_lost for a 100 uA pulse into Rs 20k that cannot be held (82 uA at its end) and not for the nominal pulse, with no wrong report.
+On the compliance ramp at 100 uA and 1.62 V, in ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3, COMPL rises at 1.329 V (tt), 1.311 V (ss_cold) and 1.321 V (ff_hot) across the electrode, 14.8, 26.6 and 5.8 mV before the current is 1 % low, where the current is already 0.40, 0.24 and 0.69 % low. In the same run the sequencer reported compliance_lost for a 100 uA pulse into Rs 20k that cannot be held (82 uA at its end) and not for the nominal pulse, with no wrong report.
 
 The plot under Compliance shows the flag's trip against the compliance curve at the three corners.
 

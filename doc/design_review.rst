@@ -229,7 +229,7 @@ The drawn core, the model, the sequencer and the datasheet were read as netlists
      - The operating points of linearity, compliance and rgc_loop converged only through ngspice's transient fallback, which can leave a latch midway.
      - medium
      - The cause was the dc iteration limit at the well selector's nanoampere nodes, not a second state (failure log). The prastim configuration raises ``itl1`` and ``itl2`` to 500.
-     - linearity at tt and ss_cold and rgc_loop at ff_hot ran without a fallback. linearity and compliance now read held levels in transients, a search of the operating point found one solution from every start (failure log), and the CI run at af65aa2 printed no fallback note.
+     - linearity at tt and ss_cold and rgc_loop at ff_hot ran without a fallback. linearity and compliance now read held levels in transients, a search of the operating point found one solution from every start (failure log), and the CI runs at af65aa2 and 617b7e3 printed no fallback note.
    * - 39
      - The compliance flag's trip window planned from a single mirror unit (13 to 41 mV of X below Y) did not hold in the channel, where the current is 0.1 % low at about 3 mV and 1 % low at 16 to 21 mV at 100 uA.
      - high
@@ -239,7 +239,7 @@ The drawn core, the model, the sequencer and the datasheet were read as netlists
      - The README carried a stray line of script output under its results table.
      - low
      - Every line of the README and the datasheet is prose, a table or a figure with the run that made it.
-     - The README and the datasheet as refreshed from the CI run at af65aa2.
+     - The README and the datasheet as refreshed from the CI run at 617b7e3.
    * - 41
      - The crossings had not been run since before sleep.
      - medium
@@ -249,4 +249,4 @@ The drawn core, the model, the sequencer and the datasheet were read as netlists
      - With the modes, a whole CI run took 1814 s, over its 30 minutes on 8 cores. The clocked benches re-solve the whole channel at every clock edge, and the linearity sweep needed gmin stepping at every point.
      - high
      - The clocked benches set ngspice's device bypass, and linearity reads held levels in a transient (failure log, with the figures moved by bypass).
-     - The CI run at af65aa2 took 704 s, with the benches of ``prastim`` in 631 s. The README's bench table gives each bench's run time in that run.
+     - The CI run at af65aa2 took 704 s, and the one at 617b7e3, with the small-Cdl pulse's 300 us recovery window, 849 s, with the benches of ``prastim`` in 758 s. The README's bench table gives each bench's run time in the later run.

@@ -74,7 +74,7 @@ The steps are held 10 us each in one transient and read 5 us after each step, be
 Agreement
 ---------
 
-The bench then runs the fitted model in the same 50 uA phase with the same Vin and compares the current averaged over 40 to 210 us. The figures below are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit af65aa2, where the bench took 36 to 41 s at each corner. The rows model_agreement (2 %, every corner) and model_gain_tt (fitted g against 5/25k, 5 % at tt) judge them.
+The bench then runs the fitted model in the same 50 uA phase with the same Vin and compares the current averaged over 40 to 210 us. The figures below are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3, where the bench took about 40 s at each corner. The rows model_agreement (2 %, every corner) and model_gain_tt (fitted g against 5/25k, 5 % at tt) judge them.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ Sleep and charge recovery
 
 The model has the pins WAKE and SHORT. Its amplitude is scaled by a wake state w, a first-order lag of time constant tau_wake on a logistic of the WAKE voltage, so no current flows while WAKE is low. While SHORT is high a conductance of 1/rshort, scaled by a logistic of the SHORT voltage, joins each electrode terminal to VDD. Neither uses an event function.
 
-The model bench fits tau_wake from a 60 us run of the channel with a phase held on while WAKE rises at 20 us, as the lag of a first-order rise that loses the same charge, and rshort from a dc sweep of both electrode terminals from 0.2 V below VDD to VDD with the channel asleep and SHORT high. In the CI run at af65aa2 they were 1.553, 1.760 and 1.337 us and 382.6, 527.9 and 329.7 Ohm at tt, ss_cold and ff_hot.
+The model bench fits tau_wake from a 60 us run of the channel with a phase held on while WAKE rises at 20 us, as the lag of a first-order rise that loses the same charge, and rshort from a dc sweep of both electrode terminals from 0.2 V below VDD to VDD with the channel asleep and SHORT high. In the CI run at 617b7e3 they were 1.553, 1.760 and 1.337 us and 382.6, 527.9 and 329.7 Ohm at tt, ss_cold and ff_hot.
 
 The bench also runs 1000 nominal pulses at 500 Hz with and without a 1.5 ms recovery window after each pulse and prints the Cdl voltage just before the next pulse (residual_recovery_mv and the residual without recovery). In the same run it was 0.075, 0.078 and 0.074 mV with recovery and 11.49, 11.44 and 11.55 mV without. ``make residual`` plots both records into ``doc/img/residual.png``.
 

@@ -6,7 +6,8 @@ Prastim is one biphasic constant-current stimulator channel for a wirelessly pow
  VIN --10k--> vtoi --I1 = Vin/R1--> mirror_p (1:1) --I1--> mirror_n (1:5) --X--> rgc --SINK--> hbridge --> ELA/ELB
  IREF (1 uA) --> bias --> VBP, VCP, VCN                     Y (input-side drain) --^    PHC/PHA --^
  WAKE --> bias, vtoi, mirror_p, rgc, well selector
- clk 1 MHz --> prastim_sequencer --> sky130_fd_sc_hd buffers --> PHC, PHA, WAKE
+ clk 1 MHz --> prastim_sequencer --> sky130_fd_sc_hd buffers --> PHC, PHA, WAKE, SHORT
+ COMPL (rgc) --> prastim_sequencer --> compliance_lost
 ```
 
 The design follows the current driver of "Ultra-Miniaturised CMOS Current Driver for Wireless Biphasic Intracortical Microstimulation" (Barbruni et al., MOCAST 2022), sections III.A and III.B, and replaces its resistor V-to-I and simple mirror, whose output follows the supply (section IV), with an op-amp V-to-I and cascoded mirrors.
@@ -17,7 +18,7 @@ The plot is the pulse bench at tt with the extracted core and sleep on, made by 
 
 ## Results
 
-Every figure below is from `signoff run` on the two configurations in `signoff/`, run by `.ci/run` on a fresh clone at commit af65aa2 (631 s for the benches of `prastim`, 46 s for its faults, under a minute for `core`, and 704 s for the whole of `.ci/run` on 8 cores), which ended SIGNOFF OPEN for `prastim` with stress_1v8 the one open row, and SIGNOFF PASS for `core`. The source column marks each figure. "Extracted" is the output core (mirror_n, rgc and hbridge) simulated from its Magic extraction with wiring capacitance, with bias, vtoi and mirror_p from their schematics and the estimated wire loads of `channel.spice`. "Model" is the Verilog-A model fitted from block runs of the extracted channel at the same corner, "RTL" the sequencer's RTL in Verilator and Icarus, and "flow" the sequencer through the stock OpenROAD flow on sky130hd. The mismatch figures are over fixed-seed samples at tt. Every pulse bench runs with sleep on, as the sequencer does by default, except pulse_awake. The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max.
+Every figure below is from `signoff run` on the two configurations in `signoff/`, run by `.ci/run` on a fresh clone at commit 617b7e3 (758 s for the benches of `prastim`, 65 s for its faults, under a minute for `core`, and 849 s for the whole of `.ci/run` on 8 cores), which ended SIGNOFF OPEN for `prastim` with stress_1v8 the one open row, and SIGNOFF PASS for `core`. The source column marks each figure. "Extracted" is the output core (mirror_n, rgc and hbridge) simulated from its Magic extraction with wiring capacitance, with bias, vtoi and mirror_p from their schematics and the estimated wire loads of `channel.spice`. "Model" is the Verilog-A model fitted from block runs of the extracted channel at the same corner, "RTL" the sequencer's RTL in Verilator and Icarus, and "flow" the sequencer through the stock OpenROAD flow on sky130hd. The mismatch figures are over fixed-seed samples at tt. Every pulse bench runs with sleep on, as the sequencer does by default, except pulse_awake. The datasheet (`doc/datasheet.rst`) gives the same figures as min, typical and max.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
@@ -143,30 +144,30 @@ Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are
 
 | Bench | Stimulus | Figures | Run time at tt in CI |
 |---|---|---|---|
-| pulse | channel and co-simulated sequencer with sleep on (wake 30 clocks before the first phase), 200/30/200 us at 500 Hz, VIN 0.25 V, Rs 10k, Rdl 1M, Cdl 100n, rail ramped from 0 V, reset held 20 us | net_charge_pct, function_error_pct, gain_error_pct, clock_edges_missed, edge_charge_cathodic_pc, edge_charge_anodic_pc | 71 s |
-| pulse_awake | as pulse with sleep_en low, so wake rises at reset release and stays high | as pulse | 79 s |
-| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, with a 300 us recovery window, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v, edge charges | 107 s |
+| pulse | channel and co-simulated sequencer with sleep on (wake 30 clocks before the first phase), 200/30/200 us at 500 Hz, VIN 0.25 V, Rs 10k, Rdl 1M, Cdl 100n, rail ramped from 0 V, reset held 20 us | net_charge_pct, function_error_pct, gain_error_pct, clock_edges_missed, edge_charge_cathodic_pc, edge_charge_anodic_pc | 67 s |
+| pulse_awake | as pulse with sleep_en low, so wake rises at reset release and stays high | as pulse | 83 s |
+| pulse_small_cdl | as pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, with a 300 us recovery window, every node saved | net_charge_pct (substrate estimate included), net_charge_sim_pct, substrate_pct, stress_1v8_v, stress_5v_v, peak_node_v, edge charges | 141 s |
 | supply | 50 uA phase at 1.62 V and at 1.98 V with the same VIN | amplitude_change_pct | 5 s |
 | droop | 80 uA phase at 1.62 V | droop_pct (200 us against 20 us) | 4 s |
-| core_droop | the core alone, 80 uA phase at 1.62 V, input from a 20 MOhm source, bench bias diodes | droop_pct | 4 s |
-| linearity | 10 to 100 uA in 5 uA steps, each held 10 us in a transient and read 5 us after its step, into Rs 1k and 0.4 V | inl_pct | 5 s |
+| core_droop | the core alone, 80 uA phase at 1.62 V, input from a 20 MOhm source, bench bias diodes | droop_pct | 3 s |
+| linearity | 10 to 100 uA in 5 uA steps, each held 10 us in a transient and read 5 us after its step, into Rs 1k and 0.4 V | inl_pct | 6 s |
 | rise | 100 uA phase from a collapsed sink | t90_us (after which the current stays at or above 90 uA), peak_ua | 7 s |
-| compliance | 100 uA at 1.62 V, the electrode held at 0.2 and 1.0 V, then ramped at 0.05 mV/us through the knee to 1.5 V, in a transient | compliance_error_pct (1.0 V against 0.2 V), the current at 1.2 and 1.4 V, compl_rise_v, loss_1pct_v, loss_01pct_v, compl_margin_v, compl_error_pct | 6 s |
-| overdrive | 50 uA phase, VIN taken to the rail for 40 us | overdrive_ua, recovery_error_pct | 3 s |
-| opamp_loop | Tian's method at 10, 50 and 100 uA and at VIN 0.05 and 0.5 V | pm_deg | 16 s |
+| compliance | 100 uA at 1.62 V, the electrode held at 0.2 and 1.0 V, then ramped at 0.05 mV/us through the knee to 1.5 V, in a transient | compliance_error_pct (1.0 V against 0.2 V), the current at 1.2 and 1.4 V, compl_rise_v, loss_1pct_v, loss_01pct_v, compl_margin_v, compl_error_pct | 8 s |
+| overdrive | 50 uA phase, VIN taken to the rail for 40 us | overdrive_ua, recovery_error_pct | 4 s |
+| opamp_loop | Tian's method at 10, 50 and 100 uA and at VIN 0.05 and 0.5 V | pm_deg | 14 s |
 | rgc_loop | Tian's method at 10, 50 and 100 uA over Rs 1k and 20k, Cdl 10n and 1u, Rdl 0.1M and 10M, within compliance | pm_deg | 87 s |
-| power | 50 uA phase, phase buffers on a rail of their own | overhead_uw | 3 s |
-| supply_step | 50 uA phase while the rail steps from 1.62 to 1.98 V and back with 1 us edges | settled_deviation_pct (from 5 us after each edge), peak_deviation_pct | 7 s |
-| wake | two channels, one asleep for 100 us and woken 30 us before a 10 uA phase, one awake throughout, each with its own electrode and buffers | settle_error_pct (mean over the first 20 us of the phase), end_error_pct | 11 s |
-| period_power | the pulse bench's channel and sequencer with sleep on and a 1.5 ms recovery window, run for one whole 2 ms period after power-up, the channel and IREF on a meter of their own | average_power_uw (supply power less VDD times the current delivered while wake is high, over the period), sleep_current_ua (100 to 400 us after wake fell), recovery_us | 267 s |
-| recovery | the channel asleep, nominal electrode with Cdl starting at 0.1 V, SHORT from a kit buffer from 20 to 960 us, no clock | tau_ms (from the Cdl voltage at 120 and 920 us), sink_current_na, stress of the core's devices | 5 s |
-| pulse_anodic_first | as pulse with anodic_first high and a 100 us recovery window | as pulse, with recovery_charge_pc and recovery_delay_us | 88 s |
-| compliance_report | two channels on one clock, one driving 100 uA into Rs 20k, Rdl 1M, Cdl 100n, the other the nominal pulse, each with its own co-simulated sequencer | wrong_reports (compliance_lost before and after each pulse), the currents at the end of the pulse | 144 s |
-| model | command: Vin sweeps at three supplies, an electrode sweep and a 50 uA phase of the channel, the fit, and the Verilog-A model in the same phase | agreement_pct, gain_deviation_pct and the fitted parameters | 38 s |
+| power | 50 uA phase, phase buffers on a rail of their own | overhead_uw | 2 s |
+| supply_step | 50 uA phase while the rail steps from 1.62 to 1.98 V and back with 1 us edges | settled_deviation_pct (from 5 us after each edge), peak_deviation_pct | 8 s |
+| wake | two channels, one asleep for 100 us and woken 30 us before a 10 uA phase, one awake throughout, each with its own electrode and buffers | settle_error_pct (mean over the first 20 us of the phase), end_error_pct | 15 s |
+| period_power | the pulse bench's channel and sequencer with sleep on and a 1.5 ms recovery window, run for one whole 2 ms period after power-up, the channel and IREF on a meter of their own | average_power_uw (supply power less VDD times the current delivered while wake is high, over the period), sleep_current_ua (100 to 400 us after wake fell), recovery_us | 291 s |
+| recovery | the channel asleep, nominal electrode with Cdl starting at 0.1 V, SHORT from a kit buffer from 20 to 960 us, no clock | tau_ms (from the Cdl voltage at 120 and 920 us), sink_current_na, stress of the core's devices | 8 s |
+| pulse_anodic_first | as pulse with anodic_first high and a 100 us recovery window | as pulse, with recovery_charge_pc and recovery_delay_us | 92 s |
+| compliance_report | two channels on one clock, one driving 100 uA into Rs 20k, Rdl 1M, Cdl 100n, the other the nominal pulse, each with its own co-simulated sequencer | wrong_reports (compliance_lost before and after each pulse), the currents at the end of the pulse | 191 s |
+| model | command: Vin sweeps at three supplies, an electrode sweep and a 50 uA phase of the channel, the fit, and the Verilog-A model in the same phase | agreement_pct, gain_deviation_pct and the fitted parameters | 40 s |
 | sequencer | command: the Verilator testbench against a reference model and the Icarus reset test | failures, unknown_outputs | 10 s |
-| flow | command: the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast Liberty, 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw | 221 s |
+| flow | command: the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast Liberty, 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw | 236 s |
 
-The run times are the tt runs of the CI run at commit af65aa2, from the first file each run wrote to its last, with eight runs sharing the 8 cores, so an idle machine runs a bench in about half the time. The whole `prastim` configuration is about 4,400 core-seconds of runs, of which the 23 runs of pulse take 1,700 and the 13 of pulse_small_cdl 1,270. `make block-current` runs `benches/block_current.sp` outside CI, on the schematics at tt, with every block, the bridge's drivers, level shifters and well selector, and the current delivered through the VDD-side gates on 0 V meters of their own (`benches/characterisation.toml` registers it). Its table is in the datasheet's power section. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The clocked benches also set ngspice's device bypass, which skips a transistor whose terminals moved less than the tolerances and roughly halves their run time, because each clock edge re-solves the whole channel. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the stretch bound, not when it is equal, and the sequencer testbench must count failures. `tests/faults/vcp_switch_on_sleep.patch` drives bias's VCP branch switch from the inverse of WAKE, so the branch is open whenever the channel is awake, and the row wake_settle must fail at every corner. `benches/sequencer.spice` co-simulates the sequencer with sleep on and wake_lead 30 (`build/seq_pulse.vvp`), and `benches/sequencer_awake.spice` the same wrapper with sleep_en low (`build/seq_awake.vvp`). Both hold only the d_cosim card and include `benches/sequencer_cosim.spice`, which has the sources, bridges and output buffers, so a bench picks either by its include line. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
+The run times are the tt runs of the CI run at commit 617b7e3, from the first file each run wrote to its last, with eight runs sharing the 8 cores, so an idle machine runs a bench in about half the time. The whole `prastim` configuration is about 5,100 core-seconds of runs, of which the 23 runs of pulse take 1,650 and the 13 of pulse_small_cdl 1,920. `make block-current` runs `benches/block_current.sp` outside CI, on the schematics at tt, with every block, the bridge's drivers, level shifters and well selector, and the current delivered through the VDD-side gates on 0 V meters of their own (`benches/characterisation.toml` registers it). Its table is in the datasheet's power section. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The clocked benches also set ngspice's device bypass, which skips a transistor whose terminals moved less than the tolerances and roughly halves their run time, because each clock edge re-solves the whole channel. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the stretch bound, not when it is equal, and the sequencer testbench must count failures. `tests/faults/vcp_switch_on_sleep.patch` drives bias's VCP branch switch from the inverse of WAKE, so the branch is open whenever the channel is awake, and the row wake_settle must fail at every corner. `benches/sequencer.spice` co-simulates the sequencer with sleep on and wake_lead 30 (`build/seq_pulse.vvp`), and `benches/sequencer_awake.spice` the same wrapper with sleep_en low (`build/seq_awake.vvp`). Both hold only the d_cosim card and include `benches/sequencer_cosim.spice`, which has the sources, bridges and output buffers, so a bench picks either by its include line. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
 
 ## Documents
 

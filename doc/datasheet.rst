@@ -721,7 +721,7 @@ No phase starts within wake_lead clocks of a rise of wake, whether wake rose for
 
 phase_c and phase_a are never high in the same or adjacent clocks. A zero width gives no pulse. When enable falls, the running pulse finishes, lead, anodic phase and rest included, and no new one starts, so wake ends low unless sleep_en is low. rst_n forces phase_c, phase_a and wake low at once, which can leave up to one phase of charge on Cdl, so it is meant for power-on.
 
-The self-checking testbench compares the RTL with a reference model every clock over 5.1 million clocks (30,321 pulses, 15,545 of them with sleep and 14,535 stretched). Every timing pin, sleep_en and wake_lead are changed in every state, enable is dropped, sleep_en toggled and rst_n asserted in every state, wake_lead runs at 0, 1, 2, 30, 254 and 255 with sleep_en high and low, and the period is set one clock below the stretch bound, at it and above it. The testbench also has zero widths and the largest values. Its 18 checks, 71 coverage bins included, counted 0 failures. The Icarus reset test counted 0 unknown output bits and 0 outputs high in reset over 8,283 samples. Through the stock OpenROAD flow on sky130hd at 1 MHz the sequencer routes with no violation in a 120 x 120 um die, with a worst setup slack of 787.3 ns and a worst hold slack of 0.283 ns over the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a 5 % derate. Its cells cover 6,812 um2, and the flow's power estimate is 15.4 uW at the slow corner, with the flow's default switching activity. These figures are from ``make sequencer`` and ``make flow`` on commit 7fad220.
+The self-checking testbench compares the RTL with a reference model every clock over 6.3 million clocks (31,446 pulses, 17,114 of them with sleep, 16,642 stretched, 13,320 anodic first and 19,004 with a recovery window). Every timing pin, sleep_en and wake_lead are changed in every state, enable is dropped, sleep_en toggled and rst_n asserted in every state, wake_lead runs at 0, 1, 2, 30, 254 and 255 with sleep_en high and low, and the period is set one clock below the stretch bound, at it and above it. The testbench also has zero widths and the largest values. Its 26 checks, 119 coverage bins included, counted 0 failures. The Icarus reset test counted 0 unknown output bits and 0 outputs high in reset over 8,283 samples. Through the stock OpenROAD flow on sky130hd at 1 MHz the sequencer routes with no violation in a 140 x 140 um die, with a worst setup slack of 784.4 ns and a worst hold slack of 0.211 ns over the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a 5 % derate. Its cells cover 9,148 um2, and the flow's power estimate is 22.8 uW at the slow corner, with the flow's default switching activity. These figures are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3.
 
 Noise
 -----

@@ -2,10 +2,7 @@ compliance_report: a 100 uA pulse that cannot be held and the nominal pulse, eac
 .include ../spice/channel.spice
 .include replica.spice
 .param named=100e-6
-* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
-* bypass: a transistor whose terminals moved less than the tolerances is not evaluated again; every
-* clock edge re-solves the whole channel, and bypass cuts such a run by about 45 %
-.option klu method=gear bypass=1
+.include clocked_options.spice
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 

@@ -1,10 +1,7 @@
 * one whole period of the channel with its sequencer, whose card the including deck names
 .include ../spice/channel.spice
 .param vin_set=0.25
-* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
-* bypass: a transistor whose terminals moved less than the tolerances is not evaluated again; every
-* clock edge re-solves the whole channel, and bypass cuts such a run by about 45 %
-.option klu method=gear bypass=1
+.include clocked_options.spice
 
 * supply ramps from zero, and only the channel and its reference draw through vmeter
 vsupply vdd 0 pwl(0 0 10u {vdd})

@@ -1,9 +1,6 @@
 pulse_lead0: the nominal pulse with wake_lead 0, so the lead is the sequencer's minimum of 20 clocks
 .include ../spice/channel.spice
-* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
-* bypass: a transistor whose terminals moved less than the tolerances is not evaluated again; every
-* clock edge re-solves the whole channel, and bypass cuts such a run by about 45 %
-.option klu method=gear bypass=1
+.include clocked_options.spice
 
 .include nominal_pulse.spice
 .include sequencer_lead0.spice

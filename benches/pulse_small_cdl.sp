@@ -2,10 +2,7 @@ pulse_small_cdl: one pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, then 300 us of
 .include ../spice/channel.spice
 .include replica.spice
 .param named=40e-6
-* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
-* bypass: a transistor whose terminals moved less than the tolerances is not evaluated again; every
-* clock edge re-solves the whole channel, and bypass cuts such a run by about 45 %
-.option klu method=gear bypass=1
+.include clocked_options.spice
 
 * vin that makes five times I1 the named current at this corner
 bvinput vin_src 0 v = {named} / 5 * 0.5 / abs(i(vreplica))

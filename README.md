@@ -167,7 +167,7 @@ Each bench is a plain ngspice deck in `benches/`. Measurements beyond `meas` are
 | sequencer | command: the Verilator testbench against a reference model and the Icarus reset test | failures, unknown_outputs | 10 s |
 | flow | command: the stock OpenROAD flow on sky130hd at 1 MHz, slow and fast Liberty, 5 % derate | route_violations, setup_slack_ns, hold_slack_ns, area_um2, power_uw | 236 s |
 
-The run times are the tt runs of the CI run at commit 617b7e3, from the first file each run wrote to its last, with eight runs sharing the 8 cores, so an idle machine runs a bench in about half the time. The whole `prastim` configuration is about 5,100 core-seconds of runs, of which the 23 runs of pulse take 1,650 and the 13 of pulse_small_cdl 1,920. `make block-current` runs `benches/block_current.sp` outside CI, on the schematics at tt, with every block, the bridge's drivers, level shifters and well selector, and the current delivered through the VDD-side gates on 0 V meters of their own (`benches/characterisation.toml` registers it). Its table is in the datasheet's power section. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The clocked benches also set ngspice's device bypass, which skips a transistor whose terminals moved less than the tolerances and roughly halves their run time, because each clock edge re-solves the whole channel. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the stretch bound, not when it is equal, and the sequencer testbench must count failures. `tests/faults/vcp_switch_on_sleep.patch` drives bias's VCP branch switch from the inverse of WAKE, so the branch is open whenever the channel is awake, and the row wake_settle must fail at every corner. `benches/sequencer.spice` co-simulates the sequencer with sleep on and wake_lead 30 (`build/seq_pulse.vvp`), and `benches/sequencer_awake.spice` the same wrapper with sleep_en low (`build/seq_awake.vvp`). Both hold only the d_cosim card and include `benches/sequencer_cosim.spice`, which has the sources, bridges and output buffers, so a bench picks either by its include line. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
+The run times are the tt runs of the CI run at commit 617b7e3, from the first file each run wrote to its last, with eight runs sharing the 8 cores, so an idle machine runs a bench in about half the time. The whole `prastim` configuration is about 5,100 core-seconds of runs, of which the 23 runs of pulse take 1,650 and the 13 of pulse_small_cdl 1,920. `make block-current` runs `benches/block_current.sp` outside CI, on the schematics at tt, with every block, the bridge's drivers, level shifters and well selector, and the current delivered through the VDD-side gates on 0 V meters of their own (`benches/characterisation.toml` registers it). Its table is in the datasheet's power section. Every transient bench integrates with gear, because trapezoidal steps of 200 ns rang by up to 2 % of the current. The clocked benches also set ngspice's device bypass (`benches/clocked_options.spice`, which they include), which skips a transistor whose terminals moved less than the tolerances and roughly halves their run time, because each clock edge re-solves the whole channel. The bridges into the co-simulation have one threshold, so they never pass an unknown, and the sequencer's wrapper prints a line at each clock edge it takes, which the pulse post counts against the analog clock. The planted fault `tests/faults/miller_cap_decimal.patch` draws A1's Miller capacitor 3 x 3 um instead of 30 x 30 um, and opamp_loop must then miss its phase margin at every corner. `tests/faults/r1_length_slip.patch` draws R1 107.34 um long as 117.34 um, which moves the model's fitted g by 7.5 % at tt, and the row model_gain_tt must fail. `tests/faults/period_stretch_off_by_one.patch` stretches the sequencer's period only when it is shorter than the stretch bound, not when it is equal, and the sequencer testbench must count failures. `tests/faults/vcp_switch_on_sleep.patch` drives bias's VCP branch switch from the inverse of WAKE, so the branch is open whenever the channel is awake, and the row wake_settle must fail at every corner. `benches/sequencer.spice` co-simulates the sequencer with sleep on and wake_lead 30 (`build/seq_pulse.vvp`), and `benches/sequencer_awake.spice` the same wrapper with sleep_en low (`build/seq_awake.vvp`). Both hold only the d_cosim card and include `benches/sequencer_cosim.spice`, which has the sources, bridges and output buffers, so a bench picks either by its include line. `make crossings` runs the short benches at five crossings of the specification's ranges, outside CI.
 
 ## Documents
 

@@ -671,7 +671,7 @@ The channel's SHORT input (1.8 V logic) comes from the sequencer's short output,
 
 With anodic_first high the two phase lines swap and every other line stays as drawn. The period is stretched when it is not longer than lead + first width + max(gap, 1) + second width + 1 + short_width, to that sum plus one clock.
 
-With the nominal electrode, Cdl starting at 0.1 V and the channel asleep, the recovery bench gives a time constant of 1.059 ms (tt), 1.082 ms (ss_cold) and 1.051 ms (ff_hot), against (Rs + 2 Ron) Cdl, with each VDD-side gate at about 0.31 to 0.47 kOhm. These are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3. In the same run the model fitted at each corner leaves 11.4 to 11.5 mV on Cdl after 1000 nominal pulses at 500 Hz without recovery and 0.074 to 0.078 mV with a 1.5 ms window after each pulse (the residual just before the next pulse). The plot of the model under Behavioural model shows both records at tt.
+With the nominal electrode, Cdl starting at 0.1 V and the channel asleep, the recovery bench gives a time constant of 1.059 ms (tt), 1.082 ms (ss_cold) and 1.051 ms (ff_hot), against (Rs + 2 Ron) Cdl, which puts each VDD-side gate at about 0.26 to 0.41 kOhm. These are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3. In the same run the model fitted at each corner leaves 11.4 to 11.5 mV on Cdl after 1000 nominal pulses at 500 Hz without recovery and 0.074 to 0.078 mV with a 1.5 ms window after each pulse (the residual just before the next pulse). The plot of the model under Behavioural model shows both records at tt.
 
 Polarity
 ~~~~~~~~
@@ -681,7 +681,7 @@ The sequencer's anodic_first input is latched with the other timing pins when a 
 Compliance flag
 ~~~~~~~~~~~~~~~
 
-COMPL is the channel's 1.8 V logic output, and the sequencer takes it on its compl input and reports compliance_lost. COMPL is a comparator in rgc that compares X with Y. Its PMOS pair has equal units and its load is unbalanced by 1.19, which sets a trip of X below Y by 8.9 mV (ss, 0 C), 9.7 mV (tt) and 10.9 mV (ff, 85 C). Over 30 fixed-seed mismatch samples at tt its random offset is 1.7 mV one sigma. It draws about 0.14 uA in regulation and 0.21 uA while high, and nothing asleep, where its output is held high. In the channel the current is 0.1 % low when X is about 3 mV below Y and 1 % low at 16 to 21 mV, at 100 uA.
+COMPL is the channel's 1.8 V logic output, and the sequencer takes it on its compl input and reports compliance_lost. COMPL is a comparator in rgc that compares X with Y. Its PMOS pair has equal units and its load is unbalanced by 1.19, which sets a trip of X below Y by 8.9 mV (ss, 0 C), 9.7 mV (tt) and 10.9 mV (ff, 85 C). Over 30 fixed-seed mismatch samples at tt its random offset is 1.7 mV one sigma. It draws about 0.14 uA in regulation and 0.21 uA while high, and nothing asleep, where its output is held high. In the channel the current is 0.1 % low when X is about 3 mV below Y and 1 % low at 16 to 21 mV, at 100 uA. The trip, its spread and the comparator's current come from block runs of rgc's schematic at the three corners, and the current against X less Y from runs of the channel at 100 uA, all made while the comparator was sized and not kept in the repository. The figures below are from CI.
 
 On the compliance ramp at 100 uA and 1.62 V, in ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3, COMPL rises at 1.329 V (tt), 1.311 V (ss_cold) and 1.321 V (ff_hot) across the electrode, 14.8, 26.6 and 5.8 mV before the current is 1 % low, where the current is already 0.40, 0.24 and 0.69 % low. In the same run the sequencer reported compliance_lost for a 100 uA pulse into Rs 20k that cannot be held (82 uA at its end) and not for the nominal pulse, with no wrong report.
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError
+from . import MeasurementError, dac
 from .linearity import inl_pct
 from .loop import phase_margin, read_points, worst
 from .netlist import read_deck, transistors
@@ -156,6 +156,12 @@ def linearity(arguments):
             "span_low_ua": current.min() * 1e6, "span_high_ua": current.max() * 1e6}
 
 
+def dac_linearity(arguments):
+    _, wave = record(arguments.folder, "dac_linearity.dat", ["code", "current"])
+    return dac.figures(wave["code"], wave["current"], arguments.bits, arguments.fit, arguments.gain_code,
+                       arguments.gain_expected)
+
+
 def rise(arguments):
     time, wave = record(arguments.folder, "rise.dat", ["current", "phc"])
     edge = edge_time(time, wave["phc"], wave["phc"].max() / 2)
@@ -187,7 +193,7 @@ def loop(arguments):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.post")
-    parser.add_argument("bench", choices=["pulse", "recovery", "linearity", "rise", "loop"])
+    parser.add_argument("bench", choices=["pulse", "recovery", "linearity", "dac_linearity", "rise", "loop"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--widths", type=float, nargs=3, default=[200e-6, 30e-6, 200e-6],
                         help="cathodic width, gap and anodic width in seconds")
@@ -200,6 +206,10 @@ def main(argv=None):
     parser.add_argument("--edge-window", type=float, default=2e-6,
                         help="window after each phase's control edge for its edge charge, in seconds")
     parser.add_argument("--full-scale", type=float, default=100e-6)
+    parser.add_argument("--bits", type=int, default=8, help="resolution of the DAC's transfer")
+    parser.add_argument("--fit", type=int, nargs=2, default=[25, 250], help="codes of the DAC's best-fit line")
+    parser.add_argument("--gain-code", type=int, default=125, help="DAC code of the gain error")
+    parser.add_argument("--gain-expected", type=float, default=50e-6, help="current that the gain code names, in amperes")
     parser.add_argument("--level", type=float, default=90e-6, help="current that ends the rise, in amperes")
     parser.add_argument("--stress", default="", help="instance whose transistors get stress figures, from stress.raw")
     parser.add_argument("--well", default="xchannel.vwell", help="net of the bridge's n-well")
@@ -208,7 +218,8 @@ def main(argv=None):
                         help="junction temperature in C for the substrate estimate; the run's own by default")
     arguments = parser.parse_args(argv)
     try:
-        figures = {"pulse": pulse, "recovery": recovery, "linearity": linearity, "rise": rise,
+        figures = {"pulse": pulse, "recovery": recovery, "linearity": linearity,
+                   "dac_linearity": dac_linearity, "rise": rise,
                    "loop": loop}[arguments.bench](arguments)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)

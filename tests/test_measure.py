@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasurementError
+from measure.dac import dnl_lsb, figures as dac_figures, inl_lsb, transfer
 from measure.linearity import inl_pct, line_deviation_pct
 from measure.loop import phase_margin, worst
 from measure.post import main
@@ -576,3 +577,85 @@ def test_recovery_needs_the_device_currents(tmp_path, capsys):
     folder = recovery_folder(tmp_path, currents=False)
     assert main(["recovery", "--folder", str(folder), "--stress", "xchannel.xcore"]) == 2
     assert "savecurrents" in capsys.readouterr().err
+
+
+# current DAC
+
+def dac_case(name):
+    table = load(name)
+    return table[:, 0], table[:, 1]
+
+
+def test_dac_bump_has_known_dnl_and_inl():
+    codes, currents = dac_case("dac4_bump.csv")
+    _, ordered = transfer(codes, currents, 4)
+    dnl = dnl_lsb(np.arange(16), ordered, 0, 15)
+    assert dnl[3] == pytest.approx(1.0, abs=1e-9)
+    assert dnl[11] == pytest.approx(-1.0, abs=1e-9)
+    assert np.delete(dnl, [3, 11]) == pytest.approx(0, abs=1e-9)
+    assert np.abs(inl_lsb(np.arange(16), ordered, 0, 15)) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_dac_missing_code_gives_dnl_of_minus_one():
+    codes, currents = dac_case("dac4_missing_code.csv")
+    result = dac_figures(codes, currents, bits=4, fit=(0, 15), gain_code=8, gain_expected=8e-6)
+    assert result["dnl_lsb"] == pytest.approx(1.0, abs=1e-9)
+    assert result["dnl_code"] == 9
+
+
+def test_dac_codes_in_either_order_give_the_same_figures():
+    rising = dac_figures(*dac_case("dac4_bump.csv"), bits=4, fit=(0, 15), gain_code=8, gain_expected=8e-6)
+    falling = dac_figures(*dac_case("dac4_bump_descending.csv"), bits=4, fit=(0, 15), gain_code=8, gain_expected=8e-6)
+    assert rising == pytest.approx(falling)
+    assert rising["dnl_lsb"] == pytest.approx(1.0) and rising["inl_lsb"] == pytest.approx(0.5)
+    assert rising["gain_error_signed_pct"] == pytest.approx(100 * (9 / 8 - 1))
+
+
+def test_dac_sink_current_is_taken_by_magnitude():
+    codes, currents = dac_case("dac4_bump.csv")
+    assert dac_figures(codes, -currents, 4, (0, 15), 8, 8e-6) == pytest.approx(dac_figures(codes, currents, 4, (0, 15), 8, 8e-6))
+
+
+def test_dac_repeated_code_is_refused():
+    with pytest.raises(MeasurementError, match=r"missing \[7\], repeated \[6\]"):
+        dac_figures(*dac_case("dac4_repeated_code.csv"), bits=4, fit=(0, 15), gain_code=8, gain_expected=8e-6)
+
+
+def test_dac_transfer_of_the_wrong_resolution_is_refused():
+    with pytest.raises(MeasurementError, match="8-bit transfer"):
+        dac_figures(*dac_case("dac4_bump.csv"))
+
+
+def test_dac_fractional_code_is_refused():
+    codes, currents = dac_case("dac4_bump.csv")
+    codes[5] += 0.4
+    with pytest.raises(MeasurementError, match="not a whole number"):
+        transfer(codes, currents, 4)
+
+
+def test_dac_fit_range_outside_the_codes_is_refused():
+    with pytest.raises(MeasurementError, match="fit range"):
+        dac_figures(*dac_case("dac4_bump.csv"), bits=4, fit=(2, 16), gain_code=8, gain_expected=8e-6)
+
+
+def test_dac_post_prints_figures(tmp_path, capsys):
+    codes = np.arange(256)
+    as_wrdata(np.column_stack([codes, codes, -0.4e-6 * codes]), tmp_path / "dac_linearity.dat")
+    assert main(["dac_linearity", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(values["dnl_lsb"]) == pytest.approx(0, abs=1e-6)
+    assert float(values["inl_lsb"]) == pytest.approx(0, abs=1e-6)
+    assert float(values["gain_error_pct"]) == pytest.approx(0, abs=1e-6)
+    assert float(values["lsb_na"]) == pytest.approx(400)
+
+
+def test_dac_post_of_a_garbled_record_fails(tmp_path, capsys):
+    (tmp_path / "dac_linearity.dat").write_text((CASES / "garbled.dat").read_text())
+    assert main(["dac_linearity", "--folder", str(tmp_path)]) == 2
+    assert "not a row of numbers" in capsys.readouterr().err
+
+
+def test_dac_post_without_a_record_fails(tmp_path, capsys):
+    assert main(["dac_linearity", "--folder", str(tmp_path)]) == 2
+    assert "no such file" in capsys.readouterr().err

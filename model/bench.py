@@ -19,6 +19,8 @@ OSDI = ROOT / "build" / "prastim.osdi"
 R1_NOMINAL = 25e3
 MIRROR_GAIN = 5
 NAMED = 50e-6
+DAC_LINES = " ".join([f"dt{k}" for k in range(15)] + [f"db{j}" for j in range(4)])
+DAC_CODES = range(25, 251, 25)
 SUPPLIES = (1.62, 1.8, 1.98)
 WAKE_AT = 20e-6
 WAKE_STOP = 60e-6
@@ -128,6 +130,43 @@ velectrode elb ela_s {fit.HELD}
                            body, "save i(vsense) v(vin_src) v(vdd)\n" + "\n".join(control))
 
 
+def dac_drive(code):
+    """The channel awake with SEL high, its code from the node code through the bench's decoder and kit buffers."""
+    return f"""iref vdd iref 1u
+vinput vin 0 0
+xbphc phc_src 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
+xbpha pha_src 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
+xbwake vdd 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
+xbshort 0 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
+xbsel vdd 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
+.include {ROOT}/benches/dac_code.spice
+vcode code 0 {code}
+xcode code vdd {DAC_LINES} dac_code
+xchannel vdd 0 vin iref phc pha ela elb wake short compl sel {DAC_LINES} channel
+xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
+"""
+
+
+def dac_gain_deck(header, netlist):
+    codes, stop = staircase(list(DAC_CODES))
+    control = []
+    for number, supply in enumerate(SUPPLIES, 1):
+        control += [f"alter vsupply dc = {supply}", read_levels(stop),
+                    f"wrdata dac_{number}.dat v(code) i(vsense) v(vdd)"]
+    body = f"""{TOLERANCE}
+vsupply vdd 0 {SUPPLIES[0]}
+bphc phc_src 0 v = v(vdd)
+vpha pha_src 0 0
+
+* electrode held at a mid-phase voltage
+vsense ela ela_s 0
+velectrode elb ela_s {fit.HELD}
+"""
+    return transistor_deck("dac: the DAC code in held steps at a held electrode voltage and three supplies", header,
+                           netlist, body, "save i(vsense) v(code) v(vdd)\n" + "\n".join(control),
+                           dac_drive(codes))
+
+
 def compliance_deck(header, netlist, vdd):
     electrode, stop = staircase([0.02 * number for number in range(int(vdd / 0.02) + 1)])
     body = f"""{TOLERANCE}
@@ -161,6 +200,18 @@ bvinput vin_src 0 v = {NAMED} / {MIRROR_GAIN} * 0.5 / abs(i(vreplica))
 tran 50n 225u 0 500n
 wrdata phase.dat i(vsense) v(phc) v(vdd) v(vin_src)"""
     return transistor_deck(f"phase: the transistors' {NAMED * 1e6:g} uA phase", header, netlist, body, control)
+
+
+def dac_phase_deck(header, netlist, vdd):
+    body = f"""* gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
+.option method=gear
+
+{phase_stimulus(vdd)}"""
+    control = """save i(vsense) v(phc) v(vdd) v(code)
+tran 50n 225u 0 500n
+wrdata phase_dac.dat i(vsense) v(phc) v(vdd) v(code)"""
+    return transistor_deck(f"phase_dac: the transistors' phase at code {fit.DAC_CODE} with SEL high", header, netlist,
+                           body, control, dac_drive(fit.DAC_CODE))
 
 
 def drive(wake, short):
@@ -226,13 +277,23 @@ wrdata short.dat i(vsense_a) i(vsense_b) v(vdd)"""
 
 
 def model_card(parameters):
-    names = ("g", "vos", "a", "vknee", "vsoft", "tau", "tau_wake", "rshort")
+    names = ("g", "vos", "a", "g_dac", "a_dac", "vknee", "vsoft", "tau", "tau_wake", "rshort")
     values = " ".join(f"{name}={parameters[name]:.8g}" for name in names)
     return f".model stimulator prastim {values}"
 
 
-def model_deck(parameters, vdd, temp, vin):
-    return f"""model: the fitted model in the same phase
+def dac_pins(code):
+    """SEL and the DAC lines of the model tied to the rails for a code; code None leaves SEL low and every line low."""
+    if code is None:
+        return "0 " + " ".join(["0"] * 19)
+    upper, lower = divmod(code, 16)
+    lines = ["vdd" if segment < upper else "0" for segment in range(15)]
+    lines += ["vdd" if lower >> bit & 1 else "0" for bit in range(4)]
+    return "vdd " + " ".join(lines)
+
+
+def model_deck(parameters, vdd, temp, vin, code=None, name="model"):
+    return f"""{name}: the fitted model in the same phase
 .temp {temp}
 {model_card(parameters)}
 .option method=gear
@@ -240,14 +301,14 @@ def model_deck(parameters, vdd, temp, vin):
 vinput vin_src 0 {vin:.9g}
 rinput vin_src vin 10k
 {phase_stimulus(vdd)}
-nstimulator ela elb vin vdd 0 phc_src pha_src vdd 0 stimulator
+nstimulator ela elb vin vdd 0 phc_src pha_src vdd 0 {dac_pins(code)} stimulator
 
 .control
 set num_threads=1
 pre_osdi {OSDI}
 save i(vsense) v(phc_src) v(vdd) v(vin_src)
 tran 50n 225u 0 500n
-wrdata model.dat i(vsense) v(phc_src) v(vdd) v(vin_src)
+wrdata {name}.dat i(vsense) v(phc_src) v(vdd) v(vin_src)
 .endc
 .end
 """
@@ -279,8 +340,10 @@ def run():
     # block runs
     gain_outputs = [f"gain_{number}.dat" for number in range(1, len(SUPPLIES) + 1)]
     simulate(folder, "gain", gain_deck(header, netlist), gain_outputs)
+    simulate(folder, "dac", dac_gain_deck(header, netlist), [f"dac_{number}.dat" for number in range(1, len(SUPPLIES) + 1)])
     simulate(folder, "compliance", compliance_deck(header, netlist, vdd), ["compliance.dat"])
     simulate(folder, "phase", phase_deck(header, netlist, vdd), ["phase.dat"])
+    simulate(folder, "phase_dac", dac_phase_deck(header, netlist, vdd), ["phase_dac.dat"])
     simulate(folder, "wake", wake_deck(header, netlist, vdd), ["wake.dat"])
     simulate(folder, "short", short_deck(header, netlist, vdd), ["short.dat"])
 
@@ -297,6 +360,13 @@ def run():
     time, columns = fit.read_table(folder / "model.dat", fit.PHASE_COLUMNS)
     model = fit.window_mean(time, columns["current"], *fit.WINDOW)
 
+    # the same with SEL high at the DAC's code
+    time, columns = fit.read_table(folder / "phase_dac.dat", fit.DAC_PHASE_COLUMNS)
+    transistor_dac = fit.window_mean(time, columns["current"], *fit.WINDOW)
+    simulate(folder, "model_dac", model_deck(parameters, vdd, temp, 0.0, fit.DAC_CODE, "model_dac"), ["model_dac.dat"])
+    time, columns = fit.read_table(folder / "model_dac.dat", fit.PHASE_COLUMNS)
+    model_dac = fit.window_mean(time, columns["current"], *fit.WINDOW)
+
     # a thousand pulses of the fitted model, without and with recovery; residual builds its deck from this module,
     # so it is imported here rather than at the top
     from . import residual
@@ -311,6 +381,11 @@ def run():
         "g_us": 1e6 * parameters["g"],
         "gain_deviation_pct": 100 * abs(parameters["g"] * R1_NOMINAL / MIRROR_GAIN - 1),
         "vos_mv": 1e3 * parameters["vos"],
+        "agreement_dac_pct": 100 * abs(model_dac / transistor_dac - 1),
+        "transistor_dac_ua": -1e6 * transistor_dac,
+        "model_dac_ua": -1e6 * model_dac,
+        "g_dac_na": 1e9 * parameters["g_dac"],
+        "a_dac_pct_per_v": 100 * parameters["a_dac"],
         "a_pct_per_v": 100 * parameters["a"],
         "vknee_v": parameters["vknee"],
         "vsoft_mv": 1e3 * parameters["vsoft"],

@@ -21,6 +21,8 @@ GAIN_TOLERANCE = 0.01
 COMPLIANCE_TOLERANCE = 0.05
 EDGE_LEVEL = 1 - np.exp(-1)
 NAMED_CURRENT = 50e-6
+DAC_CODE = 125
+DAC_TOLERANCE = 0.01
 
 WAKE_SETTLED = 5e-6
 WAKE_GUARD = 100e-9
@@ -29,8 +31,10 @@ SHORT_LINEARITY = 0.05
 SHORT_MATCH = 0.2
 
 GAIN_COLUMNS = ["vin", "current", "vdd"]
+DAC_COLUMNS = ["code", "current", "vdd"]
 COMPLIANCE_COLUMNS = ["current", "vdd"]
 PHASE_COLUMNS = ["current", "phc", "vdd", "vin"]
+DAC_PHASE_COLUMNS = ["current", "phc", "vdd", "code"]
 WAKE_COLUMNS = ["current", "wake", "vdd"]
 SHORT_COLUMNS = ["current_a", "current_b", "vdd"]
 
@@ -146,6 +150,42 @@ def fit_gain(sweeps, vknee, vsoft, corner_supply, named=NAMED_CURRENT):
     return {"g": g, "vos": vos, "a": a}
 
 
+def fit_dac(sweeps, vknee, vsoft, corner_supply, named=DAC_CODE):
+    """g_dac and a_dac from sweeps of the DAC code at a held electrode voltage, one per supply: (supply, held, code,
+    current).
+
+    g_dac is the slope through the origin at the corner's own supply, because code 0 carries no current. a_dac comes
+    from the current at the named code across the supplies.
+    """
+    supplies = sorted({round(supply, 4) for supply, *_ in sweeps})
+    if len(supplies) < 2:
+        raise FitError(f"a_dac needs code sweeps at two supplies or more, got {supplies}")
+    own = [sweep for sweep in sweeps if abs(sweep[0] - corner_supply) < 1e-3]
+    if len(own) != 1:
+        raise FitError(f"no single code sweep at the corner's supply of {corner_supply:g} V")
+
+    supply, held, code, current = own[0]
+    code, current = np.rint(np.asarray(code, float)), np.abs(np.asarray(current, float))
+    amplitudes = current / knee(supply - held, vknee, vsoft)
+    slope = float(np.dot(code, amplitudes) / np.dot(code, code))
+    if slope <= 0:
+        raise FitError("the code sweep carries no current")
+    error = np.max(np.abs(slope * code - amplitudes)) / amplitudes.max()
+    if error > DAC_TOLERANCE:
+        raise FitError(f"the DAC fit misses the code sweep by {100 * error:.2f} % of full scale")
+
+    points = []
+    for supply, held, code, current in sweeps:
+        code, current = np.rint(np.asarray(code, float)), np.abs(np.asarray(current, float))
+        if not np.any(code == named):
+            raise FitError(f"the code sweep at {supply:g} V does not hold code {named}")
+        points.append((supply, float(np.mean(current[code == named])) / knee(supply - held, vknee, vsoft)))
+    rails, values = np.array(points).T
+    change, base = np.polyfit(rails - NOMINAL_SUPPLY, values, 1)
+    a_dac = change / base
+    return {"g_dac": slope / (1 + a_dac * (corner_supply - NOMINAL_SUPPLY)), "a_dac": a_dac}
+
+
 def edge_lag(time, current, control, supply, settled):
     """Time from the phase control's rise through half the supply until the current stays at 1 - 1/e of its settled
     value, which is the lag of a first-order edge."""
@@ -223,8 +263,8 @@ def window_mean(time, signal, start, end):
 
 
 def fit_folder(folder, held, window):
-    """Every model parameter from the block runs in a folder: gain_*.dat, compliance.dat, phase.dat, wake.dat and
-    short.dat."""
+    """Every model parameter from the block runs in a folder: gain_*.dat, dac_*.dat, compliance.dat, phase.dat,
+    wake.dat and short.dat."""
     folder = Path(folder)
     paths = sorted(folder.glob("gain_*.dat"))
     if not paths:
@@ -239,6 +279,15 @@ def fit_folder(folder, held, window):
         _, columns = read_table(path, GAIN_COLUMNS)
         sweeps.append((single_supply(path, columns["vdd"]), held, columns["vin"], columns["current"]))
     parameters |= fit_gain(sweeps, parameters["vknee"], parameters["vsoft"], corner_supply)
+
+    paths = sorted(folder.glob("dac_*.dat"))
+    if not paths:
+        raise FitError(f"{folder}: no DAC code sweep (dac_*.dat)")
+    sweeps = []
+    for path in paths:
+        _, columns = read_table(path, DAC_COLUMNS)
+        sweeps.append((single_supply(path, columns["vdd"]), held, columns["code"], columns["current"]))
+    parameters |= fit_dac(sweeps, parameters["vknee"], parameters["vsoft"], corner_supply)
 
     time, columns = read_table(folder / "phase.dat", PHASE_COLUMNS)
     supply = float(np.max(columns["vdd"]))

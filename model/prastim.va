@@ -1,10 +1,14 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module prastim(ela, elb, vin, vdd, vss, phc, pha, wake, short);
+module prastim(ela, elb, vin, vdd, vss, phc, pha, wake, short, sel, dt, db);
     inout ela, elb;
-    input vin, vdd, vss, phc, pha, wake, short;
-    electrical ela, elb, vin, vdd, vss, phc, pha, wake, short;
+    input vin, vdd, vss, phc, pha, wake, short, sel;
+    input [0:14] dt;
+    input [0:3] db;
+    electrical ela, elb, vin, vdd, vss, phc, pha, wake, short, sel;
+    electrical [0:14] dt;
+    electrical [0:3] db;
 
     // lagged phase and wake states, 1 V while on
     electrical cathodic, anodic, awake;
@@ -12,6 +16,8 @@ module prastim(ela, elb, vin, vdd, vss, phc, pha, wake, short);
     parameter real g = 2e-4 from (0:inf);
     parameter real vos = 0.0;
     parameter real a = 0.0;
+    parameter real g_dac = 4e-7 from (0:inf);
+    parameter real a_dac = 0.0;
     parameter real vknee = 0.15 from (0:inf);
     parameter real vsoft = 0.04 from (0:inf);
     parameter real tau = 20e-9 from (0:inf);
@@ -21,7 +27,8 @@ module prastim(ela, elb, vin, vdd, vss, phc, pha, wake, short);
     parameter real ron = 1e3 from (0:inf);
     parameter real roff = 1e9 from (0:inf);
 
-    real supply, amplitude, headroom_c, headroom_a, knee_c, knee_a, shorted;
+    genvar k;
+    real supply, selected, code, amplitude, headroom_c, headroom_a, knee_c, knee_a, shorted;
 
     analog function real logistic;
         input x;
@@ -45,7 +52,16 @@ module prastim(ela, elb, vin, vdd, vss, phc, pha, wake, short);
         // asleep the channel carries nothing, and it wakes as a first-order lag
         I(awake) <+ V(awake) - logistic((V(wake, vss) - 0.5 * supply) / vlogic);
         I(awake) <+ ddt(tau_wake * V(awake));
-        amplitude = g * (V(vin, vss) - vos) * (1.0 + a * (supply - 1.8)) * V(awake);
+
+        // SEL takes the amplitude from the DAC's code instead of vin: 16 units a segment, binary below
+        selected = logistic((V(sel, vss) - 0.5 * supply) / vlogic);
+        code = 0.0;
+        for (k = 0; k < 15; k = k + 1)
+            code = code + 16.0 * logistic((V(dt[k], vss) - 0.5 * supply) / vlogic);
+        for (k = 0; k < 4; k = k + 1)
+            code = code + pow(2.0, k) * logistic((V(db[k], vss) - 0.5 * supply) / vlogic);
+        amplitude = ((1.0 - selected) * g * (V(vin, vss) - vos) * (1.0 + a * (supply - 1.8)) +
+                     selected * g_dac * code * (1.0 + a_dac * (supply - 1.8))) * V(awake);
 
         // phase switches with a first-order edge
         I(cathodic) <+ V(cathodic) - logistic((V(phc, vss) - 0.5 * supply) / vlogic);

@@ -67,12 +67,12 @@ vwake wake 0 pulse(0 {vdd} {wake:.9g} {EDGE} {EDGE} {wake_width:.9g} {PERIOD})
 * recovery window from one clock after the second phase
 vshort short 0 pulse(0 {vdd} {short:.9g} {EDGE} {EDGE} {RECOVERY - EDGE:.9g} {PERIOD})
 
-nplain ela elb vin vdd 0 phc pha wake 0 stimulator
+nplain ela elb vin vdd 0 phc pha wake 0 {bench.dac_pins(None)} stimulator
 rseries ela edl 10k
 rdl edl elb 1meg
 cdl edl elb 100n
 
-nrecovery ela_r elb_r vin vdd 0 phc pha wake short stimulator
+nrecovery ela_r elb_r vin vdd 0 phc pha wake short {bench.dac_pins(None)} stimulator
 rseries_r ela_r edl_r 10k
 rdl_r edl_r elb_r 1meg
 cdl_r edl_r elb_r 100n

@@ -4,7 +4,7 @@ import pytest
 from model import fit
 
 KNOWN = {"g": 2.1e-4, "vos": 3e-3, "a": 0.02, "vknee": 0.16, "vsoft": 0.03, "tau": 40e-9, "tau_wake": 3e-6,
-         "rshort": 1.2e3}
+         "rshort": 1.2e3, "g_dac": 4.05e-7, "a_dac": 0.01}
 HELD = 0.55
 WINDOW = (40e-6, 210e-6)
 EDGE = 20e-6
@@ -21,6 +21,10 @@ def amplitude(vin, supply, p):
     return p["g"] * (vin - p["vos"]) * (1 + p["a"] * (supply - 1.8))
 
 
+def dac_amplitude(code, supply, p):
+    return p["g_dac"] * code * (1 + p["a_dac"] * (supply - 1.8))
+
+
 def knee(headroom, p):
     return (headroom - p["vsoft"] * np.logaddexp(0, (headroom - p["vknee"]) / p["vsoft"])) / p["vknee"]
 
@@ -32,6 +36,9 @@ def block_runs(folder, parameters, supplies=(1.62, 1.8, 1.98), corner_supply=1.8
         vin = np.linspace(0.05, 0.5, 19)
         current = -amplitude(vin, supply, p) * knee(supply - HELD, p)
         write_wrdata(folder / f"gain_{number}.dat", vin, vin, current, np.full(vin.size, supply))
+        code = np.arange(25, 251, 25)
+        current = -dac_amplitude(code, supply, p) * knee(supply - HELD, p)
+        write_wrdata(folder / f"dac_{number}.dat", code, code, current, np.full(code.size, supply))
 
     electrode = np.arange(0, corner_supply + 1e-9, 0.02)
     current = -100e-6 * knee(corner_supply - electrode, p)
@@ -76,6 +83,8 @@ def check_known(found, known):
     assert found["tau"] == pytest.approx(known["tau"], rel=0.02)
     assert found["tau_wake"] == pytest.approx(known["tau_wake"], rel=0.02)
     assert found["rshort"] == pytest.approx(known["rshort"], rel=1e-3)
+    assert found["g_dac"] == pytest.approx(known["g_dac"], rel=1e-3)
+    assert found["a_dac"] == pytest.approx(known["a_dac"], abs=1e-3)
 
 
 # known parameters
@@ -330,3 +339,29 @@ def test_current_without_an_edge_fails():
 def test_command_fails_on_a_missing_folder(tmp_path, capsys):
     assert fit.main([str(tmp_path / "nothing")]) == 1
     assert "no vin sweep" in capsys.readouterr().err
+
+
+def test_dac_sweep_off_a_line_through_zero_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    code = np.arange(25, 251, 25)
+    current = -(KNOWN["g_dac"] * code + 2e-6)
+    write_wrdata(tmp_path / "dac_2.dat", code, code, current, np.full(code.size, 1.8))
+    with pytest.raises(fit.FitError, match="misses the code sweep"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_dac_sweep_without_the_named_code_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    code = np.arange(20, 241, 20)
+    current = -KNOWN["g_dac"] * code
+    write_wrdata(tmp_path / "dac_3.dat", code, code, current, np.full(code.size, 1.98))
+    with pytest.raises(fit.FitError, match="does not hold code 125"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)
+
+
+def test_missing_dac_record_fails(tmp_path):
+    block_runs(tmp_path, KNOWN)
+    for path in tmp_path.glob("dac_*.dat"):
+        path.unlink()
+    with pytest.raises(fit.FitError, match="no DAC code sweep"):
+        fit.fit_folder(tmp_path, HELD, WINDOW)

@@ -51,7 +51,7 @@ def clock_edges_missed(time, clock, logic, start):
 def pulse(arguments):
     time, wave = record(arguments.folder, "pulse.dat", PULSE_COLUMNS)
     current = wave["current"]
-    nominal = MIRROR_GAIN * float(np.median(wave["vin"])) / R1_NOMINAL
+    nominal = arguments.named or MIRROR_GAIN * float(np.median(wave["vin"])) / R1_NOMINAL
     expected = arguments.expected or nominal
     cathodic, anodic = biphasic(time, current, expected, arguments.anodic_first)
     window = phase_window(time, wave["phc"], wave["pha"], arguments.margin, arguments.settled)
@@ -199,6 +199,8 @@ def main(argv=None):
                         help="cathodic width, gap and anodic width in seconds")
     parser.add_argument("--expected", type=float, default=0.0,
                         help="amplitude set by the bench in amperes; only net charge is then reported")
+    parser.add_argument("--named", type=float, default=0.0,
+                        help="amplitude that the function and gain errors compare with, in amperes; 5 Vin/25k by default")
     parser.add_argument("--settled", type=float, default=15e-6, help="time after power-up from which phase controls and clock edges count, in seconds")
     parser.add_argument("--anodic-first", action="store_true", help="the anodic phase comes first")
     parser.add_argument("--margin", type=float, default=0.5e-6,

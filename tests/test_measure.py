@@ -227,6 +227,14 @@ def test_pulse_post_prints_figures(tmp_path, capsys):
     assert float(printed["cathodic_ua"]) == pytest.approx(50.0, rel=1e-6)
 
 
+def test_pulse_post_against_a_named_amplitude(tmp_path, capsys):
+    folder = pulse_folder("pulse_balanced.csv", tmp_path)
+    assert main(["pulse", "--folder", str(folder), "--settled", "0", "--named", "49e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["function_error_pct"]) == pytest.approx(100 * (50 / 49 - 1), rel=1e-3)
+    assert float(printed["gain_error_pct"]) == pytest.approx(100 * (50 / 49 - 1), rel=1e-3)
+
+
 def test_pulse_post_with_expected_reports_charge_only(tmp_path, capsys):
     folder = pulse_folder("pulse_balanced.csv", tmp_path)
     assert main(["pulse", "--folder", str(folder), "--expected", "50e-6", "--settled", "0"]) == 0

@@ -17,7 +17,12 @@ module prastim_sequencer (
     input  logic        compl,
     output logic        wake,
     output logic        short,
-    output logic        compliance_lost
+    output logic        compliance_lost,
+    input  logic        dac_select,
+    input  logic [7:0]  amplitude,
+    output logic        sel,
+    output logic [14:0] dac_therm,
+    output logic [3:0]  dac_bin
 );
 
     // a shorter lead would start the first phase before the mirrors settle, so wake_lead below it is raised to it
@@ -32,13 +37,15 @@ module prastim_sequencer (
     logic [7:0]  gap_held;
     logic [15:0] rest_held;
     logic [10:0] short_held;
+    logic [7:0]  code;
     logic        reversed, reversed_next;
     logic [10:0] recovery;
     logic [7:0]  awake, awake_next;
     logic        wake_next;
 
-    // timing pins, polarity, sleep_en, wake_lead and short_width are sampled once, at the start of each pulse
-    logic        start, settled, go, launch;
+    // timing pins, polarity, sleep_en, wake_lead, short_width, amplitude and dac_select are sampled
+    // once, at the start of each pulse
+    logic        start, retune, leading, settled, go, launch;
     logic [9:0]  first_width, second_width;
     logic [7:0]  gap_min;
     logic [7:0]  lead_min;
@@ -51,16 +58,19 @@ module prastim_sequencer (
     assign second_width = anodic_first ? cathodic_width : anodic_width;
     assign gap_min  = (gap == 8'd0) ? 8'd1 : gap;
     assign lead_min = (wake_lead < LEAD_MIN) ? LEAD_MIN : wake_lead;
-    assign lead     = sleep_en ? lead_min : 8'd0;
+    assign retune   = dac_select != sel || amplitude != code;
+    assign leading  = sleep_en || retune;
+    assign lead     = leading ? lead_min : 8'd0;
     assign active   = 13'(lead) + 13'(cathodic_width) + 13'(gap_min) + 13'(anodic_width);
     assign busy     = active + 13'd1 + 13'(short_width);
     assign rest     = (period > 16'(busy)) ? period - 16'(active) : 16'(busy) + 16'd1 - 16'(active);
-    assign start    = enable && cathodic_width != 10'd0 && anodic_width != 10'd0;
+    assign start    = enable && cathodic_width != 10'd0 && anodic_width != 10'd0 &&
+                      !(dac_select && amplitude == 8'd0);
 
-    // without sleep a pulse opens on its first phase, so it waits here until wake has
-    // been high for lead_min clocks; with sleep the pulse carries its own lead
+    // without sleep and without a new code a pulse opens on its first phase, so it waits here until
+    // wake has been high for lead_min clocks; otherwise the pulse carries its own lead
     assign settled = wake && 9'(awake) + 9'd1 >= 9'(lead_min);
-    assign go      = start && (sleep_en || settled);
+    assign go      = start && (leading || settled);
     assign launch  = go && (state == IDLE || (state == REST && count == 16'd1));
 
     always_comb begin
@@ -69,7 +79,7 @@ module prastim_sequencer (
         case (state)
             IDLE: begin
                 count_next = count;
-                if (go && sleep_en) begin
+                if (go && leading) begin
                     state_next = LEAD;
                     count_next = 16'(lead);
                 end else if (go) begin
@@ -99,7 +109,7 @@ module prastim_sequencer (
                 end
             REST:
                 if (count == 16'd1) begin
-                    if (go && sleep_en) begin
+                    if (go && leading) begin
                         state_next = LEAD;
                         count_next = 16'(lead);
                     end else if (go) begin
@@ -143,12 +153,6 @@ module prastim_sequencer (
         if (!rst_n) begin
             state           <= IDLE;
             count           <= 16'd0;
-            first_held      <= 10'd0;
-            second_held     <= 10'd0;
-            gap_held        <= 8'd0;
-            rest_held       <= 16'd0;
-            short_held      <= 11'd0;
-            reversed        <= 1'b0;
             recovery        <= 11'd0;
             awake           <= 8'd0;
             compl_sync      <= 2'b00;
@@ -164,17 +168,9 @@ module prastim_sequencer (
             state    <= state_next;
             count    <= count_next;
             awake    <= awake_next;
-            reversed <= reversed_next;
             phase_c  <= reversed_next ? state_next == SECOND : state_next == FIRST;
             phase_a  <= reversed_next ? state_next == FIRST : state_next == SECOND;
             wake     <= wake_next;
-            if (launch) begin
-                first_held  <= first_width;
-                second_held <= second_width;
-                gap_held    <= gap_min;
-                rest_held   <= rest;
-                short_held  <= short_width;
-            end
 
             short <= recovery != 11'd0;
             if (second_last)
@@ -190,6 +186,45 @@ module prastim_sequencer (
             if (second_done[1])
                 compliance_lost <= first_kept || compl_sync[1];
         end
+    end
+
+    // registers that load only when a pulse starts run on a clock gated by launch, which saves
+    // their clock energy on every other edge of the period
+    logic held_clk;
+
+    sky130_fd_sc_hd__dlclkp_1 held_gate (
+        .CLK  (clk),
+        .GATE (launch),
+        .GCLK (held_clk)
+    );
+
+    always_ff @(posedge held_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first_held  <= 10'd0;
+            second_held <= 10'd0;
+            gap_held    <= 8'd0;
+            rest_held   <= 16'd0;
+            short_held  <= 11'd0;
+            reversed    <= 1'b0;
+            code        <= 8'd0;
+            sel         <= 1'b0;
+        end else begin
+            first_held  <= first_width;
+            second_held <= second_width;
+            gap_held    <= gap_min;
+            rest_held   <= rest;
+            short_held  <= short_width;
+            reversed    <= anodic_first;
+            code        <= amplitude;
+            sel         <= dac_select;
+        end
+    end
+
+    // dac decode
+    assign dac_bin = code[3:0];
+
+    for (genvar segment = 0; segment < 15; segment++) begin : therm
+        assign dac_therm[segment] = code[7:4] > 4'(segment);
     end
 
 endmodule

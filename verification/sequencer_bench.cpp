@@ -58,15 +58,22 @@ struct Checks {
     Check compliance_report{"compliance_report"};
     Check compliance_hold{"compliance_hold"};
     Check short_lost_reset{"short_lost_reset"};
+    Check dac_apply{"dac_apply"};
+    Check dac_hold{"dac_hold"};
+    Check dac_decode{"dac_decode"};
+    Check dac_lead{"dac_lead"};
+    Check dac_zero{"dac_zero"};
+    Check dac_reset{"dac_reset"};
     Check model{"model"};
     Check coverage{"coverage"};
 
-    std::array<Check *, 26> all() {
+    std::array<Check *, 32> all() {
         return {&cathodic_width, &gap_dead_time, &anodic_width, &no_overlap, &polarity, &period,
                 &period_stretch, &pin_latching, &zero_width, &enable_stop, &reset, &wake_rise,
                 &wake_hold, &wake_fall, &wake_awake, &wake_reset, &wake_settle, &lead_minimum,
                 &short_apart, &short_window, &short_enable_stop, &compliance_report, &compliance_hold,
-                &short_lost_reset, &model, &coverage};
+                &short_lost_reset, &dac_apply, &dac_hold, &dac_decode, &dac_lead, &dac_zero, &dac_reset,
+                &model, &coverage};
     }
 };
 
@@ -76,6 +83,16 @@ struct Outputs {
     bool wake = false;
     bool short_on = false;
     bool lost = false;
+    bool sel = false;
+    unsigned therm = 0;
+    unsigned binary = 0;
+
+    bool shows(const Code &code) const {
+        return sel == code.select && therm == code.therm() && binary == code.binary();
+    }
+    bool same_code(const Outputs &other) const {
+        return sel == other.sel && therm == other.therm && binary == other.binary;
+    }
 };
 
 // rules judged on the outputs alone, against the pins seen at each pulse's start edge
@@ -94,6 +111,8 @@ public:
         wake_rise_ = -1;
         first_edge_ = -1;
         report_due_ = -1;
+        settle_code_changes();
+        applied_ = Code();
     }
 
     void edge(long index, const Pins &pins, const Outputs &out) {
@@ -101,7 +120,14 @@ public:
             first_edge_ = index;
             idle_from_ = index;
         }
-        history_[index % history_size] = {pins, out.wake};
+        history_[index % history_size] = {pins, out.wake, out};
+
+        // dac_therm must be a thermometer code: ones from bit 0 up, and nothing above them
+        checks_.dac_decode.judge(out.therm < 1u << 15 && (out.therm & (out.therm + 1)) == 0 && out.binary < 16);
+        if (!out.same_code(previous_)) {
+            ++code_changes_;
+            last_code_change_ = index;
+        }
 
         checks_.no_overlap.judge(!(out.phase_c && out.phase_a) && !(previous_.phase_c && out.phase_a) &&
                                  !(previous_.phase_a && out.phase_c));
@@ -153,6 +179,7 @@ public:
             checks_.enable_stop.judge(false);
         if (report_due_ >= 0)
             checks_.compliance_report.judge(false);
+        settle_code_changes();
     }
 
 private:
@@ -186,6 +213,7 @@ private:
     struct Sample {
         Pins pins;
         bool wake = false;
+        Outputs out;
     };
 
     static constexpr long history_size = 512;
@@ -230,14 +258,38 @@ private:
         note_narrow(1, second_end, tracked_.pins.second_width());
     }
 
+    // the code outputs change only on the start edge of a pulse that brings a new code or selection,
+    // which the pins of that edge give; changes are judged when the pulse is found, which can be
+    // up to a lead after its start
     void track(long start, const Pins &pins, Phase phase) {
         tracked_ = Tracked();
         tracked_.active = true;
         tracked_.start = start;
         tracked_.pins = pins;
-        tracked_.pulse = Pulse::from(pins);
+        tracked_.pulse = Pulse::from(pins, applied_);
         tracked_.phase = phase;
+
+        bool before_ok = start == first_edge_ || at(start - 1).out.shows(applied_);
+        checks_.dac_apply.judge(at(start).out.shows(Code::of(pins)) && before_ok);
+        bool changed = tracked_.pulse.retune;
+        checks_.dac_hold.judge(changed ? code_changes_ == 1 && last_code_change_ == start : code_changes_ == 0);
+        code_changes_ = 0;
+        applied_ = Code::of(pins);
     }
+
+    // changes since the last pulse start that no pulse explains, where a single change at an edge
+    // whose pins start a pulse is a lead that reset cut before its first phase
+    void settle_code_changes() {
+        if (code_changes_ != 0) {
+            const Sample &change = at(last_code_change_);
+            bool cut_lead = code_changes_ == 1 && change.pins.starts_pulse() &&
+                            change.out.shows(Code::of(change.pins));
+            checks_.dac_hold.judge(cut_lead);
+        }
+        code_changes_ = 0;
+    }
+
+    bool leading(const Pins &pins) const { return pins.sleep_en || Code::of(pins) != applied_; }
 
     void close() {
         judge(checks_.enable_stop, tracked_.phase == Phase::done);
@@ -263,7 +315,7 @@ private:
     // wake has been high for the lead
     void expect_next(long index, const Pins &pins, bool rise_c, bool rise_a, bool rise_w) {
         bool settled = previous_.wake && wake_rise_ >= 0 && index - wake_rise_ >= static_cast<long>(pins.lead());
-        if (pins.starts_pulse() && (pins.sleep_en || settled)) {
+        if (pins.starts_pulse() && (leading(pins) || settled)) {
             track(index, pins, Phase::lead);
         } else {
             judge_period(!rise_c && !rise_a && !(rise_w && pins.sleep_en));
@@ -278,7 +330,7 @@ private:
             const Pins &pins = at(start).pins;
             if (!pins.starts_pulse() || pins.anodic_first != anodic)
                 continue;
-            if (pins.sleep_en ? start + static_cast<long>(pins.lead()) == index : start == index)
+            if (leading(pins) ? start + static_cast<long>(pins.lead()) == index : start == index)
                 return start;
         }
         return -1;
@@ -297,6 +349,8 @@ private:
         judge(checks_.wake_settle,
               out.wake && wake_rise_ >= 0 && index - wake_rise_ >= static_cast<long>(tracked_.pins.lead()));
         judge(checks_.polarity, reversed() ? rise_a && !rise_c : rise_c && !rise_a);
+        if (tracked_.pulse.retune)
+            judge(checks_.dac_lead, index - start == static_cast<long>(tracked_.pins.lead()));
         tracked_.phase = Phase::first;
         tracked_.first = 1;
     }
@@ -317,8 +371,12 @@ private:
 
         checks_.short_window.judge(!out.short_on);
         bool zero = pins.cathodic_width == 0 || pins.anodic_width == 0;
+        bool silent = pins.dac_select && pins.amplitude == 0;
+        bool quiet = !out.phase_c && !out.phase_a && !(rise_w && pins.sleep_en);
         if (pins.enable && zero)
-            checks_.zero_width.judge(!out.phase_c && !out.phase_a && !(rise_w && pins.sleep_en));
+            checks_.zero_width.judge(quiet);
+        else if (pins.enable && silent)
+            checks_.dac_zero.judge(quiet && out.same_code(previous_));
         else if (out.phase_c && !rise_c)
             checks_.cathodic_width.judge(false);
         else if (out.phase_a && !rise_a)
@@ -341,6 +399,8 @@ private:
             }
             bool on_time = rise && elapsed == due;
             judge_period(on_time);
+            if (!on_time && tracked_.pulse.retune)
+                judge(checks_.dac_lead, false);
             if (!on_time) {
                 tracked_.active = false;
                 idle_from_ = tracked_.start + 1;
@@ -404,11 +464,14 @@ private:
     long idle_from_ = 0;
     long report_due_ = -1;
     bool report_value_ = false;
+    Code applied_;
+    long code_changes_ = 0;
+    long last_code_change_ = -1;
 };
 
 // what the stimulus reached, each bin a coverage failure until hit
 struct Coverage {
-    static constexpr int pin_count = 8;
+    static constexpr int pin_count = 10;
     static constexpr unsigned floor_leads[] = {0, 1, lead_floor - 1, lead_floor};
 
     std::array<std::array<bool, stage_count>, pin_count> pin_change{};
@@ -421,6 +484,15 @@ struct Coverage {
     std::array<std::array<bool, 2>, 4> floor_lead{};
     std::array<std::array<bool, 2>, 2> narrow_report{};
     std::array<bool, 4> report_values{};
+    std::array<std::array<bool, 2>, 3> retune_lead{};
+    std::array<bool, 3> retune_at_bound{};
+    std::array<bool, 16> upper_code{};
+    std::array<bool, 16> lower_code{};
+    bool retune_select = false;
+    bool code_kept = false;
+    bool silent_idle = false;
+    bool silent_running = false;
+    bool reset_code = false;
     bool deferred_start = false;
     bool cathodic_zero = false;
     bool anodic_zero = false;
@@ -447,7 +519,7 @@ struct Coverage {
                 count += !hit;
         for (auto *pairs : {&period_at_bound[0], &period_at_bound[1], &period_at_bound[2], &floor_lead[0],
                             &floor_lead[1], &floor_lead[2], &floor_lead[3], &narrow_report[0],
-                            &narrow_report[1]})
+                            &narrow_report[1], &retune_lead[0], &retune_lead[1], &retune_lead[2]})
             for (bool hit : *pairs)
                 count += !hit;
         for (bool hit : period_at_bound_short)
@@ -456,6 +528,13 @@ struct Coverage {
             count += !hit;
         for (bool hit : report_values)
             count += !hit;
+        for (auto *codes : {&upper_code, &lower_code})
+            for (bool hit : *codes)
+                count += !hit;
+        for (bool hit : retune_at_bound)
+            count += !hit;
+        for (bool hit : {retune_select, code_kept, silent_idle, silent_running, reset_code})
+            count += !hit;
         for (bool hit : {deferred_start, cathodic_zero, anodic_zero, cathodic_max, anodic_max, gap_max,
                          period_max, short_max, short_one, reversed_short, reversed_plain, reset_short,
                          reset_lost, restart})
@@ -463,7 +542,7 @@ struct Coverage {
         return count;
     }
 
-    static constexpr int bins = pin_count * stage_count + 3 * stage_count + 9 * 2 + 3 + 3 + 4 + 14;
+    static constexpr int bins = pin_count * stage_count + 3 * stage_count + 12 * 2 + 3 + 3 + 4 + 14 + 2 * 16 + 3 + 5;
 };
 
 class Bench {
@@ -524,12 +603,13 @@ public:
         }
 
         bool was_running = model_.running();
+        Code before = model_.code();
         model_.clock(pins);
         checks_.model.judge(out.phase_c == model_.phase_c() && out.phase_a == model_.phase_a() &&
                             out.wake == model_.wake() && out.short_on == model_.short_on() &&
-                            out.lost == model_.compliance_lost());
+                            out.lost == model_.compliance_lost() && out.shows(model_.code()));
         rules_.edge(edges_, pins, out);
-        note_start(was_running);
+        note_start(was_running, before);
         waiting_ = !model_.running() && pins.starts_pulse() && !pins.sleep_en;
         track_stage();
     }
@@ -545,6 +625,7 @@ public:
             coverage_.reset[static_cast<int>(model_.stage())] = true;
             coverage_.reset_short = coverage_.reset_short || out.short_on;
             coverage_.reset_lost = coverage_.reset_lost || out.lost;
+            coverage_.reset_code = coverage_.reset_code || (out.sel && out.therm != 0 && out.binary != 0);
         }
         if (low_half) {
             dut_->clk = 0;
@@ -647,6 +728,8 @@ private:
         dut_->wake_lead = pins.wake_lead;
         dut_->short_width = pins.short_width;
         dut_->__SYM__compl = pins.compl_level;
+        dut_->dac_select = pins.dac_select;
+        dut_->amplitude = pins.amplitude;
     }
 
     void read_outputs() {
@@ -655,12 +738,16 @@ private:
         out.wake = dut_->wake;
         out.short_on = dut_->__SYM__short;
         out.lost = dut_->compliance_lost;
+        out.sel = dut_->sel;
+        out.therm = dut_->dac_therm;
+        out.binary = dut_->dac_bin;
     }
 
     void judge_reset() {
         checks_.reset.judge(!out.phase_c && !out.phase_a);
         checks_.wake_reset.judge(!out.wake);
         checks_.short_lost_reset.judge(!out.short_on && !out.lost);
+        checks_.dac_reset.judge(!out.sel && out.therm == 0 && out.binary == 0);
     }
 
     void record_changes() {
@@ -671,7 +758,8 @@ private:
             pins.cathodic_width != sampled_.cathodic_width, pins.anodic_width != sampled_.anodic_width,
             pins.gap != sampled_.gap, pins.period != sampled_.period, pins.sleep_en != sampled_.sleep_en,
             pins.wake_lead != sampled_.wake_lead, pins.anodic_first != sampled_.anodic_first,
-            pins.short_width != sampled_.short_width};
+            pins.short_width != sampled_.short_width, pins.amplitude != sampled_.amplitude,
+            pins.dac_select != sampled_.dac_select};
         for (int pin = 0; pin < Coverage::pin_count; ++pin)
             if (changed[pin])
                 coverage_.pin_change[pin][stage] = true;
@@ -683,9 +771,12 @@ private:
             coverage_.cathodic_zero = true;
         if (pins.enable && pins.anodic_width == 0 && pins.cathodic_width != 0 && !model_.running())
             coverage_.anodic_zero = true;
+        if (pins.enable && pins.cathodic_width != 0 && pins.anodic_width != 0 && pins.dac_select &&
+            pins.amplitude == 0)
+            (model_.running() ? coverage_.silent_running : coverage_.silent_idle) = true;
     }
 
-    void note_start(bool was_running) {
+    void note_start(bool was_running, const Code &before) {
         if (!model_.running() || model_.position() != 0)
             return;
         ++pulses_;
@@ -732,6 +823,20 @@ private:
             coverage_.reversed_short = true;
         if (pulse.reversed && pins.short_width == 0)
             coverage_.reversed_plain = true;
+
+        const Code &code = model_.code();
+        coverage_.upper_code[code.amplitude >> 4] = true;
+        coverage_.lower_code[code.amplitude & 0xf] = true;
+        if (pulse.retune) {
+            int floor_class = pins.wake_lead < lead_floor ? 0 : pins.wake_lead == lead_floor ? 1 : 2;
+            coverage_.retune_lead[floor_class][pulse.sleep] = true;
+            if (!pulse.sleep && offset >= -1 && offset <= 1)
+                coverage_.retune_at_bound[offset + 1] = true;
+            if (code.select != before.select)
+                coverage_.retune_select = true;
+        }
+        if (!pulse.retune && !pulse.sleep && code.select)
+            coverage_.code_kept = true;
     }
 
     void track_stage() {
@@ -778,7 +883,13 @@ Pins base_pins(bool enable, bool sleep = true, unsigned lead = 22) {
     return pins;
 }
 
-unsigned bound_of(const Pins &pins) { return Pulse::from(pins).bound; }
+// the stretch bound of a pulse that keeps the applied code, or of one that brings a new code
+unsigned bound_of(const Pins &pins, bool retune = false) {
+    Code applied = Code::of(pins);
+    if (retune)
+        applied.amplitude ^= 1;
+    return Pulse::from(pins, applied).bound;
+}
 
 // first, second and last cycle of each stage of the base pulse, and of an idle spell
 std::vector<unsigned> offsets_in(Stage stage) {
@@ -857,6 +968,13 @@ void change_pins_in_every_stage(Bench &bench) {
                     break;
                 case 7:
                     bench.pins.short_width = 9;
+                    break;
+                case 8:
+                    bench.pins.amplitude = 125;
+                    break;
+                case 9:
+                    bench.pins.dac_select = true;
+                    bench.pins.amplitude = 25;
                     break;
                 }
                 if (stage == Stage::idle) {
@@ -1063,7 +1181,7 @@ void compliance_reports(Bench &bench) {
         pins.short_width = (pulse / 216) % 2 ? 2 : 0;
         pins.wake_lead = 0;
         pins.period = 0;
-        long span = Pulse::from(pins).length;
+        long span = Pulse::from(pins, Code::of(pins)).length;
         for (long clock = 0; clock < span; ++clock) {
             pins.compl_level = coin(50);
             bench.compl_glitch = coin(30);
@@ -1110,6 +1228,69 @@ void largest_values(Bench &bench) {
         for (unsigned period : {0u, bound, bound + 1}) {
             bench.pins.period = period;
             bench.run(3L * (bound + 2));
+        }
+    }
+}
+
+// codes and selections applied with sleep and without, at wake_lead below, at and above the floor:
+// a new code brings a lead, a kept one none, and amplitude 0 with dac_select gives no pulse
+void dac_codes(Bench &bench) {
+    for (bool sleep : {true, false}) {
+        for (unsigned lead : {0u, 19u, 20u, 21u, 30u}) {
+            start_clean(bench, true, sleep, lead);
+            long span = bound_of(bench.pins, true) + 2;
+            bench.pins.period = span + 3;
+            bench.run(2 * span);
+
+            const std::pair<bool, unsigned> codes[] = {{true, 125}, {true, 125}, {true, 25},  {false, 25},
+                                                       {true, 255}, {true, 16},  {false, 0}};
+            for (auto &code : codes) {
+                bench.pins.dac_select = code.first;
+                bench.pins.amplitude = code.second;
+                bench.run(3 * span);
+            }
+
+            // no pulse while the DAC is selected at code 0, from idle and from a running pulse
+            bench.pins.dac_select = true;
+            bench.pins.amplitude = 0;
+            bench.run(3 * span);
+            bench.pins.amplitude = 250;
+            bench.run(3 * span);
+            bench.run_to(Stage::first, 0, 2 * span);
+            bench.pins.amplitude = 0;
+            bench.run(3 * span);
+
+            // reset with a code applied, and the code changed while reset is held
+            bench.pins.amplitude = 125;
+            bench.run(2 * span);
+            bench.run_to(Stage::rest, 1, 2 * span);
+            bench.assert_reset(true);
+            bench.pins.amplitude = 90;
+            bench.run(2);
+            bench.release_reset();
+            bench.run(3 * span);
+            bench.pins.enable = false;
+            bench.run(2 * span);
+        }
+    }
+}
+
+// a pulse with a new code and without sleep, its period one short of its stretch bound, equal to it
+// and longer, then the same with the code changed in every pulse
+void retune_around_bound(Bench &bench) {
+    for (bool every_pulse : {false, true}) {
+        for (int offset : {-1, 0, 1, 2}) {
+            start_clean(bench, true, false, 22);
+            bench.pins.short_width = every_pulse ? 0 : 5;
+            unsigned bound = bound_of(bench.pins, true);
+            bench.pins.period = bound + offset;
+            bench.pins.dac_select = true;
+            for (unsigned pulse = 0; pulse < 4; ++pulse) {
+                bench.pins.amplitude = (every_pulse || pulse == 0) ? 40 + 70 * pulse : 40;
+                bench.run(1);
+                bench.run_to(Stage::gap, 0, 3 * (bound + 2));
+            }
+            bench.run(3 * (bound + 2));
         }
     }
 }
@@ -1201,6 +1382,10 @@ void random_sequences(Bench &bench) {
             pins.anodic_first = !pins.anodic_first;
         } else if (choice < 392) {
             pins.short_width = random_short(random);
+        } else if (choice < 402) {
+            pins.amplitude = pick(random, 0, 9) == 0 ? 0 : pick(random, 1, 255);
+        } else if (choice < 406) {
+            pins.dac_select = !pins.dac_select;
         } else if (choice < 1000) {
             pins.compl_level = !pins.compl_level;
         } else if (choice < 1200) {
@@ -1234,6 +1419,8 @@ int main(int argc, char **argv) {
     compliance_reports(bench);
     zero_widths(bench);
     largest_values(bench);
+    dac_codes(bench);
+    retune_around_bound(bench);
     random_sequences(bench);
 
     bench.drain();

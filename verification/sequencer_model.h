@@ -14,6 +14,8 @@ struct Pins {
     bool sleep_en = false;
     unsigned wake_lead = 0;
     unsigned short_width = 0;
+    bool dac_select = false;
+    unsigned amplitude = 0;
 
     // the level of compl at the rising edge
     bool compl_level = false;
@@ -27,14 +29,18 @@ struct Pins {
         pins.period &= 0xffff;
         pins.wake_lead &= 0xff;
         pins.short_width &= 0x7ff;
+        pins.amplitude &= 0xff;
         return pins;
     }
 
-    bool starts_pulse() const { return enable && cathodic_width != 0 && anodic_width != 0; }
+    bool starts_pulse() const {
+        return enable && cathodic_width != 0 && anodic_width != 0 && !(dac_select && amplitude == 0);
+    }
     bool same_timing(const Pins &other) const {
         return cathodic_width == other.cathodic_width && anodic_width == other.anodic_width &&
                gap == other.gap && period == other.period && anodic_first == other.anodic_first &&
-               sleep_en == other.sleep_en && wake_lead == other.wake_lead && short_width == other.short_width;
+               sleep_en == other.sleep_en && wake_lead == other.wake_lead && short_width == other.short_width &&
+               dac_select == other.dac_select && amplitude == other.amplitude;
     }
     unsigned lead() const { return std::max(wake_lead, lead_floor); }
     unsigned first_width() const { return anodic_first ? anodic_width : cathodic_width; }
@@ -48,6 +54,26 @@ inline const char *stage_name(Stage stage) {
     return names[static_cast<int>(stage)];
 }
 
+// the DAC code and selection as applied to the outputs
+struct Code {
+    bool select = false;
+    unsigned amplitude = 0;
+
+    static Code of(const Pins &pins) { return {pins.dac_select, pins.amplitude}; }
+    bool operator==(const Code &other) const { return select == other.select && amplitude == other.amplitude; }
+    bool operator!=(const Code &other) const { return !(*this == other); }
+
+    // segment k is on while the upper four bits exceed k
+    unsigned therm() const {
+        unsigned segments = 0;
+        for (unsigned segment = 0; segment < 15; ++segment)
+            if (amplitude >> 4 > segment)
+                segments |= 1u << segment;
+        return segments;
+    }
+    unsigned binary() const { return amplitude & 0xf; }
+};
+
 // pulse timing fixed at its start, in clock periods
 struct Pulse {
     unsigned first_start = 0;
@@ -60,14 +86,17 @@ struct Pulse {
     unsigned length = 0;
     bool reversed = false;
     bool sleep = false;
+    bool retune = false;
     bool stretched = false;
 
-    static Pulse from(const Pins &pins) {
+    // a pulse that brings a new code or selection has a lead with sleep_en low too
+    static Pulse from(const Pins &pins, const Code &applied) {
         Pulse pulse;
         unsigned dead_time = std::max(pins.gap, 1u);
         pulse.reversed = pins.anodic_first;
         pulse.sleep = pins.sleep_en;
-        pulse.first_start = pins.sleep_en ? pins.lead() : 0;
+        pulse.retune = Code::of(pins) != applied;
+        pulse.first_start = pins.sleep_en || pulse.retune ? pins.lead() : 0;
         pulse.first_end = pulse.first_start + pins.first_width();
         pulse.second_start = pulse.first_end + dead_time;
         pulse.second_end = pulse.second_start + pins.second_width();
@@ -93,6 +122,7 @@ public:
         sampled_[0] = sampled_[1] = false;
         first_kept_ = false;
         lost_ = false;
+        code_ = Code();
     }
 
     void clock(const Pins &pins) {
@@ -112,12 +142,15 @@ public:
         }
 
         if (!running_ || position_ == pulse_.length) {
-            // a pulse without sleep has no lead, so it waits for wake to settle first
+            // a pulse without sleep or a new code has no lead, so it waits for wake to settle first
             bool settled = wake_ && awake_ + 1 >= pins.lead();
-            running_ = pins.starts_pulse() && (pins.sleep_en || settled);
+            bool retune = Code::of(pins) != code_;
+            running_ = pins.starts_pulse() && (pins.sleep_en || retune || settled);
             position_ = 0;
-            if (running_)
-                pulse_ = Pulse::from(pins);
+            if (running_) {
+                pulse_ = Pulse::from(pins, code_);
+                code_ = Code::of(pins);
+            }
         }
 
         bool held = running_ && position_ <= pulse_.second_end;
@@ -139,6 +172,7 @@ public:
         return running_ && position_ >= pulse_.short_start && position_ < pulse_.short_end;
     }
     bool compliance_lost() const { return lost_; }
+    const Code &code() const { return code_; }
 
     Stage stage() const {
         if (!running_)
@@ -169,4 +203,5 @@ private:
     bool sampled_[2] = {false, false};
     bool first_kept_ = false;
     bool lost_ = false;
+    Code code_;
 };

@@ -18,13 +18,19 @@ module sequencer_reset;
     logic [7:0]  wake_lead = 'x;
     logic [10:0] short_width = 'x;
     logic        compl = 1'bx;
+    logic        dac_select = 1'bx;
+    logic [7:0]  amplitude = 'x;
     wire         phase_c;
     wire         phase_a;
     wire         wake;
     wire         short;
     wire         compliance_lost;
+    wire         sel;
+    wire  [14:0] dac_therm;
+    wire  [3:0]  dac_bin;
 
     int unknown_outputs = 0;
+    int unknown_gated_clock = 0;
     int high_in_reset = 0;
     int samples = 0;
     bit counting = 0;
@@ -45,10 +51,14 @@ module sequencer_reset;
         if (counting) begin
             samples++;
             unknown_outputs += $isunknown(phase_c) + $isunknown(phase_a) + $isunknown(wake) +
-                               $isunknown(short) + $isunknown(compliance_lost);
+                               $isunknown(short) + $isunknown(compliance_lost) + $isunknown(sel) +
+                               $isunknown(dac_therm) + $isunknown(dac_bin);
             if (rst_n !== 1'b1)
                 high_in_reset += (phase_c !== 1'b0) + (phase_a !== 1'b0) + (wake !== 1'b0) +
-                                 (short !== 1'b0) + (compliance_lost !== 1'b0);
+                                 (short !== 1'b0) + (compliance_lost !== 1'b0) + (sel !== 1'b0) +
+                                 (dac_therm !== 15'd0) + (dac_bin !== 4'd0);
+            else
+                unknown_gated_clock += $isunknown(sequencer.held_clk);
         end
     end
 
@@ -64,6 +74,8 @@ module sequencer_reset;
         wake_lead = {8{level}};
         short_width = {11{level}};
         compl = level;
+        dac_select = level;
+        amplitude = {8{level}};
     endtask
 
     task automatic drive_random();
@@ -77,6 +89,8 @@ module sequencer_reset;
         wake_lead = 8'($urandom(random_state) % 24);
         short_width = 11'($urandom(random_state) % 5);
         compl = $urandom(random_state) % 2 != 0;
+        dac_select = $urandom(random_state) % 2 != 0;
+        amplitude = ($urandom(random_state) % 4 == 0) ? 8'd0 : 8'($urandom(random_state));
     endtask
 
     task automatic drive_pulses();
@@ -90,6 +104,8 @@ module sequencer_reset;
         wake_lead = 8'd3;
         short_width = 11'd3;
         compl = 1'b1;
+        dac_select = 1'b1;
+        amplitude = 8'd125;
     endtask
 
     task automatic assert_reset();
@@ -168,6 +184,7 @@ module sequencer_reset;
             $fatal(1, "no output was sampled");
         $display("samples %0d", samples);
         $display("high_in_reset = %0d", high_in_reset);
+        $display("unknown_gated_clock = %0d", unknown_gated_clock);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
     end

@@ -1,7 +1,7 @@
 CELLS := bias vtoi mirror_p mirror_n rgc hbridge
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-SEQUENCERS := $(addprefix build/seq_,$(addsuffix .vvp,pulse awake small_cdl anodic period report lead0))
+SEQUENCERS := $(addprefix build/seq_,$(addsuffix .vvp,pulse awake small_cdl anodic period report lead0 dac))
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
@@ -30,6 +30,10 @@ build/prastim.osdi: model/prastim.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
+# the sequencer's clock gate is the kit's cell, simulated with the kit's functional model
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CELL_SOURCES := -DFUNCTIONAL -DUNIT_DELAY= $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
+
 # the co-simulated sequencer with its timing pins tied, one image for each setting the benches use
 build/seq_awake.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SLEEP=0
 build/seq_small_cdl.vvp: SEQUENCER_PARAMETERS := -P seq_bench.SHORT_WIDTH=300
@@ -39,12 +43,18 @@ build/seq_lead0.vvp: SEQUENCER_PARAMETERS := -P seq_bench.WAKE_LEAD=0
 
 build/seq_%.vvp: rtl/prastim_sequencer.sv benches/seq_bench.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s seq_bench $(SEQUENCER_PARAMETERS) -o $@ $^
+	iverilog -g2012 -Wall -s seq_bench $(SEQUENCER_PARAMETERS) -o $@ $^ $(CELL_SOURCES)
 
 # two sequencers on one clock for the compliance report, one for each channel's flag
 build/seq_report.vvp: rtl/prastim_sequencer.sv benches/seq_report.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s seq_report_bench -o $@ $^
+	iverilog -g2012 -Wall -s seq_report_bench -o $@ $^ $(CELL_SOURCES)
+
+# the DAC pulse benches' sequencer, with the DAC selected at code 125 (50 uA)
+build/seq_dac.vvp: rtl/prastim_sequencer.sv benches/seq_dac_bench.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s seq_dac_bench -P seq_dac_bench.DAC_SELECT=1 -P seq_dac_bench.AMPLITUDE=125 \
+	    -o $@ $^ $(CELL_SOURCES)
 
 pulse: build
 	signoff sim -j $(JOBS) --samples 0 --out build/pulse_tt signoff/prastim.toml pulse --corner tt

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// sequencer with its timing pins tied, for co-simulation in the transistor benches
+// sequencer with its timing pins tied and the DAC deselected, for co-simulation in the transistor benches
 module seq_bench #(
     parameter int CATHODIC     = 200,
     parameter int ANODIC       = 200,
@@ -43,7 +43,12 @@ module seq_bench #(
         .compl           (compl),
         .wake            (wake),
         .short           (short),
-        .compliance_lost (compliance_lost)
+        .compliance_lost (compliance_lost),
+        .dac_select      (1'b0),
+        .amplitude       (8'd0),
+        .sel             (),
+        .dac_therm       (),
+        .dac_bin         ()
     );
 
 endmodule

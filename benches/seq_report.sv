@@ -37,7 +37,12 @@ module seq_report_bench (
         .compl           (compl),
         .wake            (wake),
         .short           (short),
-        .compliance_lost (compliance_lost)
+        .compliance_lost (compliance_lost),
+        .dac_select      (1'b0),
+        .amplitude       (8'd0),
+        .sel             (),
+        .dac_therm       (),
+        .dac_bin         ()
     );
 
     prastim_sequencer nominal (
@@ -57,7 +62,12 @@ module seq_report_bench (
         .compl           (compl_nominal),
         .wake            (wake_nominal),
         .short           (short_nominal),
-        .compliance_lost (lost_nominal)
+        .compliance_lost (lost_nominal),
+        .dac_select      (1'b0),
+        .amplitude       (8'd0),
+        .sel             (),
+        .dac_therm       (),
+        .dac_bin         ()
     );
 
 endmodule

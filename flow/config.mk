@@ -20,3 +20,7 @@ export CORE_AREA = 10 10 130 130
 export PLACE_DENSITY = 0.6
 
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/figures.tcl
+
+# the tree's own clock energy counts against the sequencer's power budget, and at 1 MHz small
+# buffers leave ample skew and transition margin, so CTS builds from these alone
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4

@@ -30,7 +30,10 @@ module prastim_sequencer (
 
     typedef enum logic [2:0] {IDLE, LEAD, FIRST, GAP, SECOND, REST} state_t;
 
-    state_t      state, state_next;
+    // synthesis keeps the RTL's state encoding, so the register names and values that the power
+    // estimate takes from the RTL's activity match the netlist
+    (* fsm_encoding = "none" *) state_t state;
+    state_t      state_next;
     logic [15:0] count, count_next;
     logic [9:0]  first_held;
     logic [9:0]  second_held;

@@ -58,7 +58,7 @@ Pins
      - logic output
      - Compliance flag, high while the sink is out of regulation, between phases and asleep
 
-The sequencer has the pins below. Widths, gap, period, wake_lead and sleep_en are counted in clock periods where they are lengths, and are latched when a pulse starts.
+The sequencer has the pins below. Widths, gap, period, wake_lead and sleep_en are counted in clock periods where they are lengths, and are latched with amplitude and dac_select when a pulse starts.
 
 .. list-table::
    :header-rows: 1
@@ -115,6 +115,21 @@ The sequencer has the pins below. Widths, gap, period, wake_lead and sleep_en ar
    * - compliance_lost
      - output
      - High when the last pulse ended either phase with compl high. Low in reset
+   * - dac_select
+     - input
+     - High takes the amplitude from the current DAC instead of Vin. High with amplitude 0 gives no pulse
+   * - amplitude[7:0]
+     - input
+     - DAC code, 0.4 uA a step
+   * - sel
+     - output
+     - SEL for the channel, the applied selection. Low in reset
+   * - dac_therm[14:0]
+     - output
+     - DT for the DAC's 15 segments, bit k high while the applied code's upper four bits exceed k. Low in reset
+   * - dac_bin[3:0]
+     - output
+     - DB for the DAC's binary groups, the applied code's lower four bits. Low in reset
 
 Operating conditions
 --------------------
@@ -692,7 +707,7 @@ Between phases SINK collapses and COMPL is high, so the sequencer keeps the outp
 Sequencer timing
 ----------------
 
-The sequencer counts in clock periods of its 1 MHz clock. A pulse starts at a clock edge that sees enable high and both widths non-zero, and its widths, gap, period, sleep_en and wake_lead are latched at that edge. With sleep_en high the pulse opens with a lead of wake_lead clocks in which wake is high and both phases are low. In the table, lead is wake_lead with sleep_en high and 0 with it low.
+The sequencer counts in clock periods of its 1 MHz clock. A pulse starts at a clock edge that sees enable high and both widths non-zero, and its widths, gap, period, sleep_en and wake_lead are latched at that edge. With sleep_en high the pulse opens with a lead of wake_lead clocks in which wake is high and both phases are low. In the table, lead is max(wake_lead, 20) with sleep_en high or when the pulse brings a new DAC code or selection, and 0 otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -720,6 +735,10 @@ wake is high from the start of a pulse with sleep_en high, or from the first pha
 No phase starts within wake_lead clocks of a rise of wake, whether wake rose for a pulse, at the first clock edge after reset or because sleep_en fell. A pulse with sleep_en low has no lead, so it waits at its start edge until wake has been high for wake_lead clocks. If sleep_en falls during the rest less than wake_lead clocks before the period ends and stays low, the next pulse therefore starts late, wake_lead clocks after wake rose. This is the one case in which a pulse starts after its period.
 
 phase_c and phase_a are never high in the same or adjacent clocks. A zero width gives no pulse. When enable falls, the running pulse finishes, lead, anodic phase and rest included, and no new one starts, so wake ends low unless sleep_en is low. rst_n forces phase_c, phase_a and wake low at once, which can leave up to one phase of charge on Cdl, so it is meant for power-on.
+
+A pulse whose amplitude or dac_select differs from the applied code or selection applies it to dac_therm, dac_bin and sel at its start edge, the first clock of its lead, and has that lead with sleep_en low too, so the DAC and the mirrors settle before the first phase. The applied code then holds to the next pulse's start, so it never changes within a pulse. rst_n applies code 0 with sel low at once, and the first pulse with the DAC therefore always has its lead.
+
+The registers that load only when a pulse starts (the held widths, gap, rest, short_width, polarity, code and selection) run on a clock gated by the kit's clock-gating cell sky130_fd_sc_hd__dlclkp_1, which passes only the start edge of each pulse. The RTL instantiates the cell by name, and the testbench, the reset test and the co-simulation images simulate it with the kit's own functional model.
 
 The self-checking testbench compares the RTL with a reference model every clock over 6.3 million clocks (31,446 pulses, 17,114 of them with sleep, 16,642 stretched, 13,320 anodic first and 19,004 with a recovery window). Every timing pin, sleep_en and wake_lead are changed in every state, enable is dropped, sleep_en toggled and rst_n asserted in every state, wake_lead runs at 0, 1, 2, 30, 254 and 255 with sleep_en high and low, and the period is set one clock below the stretch bound, at it and above it. The testbench also has zero widths and the largest values. Its 26 checks, 119 coverage bins included, counted 0 failures. The Icarus reset test counted 0 unknown output bits and 0 outputs high in reset over 8,283 samples. Through the stock OpenROAD flow on sky130hd at 1 MHz the sequencer routes with no violation in a 140 x 140 um die, with a worst setup slack of 784.4 ns and a worst hold slack of 0.211 ns over the slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty with a 5 % derate. Its cells cover 9,148 um2, and the flow's power estimate is 22.8 uW at the slow corner, with the flow's default switching activity. These figures are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3.
 

@@ -103,12 +103,12 @@ The project needs `signoff`, the sign-off command that is installed on the machi
 | hbridge | VDD VSS PHC PHA SINK ELA ELB VWELL WAKE SHORT | four bridge_gate cells (5 V transmission gate and level shifter), two bridge_driver cells (RC break-before-make delay and kit logic, with SHORT's interlock), the short_delay logic that makes SINK_FREE and SHORT_ON from SHORT and its delayed copy, and well_select (a nanoampere comparator with hysteresis and three 5 V switches that make VWELL the highest of VDD, ELA and ELB, biased higher while WAKE is high) | extracted, in core |
 | core | VDD VSS IIN VCN VBP PHC PHA ELA ELB X SENSE VWELL WAKE SHORT COMPL | mirror_n, rgc and hbridge, drawn as one cell | extracted |
 | channel | VDD VSS VIN IREF PHC PHA ELA ELB WAKE SHORT COMPL | bias, vtoi, mirror_p and core, with the loop probe and estimated wire loads (`spice/channel.spice`) | as its blocks |
-| prastim_sequencer | clk rst_n enable cathodic_width[9:0] anodic_width[9:0] gap[7:0] period[15:0] phase_c phase_a anodic_first sleep_en wake_lead[7:0] short_width[10:0] compl wake short compliance_lost | SystemVerilog pulse sequencer on a 1 MHz clock | RTL (co-simulated with Icarus in the transistor benches) |
+| prastim_sequencer | clk rst_n enable cathodic_width[9:0] anodic_width[9:0] gap[7:0] period[15:0] phase_c phase_a anodic_first sleep_en wake_lead[7:0] short_width[10:0] compl wake short compliance_lost dac_select amplitude[7:0] sel dac_therm[14:0] dac_bin[3:0] | SystemVerilog pulse sequencer on a 1 MHz clock, its pulse-start registers on a clock gated by the kit's sky130_fd_sc_hd__dlclkp_1 | RTL (co-simulated with Icarus in the transistor benches) |
 | prastim (model) | ELA ELB VIN VDD VSS PHC PHA WAKE SHORT | Verilog-A current source between ELA and ELB with a first-order wake and a recovery switch to VDD from each electrode terminal, fitted from block runs at each corner | model |
 
 The leaves are xschem schematics in `xschem/`, netlisted by the Makefile into `build/xschem/`. The bridge's repeated groups (bridge_gate, level_shifter, bridge_driver, well_select) are schematics with symbols of their own, netlisted into hbridge's netlist. `spice/core.spice` joins mirror_n, rgc and hbridge, and `spice/channel.spice` joins bias, vtoi, mirror_p and core with the estimated wire loads of the blocks that are not drawn. The loop probe of the regulated cascode (`vloop`, between X and SENSE) sits in `channel.spice`, outside the drawn core, and vtoi holds its own probe in its feedback wire. Both serve Tian's method in the loop benches.
 
-The sequencer (`rtl/prastim_sequencer.sv`) has the ports clk, rst_n, enable, cathodic_width[9:0], anodic_width[9:0], gap[7:0], period[15:0], phase_c and phase_a, then sleep_en, wake_lead[7:0] and wake, with widths in clock periods. It latches the widths, gap, period, sleep_en and wake_lead when a pulse starts. With sleep_en high, wake rises wake_lead clocks before the first phase and falls one clock after the second. With sleep_en low, wake stays high while rst_n is high. After every rise of wake the first phase waits wake_lead clocks. The gap is at least one clock, and a period not longer than wake_lead (with sleep_en) + cathodic_width + max(gap, 1) + anodic_width + 1 is stretched to that sum plus one clock. Dropping enable finishes the running pulse, and rst_n clears phase_c, phase_a and wake at once. A zero width gives no pulse. The datasheet's "Sequencer timing" section gives the intervals and what sleep_en does in the middle of a pulse.
+The sequencer (`rtl/prastim_sequencer.sv`) has the ports clk, rst_n, enable, cathodic_width[9:0], anodic_width[9:0], gap[7:0], period[15:0], phase_c and phase_a, then sleep_en, wake_lead[7:0] and wake, with widths in clock periods. It latches the widths, gap, period, sleep_en and wake_lead when a pulse starts. With sleep_en high, wake rises wake_lead clocks before the first phase and falls one clock after the second. With sleep_en low, wake stays high while rst_n is high. After every rise of wake the first phase waits wake_lead clocks. The gap is at least one clock, and a period not longer than wake_lead (with sleep_en) + cathodic_width + max(gap, 1) + anodic_width + 1 is stretched to that sum plus one clock. Dropping enable finishes the running pulse, and rst_n clears phase_c, phase_a and wake at once. A zero width gives no pulse. The sequencer also latches dac_select and amplitude[7:0] and drives sel, dac_therm[14:0] and dac_bin[3:0] from the applied code, which changes only at the start of a pulse that brings a new code or selection, and that pulse has a lead of max(wake_lead, 20) clocks with sleep_en low too. The datasheet's "Sequencer timing" section gives the intervals and what sleep_en does in the middle of a pulse.
 
 The electrode node on the sink side rises above VDD at the start of the second phase with a small Cdl (2.73 V at ff_hot with Rs 1k, Cdl 10 nF and 40 uA). Every device with a terminal on ELA, ELB, SINK, VWELL or a level-shifted gate is therefore a g5v0d10v5 device, and MK holds MC's drain below VDD. The stress rows check the voltage across every pair of terminals of every transistor of the core over that pulse, from the simulated netlist, against 1.98 V for the 1.8 V devices and 5.5 V for the 5 V devices.
 

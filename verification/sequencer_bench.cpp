@@ -122,7 +122,7 @@ public:
         }
         history_[index % history_size] = {pins, out.wake, out};
 
-        // dac_therm must be a thermometer code: ones from bit 0 up, and nothing above them
+        // dac_therm holds ones from bit 0 up and nothing above them
         checks_.dac_decode.judge(out.therm < 1u << 15 && (out.therm & (out.therm + 1)) == 0 && out.binary < 16);
         if (!out.same_code(previous_)) {
             ++code_changes_;
@@ -259,8 +259,8 @@ private:
     }
 
     // the code outputs change only on the start edge of a pulse that brings a new code or selection,
-    // which the pins of that edge give; changes are judged when the pulse is found, which can be
-    // up to a lead after its start
+    // to the code of that edge's pins. Changes are judged when the pulse is found, up to a lead after
+    // its start
     void track(long start, const Pins &pins, Phase phase) {
         tracked_ = Tracked();
         tracked_.active = true;
@@ -1232,8 +1232,7 @@ void largest_values(Bench &bench) {
     }
 }
 
-// codes and selections applied with sleep and without, at wake_lead below, at and above the floor:
-// a new code brings a lead, a kept one none, and amplitude 0 with dac_select gives no pulse
+// codes and selections applied with sleep and without, with wake_lead below, at and above the floor
 void dac_codes(Bench &bench) {
     for (bool sleep : {true, false}) {
         for (unsigned lead : {0u, 19u, 20u, 21u, 30u}) {

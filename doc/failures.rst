@@ -219,12 +219,12 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - A whole CI run on a fresh clone at c52543a took 1814 s, over its 30 minutes on 8 cores, with 23 runs of the pulse bench at 200 to 300 s each and period_power at 770 s.
      - A clocked bench re-solves the whole channel, extracted core included, at about 53 time points in each 1 us clock period, and ngspice evaluates every transistor at every Newton iteration: 72 % of a 100 us pulse run at tt was the loading of the devices. The linearity bench still swept in dc, where every point needed gmin stepping (54 to 113 s).
      - The clocked benches (pulse, pulse_awake, pulse_anodic_first, pulse_small_cdl, period_power, compliance_report, pulse_lead0) set ngspice's device bypass, which skips a transistor whose terminals moved less than the tolerances. A 100 us pulse run at tt took 16.3 s instead of 22.9 s alone, and the whole pulse bench about 90 s instead of 200 to 300 s with eight runs at once. In single runs at tt the figures moved from 0.0015 to 0.0085 % for net_charge, 0.312 to 0.315 % for function_error and 0.028 to 0.027 % for the small-Cdl net charge; stress_1v8 on pulse_small_cdl read 1.887 V at tt (1.863 V without), 1.759 V at ss_cold and 2.054 V at ff_hot, the peak of a 20 mV overshoot at the SHORT edge that the time steps resolve. The linearity bench holds 19 levels of the named current for 10 us each in a transient and reads each 5 us after its step (about 10 s), with INL 0.179, 0.055 and 0.366 % FS at tt, ss_cold and ff_hot against 0.179, 0.055 and 0.37 from the dc sweep.
-   * - The sequencer with the DAC pins and its gated clock drew 5.85 uW at tt against its 5 uW budget, from the RTL's activity over one period on the routed netlist (single flow run).
-     - CTS built both clock trees from sky130_fd_sc_hd__clkbuf_16 alone: 20 buffers, three of them delay buffers that balance the latency through the clock gate. The tree drew 3.0 uW of the total.
-     - CTS takes sky130_fd_sc_hd__clkbuf_2 and clkbuf_4 only. The tree draws 1.3 uW and the sequencer 4.06 uW at tt (8.97 uW with the slow Liberty), with the worst setup and hold slack at 784.98 and 0.211 ns (single flow run).
-   * - The first power figure from the VCD, 5.16 uW at tt, gave the 16-bit counter and every other register almost no activity.
+   * - The first power figure of the sequencer with the DAC pins and its gated clock, 5.16 uW at tt from a VCD of one period of its RTL, gave the 16-bit counter and every other register almost no activity.
      - OpenSTA's read_vcd annotates only ports and instance pins whose names match a VCD signal, 106 of 3,225 pins here. The registers of the RTL are nets of the netlist, so their activity came from OpenSTA's propagation from the static inputs.
      - flow/vcd_activity.py counts each bit's transitions and high time in the same VCD, and the power script sets them on every net that keeps its RTL name and through the buffers that the flow put on it. The flow bench refuses the figure unless every register has the RTL's activity.
+   * - The sequencer with the DAC pins and its gated clock then drew 5.85 uW at tt against its 5 uW budget (single flow run).
+     - CTS built both clock trees from sky130_fd_sc_hd__clkbuf_16 alone, 20 buffers, among them three delay buffers that balance the latency through the clock gate. The tree drew 3.0 uW of the total.
+     - CTS takes sky130_fd_sc_hd__clkbuf_2 and clkbuf_4 only. The tree draws 1.3 uW and the sequencer 4.06 uW at tt (8.97 uW with the slow Liberty), with the worst setup and hold slack at 784.98 and 0.211 ns (single flow run, with the fix of the next entry).
    * - Synthesis made the sequencer's state six one-hot flip-flops, and three of them took the activity of the RTL's binary state bits, which have the same names.
      - Yosys re-encodes a state register that it recognises as a state machine and keeps the register's name.
      - The state register carries fsm_encoding none, which keeps the RTL's three bits and saves three flip-flops.

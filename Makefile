@@ -1,4 +1,4 @@
-CELLS := bias vtoi mirror_p mirror_n rgc hbridge
+CELLS := bias vtoi mirror_p idac mirror_n rgc hbridge
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCERS := $(addprefix build/seq_,$(addsuffix .vvp,pulse awake small_cdl anodic period report lead0))

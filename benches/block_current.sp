@@ -1,5 +1,6 @@
 block_current: supply current of each block, asleep after 100 us of sleep and awake in a 50 uA phase
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .include ../build/xschem/mirror_n.spice
 .include ../build/xschem/rgc.spice
@@ -11,20 +12,22 @@ block_current: supply current of each block, asleep after 100 us of sleep and aw
 * the channel with every block on a 0 V meter of its own. The bridge is taken apart as hbridge joins it,
 * so that its drivers, gate level shifters and well selector, and the current delivered through the
 * VDD-side gates, each have a meter
-.subckt channel_metered VDD VSS VIN IREF PHC PHA ELA ELB WAKE SHORT COMPL
+.subckt channel_metered VDD VSS VIN IREF PHC PHA ELA ELB WAKE SHORT COMPL SEL DT0 DT1 DT2 DT3 DT4 DT5 DT6 DT7 DT8 DT9 DT10 DT11 DT12 DT13 DT14 DB0 DB1 DB2 DB3
 viref VDD VDD_IREF 0
 vbias VDD VDD_BIAS 0
 vvtoi VDD VDD_VTOI 0
 vfold VDD VDD_FOLD 0
+vdac VDD VDD_DAC 0
 vrgc VDD VDD_RGC 0
 vdrivers VDD VDD_DRIVERS 0
 vshifters VDD VDD_SHIFTERS 0
 vwell VDD VDD_WELL 0
 vdelivered VDD VDD_DELIVERED 0
 iref VDD_IREF IREF 1u
-xbias VDD_BIAS VSS IREF VBP VCP VCN WAKE bias
-xvtoi VDD_VTOI VSS VIN VBP I1 WAKE vtoi
-xfold VDD_FOLD I1 VCP IFOLD WAKE mirror_p
+xbias VDD_BIAS VSS IREF VBP VCP VCN IREF4 WAKE SEL bias
+xvtoi VDD_VTOI VSS VIN VBP I1 WAKE SEL vtoi
+xfold VDD_FOLD VSS I1 VCP IFOLD WAKE SEL mirror_p
+xdac VDD_DAC VSS IREF4 IFOLD WAKE SEL DT0 DT1 DT2 DT3 DT4 DT5 DT6 DT7 DT8 DT9 DT10 DT11 DT12 DT13 DT14 DB0 DB1 DB2 DB3 VCP idac
 xmirror VSS IFOLD VCN X Y mirror_n
 xcascode VDD_RGC VSS VBP X Y SENSE SINK WAKE COMPL rgc
 vloop X SENSE 0
@@ -74,10 +77,10 @@ rdl edl elb 1meg
 cdl edl elb 100n
 
 .control
-save v(vdd) i(vsense) i(v.xchannel.viref) i(v.xchannel.vbias) i(v.xchannel.vvtoi) i(v.xchannel.vfold)
+save v(vdd) i(vsense) i(v.xchannel.viref) i(v.xchannel.vbias) i(v.xchannel.vvtoi) i(v.xchannel.vfold) i(v.xchannel.vdac)
 + i(v.xchannel.vrgc) i(v.xchannel.vdrivers) i(v.xchannel.vshifters) i(v.xchannel.vwell) i(v.xchannel.vdelivered)
 tran 50n 385u 0 200n
-foreach block iref bias vtoi fold rgc drivers shifters well delivered
+foreach block iref bias vtoi fold dac rgc drivers shifters well delivered
     meas tran {$block}_asleep avg i(v.xchannel.v{$block}) from=110u to=150u
     meas tran {$block}_awake avg i(v.xchannel.v{$block}) from=200u to=375u
     let {$block}_asleep_ua = 1e6 * {$block}_asleep

@@ -1,5 +1,6 @@
 compliance: slow ramp of the electrode voltage at 100 uA
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .include drive.spice
 .param named=100e-6

@@ -1,5 +1,6 @@
 compliance_report: a 100 uA pulse that cannot be held and the nominal pulse, each channel's compliance_lost read before and after its pulse
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .param named=100e-6
 .include clocked_options.spice
@@ -10,7 +11,8 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 bvinput vin_src 0 v = {named} / 5 * 0.5 / abs(i(vreplica))
 iref vdd iref 1u
 rinput vin_src vin 10k
-xchannel vdd 0 vin iref phc pha ela elb wake short compl channel
+xdac_off vdd 0 dac_off dac_off
+xchannel vdd 0 vin iref phc pha ela elb wake short compl dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
 vsense ela ela_s 0
 rseries ela_s edl 20k
 rdl edl elb 1meg
@@ -20,7 +22,7 @@ cdl edl elb 100n
 vnominal vin_nominal_src 0 0.25
 iref_nominal vdd iref_nominal 1u
 rinput_nominal vin_nominal_src vin_nominal 10k
-xnominal vdd 0 vin_nominal iref_nominal phc pha ela_nominal elb_nominal wake short compl_nominal channel
+xnominal vdd 0 vin_nominal iref_nominal phc pha ela_nominal elb_nominal wake short compl_nominal dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
 vsense_nominal ela_nominal ela_nominal_s 0
 rseries_nominal ela_nominal_s edl_nominal 10k
 rdl_nominal edl_nominal elb_nominal 1meg

@@ -16,7 +16,8 @@ xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
 rshort 0 short_in 1k
 xbshort short_in 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb wake short compl channel
+xdac_off vdd 0 dac_off dac_off
+xchannel vdd 0 vin iref phc pha ela elb wake short compl dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
 
 * compliance flag into one logic input
 xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1

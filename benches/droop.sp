@@ -1,5 +1,6 @@
 droop: 80 uA phase, current at its end against 20 us in
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .include drive.spice
 .param named=80e-6

@@ -1,5 +1,6 @@
 linearity: vin in held steps over 10 to 100 uA into a held electrode voltage
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .include drive.spice
 .param named=0

@@ -9,7 +9,8 @@ iref vdd iref 1u
 vinput vin_src 0 {vin_set}
 rinput vin_src vin 10k
 
-xchannel vdd 0 vin iref phc pha ela elb wake short compl channel
+xdac_off vdd 0 dac_off dac_off
+xchannel vdd 0 vin iref phc pha ela elb wake short compl dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
 
 * compliance flag into one logic input
 xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1

@@ -1,5 +1,6 @@
 opamp_loop: loop gain of the V-to-I converter by Tian's method, at 10, 50 and 100 uA and at both ends of the vin range
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .include drive.spice
 .param vin_set=0.25

@@ -1,5 +1,6 @@
 overdrive: vin taken to the rail in mid-phase and back, the current during and after
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .include drive.spice
 .param named=50e-6

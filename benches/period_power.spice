@@ -1,5 +1,6 @@
 * one whole period of the channel with its sequencer, whose card the including deck names
 .include ../spice/channel.spice
+.include dac_off.spice
 .param vin_set=0.25
 .include clocked_options.spice
 
@@ -12,7 +13,8 @@ iref supply iref 1u
 vinput vin_src 0 {vin_set}
 rinput vin_src vin 10k
 
-xchannel supply 0 vin iref phc pha ela elb wake short compl channel
+xdac_off vdd 0 dac_off dac_off
+xchannel supply 0 vin iref phc pha ela elb wake short compl dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
 
 * compliance flag into one logic input
 xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1

@@ -1,5 +1,6 @@
 power: supply power less the delivered current during a 50 uA phase
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .param named=50e-6
 * gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
@@ -27,7 +28,8 @@ xbwake wake_in 0 0 logic logic wake sky130_fd_sc_hd__buf_2
 rshort 0 short_in 1k
 xbshort short_in 0 0 logic logic short sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb wake short compl channel
+xdac_off logic 0 dac_off dac_off
+xchannel vdd 0 vin iref phc pha ela elb wake short compl dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
 
 * compliance flag into one logic input
 xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1

@@ -1,5 +1,6 @@
 pulse: one biphasic pulse of the whole channel, sequencer co-simulated with sleep on
 .include ../spice/channel.spice
+.include dac_off.spice
 .include clocked_options.spice
 
 .include nominal_pulse.spice

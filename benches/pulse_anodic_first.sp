@@ -1,5 +1,6 @@
 pulse_anodic_first: the nominal pulse, anodic phase first, then 100 us of charge recovery
 .include ../spice/channel.spice
+.include dac_off.spice
 .include clocked_options.spice
 
 .include nominal_pulse.spice

@@ -1,5 +1,6 @@
 pulse_awake: the nominal pulse with sleep_en low, so the channel stays awake from reset on
 .include ../spice/channel.spice
+.include dac_off.spice
 .include clocked_options.spice
 
 .include nominal_pulse.spice

@@ -1,5 +1,6 @@
 pulse_lead0: the nominal pulse with wake_lead 0, so the lead is the sequencer's minimum of 20 clocks
 .include ../spice/channel.spice
+.include dac_off.spice
 .include clocked_options.spice
 
 .include nominal_pulse.spice

@@ -1,5 +1,6 @@
 pulse_small_cdl: one pulse at 40 uA into Rs 1k, Cdl 10n, Rdl 10M, then 300 us of charge recovery, sequencer co-simulated
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .param named=40e-6
 .include clocked_options.spice
@@ -15,7 +16,8 @@ rinput vin_src vin 10k
 
 .include sequencer_small_cdl.spice
 
-xchannel vdd 0 vin iref phc pha ela elb wake short compl channel
+xdac_off vdd 0 dac_off dac_off
+xchannel vdd 0 vin iref phc pha ela elb wake short compl dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
 
 * compliance flag into one logic input
 xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1

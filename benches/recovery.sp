@@ -1,5 +1,6 @@
 recovery: charge recovery asleep, SHORT closes both VDD-side gates across the nominal electrode
 .include ../spice/channel.spice
+.include dac_off.spice
 * Cdl voltage at the start, ELA's side positive: the charge of one 50 uA, 200 us phase
 .param vcdl=0.1
 .option klu method=gear savecurrents
@@ -24,7 +25,8 @@ vshort short_src 0 pwl(0 0 20u 0 20.002u {vdd} 960u {vdd} 960.002u 0)
 rshort short_src short_in 1k
 xbshort short_in 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
 
-xchannel vdd 0 vin iref phc pha ela elb wake short compl channel
+xdac_off vdd 0 dac_off dac_off
+xchannel vdd 0 vin iref phc pha ela elb wake short compl dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
 xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 
 * electrode, current sensed from ELA into the electrode

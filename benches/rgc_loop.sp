@@ -1,5 +1,6 @@
 rgc_loop: loop gain of the regulated cascode by Tian's method over current and electrode load
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .include drive.spice
 .param vin_set=0.25 rs=10k cdl_value=100n rdl_value=1meg held=0

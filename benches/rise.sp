@@ -1,5 +1,6 @@
 rise: 100 uA phase from a collapsed sink
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .include drive.spice
 .param named=100e-6

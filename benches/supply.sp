@@ -1,5 +1,6 @@
 supply: 50 uA phase at 1.62 V and again at 1.98 V with the same vin
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .include drive.spice
 .param named=50e-6 rail=1.62

@@ -1,5 +1,6 @@
 supply_step: 50 uA phase while the rail steps from 1.62 to 1.98 V and back with 1 us edges
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .include drive.spice
 .param named=50e-6 low=1.62 high=1.98 edge=1u

@@ -1,5 +1,6 @@
 wake: 10 uA phase 30 us after wake rises, against a channel awake throughout
 .include ../spice/channel.spice
+.include dac_off.spice
 .include replica.spice
 .param named=10e-6
 * gear, because trapezoidal steps of 200 ns rang by 2 % of the current at ff, 85 C
@@ -26,7 +27,8 @@ xbpha_woken pha_in_woken 0 0 vdd vdd pha_woken sky130_fd_sc_hd__buf_2
 xbwake_woken wake_in_woken 0 0 vdd vdd wake_woken sky130_fd_sc_hd__buf_2
 rshort_woken 0 short_in_woken 1k
 xbshort_woken short_in_woken 0 0 vdd vdd short_woken sky130_fd_sc_hd__buf_2
-xwoken vdd 0 vin_woken iref_woken phc_woken pha_woken ela_woken elb_woken wake_woken short_woken compl_woken channel
+xdac_off vdd 0 dac_off dac_off
+xwoken vdd 0 vin_woken iref_woken phc_woken pha_woken ela_woken elb_woken wake_woken short_woken compl_woken dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
 xbcompl_woken compl_woken 0 0 vdd vdd compl_buf_woken sky130_fd_sc_hd__buf_1
 vsense_woken ela_woken ela_s_woken 0
 rseries_woken ela_s_woken edl_woken 10k
@@ -44,7 +46,7 @@ xbpha_awake pha_in_awake 0 0 vdd vdd pha_awake sky130_fd_sc_hd__buf_2
 xbwake_awake wake_in_awake 0 0 vdd vdd wake_awake sky130_fd_sc_hd__buf_2
 rshort_awake 0 short_in_awake 1k
 xbshort_awake short_in_awake 0 0 vdd vdd short_awake sky130_fd_sc_hd__buf_2
-xawake vdd 0 vin_awake iref_awake phc_awake pha_awake ela_awake elb_awake wake_awake short_awake compl_awake channel
+xawake vdd 0 vin_awake iref_awake phc_awake pha_awake ela_awake elb_awake wake_awake short_awake compl_awake dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
 xbcompl_awake compl_awake 0 0 vdd vdd compl_buf_awake sky130_fd_sc_hd__buf_1
 vsense_awake ela_awake ela_s_awake 0
 rseries_awake ela_s_awake edl_awake 10k

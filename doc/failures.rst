@@ -219,3 +219,12 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - A whole CI run on a fresh clone at c52543a took 1814 s, over its 30 minutes on 8 cores, with 23 runs of the pulse bench at 200 to 300 s each and period_power at 770 s.
      - A clocked bench re-solves the whole channel, extracted core included, at about 53 time points in each 1 us clock period, and ngspice evaluates every transistor at every Newton iteration: 72 % of a 100 us pulse run at tt was the loading of the devices. The linearity bench still swept in dc, where every point needed gmin stepping (54 to 113 s).
      - The clocked benches (pulse, pulse_awake, pulse_anodic_first, pulse_small_cdl, period_power, compliance_report, pulse_lead0) set ngspice's device bypass, which skips a transistor whose terminals moved less than the tolerances. A 100 us pulse run at tt took 16.3 s instead of 22.9 s alone, and the whole pulse bench about 90 s instead of 200 to 300 s with eight runs at once. In single runs at tt the figures moved from 0.0015 to 0.0085 % for net_charge, 0.312 to 0.315 % for function_error and 0.028 to 0.027 % for the small-Cdl net charge; stress_1v8 on pulse_small_cdl read 1.887 V at tt (1.863 V without), 1.759 V at ss_cold and 2.054 V at ff_hot, the peak of a 20 mV overshoot at the SHORT edge that the time steps resolve. The linearity bench holds 19 levels of the named current for 10 us each in a transient and reads each 5 us after its step (about 10 s), with INL 0.179, 0.055 and 0.366 % FS at tt, ss_cold and ff_hot against 0.179, 0.055 and 0.37 from the dc sweep.
+   * - The first 4 uA copy for idac's reference, four MB0 units under a cascode on IREF and later on VCN, read 3.1 % (W 8 L 1 on IREF) and 1.2 to 2.0 % (lvt W 10 L 0.5 on VCN) low at tt, ss_cold and ff_hot.
+     - MB0 is a plain diode, so its drain sits at V(IREF), 0.63 to 0.70 V, while the copy's drains sat at 0.06 to 0.40 V. An L 4 unit loses about 5 % of its current per volt of drain, and more below 0.3 V. With pfet_01v8 units the gate line sat at 0.50 V at ss_cold, too low for a cascode that holds the drains at V(IREF).
+     - The units are pfet_01v8_lvt W 2 L 16, which lifts the gate line to 0.88 V at ss_cold, and the copy's cascode (lvt W 8 L 1) takes its gate from VK, a 0.25 uA stack of the same cascode at a sixteenth of its width over MB0 at a quarter of its width. The drains then sit within 0.05 V of V(IREF), and the copy reads 0.21 to 0.24 % low at the three corners.
+   * - idac's first cut read 5.7 % low at code 250 at ss_cold.
+     - Its group switches and output switch were nfet_01v8 with the source on IFOLD (0.68 V). With the body on VSS a 1.62 V gate left about 0.14 V of overdrive, so the output switch (W 4 L 0.5) could not carry 20 uA and the cascodes fell into triode.
+     - The switches are nfet_01v8_lvt, W 1 L 0.5 for a group and W 10 L 0.5 for the output. The error at code 250 is 0.03 % at ss_cold.
+   * - With vtoi's amplifier sources moved onto a gate line of their own (vbp_amp), passed from VBP by a PMOS while awake, wake_settle read 0.041 % at tt against 0.0007 % before, and its end error 0.013 %.
+     - VBP sits near 0.78 V at tt. The PMOS pass device, W 1 L 0.5 with its body on VDD, is then below threshold, so vbp_amp took tens of microseconds to follow VBP after wake, and its off pull-up's leakage held it 0.2 mV off.
+     - An lvt NMOS (W 1 L 0.5, gate on awake) is placed beside the PMOS as a pass gate. wake_settle reads 0.0006 % at tt.

@@ -71,6 +71,7 @@ def transistor_deck(title, header, netlist, body, control, drive=None):
 .include {netlist}
 {channel(netlist)}
 .include {ROOT}/benches/replica.spice
+.include {ROOT}/benches/dac_off.spice
 {drive}
 
 {body}
@@ -175,7 +176,8 @@ xbphc phc_in 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
 xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
 xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
 xbshort short_in 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
-xchannel vdd 0 vin iref phc pha ela elb wake short compl channel
+xdac_off vdd 0 dac_off dac_off
+xchannel vdd 0 vin iref phc pha ela elb wake short compl dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
 xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 """
 

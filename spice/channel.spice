@@ -1,10 +1,11 @@
 * stimulator channel
 .include core.spice
 
-.subckt channel VDD VSS VIN IREF PHC PHA ELA ELB WAKE SHORT COMPL
-xbias VDD VSS IREF VBP VCP VCN WAKE bias
-xvtoi VDD VSS VIN VBP I1 WAKE vtoi
-xfold VDD I1 VCP IFOLD WAKE mirror_p
+.subckt channel VDD VSS VIN IREF PHC PHA ELA ELB WAKE SHORT COMPL SEL DT0 DT1 DT2 DT3 DT4 DT5 DT6 DT7 DT8 DT9 DT10 DT11 DT12 DT13 DT14 DB0 DB1 DB2 DB3
+xbias VDD VSS IREF VBP VCP VCN IREF4 WAKE SEL bias
+xvtoi VDD VSS VIN VBP I1 WAKE SEL vtoi
+xfold VDD VSS I1 VCP IFOLD WAKE SEL mirror_p
+xdac VDD VSS IREF4 IFOLD WAKE SEL DT0 DT1 DT2 DT3 DT4 DT5 DT6 DT7 DT8 DT9 DT10 DT11 DT12 DT13 DT14 DB0 DB1 DB2 DB3 VCP idac
 xcore VDD VSS IFOLD VCN VBP PHC PHA ELA ELB X SENSE VWELL WAKE SHORT COMPL core
 
 * loop probe of the regulated cascode, outside the drawn core
@@ -17,4 +18,5 @@ cwire_ifold IFOLD VSS 60f
 cwire_vbp VBP VSS 40f
 cwire_vcp VCP VSS 20f
 cwire_vcn VCN VSS 30f
+cwire_iref4 IREF4 VSS 80f
 .ends

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-N 40 0 1420 0 {}
-N 40 640 1420 640 {}
+N 40 0 2420 0 {}
+N 40 640 2420 640 {}
 N 220 520 190 520 {}
 N 40 300 220 300 {}
 N 220 300 300 300 {}
@@ -71,10 +71,12 @@ N 1040 300 1060 300 {}
 C {iopin.sym} 40 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 640 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 40 300 0 0 {name=p3 lab=IREF}
-C {iopin.sym} 1500 100 0 1 {name=p4 lab=VBP}
-C {iopin.sym} 1500 160 0 1 {name=p5 lab=VCP}
-C {iopin.sym} 1500 400 0 1 {name=p6 lab=VCN}
+C {iopin.sym} 2500 100 0 1 {name=p4 lab=VBP}
+C {iopin.sym} 2500 160 0 1 {name=p5 lab=VCP}
+C {iopin.sym} 2500 400 0 1 {name=p6 lab=VCN}
+C {iopin.sym} 2500 190 0 1 {name=p8 lab=IREF4}
 C {iopin.sym} 40 220 0 0 {name=p7 lab=WAKE}
+C {iopin.sym} 40 160 0 0 {name=p9 lab=SEL}
 C {lab_pin.sym} 190 520 0 0 {name=s1 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 450 100 0 1 {name=s2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 450 220 0 1 {name=s3 sig_type=std_logic lab=VSS}
@@ -153,6 +155,111 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_stdcells/inv_1.sym} 1000 300 0 0 {name=xsleep VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+N 1620 100 1650 100 {}
+N 1580 100 1560 100 {}
+N 1620 70 1620 0 {}
+N 1620 130 1620 190 {}
+N 1620 220 1650 220 {}
+N 1580 220 1560 220 {}
+N 1560 220 1560 160 {}
+N 1560 160 1620 160 {}
+N 1620 250 1620 350 {}
+N 1620 380 1650 380 {}
+N 1580 380 1560 380 {}
+N 1560 380 1560 320 {}
+N 1560 320 1620 320 {}
+N 1620 410 1620 490 {}
+N 1620 520 1650 520 {}
+N 1580 520 1560 520 {}
+N 1620 550 1620 640 {}
+N 1980 160 1980 190 {}
+N 1980 220 2010 220 {}
+N 1940 220 1920 220 {}
+N 1980 250 1980 290 {}
+N 1980 320 2010 320 {}
+N 1940 320 1920 320 {}
+N 1980 350 1980 460 {}
+N 1980 520 2010 520 {}
+N 1940 520 1920 520 {}
+N 1980 460 1980 490 {}
+N 1980 550 1980 640 {}
+N 2100 520 2130 520 {}
+N 2060 520 2040 520 {}
+N 2100 460 2100 490 {}
+N 2100 550 2100 640 {}
+N 2220 520 2250 520 {}
+N 2180 520 2160 520 {}
+N 2220 460 2220 490 {}
+N 2220 550 2220 640 {}
+N 2340 520 2370 520 {}
+N 2300 520 2280 520 {}
+N 2340 460 2340 490 {}
+N 2340 550 2340 640 {}
+N 1980 460 2340 460 {}
+C {sky130_stdcells/and2_1.sym} 1700 560 0 0 {name=xdac VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1640 540 0 0 {name=s201 sig_type=std_logic lab=WAKE}
+C {lab_pin.sym} 1640 580 0 0 {name=s202 sig_type=std_logic lab=SEL}
+C {lab_pin.sym} 1760 560 0 1 {name=s203 sig_type=std_logic lab=dac_on}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 100 0 0 {name=MK1 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1650 100 0 1 {name=s204 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1560 100 0 0 {name=s205 sig_type=std_logic lab=VBP}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 220 0 0 {name=MK2 L=1 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1650 220 0 1 {name=s206 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1620 160 0 0 {name=s207 sig_type=std_logic lab=VK}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 380 0 0 {name=MK3 L=4 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1650 380 0 1 {name=s208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 520 0 0 {name=MK4 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1650 520 0 1 {name=s209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 520 0 0 {name=s210 sig_type=std_logic lab=dac_on}
+C {lab_pin.sym} 1980 160 0 1 {name=s211 sig_type=std_logic lab=IREF4}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 220 0 0 {name=MD5 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2010 220 0 1 {name=s212 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 220 0 0 {name=s213 sig_type=std_logic lab=dac_on}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 320 0 0 {name=MD4 L=1 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2010 320 0 1 {name=s214 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 320 0 0 {name=s215 sig_type=std_logic lab=VK}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 520 0 0 {name=MD0 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2010 520 0 1 {name=s216 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1920 520 0 0 {name=s217 sig_type=std_logic lab=IREF}
+C {sky130_fd_pr/nfet_01v8.sym} 2080 520 0 0 {name=MD1 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2130 520 0 1 {name=s218 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2040 520 0 0 {name=s219 sig_type=std_logic lab=IREF}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 520 0 0 {name=MD2 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2250 520 0 1 {name=s220 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2160 520 0 0 {name=s221 sig_type=std_logic lab=IREF}
+C {sky130_fd_pr/nfet_01v8.sym} 2320 520 0 0 {name=MD3 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2370 520 0 1 {name=s222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 520 0 0 {name=s223 sig_type=std_logic lab=IREF}
 T {reference diode,} 60 570 0 0 0.2 0.2 {}
 T {long L for matching} 60 586 0 0 0.2 0.2 {}
 T {1 uA into the VBP diode} 440 560 0 0 0.2 0.2 {}
@@ -174,3 +281,14 @@ T {1 uA unit from VBP, off asleep} 1240 40 0 0 0.2 0.2 {}
 T {weak diode, Y 0.18 to 0.3 V} 1240 570 0 0 0.2 0.2 {}
 T {over 2 to 24 uA} 1240 586 0 0 0.2 0.2 {}
 T {takes VCN to VSS asleep} 1400 530 0 0 0.2 0.2 {}
+T {a quarter VBP unit, 0.25 uA} 1640 40 0 0 0.2 0.2 {}
+T {MD4 at a sixteenth} 1680 190 0 0 0.2 0.2 {}
+T {of its width and current} 1680 206 0 0 0.2 0.2 {}
+T {MB0 at a quarter of its width and current,} 1680 330 0 0 0.2 0.2 {}
+T {so VK less MD4's Vgs puts the units' drains at IREF's} 1680 346 0 0 0.2 0.2 {}
+T {opens the branch} 1680 500 0 0 0.2 0.2 {}
+T {asleep} 1680 516 0 0 0.2 0.2 {}
+T {opens the sink asleep} 2020 200 0 0 0.2 0.2 {}
+T {cascode, the units' drains} 2040 300 0 0 0.2 0.2 {}
+T {within 0.1 V of MB0's} 2040 316 0 0 0.2 0.2 {}
+T {four units of MB0, 4 uA for idac's reference} 2040 590 0 0 0.2 0.2 {}

@@ -99,7 +99,6 @@ N 1780 560 1780 200 {}
 N 1780 200 540 200 {}
 N 540 200 540 260 {}
 N 540 260 520 260 {}
-N 1960 240 1980 240 {}
 N 2060 240 2080 240 {}
 N 2160 420 2190 420 {}
 N 2100 420 2120 420 {}
@@ -120,7 +119,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 430 100 0 1 {name=l2 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 350 60 0 0 {name=l3 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 350 60 0 0 {name=l3 sig_type=std_logic lab=vbp_amp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 260 0 0 {name=M2 L=12 W=48 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -154,7 +153,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 850 420 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 760 100 0 0 {name=l11 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 760 100 0 0 {name=l11 sig_type=std_logic lab=vbp_amp}
 C {sky130_fd_pr/pfet_01v8.sym} 1020 100 0 0 {name=M7b L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -165,7 +164,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1070 420 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 100 0 0 {name=l14 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 980 100 0 0 {name=l14 sig_type=std_logic lab=vbp_amp}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 100 0 0 {name=M7c L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -176,7 +175,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1290 420 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1200 100 0 0 {name=l17 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1200 100 0 0 {name=l17 sig_type=std_logic lab=vbp_amp}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 100 0 0 {name=M7d L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -187,7 +186,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1510 420 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 100 0 0 {name=l20 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1420 100 0 0 {name=l20 sig_type=std_logic lab=vbp_amp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1620 420 0 0 {name=MF L=1 W=20 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -199,8 +198,10 @@ C {vsource.sym} 1740 530 0 0 {name=Vloop value=0 savecurrent=false}
 C {lab_wire.sym} 1120 200 0 0 {name=l23 sig_type=std_logic lab=fb}
 C {lab_wire.sym} 1580 340 0 0 {name=s101 sig_type=std_logic lab=follower_gate}
 C {iopin.sym} 40 160 0 0 {name=p6 lab=WAKE}
-C {sky130_stdcells/inv_1.sym} 2020 240 0 0 {name=xsleep VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1960 240 0 0 {name=s102 sig_type=std_logic lab=WAKE}
+C {iopin.sym} 40 210 0 0 {name=p7 lab=SEL}
+C {sky130_stdcells/or2b_1.sym} 2020 240 0 0 {name=xsleep VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1960 220 0 0 {name=s102 sig_type=std_logic lab=SEL}
+C {lab_pin.sym} 1960 260 0 0 {name=s107 sig_type=std_logic lab=WAKE}
 C {lab_pin.sym} 2080 240 0 1 {name=s103 sig_type=std_logic lab=sleep}
 C {sky130_fd_pr/nfet_01v8.sym} 2140 420 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -209,6 +210,46 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2190 420 0 1 {name=s104 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2100 420 0 0 {name=s105 sig_type=std_logic lab=sleep}
 C {lab_pin.sym} 2160 360 0 1 {name=s106 sig_type=std_logic lab=follower_gate}
+N 1920 70 1920 40 {}
+N 1920 130 1920 160 {}
+N 1880 100 1860 100 {}
+N 1920 100 1950 100 {}
+N 2180 70 2180 0 {}
+N 2180 130 2180 160 {}
+N 2140 100 2120 100 {}
+N 2180 100 2210 100 {}
+N 2060 140 2080 140 {}
+N 1960 140 1980 140 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MS2 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1920 40 0 1 {name=s108 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1920 160 0 1 {name=s109 sig_type=std_logic lab=vbp_amp}
+C {lab_pin.sym} 1860 100 0 0 {name=s110 sig_type=std_logic lab=sleep}
+C {lab_pin.sym} 1950 100 0 1 {name=s111 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2160 100 0 0 {name=MS3 L=1 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2180 160 0 1 {name=s112 sig_type=std_logic lab=vbp_amp}
+C {lab_pin.sym} 2120 100 0 0 {name=s113 sig_type=std_logic lab=awake}
+C {lab_pin.sym} 2210 100 0 1 {name=s114 sig_type=std_logic lab=VDD}
+C {sky130_stdcells/inv_1.sym} 2020 140 0 0 {name=xawake VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1960 140 0 0 {name=s115 sig_type=std_logic lab=sleep}
+C {lab_pin.sym} 2080 140 0 1 {name=s116 sig_type=std_logic lab=awake}
+N 1780 70 1780 40 {}
+N 1780 130 1780 160 {}
+N 1740 100 1720 100 {}
+N 1780 100 1810 100 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1760 100 0 0 {name=MS4 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1780 40 0 1 {name=s117 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1780 160 0 1 {name=s118 sig_type=std_logic lab=vbp_amp}
+C {lab_pin.sym} 1720 100 0 0 {name=s119 sig_type=std_logic lab=awake}
+C {lab_pin.sym} 1810 100 0 1 {name=s120 sig_type=std_logic lab=VSS}
 T {two VBP units, tail 2 uA} 430 60 0 0 0.2 0.2 {}
 T {lvt pair, n-well on VDD,} 30 290 0 0 0.2 0.2 {}
 T {W 48 L 12 for the offset} 30 306 0 0 0.2 0.2 {}
@@ -229,3 +270,7 @@ T {0 V probe for the loop-gain bench,} 1800 500 0 0 0.2 0.2 {}
 T {minus side on the A1 gate} 1800 516 0 0 0.2 0.2 {}
 T {takes the follower gate to VSS asleep,} 2180 490 0 0 0.2 0.2 {}
 T {L 1 for low leakage awake} 2180 506 0 0 0.2 0.2 {}
+T {pass gate of VBP to the amplifier's sources awake. VBP sits near 0.8 V, where} 1640 180 0 0 0.2 0.2 {}
+T {the PMOS alone, body on VDD, is subthreshold and settles in tens of us} 1640 196 0 0 0.2 0.2 {}
+T {takes them to VDD asleep, so SEL high} 2100 190 0 0 0.2 0.2 {}
+T {stops the 6 uA of both stages} 2100 206 0 0 0.2 0.2 {}

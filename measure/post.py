@@ -15,7 +15,7 @@ from .netlist import read_deck, transistors
 from .pulse import biphasic, crossings, function_error_pct, integral, net_charge_pct, phase_window, recovery_window
 from .settling import edge_charge, edge_time, rise_figures
 from .stress import SUBSTRATE_PNP_GAIN, junction_charge, node_voltages, peak_stress, voltage
-from .waveform import read_raw, read_wrdata
+from .waveform import read_point, read_raw, read_wrdata
 
 R1_NOMINAL = 25e3
 MIRROR_GAIN = 5
@@ -157,9 +157,12 @@ def linearity(arguments):
 
 
 def dac_linearity(arguments):
+    """The counted codes of the transient, and code 0 from its own operating point."""
     _, wave = record(arguments.folder, "dac_linearity.dat", ["code", "current"])
-    return dac.figures(wave["code"], wave["current"], arguments.bits, arguments.fit, arguments.gain_code,
-                       arguments.gain_expected)
+    zero = read_point(Path(arguments.folder) / "dac_zero.dat", ["code", "current"])
+    codes = np.append(wave["code"], zero["code"])
+    currents = np.append(wave["current"], zero["current"])
+    return dac.figures(codes, currents, arguments.bits, arguments.fit, arguments.gain_code, arguments.gain_expected)
 
 
 def rise(arguments):

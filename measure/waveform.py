@@ -36,6 +36,26 @@ def read_wrdata(path, names):
     return scale, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
+def read_point(path, names):
+    """Return a dict of the named values of a wrdata file written after an operating point: one row, a pair of
+    columns for each vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file; the deck did not write its record")
+    rows = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(rows) != 1:
+        raise MeasurementError(f"{path}: {len(rows)} rows where an operating point writes one")
+    try:
+        row = [float(word) for word in rows[0].split()]
+    except ValueError:
+        raise MeasurementError(f"{path}: not a row of numbers: {rows[0].strip()[:60]!r}") from None
+    if len(row) != 2 * len(names):
+        raise MeasurementError(f"{path}: {len(row)} columns where {', '.join(names)} need {2 * len(names)}")
+    if not all(np.isfinite(row)):
+        raise MeasurementError(f"{path}: the record holds nan or inf")
+    return {name: row[2 * index + 1] for index, name in enumerate(names)}
+
+
 def read_raw(path):
     """Return the scale and a dict of every vector of a binary ngspice raw file of one real analysis."""
     path = Path(path)

@@ -646,9 +646,16 @@ def test_dac_fit_range_outside_the_codes_is_refused():
         dac_figures(*dac_case("dac4_bump.csv"), bits=4, fit=(2, 16), gain_code=8, gain_expected=8e-6)
 
 
+def dac_folder(tmp_path, codes, currents):
+    """A DAC record as the deck writes it: codes 1 and up in a transient, code 0 from an operating point."""
+    as_wrdata(np.column_stack([1e-5 * codes[1:], codes[1:], currents[1:]]), tmp_path / "dac_linearity.dat")
+    (tmp_path / "dac_zero.dat").write_text(f"{currents[0]:.10e} {codes[0]:.10e} {currents[0]:.10e} {currents[0]:.10e}\n")
+    return tmp_path
+
+
 def test_dac_post_prints_figures(tmp_path, capsys):
     codes = np.arange(256)
-    as_wrdata(np.column_stack([codes, codes, -0.4e-6 * codes]), tmp_path / "dac_linearity.dat")
+    dac_folder(tmp_path, codes, -0.4e-6 * codes)
     assert main(["dac_linearity", "--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     values = dict(line.split(" = ") for line in printed.splitlines())
@@ -658,7 +665,25 @@ def test_dac_post_prints_figures(tmp_path, capsys):
     assert float(values["lsb_na"]) == pytest.approx(400)
 
 
+def test_dac_post_without_code_zero_fails(tmp_path, capsys):
+    codes = np.arange(256)
+    dac_folder(tmp_path, codes, -0.4e-6 * codes)
+    (tmp_path / "dac_zero.dat").unlink()
+    assert main(["dac_linearity", "--folder", str(tmp_path)]) == 2
+    assert "dac_zero.dat: no such file" in capsys.readouterr().err
+
+
+def test_dac_post_of_a_garbled_code_zero_fails(tmp_path, capsys):
+    codes = np.arange(256)
+    dac_folder(tmp_path, codes, -0.4e-6 * codes)
+    (tmp_path / "dac_zero.dat").write_text("0.0 garbage 0.0 0.0\n")
+    assert main(["dac_linearity", "--folder", str(tmp_path)]) == 2
+    assert "not a row of numbers" in capsys.readouterr().err
+
+
 def test_dac_post_of_a_garbled_record_fails(tmp_path, capsys):
+    codes = np.arange(256)
+    dac_folder(tmp_path, codes, -0.4e-6 * codes)
     (tmp_path / "dac_linearity.dat").write_text((CASES / "garbled.dat").read_text())
     assert main(["dac_linearity", "--folder", str(tmp_path)]) == 2
     assert "not a row of numbers" in capsys.readouterr().err

@@ -5,7 +5,7 @@ SEQUENCERS := $(addprefix build/seq_,$(addsuffix .vvp,pulse awake small_cdl anod
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CROSSINGS := ss_hot_low ff_hot_low ff_cold_low ss_cold_low_rc ff_hot_high_rc
-CROSSING_BENCHES := pulse_small_cdl rgc_loop opamp_loop linearity droop supply rise compliance overdrive recovery
+CROSSING_BENCHES := pulse_small_cdl rgc_loop opamp_loop linearity dac_linearity droop supply rise compliance overdrive recovery
 
 .PHONY: all build netlist rtl osdi pulse pulse-lead0 period-power-plain plots residual block-current test pytest signoff crossings clean sequencer flow
 
@@ -60,8 +60,8 @@ pulse: build
 	signoff sim -j $(JOBS) --samples 0 --out build/pulse_tt signoff/prastim.toml pulse --corner tt
 	PYTHONPATH=. $(PYTHON) scripts/plot_pulse.py build/pulse_tt/spec/pulse/tt/pulse.dat doc/img/pulse_tt.png
 
-# datasheet plots of the compliance, linearity and supply step benches at the three corners
-PLOTS := compliance linearity supply_step
+# datasheet plots of the compliance, linearity, supply step and DAC linearity benches at the three corners
+PLOTS := compliance linearity supply_step dac_linearity
 
 plots: build
 	signoff sim -j $(JOBS) --out build/plots signoff/prastim.toml $(PLOTS) --corner tt,ss_cold,ff_hot

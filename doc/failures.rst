@@ -237,3 +237,9 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - With vtoi's amplifier sources moved onto a gate line of their own (vbp_amp), passed from VBP by a PMOS while awake, wake_settle read 0.041 % at tt against 0.0007 % before, and its end error 0.013 %.
      - VBP sits near 0.78 V at tt. The PMOS pass device, W 1 L 0.5 with its body on VDD, is then below threshold, so vbp_amp took tens of microseconds to follow VBP after wake, and its off pull-up's leakage held it 0.2 mV off.
      - An lvt NMOS (W 1 L 0.5, gate on awake) is placed beside the PMOS as a pass gate. wake_settle reads 0.0006 % at tt.
+   * - The first DAC linearity bench, one dc sweep of a code source from 0 to 255, had reached 104 of the 256 codes when its 10 minutes ran out at tt.
+     - As with the other dc sweeps of the channel under the sign-off's ngspice behaviour, every point needed gmin stepping, about 6 s a point.
+     - The bench counts the code in a transient, one code every 10 us from pulse sources on the eight bits, and reads each code once it has settled. It takes about 2.3 minutes at a corner (single ``signoff sim`` runs at tt, ss_cold and ff_hot with other runs beside them).
+   * - In the first counted transient, codes 1 and 2 read almost no current and code 3 1.6 LSB too much, a DNL of 1.6 LSB at tt, where operating points at codes 1 to 4 gave 0.402, 0.803, 1.204 and 1.606 uA.
+     - At code 0 nothing flows into IFOLD and mirror_n's gates discharge. The 80 nA of code 1 then need tens of microseconds to charge them, and the bench read each code 5 us after its step.
+     - The transient starts from an operating point at code 1, reads each code 8 us after its step, and code 0 is read from an operating point of its own after the transient. The worst DNL at tt is then 0.03 LSB, at code 3, from the settling that remains at codes 2 and 3.

@@ -1,4 +1,4 @@
-"""Datasheet plots of the compliance, linearity and supply step benches at the three corners."""
+"""Datasheet plots of the compliance, linearity, supply step and DAC linearity benches at the three corners."""
 
 import argparse
 import sys
@@ -10,14 +10,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from measure import MeasurementError
+from measure import MeasurementError, dac
 from measure.linearity import line_deviation_pct
-from measure.waveform import read_wrdata
+from measure.waveform import read_point, read_wrdata
 
 CORNERS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
 FULL_SCALE = 100e-6
 COMPLIANCE_LIMIT = 1.0
+DAC_FIT = (25, 250)
 
 
 def records(runs, bench, columns, suffix="", name=None):
@@ -91,6 +92,26 @@ def linearity(runs, picture):
     save(figure, picture)
 
 
+def dac_linearity(runs, picture):
+    figure, (top, middle, bottom) = new_figure(3)
+    low, high = DAC_FIT
+    for corner, (_, wave) in records(runs, "dac_linearity", ["code", "current"]).items():
+        zero = read_point(Path(runs) / "dac_linearity" / corner / "dac_zero.dat", ["code", "current"])
+        codes, currents = dac.transfer(np.append(wave["code"], zero["code"]),
+                                       np.append(wave["current"], zero["current"]), 8)
+        style = dict(color=CORNERS[corner], linestyle=STYLES[corner])
+        top.plot(codes, currents * 1e6, label=corner, **style)
+        middle.plot(codes[1:], dac.dnl_lsb(codes, currents, low, high), **style)
+        bottom.plot(codes[low:high + 1], dac.inl_lsb(codes, currents, low, high), **style)
+    top.set_ylabel("current (uA)")
+    top.set_title("current DAC, SEL high, into Rs 1k and 0.4 V, extracted core")
+    top.legend(loc="upper left")
+    middle.set_ylabel("DNL (LSB)")
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("code")
+    save(figure, picture)
+
+
 def supply_step(runs, picture):
     figure, (top, bottom) = new_figure(2)
     for corner, (time, wave) in records(runs, "supply_step", ["current", "vdd"]).items():
@@ -109,12 +130,13 @@ def supply_step(runs, picture):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["compliance", "linearity", "supply_step"])
+    parser.add_argument("plot", choices=["compliance", "linearity", "supply_step", "dac_linearity"])
     parser.add_argument("runs", help="spec folder of a signoff sim run of the bench at the three corners")
     parser.add_argument("picture", help="PNG to write")
     arguments = parser.parse_args(argv)
     try:
-        {"compliance": compliance, "linearity": linearity, "supply_step": supply_step}[arguments.plot](
+        {"compliance": compliance, "linearity": linearity, "supply_step": supply_step,
+         "dac_linearity": dac_linearity}[arguments.plot](
             arguments.runs, arguments.picture)
     except MeasurementError as error:
         print(f"error: {error}", file=sys.stderr)

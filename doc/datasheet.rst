@@ -9,9 +9,11 @@ Block diagram
 ::
 
    VIN --10k--> vtoi --I1 = Vin/R1--> mirror_p (1:1) --I1--> mirror_n (1:5) --X--> rgc --SINK--> hbridge --> ELA, ELB
-   IREF (1 uA) --> bias --> VBP, VCP, VCN                    Y (input-side drain) --^    PHC, PHA --^
-   WAKE --> bias, vtoi, mirror_p, rgc, well selector
-   clk (1 MHz) --> prastim_sequencer --> kit buffers --> PHC, PHA, WAKE
+   DT0-DT14, DB0-DB3 --> idac (code x 80 nA) ------------^
+   IREF (1 uA) --> bias --> VBP, VCP, VCN, 4 uA to idac     Y (input-side drain) --^    PHC, PHA --^
+   WAKE --> bias, vtoi, mirror_p, idac, rgc, well selector
+   SEL high --> idac and its 4 uA awake with WAKE, vtoi and mirror_p asleep
+   clk (1 MHz) --> prastim_sequencer --> kit buffers --> PHC, PHA, WAKE, SEL, DT0-DT14, DB0-DB3
 
 Every block runs from the one rail VDD. The electrode (Rs in series with Rdl parallel to Cdl) sits between ELA and ELB.
 
@@ -57,6 +59,15 @@ Pins
    * - COMPL
      - logic output
      - Compliance flag, high while the sink is out of regulation, between phases and asleep
+   * - SEL
+     - logic input
+     - High takes the amplitude from the current DAC, and puts the V-to-I converter and mirror_p to sleep. Low puts the DAC to sleep
+   * - DT0 to DT14
+     - logic input
+     - The DAC's 15 thermometer segments of 16 units each, 6.4 uA a segment at the electrode
+   * - DB0 to DB3
+     - logic input
+     - The DAC's binary groups of 1, 2, 4 and 8 units, 0.4 uA a unit at the electrode
 
 The sequencer has the pins below. Widths, gap, period, wake_lead and sleep_en are counted in clock periods where they are lengths, and are latched with amplitude and dac_select when a pulse starts.
 

@@ -5,7 +5,11 @@ Behavioural model
 
    I = g (Vin - vos) (1 + a (VDD - 1.8 V)) k(h)
 
-where h is the sink-side headroom, VDD less the electrode voltage in the direction of the running phase, and k(h) is min(h / vknee, 1) with its corner rounded by a softplus of width vsoft. PHC and PHA steer the current through logistic functions about VDD/2. In the cathodic phase it flows from ELB through the electrode into ELA, and in the anodic phase the other way. Each phase state passes a first-order lag of time constant tau on an internal node, which gives the edge. The VDD-side switch of the running phase ties its electrode node to VDD through ron, which sets the common mode. The model is continuous-time and uses no event or delay function, because OpenVAF compiles those without complaint and simulates them wrongly. ``make build`` compiles it into ``build/prastim.osdi``, and a deck loads it with ``pre_osdi`` in its control block.
+with SEL low, and with SEL high
+
+   I = g_dac N (1 + a_dac (VDD - 1.8 V)) k(h)
+
+where N is the DAC's code, 16 for each DT line and 1, 2, 4 and 8 for DB0 to DB3 that are high, and h is the sink-side headroom, VDD less the electrode voltage in the direction of the running phase, and k(h) is min(h / vknee, 1) with its corner rounded by a softplus of width vsoft. PHC and PHA steer the current through logistic functions about VDD/2. In the cathodic phase it flows from ELB through the electrode into ELA, and in the anodic phase the other way. Each phase state passes a first-order lag of time constant tau on an internal node, which gives the edge. The VDD-side switch of the running phase ties its electrode node to VDD through ron, which sets the common mode. The model is continuous-time and uses no event or delay function, because OpenVAF compiles those without complaint and simulates them wrongly. ``make build`` compiles it into ``build/prastim.osdi``, and a deck loads it with ``pre_osdi`` in its control block.
 
 .. list-table::
    :header-rows: 1
@@ -20,6 +24,10 @@ where h is the sink-side headroom, VDD less the electrode voltage in the directi
      - supply
    * - PHC, PHA
      - cathodic and anodic phase controls, high at VDD
+   * - SEL
+     - takes the amplitude from the DAC's code instead of Vin, high at VDD
+   * - DT[0:14], DB[0:3]
+     - the DAC's thermometer and binary lines, high at VDD; buses of the module, so an instance lists DT0 to DT14 and then DB0 to DB3
 
 .. list-table::
    :header-rows: 1
@@ -35,6 +43,12 @@ where h is the sink-side headroom, VDD less the electrode voltage in the directi
      - 0 V
    * - a
      - relative gain change per volt of supply
+     - 0 /V
+   * - g_dac
+     - current per code at 1.8 V, SEL high
+     - 0.4 uA
+   * - a_dac
+     - relative change of g_dac per volt of supply
      - 0 /V
    * - vknee
      - headroom below which the current falls linearly towards zero
@@ -64,6 +78,8 @@ Fit
      - Parameters
    * - Vin in held steps for 10 to 100 uA at 1.62, 1.8 and 1.98 V, electrode held at 0.55 V
      - g and vos from the line of the sweep at the corner's own supply, and a from the current at the vin that gives 50 uA there, across the three supplies
+   * - SEL high, the DAC's code in held steps of 25 from 25 to 250 at 1.62, 1.8 and 1.98 V, electrode held at 0.55 V
+     - g_dac from the line through zero of the sweep at the corner's own supply, and a_dac from the current at code 125 across the three supplies
    * - The electrode voltage in held 20 mV steps from 0 V to the corner's VDD at 100 uA
      - vknee and vsoft
    * - 50 uA phase into Rs 10k and Cdl 100n at the corner's VDD, Vin from the R1 replica

@@ -131,8 +131,10 @@ velectrode elb ela_s {fit.HELD}
                            body, "save i(vsense) v(vin_src) v(vdd)\n" + "\n".join(control))
 
 
-def dac_drive(code):
-    """The channel awake with SEL high, its code from the node code through the bench's decoder and kit buffers."""
+def dac_drive(code, bits=None):
+    """The channel awake with SEL high, its code held from the node code, or stepped by the given bit sources."""
+    source = bits or f"""vcode code 0 {code}
+xcode code vdd {DAC_LINES} dac_code"""
     return f"""iref vdd iref 1u
 vinput vin 0 0
 xbphc phc_src 0 0 vdd vdd phc sky130_fd_sc_hd__buf_2
@@ -141,15 +143,26 @@ xbwake vdd 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
 xbshort 0 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
 xbsel vdd 0 0 vdd vdd sel sky130_fd_sc_hd__buf_2
 .include {ROOT}/benches/dac_code.spice
-vcode code 0 {code}
-xcode code vdd {DAC_LINES} dac_code
+{source}
 xchannel vdd 0 vin iref phc pha ela elb wake short compl sel {DAC_LINES} channel
 xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 """
 
 
+def dac_steps(codes):
+    """Bit sources that step the code through codes together, so the decoder sees each step as one edge, and the time
+    of the last read. A code node that ramped from one code to the next would pass every code between."""
+    lines = []
+    for bit in range(8):
+        levels, stop = staircase([code >> bit & 1 for code in codes])
+        lines += [f"vlevel{bit} level{bit} 0 {levels}", f"bbit{bit} b{bit} 0 v = v(vdd) * v(level{bit})"]
+    weights = " + ".join(f"{1 << bit} * v(level{bit})" for bit in range(8))
+    lines += [f"bcode code 0 v = {weights}", f"xdecoder {' '.join(f'b{bit}' for bit in range(8))} vdd {DAC_LINES} dac_decoder"]
+    return "\n".join(lines), stop
+
+
 def dac_gain_deck(header, netlist):
-    codes, stop = staircase(list(DAC_CODES))
+    bits, stop = dac_steps(list(DAC_CODES))
     control = []
     for number, supply in enumerate(SUPPLIES, 1):
         control += [f"alter vsupply dc = {supply}", read_levels(stop),
@@ -165,7 +178,7 @@ velectrode elb ela_s {fit.HELD}
 """
     return transistor_deck("dac: the DAC code in held steps at a held electrode voltage and three supplies", header,
                            netlist, body, "save i(vsense) v(code) v(vdd)\n" + "\n".join(control),
-                           dac_drive(codes))
+                           dac_drive(None, bits))
 
 
 def compliance_deck(header, netlist, vdd):

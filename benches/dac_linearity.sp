@@ -2,9 +2,10 @@ dac_linearity: DAC code counted from 0 to 255 with SEL high into a held electrod
 .include ../spice/channel.spice
 .include dac_code.spice
 * the well selector's nanoampere nodes let a sweep at the default reltol accept a point 5 % off the current.
-* trtol 70 gives the step control back the default reltol's error budget, and with KLU and device bypass the
-* count takes a third of the time, each code within 5 nA (0.012 LSB) of the run without them at tt
-.option reltol=1e-4 trtol=70 method=gear klu bypass=1
+* trtol 70 gives the step control back the default reltol's error budget, and with KLU the count takes half
+* the time, each code within 5 nA (0.012 LSB) of the run without them at tt. Device bypass, faster again,
+* started 7 of 20 mismatch samples from a false operating point
+.option reltol=1e-4 trtol=70 method=gear klu
 .param hold=10u
 
 vsupply vdd 0 {vdd}

@@ -245,4 +245,7 @@ Each entry is a failure met while the design was brought up, with its cause and 
      - The transient starts from an operating point at code 1, reads each code 8 us after its step, and code 0 is read from an operating point of its own after the transient. The worst DNL at tt is then 0.03 LSB, at code 3, from the settling that remains at codes 2 and 3.
    * - With the current DAC, a whole CI run on a fresh clone at 853033a took 2313 s, over its 30 minutes on 8 cores (1772 s for the benches of ``prastim``, 508 s for its faults). Every row held.
      - The 23 runs of dac_linearity (three corners and 20 mismatch samples) took 4,911 of the 13,700 core-seconds, about 210 s each with eight runs at once. In the model bench, the DAC's code staircase took 175 s at tt, because its code node ramped through every code between two held ones and the decoder switched at each. The other channel benches ran about 10 % longer with idac asleep in the netlist (pulse at tt alone, 104 s against 94 s with idac taken out).
-     - dac_linearity relaxes the step control with trtol 70, which gives back the default reltol's error budget, and sets KLU and device bypass (45 s at tt alone against 150 s, every code within 5 nA, 0.012 LSB, of the slower run). The model bench steps the DAC's eight bits together from sources of their own (45 s at tt with three other runs).
+     - dac_linearity relaxes the step control with trtol 70, which gives back the default reltol's error budget, and sets KLU (71 s at tt alone against 150 s, every code within 5 nA, 0.012 LSB, of the slower run). The model bench steps the DAC's eight bits together from sources of their own (45 s at tt with three other runs).
+   * - With device bypass added as well (45 s at tt alone), the next CI run, at bf738a4, read a DNL of 886 LSB in 7 of the 20 mismatch samples of dac_linearity, and its benches took 1312 s.
+     - In those samples the transient started from a false operating point at code 1, with hundreds of microamperes at the electrode. The same samples without bypass start from the right one.
+     - dac_linearity sets no bypass. The 20 samples then read a worst DNL of 0.25 LSB and took 63 to 114 s each, six at once (single ``signoff sim`` run at tt).

@@ -250,3 +250,18 @@ The drawn core, the model, the sequencer and the datasheet were read as netlists
      - high
      - The clocked benches set ngspice's device bypass, and linearity reads held levels in a transient (failure log, with the figures moved by bypass).
      - The CI run at af65aa2 took 704 s, and the one at 617b7e3, with the small-Cdl pulse's 300 us recovery window, 849 s, with the benches of ``prastim`` in 758 s. The README's bench table gives each bench's run time in the later run.
+   * - 43
+     - The sequencer's power. The kit's flip-flops cost about 47 fJ a clock, and with the modes and the DAC the sequencer holds about 110 registers, which would draw 5.2 uW at tt before the clock tree against a 5 uW budget. The flow's own estimate uses a default switching activity, and its slow Liberty leaks 4 to 5 uW in the cells alone.
+     - high
+     - The 65 flip-flops that load only when a pulse starts run on a clock gated by sky130_fd_sc_hd__dlclkp_1, the clock tree is built from clkbuf_2 and clkbuf_4, and the flow bench reads the routed sequencer's power with the activity of its RTL over one 2 ms period and the typical Liberty, and prints the slow figure beside it (failure log).
+     - Row logic_power: 4.06 uW at tt, 8.97 uW with the slow Liberty, in the CI run at 8ef8497. The reset test counts unknowns on the gated clock (0), and the flow routes the gated tree with no violation and 785.0 ns of setup and 0.211 ns of hold slack.
+   * - 44
+     - idac built from 255 + 50 separate cascoded units would add about 600 devices to a channel of about 200 and slow every channel bench four to six times, the idle ones included.
+     - high
+     - Each group, its cascode and the reference are one kit instance with mult and m equal to the unit count, 65 devices in idac. The kit divides the mismatch terms by sqrt(l w mult), and groups only switch as wholes.
+     - The channel benches run about 10 % longer with idac asleep in the netlist (pulse at tt alone, 104 s against 94 s without it), and the CI run at 8ef8497 took 1499 s with dac_linearity's 23 runs at 1,470 core-seconds (README bench table). dac_dnl_mismatch reads 0.26 LSB at worst over 20 samples.
+   * - 45
+     - The DNL row takes the worst of 255 steps in each of 20 samples. At a unit spread of 3 % one of 20 samples would exceed 0.5 LSB with a chance of 51 %. At 2 % the units need about 16 um2 of gate and load the gate line with about 35 pF, which a 2 uA reference would not settle in a 20-clock lead at code 25.
+     - high
+     - The unit is pfet_01v8_lvt W 2 L 16, 32 um2 of gate, 1.67 % one sigma at 80 nA over 40 seeds of one unit at tt (development runs, not kept), which also lifts the gate line to about 0.88 V at ss_cold for bias's 4 uA copy. The reference is 50 units at 4 uA, 80 nA a unit, and idac takes its gate line to VDD asleep.
+     - In the CI run at 8ef8497: dac_dnl_mismatch 0.26 LSB at worst over 20 samples, wake_settle_dac 0.0009, 0.0011 and 0.042 % at tt, ss_cold and ff_hot against 0.1 %, and power_dac 34.5 uW at tt against 35 uW.

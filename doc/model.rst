@@ -90,7 +90,7 @@ The steps are held 10 us each in one transient and read 5 us after each step, be
 Agreement
 ---------
 
-The bench then runs the fitted model in the same 50 uA phase with the same Vin and compares the current averaged over 40 to 210 us. The figures below are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 617b7e3, where the bench took about 40 s at each corner. The rows model_agreement (2 %, every corner) and model_gain_tt (fitted g against 5/25k, 5 % at tt) judge them.
+The bench then runs the fitted model in the same 50 uA phase with the same Vin and compares the current averaged over 40 to 210 us. With SEL high it also runs the transistors' 50 uA phase at code 125 and the fitted model in the same phase. The figures below are from ``signoff run signoff/prastim.toml`` in ``.ci/run`` on commit 8ef8497, where the bench took 118 s at tt. The rows model_agreement and model_agreement_dac (2 %, every corner) and model_gain_tt (fitted g against 5/25k, 5 % at tt) judge them.
 
 .. list-table::
    :header-rows: 1
@@ -102,31 +102,31 @@ The bench then runs the fitted model in the same 50 uA phase with the same Vin a
    * - Transistors, 50 uA phase (uA)
      - 50.154
      - 50.054
-     - 50.312
+     - 50.349
    * - Model, same phase (uA)
      - 50.276
      - 50.061
-     - 50.560
+     - 50.599
    * - agreement_pct
      - 0.24
      - 0.013
-     - 0.49
+     - 0.5
    * - g (uS)
      - 202.26
-     - 179.83
-     - 230.16
+     - 179.82
+     - 230.42
    * - gain_deviation_pct
      - 1.13
      - 10.09
-     - 15.08
+     - 15.21
    * - vos (mV)
      - 1.41
      - 0.14
-     - 2.45
+     - 2.54
    * - a (%/V)
      - 0.50
      - 0.52
-     - 0.47
+     - 0.53
    * - vknee (V)
      - 0.153
      - 0.163
@@ -136,9 +136,29 @@ The bench then runs the fitted model in the same 50 uA phase with the same Vin a
      - 42.9
      - 41.4
    * - tau (ns)
-     - 15.0
-     - 20.7
-     - 11.9
+     - 15.1
+     - 20.6
+     - 12.3
+   * - Transistors, SEL high at code 125 (uA)
+     - 50.173
+     - 50.115
+     - 50.263
+   * - Model, same phase (uA)
+     - 50.179
+     - 50.108
+     - 50.277
+   * - agreement_dac_pct
+     - 0.012
+     - 0.015
+     - 0.029
+   * - g_dac (nA a code)
+     - 401.43
+     - 401.37
+     - 402.11
+   * - a_dac (%/V)
+     - 0.25
+     - 0.70
+     - 0.16
 
 Most of the remaining difference is the transistors' bow about the fitted line, which is largest at ff_hot. The offset of the transistors grows with the supply (from 0.68 to 2.08 mV at tt between 1.62 and 1.98 V), which one vos cannot follow. A fit of a over every current of the three sweeps put that movement into a and gave 1.6 %/V, so that the model moved by 0.6 % at 50 uA between 1.62 and 1.98 V where the transistors move by 0.18 %. a is therefore taken at the vin of 50 uA, where the supply rows are judged, and the model's supply change there equals the transistors'. At 10 uA the model's supply change is then smaller than the transistors'. The model has no edge spike, break-before-make separation or well selector, and no temperature term, since it is fitted at each corner.
 
@@ -156,7 +176,7 @@ Sleep and charge recovery
 
 The model has the pins WAKE and SHORT. Its amplitude is scaled by a wake state w, a first-order lag of time constant tau_wake on a logistic of the WAKE voltage, so no current flows while WAKE is low. While SHORT is high a conductance of 1/rshort, scaled by a logistic of the SHORT voltage, joins each electrode terminal to VDD. Neither uses an event function.
 
-The model bench fits tau_wake from a 60 us run of the channel with a phase held on while WAKE rises at 20 us, as the lag of a first-order rise that loses the same charge, and rshort from a dc sweep of both electrode terminals from 0.2 V below VDD to VDD with the channel asleep and SHORT high. In the CI run at 617b7e3 they were 1.553, 1.760 and 1.337 us and 382.6, 527.9 and 329.7 Ohm at tt, ss_cold and ff_hot.
+The model bench fits tau_wake from a 60 us run of the channel with a phase held on while WAKE rises at 20 us, as the lag of a first-order rise that loses the same charge, and rshort from a dc sweep of both electrode terminals from 0.2 V below VDD to VDD with the channel asleep and SHORT high. In the CI run at 8ef8497 they were 1.572, 1.779 and 1.355 us and 382.6, 527.9 and 329.7 Ohm at tt, ss_cold and ff_hot.
 
 The bench also runs 1000 nominal pulses at 500 Hz with and without a 1.5 ms recovery window after each pulse and prints the Cdl voltage just before the next pulse (residual_recovery_mv and the residual without recovery). In the same run it was 0.075, 0.078 and 0.074 mV with recovery and 11.49, 11.44 and 11.55 mV without. ``make residual`` plots both records into ``doc/img/residual.png``.
 

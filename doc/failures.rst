@@ -193,6 +193,7 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - The model bench ran past its limit of 5 minutes at tt with the wake, SHORT and residual runs added.
      - The machine was shared, and the gain and compliance sweeps alone took 4.5 minutes, against about a minute on an idle machine.
      - The bench's limit is 10 minutes. The same run took 4.2 minutes.
+   * - With the nanoampere well selector, the operating points of linearity (tt, ss_cold), compliance (ff_hot) and rgc_loop (ff_hot) converged only through ngspice's transient fallback after gmin and source stepping failed. The design before sleep needed no fallback in linearity at tt.
      - Not isolated. A likely part, not shown by a run, is the selector's comparator: its nodes carry nanoamperes, and with ELB on VDD through a closed gate its VDD and ELB inputs sit at its threshold, where its hysteresis allows two states.
      - None yet. The figures of those benches lie within 0.01 % FS, 0.0001 % and 0.1 degree of the previous design's.
    * - The first compliance flag, tripping with X 22 to 27 mV below Y, rose only when the current at 100 uA was already 1.5 % low (tt, 20 mV steps).

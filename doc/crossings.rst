@@ -42,7 +42,7 @@ Benches that fix their own supply (droop and compliance at 1.62 V, supply at bot
 Results
 -------
 
-The table below was printed by ``scripts/crossings_table.py`` from the run of ``make crossings`` on commit db00d57, whose design and benches are those of the CI run at 8ef8497, with the extracted core, sleep, charge recovery, polarity, the compliance flag and the current DAC, and without mismatch samples. Each value is the row's figure as the sign-off command judged it, with the row's own limit from ``signoff/prastim.toml``. dac_linearity joined the crossings with the DAC, at the length it runs in CI.
+The table below was printed by ``scripts/crossings_table.py`` from the run of ``make crossings`` on commit 8ef8497, the commit of the CI run in the README, with the extracted core, sleep, charge recovery, polarity, the compliance flag and the current DAC, and without mismatch samples. Each value is the row's figure as the sign-off command judged it, with the row's own limit from ``signoff/prastim.toml``. dac_linearity joined the crossings with the DAC, at the length it runs in CI.
 
 .. list-table::
    :header-rows: 1

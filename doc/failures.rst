@@ -250,6 +250,6 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - With device bypass added as well (45 s at tt alone), the next CI run, at bf738a4, read a DNL of 886 LSB in 7 of the 20 mismatch samples of dac_linearity, and its benches took 1312 s.
      - In those samples the transient started from a false operating point at code 1, with hundreds of microamperes at the electrode. The same samples without bypass start from the right one.
      - dac_linearity sets no bypass. The 20 samples then read a worst DNL of 0.25 LSB and took 63 to 114 s each, six at once (single ``signoff sim`` run at tt).
-   * - In ``make crossings`` at db00d57, rgc_loop gave no value at ff_cold_low (ff, 1.62 V, 0 C). Its first operating point failed dynamic and true gmin stepping and source stepping, fell back to a transient operating point, and ngspice had not finished after the bench's 10 minutes, with eight runs at once and again alone. The run at ed0c68d, before the DAC, converged there.
+   * - In ``make crossings`` at 8ef8497, rgc_loop gave no value at ff_cold_low (ff, 1.62 V, 0 C). Its first operating point failed dynamic and true gmin stepping and source stepping, fell back to a transient operating point, and ngspice had not finished after the bench's 10 minutes, with eight runs at once and again alone. The run at ed0c68d, before the DAC, converged there.
      - Not isolated. The same deck with the idac instance taken out of the channel converged at its first operating point through dynamic gmin stepping, so the sleeping DAC is the likely part, perhaps the group drains between a cascode and its open switch, which only leakage defines while SEL is low. No sign-off corner shows it, and rgc_loop reads 75.8, 76.8 and 75.5 degrees at tt, ss_cold and ff_hot in the CI run at 8ef8497.
      - None yet. It stays open in the crossings.

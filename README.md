@@ -84,7 +84,7 @@ The one unmet row, stress_1v8 at ff_hot, carries `out_of_reach` with its three a
 
 Under the sign-off's HSPICE mode every operating point of the channel starts with gmin stepping, and the dc sweeps of linearity, compliance and the model took minutes and, at some corners, fell back to a transient operating point. A search for the node behind it found the high-gain loops of the sink (rgc's amplifier node KD, mirror_n's Y and mirror_p's cascode node), and every start tried, the well selector's comparator forced to either state included, ended at the same solution, so the trouble is numerical (failure log). Those benches now read held levels in transients, and the CI run above prints no fallback note.
 
-The sequencer's cells cover 9,437 um2 in a 140 x 140 um die. 65 of its 115 flip-flops, those that load only when a pulse starts, run on a clock gated by the kit's sky130_fd_sc_hd__dlclkp_1. With the activity of its RTL over one 2 ms period it draws 4.06 uW with the typical Liberty and 8.97 uW with the slow one, where the flow's default switching activity estimates 20.4 uW at the slow corner (CI run above). The short benches, the recovery bench and dac_linearity were run once more at five crossings of the specification's ranges, outside CI, with the modes and the DAC in (`make crossings` at commit db00d57, `doc/crossings.rst`). Every row that gave a value holds there except stress_1v8 at ff_hot_high_rc (2.05 V). rgc_loop gave no value at ff_cold_low, where its first operating point fell back to a transient one that had not finished after 10 minutes. That is open (failure log).
+The sequencer's cells cover 9,437 um2 in a 140 x 140 um die. 65 of its 115 flip-flops, those that load only when a pulse starts, run on a clock gated by the kit's sky130_fd_sc_hd__dlclkp_1. With the activity of its RTL over one 2 ms period it draws 4.06 uW with the typical Liberty and 8.97 uW with the slow one, where the flow's default switching activity estimates 20.4 uW at the slow corner (CI run above). The short benches, the recovery bench and dac_linearity were run once more at five crossings of the specification's ranges, outside CI, with the modes and the DAC in (`make crossings` at commit 8ef8497, `doc/crossings.rst`). Every row that gave a value holds there except stress_1v8 at ff_hot_high_rc (2.05 V). rgc_loop gave no value at ff_cold_low, where its first operating point fell back to a transient one that had not finished after 10 minutes. That is open (failure log).
 
 ![core layout](doc/img/core_layout.png)
 

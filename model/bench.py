@@ -241,7 +241,7 @@ xbpha pha_in 0 0 vdd vdd pha sky130_fd_sc_hd__buf_2
 xbwake wake_in 0 0 vdd vdd wake sky130_fd_sc_hd__buf_2
 xbshort short_in 0 0 vdd vdd short sky130_fd_sc_hd__buf_2
 xdac_off vdd 0 dac_off dac_off
-xchannel vdd 0 vin iref phc pha ela elb wake short compl dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off dac_off channel
+xchannel vdd 0 vin iref phc pha ela elb wake short compl {' '.join(['dac_off'] * 20)} channel
 xbcompl compl 0 0 vdd vdd compl_buf sky130_fd_sc_hd__buf_1
 """
 

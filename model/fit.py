@@ -105,6 +105,25 @@ def fit_compliance(electrode, current, supply):
     return {"plateau": scale * plateau, "vknee": vknee, "vsoft": vsoft}
 
 
+def corner_sweep(sweeps, corner_supply, term, kind):
+    """The one sweep at the corner's own supply, of sweeps that span two supplies or more so that term can be
+    taken across them."""
+    supplies = sorted({round(supply, 4) for supply, *_ in sweeps})
+    if len(supplies) < 2:
+        raise FitError(f"{term} needs {kind} sweeps at two supplies or more, got {supplies}")
+    own = [sweep for sweep in sweeps if abs(sweep[0] - corner_supply) < 1e-3]
+    if len(own) != 1:
+        raise FitError(f"no single {kind} sweep at the corner's supply of {corner_supply:g} V")
+    return own[0]
+
+
+def supply_term(points):
+    """Relative change per volt of supply, about the nominal supply, of a line through (supply, amplitude) points."""
+    rails, values = np.array(points).T
+    change, base = np.polyfit(rails - NOMINAL_SUPPLY, values, 1)
+    return change / base
+
+
 def fit_gain(sweeps, vknee, vsoft, corner_supply, named=NAMED_CURRENT):
     """g, vos and a from sweeps of vin at a held electrode voltage, one per supply: (supply, held, vin, current).
 
@@ -112,15 +131,8 @@ def fit_gain(sweeps, vknee, vsoft, corner_supply, named=NAMED_CURRENT):
     gives the named current there, across the supplies, because the offset moves with the supply as well and a
     fit over every current would put that into a.
     """
-    supplies = sorted({round(supply, 4) for supply, *_ in sweeps})
-    if len(supplies) < 2:
-        raise FitError(f"a needs sweeps at two supplies or more, got {supplies}")
-    own = [sweep for sweep in sweeps if abs(sweep[0] - corner_supply) < 1e-3]
-    if len(own) != 1:
-        raise FitError(f"no single vin sweep at the corner's supply of {corner_supply:g} V")
-
     # line at the corner's supply
-    supply, held, vin, current = own[0]
+    supply, held, vin, current = corner_sweep(sweeps, corner_supply, "a", "vin")
     vin, current = np.asarray(vin, float), np.abs(np.asarray(current, float))
     full_scale = current.max()
     if full_scale <= 0:
@@ -143,9 +155,7 @@ def fit_gain(sweeps, vknee, vsoft, corner_supply, named=NAMED_CURRENT):
             raise FitError(f"the sweep at {supply:g} V does not reach vin {point:.4g} V")
         order = np.argsort(vin)
         amplitudes.append((supply, np.interp(point, vin[order], current[order]) / knee(supply - held, vknee, vsoft)))
-    rails, values = np.array(amplitudes).T
-    change, base = np.polyfit(rails - NOMINAL_SUPPLY, values, 1)
-    a = change / base
+    a = supply_term(amplitudes)
     g = slope / (1 + a * (corner_supply - NOMINAL_SUPPLY))
     return {"g": g, "vos": vos, "a": a}
 
@@ -157,14 +167,7 @@ def fit_dac(sweeps, vknee, vsoft, corner_supply, named=DAC_CODE):
     g_dac is the slope through the origin at the corner's own supply, because code 0 carries no current. a_dac comes
     from the current at the named code across the supplies.
     """
-    supplies = sorted({round(supply, 4) for supply, *_ in sweeps})
-    if len(supplies) < 2:
-        raise FitError(f"a_dac needs code sweeps at two supplies or more, got {supplies}")
-    own = [sweep for sweep in sweeps if abs(sweep[0] - corner_supply) < 1e-3]
-    if len(own) != 1:
-        raise FitError(f"no single code sweep at the corner's supply of {corner_supply:g} V")
-
-    supply, held, code, current = own[0]
+    supply, held, code, current = corner_sweep(sweeps, corner_supply, "a_dac", "code")
     code, current = np.rint(np.asarray(code, float)), np.abs(np.asarray(current, float))
     amplitudes = current / knee(supply - held, vknee, vsoft)
     slope = float(np.dot(code, amplitudes) / np.dot(code, code))
@@ -180,9 +183,7 @@ def fit_dac(sweeps, vknee, vsoft, corner_supply, named=DAC_CODE):
         if not np.any(code == named):
             raise FitError(f"the code sweep at {supply:g} V does not hold code {named}")
         points.append((supply, float(np.mean(current[code == named])) / knee(supply - held, vknee, vsoft)))
-    rails, values = np.array(points).T
-    change, base = np.polyfit(rails - NOMINAL_SUPPLY, values, 1)
-    a_dac = change / base
+    a_dac = supply_term(points)
     return {"g_dac": slope / (1 + a_dac * (corner_supply - NOMINAL_SUPPLY)), "a_dac": a_dac}
 
 

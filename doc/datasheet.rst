@@ -1,7 +1,7 @@
 Prastim stimulator channel
 ==========================
 
-Prastim is one biphasic constant-current stimulator channel for a wirelessly powered intracortical implant, on SKY130 (sky130A). It drives 10 to 100 uA through a tissue electrode from a single rectified rail of 1.62 to 1.98 V. An op-amp voltage-to-current converter forces Vin across a 25 kOhm poly resistor, two low-voltage cascode mirrors fold that current and multiply it by five, and a regulated cascode makes the one current sink stiff. An H-bridge of four transmission gates steers the sink through the electrode in both phases, so the cathodic and anodic charges match by construction. The amplitude is set by Vin and holds against the moving rail and the electrode voltage. A SystemVerilog sequencer on a 1 MHz clock times the phases, and the channel sleeps between pulses, drawing about 1 uA.
+Prastim is one biphasic constant-current stimulator channel for a wirelessly powered intracortical implant, on SKY130 (sky130A). It drives 10 to 100 uA through a tissue electrode from a single rectified rail of 1.62 to 1.98 V. An op-amp voltage-to-current converter forces Vin across a 25 kOhm poly resistor, two low-voltage cascode mirrors fold that current and multiply it by five, and a regulated cascode makes the one current sink stiff. An H-bridge of four transmission gates steers the sink through the electrode in both phases, so the cathodic and anodic charges match by construction while the sink stays within compliance. The amplitude is set by Vin and holds against the moving rail and the electrode voltage. A SystemVerilog sequencer on a 1 MHz clock times the phases, and the channel sleeps between pulses, drawing about 1 uA.
 
 Block diagram
 -------------
@@ -58,7 +58,7 @@ Pins
      - Charge recovery. High closes both VDD-side gates with the sink-side gates open, also asleep
    * - COMPL
      - logic output
-     - Compliance flag, high while the sink is out of regulation, between phases and asleep
+     - Compliance flag, high while the sink is out of regulation, between phases and asleep, and for some microseconds after each phase starts
    * - SEL
      - logic input
      - High takes the amplitude from the current DAC, and puts the V-to-I converter and mirror_p to sleep. Low puts the DAC to sleep
@@ -125,7 +125,7 @@ The sequencer has the pins below. Widths, gap, period, wake_lead and sleep_en ar
      - SHORT for the bridge, through a kit buffer on VDD. Low in reset
    * - compliance_lost
      - output
-     - High when the last pulse ended either phase with compl high. Low in reset
+     - High when the last pulse ended either phase with compl high. Low in reset. A phase shorter than COMPL's recovery after the phase starts, some microseconds, sets it whatever its current
    * - dac_select
      - input
      - High takes the amplitude from the current DAC instead of Vin. High with amplitude 0 gives no pulse
@@ -800,6 +800,8 @@ On the compliance ramp at 100 uA and 1.62 V, in ``signoff run signoff/prastim.to
 The plot under Compliance shows the flag's trip against the compliance curve at the three corners.
 
 Between phases SINK collapses and COMPL is high, so the sequencer keeps the output of its two-flop synchroniser two clocks after each phase's last clock edge, which is compl as sampled at that edge. compliance_lost changes only when the second phase's value is kept, to the OR of both kept values, and holds until the next pulse's values are kept.
+
+COMPL stays high for some microseconds after each phase starts, while the comparator recovers from its state between phases; the electrode current itself has settled well before. A phase shorter than that recovery therefore ends with compl high, and compliance_lost reports it whatever its current did. This case fails: the flag does not serve phases of a few clocks, though the widths run from 1 clock. The sequencer's testbench drives compl as an ideal logic input, and the compliance benches run 200 us phases, so neither measures the recovery.
 
 Current DAC
 -----------

@@ -265,3 +265,8 @@ The drawn core, the model, the sequencer and the datasheet were read as netlists
      - high
      - The unit is pfet_01v8_lvt W 2 L 16, 32 um2 of gate, 1.67 % one sigma at 80 nA over 40 seeds of one unit at tt (development runs, not kept), which also lifts the gate line to about 0.88 V at ss_cold for bias's 4 uA copy. The reference is 50 units at 4 uA, 80 nA a unit, and idac takes its gate line to VDD asleep.
      - In the CI run at 8ef8497: dac_dnl_mismatch 0.26 LSB at worst over 20 samples, wake_settle_dac 0.0009, 0.0011 and 0.042 % at tt, ss_cold and ff_hot against 0.1 %, and power_dac 34.5 uW at tt against 35 uW.
+   * - 46
+     - Documents claimed charge balance beyond compliance, COMPL's trip window under mismatch, and no COMPL delay after phase starts.
+     - low
+     - Each statement gives its condition; COMPL's recovery is a written failing case.
+     - None; documents only.

@@ -211,7 +211,7 @@ T {compliance flag} 1700 -60 0 0 0.3 0.3 {}
 T {tail about 0.14 uA from VBP} 1840 60 0 0 0.2 0.2 {}
 T {draws only while the flag is high} 2100 60 0 0 0.2 0.2 {}
 T {MFM 1.19 times MFD by length, so the pair balances with X} 1600 600 0 0 0.2 0.2 {}
-T {9 to 11 mV below Y, where the current is 0.1 to 1 % low} 1600 616 0 0 0.2 0.2 {}
+T {9 to 11 mV below Y, where without mismatch the current is 0.1 to 1 % low} 1600 616 0 0 0.2 0.2 {}
 T {one sigma of the trip 1.7 mV in the kit's mismatch model, 30 samples at tt} 1600 632 0 0 0.2 0.2 {}
 T {pair drawn X Y Y X in units of W 5; long loads, L 20 is the longest the kit's models take} 1600 660 0 0 0.2 0.2 {}
 T {asleep VBP is at VDD, MFZ takes the second stage low} 2140 600 0 0 0.2 0.2 {}

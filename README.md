@@ -1,6 +1,6 @@
 # Prastim
 
-Prastim is one biphasic constant-current stimulator channel for a wirelessly powered intracortical implant, on SKY130 (sky130A), with 1.8 V devices and 5 V devices where a node can rise above VDD. It delivers 10 to 100 uA from a 1.62 to 1.98 V rectified rail. The amplitude is set by Vin or, with SEL high, by an 8-bit current DAC in steps of 0.4 uA. A supply-independent V-to-I converter sets I1 = Vin/R1, two low-voltage cascode mirrors fold it and multiply it by five, and a regulated cascode makes the one current sink stiff. An H-bridge of four transmission gates steers that sink through the electrode in both phases, so the cathodic and anodic charges match by construction. A SystemVerilog sequencer on a 1 MHz clock times the pulses and puts the channel to sleep between them.
+Prastim is one biphasic constant-current stimulator channel for a wirelessly powered intracortical implant, on SKY130 (sky130A), with 1.8 V devices and 5 V devices where a node can rise above VDD. It delivers 10 to 100 uA from a 1.62 to 1.98 V rectified rail. The amplitude is set by Vin or, with SEL high, by an 8-bit current DAC in steps of 0.4 uA. A supply-independent V-to-I converter sets I1 = Vin/R1, two low-voltage cascode mirrors fold it and multiply it by five, and a regulated cascode makes the one current sink stiff. An H-bridge of four transmission gates steers that sink through the electrode in both phases, so the cathodic and anodic charges match by construction while the sink stays within compliance. A SystemVerilog sequencer on a 1 MHz clock times the pulses and puts the channel to sleep between them.
 
 ```
  VIN --10k--> vtoi --I1 = Vin/R1--> mirror_p (1:1) --I1--> mirror_n (1:5) --X--> rgc --SINK--> hbridge --> ELA/ELB
@@ -130,11 +130,11 @@ WAKE puts the channel to sleep between pulses. Low, it opens bias's VBP and VCP 
 
 ## Modes
 
-Besides sleep, the channel has the modes and the code input that stimulator chips for implants offer. Each keeps charge balance by construction, because one sink still serves both phases.
+Besides sleep, the channel has the modes and the code input that stimulator chips for implants offer. Each keeps charge balance by construction within compliance, because one sink still serves both phases.
 
 - Charge recovery. SHORT high closes the two VDD-side gates and leaves the sink-side gates open, so Cdl discharges through Rs and two gates. The bridge drivers keep break-before-make between SHORT and either phase in both directions: a sink-side gate opens within a nanosecond of SHORT's rise and the VDD-side gates close about 15 ns later, and on SHORT's fall the order is reversed. SHORT needs only the drivers, level shifters and well selector, so it runs while the channel sleeps. The sequencer raises short for short_width clocks (0 to 2047, 0 gives none) from the clock that follows the second phase, the clock on which wake falls.
 - Polarity. anodic_first high, latched with the other timing pins, runs the anodic phase first with the same widths and gap. The recovery window still follows the second phase.
-- Compliance flag. COMPL is high while X sits below Y by more than the comparator's trip of 8.9 to 10.9 mV, which is where the current has left regulation by 0.1 to 1 %. It is high between phases and asleep. The sequencer takes compl through two flops and keeps the synchroniser's output two clocks after each phase's last clock edge, which is COMPL as sampled at that edge. compliance_lost changes only when the second phase's value is kept, to the OR of both kept values, and holds until the next pulse's values are kept.
+- Compliance flag. COMPL is high while X sits below Y by more than the comparator's trip of 8.9 to 10.9 mV, which without mismatch is where the current has left regulation by 0.1 to 1 %. The comparator's offset can move the trip past a 1 % shortfall. It is high between phases and asleep, and stays high for some microseconds after each phase starts, while the comparator recovers from its state between phases; the current itself has settled well before. A phase shorter than that recovery is therefore reported in compliance_lost whatever its current did. The sequencer takes compl through two flops and keeps the synchroniser's output two clocks after each phase's last clock edge, which is COMPL as sampled at that edge. compliance_lost changes only when the second phase's value is kept, to the OR of both kept values, and holds until the next pulse's values are kept.
 
 - Current DAC. SEL high takes the amplitude from idac, an 8-bit current DAC that sources code x 80 nA into mirror_n's input, so the electrode carries code x 0.4 uA (50 uA at code 125). It has 15 thermometer segments of 16 cascoded PMOS units (DT0 to DT14) and binary groups of 8, 4, 2 and 1 unit (DB3 to DB0), and a reference diode of 50 units that bias feeds with 4 uA. With SEL high vtoi and mirror_p sleep, and with SEL low idac sleeps. The sequencer latches amplitude[7:0] and dac_select when a pulse starts, drives sel, dac_therm[14:0] and dac_bin[3:0], and applies a new code or selection at the first clock of the pulse's lead, also with sleep_en low, so the code never changes within a pulse. dac_select high with amplitude 0 gives no pulse.
 

@@ -270,3 +270,8 @@ The drawn core, the model, the sequencer and the datasheet were read as netlists
      - low
      - Each statement gives its condition; COMPL's recovery is a written failing case.
      - None; documents only.
+   * - 47
+     - hbridge labelled SHORT on no shape of its own cell, so it did not extract or match alone.
+     - low
+     - A metal3 pad under SHORT, as for PHC and PHA.
+     - ``signoff/core.toml`` checks hbridge alone.

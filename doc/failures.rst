@@ -253,3 +253,6 @@ Each entry is a failure met while the design was brought up, with its cause and 
    * - In ``make crossings`` at 8ef8497, rgc_loop gave no value at ff_cold_low (ff, 1.62 V, 0 C). Its first operating point failed dynamic and true gmin stepping and source stepping, fell back to a transient operating point, and ngspice had not finished after the bench's 10 minutes, with eight runs at once and again alone. The run at ed0c68d, before the DAC, converged there.
      - Not isolated. The same deck with the idac instance taken out of the channel converged at its first operating point through dynamic gmin stepping, so the sleeping DAC is the likely part, perhaps the group drains between a cascode and its open switch, which only leakage defines while SEL is low. No sign-off corner shows it, and rgc_loop reads 75.8, 76.8 and 75.5 degrees at tt, ss_cold and ff_hot in the CI run at 8ef8497.
      - None yet. It stays open in the crossings.
+   * - hbridge's layout could not be extracted or matched as a cell of its own: its port SHORT had no label on a drawn shape of hbridge's top cell. ``signoff/core.toml`` checked core alone, where core's own pad carries the pin, so only the view was wrong and no simulated figure moved.
+     - ``layout/hbridge.tcl`` labelled SHORT over short_delay's port, a shape of the subcell, where PHC and PHA each got a metal3 pad of hbridge's own before their label.
+     - SHORT gets the same 0.4 um metal3 pad in hbridge's own cell, and ``signoff/core.toml`` checks hbridge as a cell of its own against its schematic netlist. Before the pad, its lvs and pex failed on the missing label; with it, hbridge has no DRC error and matches with 188 devices, and core's extraction is unchanged to the byte (``signoff run signoff/core.toml --only drc,lvs,pex``).

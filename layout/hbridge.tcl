@@ -225,11 +225,10 @@ proc draw_hbridge {} {
     pin ELA metal2 [expr {$x_down(ELA) - 1.0}] $y_ela
     pin ELB metal2 [expr {$x_down(ELB) - 1.0}] $y_elb
     pin WAKE metal3 $x_wake [expr {$y_wake - 0.2}]
-    lassign [port_at xshort SHORT] - x y
-    pin SHORT metal3 $x $y
-    foreach spec {{xcathodic PHC} {xanodic PHA}} {
-        lassign $spec driver name
-        lassign [port_at $driver PH] - x y
+    # the inputs labelled on a pad of this cell's own, over the leaf's port
+    foreach spec {{xshort SHORT SHORT} {xcathodic PH PHC} {xanodic PH PHA}} {
+        lassign $spec leaf port name
+        lassign [port_at $leaf $port] - x y
         pad metal3 $x $y 0.4
         pin $name metal3 $x $y
     }

@@ -144,7 +144,7 @@ The pulse benches take a pulse's net charge over its two phases only, from 0.5 u
 
 ## Layout
 
-The core is drawn in Magic with the kit's device generators and the kit's standard cells, one script per block (`layout/mirror_n.tcl`, `rgc.tcl`, `level_shifter.tcl`, `bridge_gate.tcl`, `bridge_driver.tcl`, `well_select.tcl` and `hbridge.tcl`), with the painting helpers that they share in `layout/paint.tcl`. `layout/core.tcl` sources them, places and wires the leaves, and `make layout` writes `build/layout/core.gds` with its subcells. MO and MN1 are twelve units in two rows of a common-centroid array with dummies at both ends, A2's pair is interdigitated ABBA, and the four transmission gates sit in one row mirrored about the SINK track. A KLayout measurement made while drawing, not kept in the repository, found every n-well on VWELL at least 2 um from the n-wells on VDD. `make lvs-netlist` joins the three leaf netlists as in `core.spice` into the LVS schematic `build/lvs/core.spice`. `signoff/core.toml` runs DRC, LVS and extraction on the core and the core_droop row on it alone, and `signoff/prastim.toml` simulates every row with the core's extraction. The planted fault `tests/faults/mirror_unit_on_input.patch` draws one output unit of the mirror array as an input unit, and LVS must fail.
+The core is drawn in Magic with the kit's device generators and the kit's standard cells, one script per block (`layout/mirror_n.tcl`, `rgc.tcl`, `level_shifter.tcl`, `bridge_gate.tcl`, `bridge_driver.tcl`, `well_select.tcl` and `hbridge.tcl`), with the painting helpers that they share in `layout/paint.tcl`. `layout/core.tcl` sources them, places and wires the leaves, and `make layout` writes `build/layout/core.gds` with its subcells. MO and MN1 are twelve units in two rows of a common-centroid array with dummies at both ends, A2's pair is interdigitated ABBA, and the four transmission gates sit in one row mirrored about the SINK track. A KLayout measurement made while drawing, not kept in the repository, found every n-well on VWELL at least 2 um from the n-wells on VDD. `make lvs-netlist` joins the three leaf netlists as in `core.spice` into the LVS schematic `build/lvs/core.spice`. `signoff/core.toml` runs DRC, LVS and extraction on the core and on hbridge as a cell of its own, and the core_droop row on the core alone, and `signoff/prastim.toml` simulates every row with the core's extraction. The planted fault `tests/faults/mirror_unit_on_input.patch` draws one output unit of the mirror array as an input unit, and LVS must fail.
 
 ## Model and sequencer
 

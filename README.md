@@ -74,7 +74,7 @@ Every figure below is from `signoff run` on the two configurations in `signoff/`
 
 The clocked benches run with ngspice's device bypass, which moved the nominal pulse's net charge from 0.0015 to 0.0085 % at tt and stress_1v8 on the small-Cdl pulse from 1.863 to 1.887 V (single runs, failure log). With the DAC in, the same pulse reads 0.0001 % at tt. On stress_1v8 the highest figure lies at tt and ff_hot on a device of the kit buffer that takes SHORT into the bridge, at SHORT's edge, and at ss_cold on a device of the well selector.
 
-The core's layout has zero DRC errors in the kit's KLayout deck and Magic's full rules, and its LVS matches (204 devices). Its area is 28,580 um2.
+In `signoff run signoff/core.toml` in `.ci/run` on commit 8b8f656, the core's layout has zero DRC errors in the kit's KLayout deck and Magic's full rules, and its LVS matches (224 devices, 15 ports). Its area is 28,580 um2. hbridge, checked as a cell of its own in the same run, has zero DRC errors and matches (188 devices, 10 ports) on 15,898 um2.
 
 Between pulses the channel sleeps. Asleep it draws 1.05 uA with the 1 uA reference, and over a whole 2 ms period at 500 Hz it averages 13.3 uW of supply power less the delivered current, against 51.6 uW in a phase. With SEL high, vtoi and mirror_p sleep and idac with its 4 uA reference takes their place, and a 50 uA phase costs 34.5 uW. The sequencer adds 4.06 uW over the same period with the typical Liberty (8.97 uW with the slow one), so the channel with its logic averages about 17.4 uW. The split of the supply current by block, awake and asleep, is in the datasheet's power section (`make block-current`, on the schematics at tt, before the DAC). The well selector draws 0.53 uA awake and 42 nA asleep there, where the previous selector drew 16.5 uA in a phase and 19.8 uA between pulses in the review's split by block.
 
